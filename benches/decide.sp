@@ -1,0 +1,68 @@
+* rodqcc decide bench
+.include ../circuits/rodqcc.spice
+.include sequencer_drive.inc
+
+.param vdd=1.8 vcm=0.3
+.param vstep=2m release=1000n tick=6.25n
+.param first_latch={release + 3.125n + 7*tick}
+
+* supplies
+* The sequencer and its buffers run from their own supply, as they do in the column.
+vdd vdd 0 {vdd}
+vdd_dig vdd_dig 0 {vdd}
+
+* phases
+xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive release_time={release}
+
+* inputs
+* The difference starts at +vstep and flips 1 ns after each latch rises, so every
+* decision sees one sign from its reset to its latch.
+vsource_p source_p 0 pulse({vcm+vstep/2} {vcm-vstep/2} {first_latch+1n} 0.5n 0.5n {50n-0.5n} 100n)
+vsource_n source_n 0 pulse({vcm-vstep/2} {vcm+vstep/2} {first_latch+1n} 0.5n 0.5n {50n-0.5n} 100n)
+rsource_p source_p inp 10k
+rsource_n source_n inn 10k
+cline_p inp 0 0.5p
+cline_n inn 0 0.5p
+
+* comparator
+xdut vdd 0 inp inn cs_reset out_reset transfer own_input latch out out_b rodqcc
+cload out 0 20f
+cload_b out_b 0 20f
+
+.options reltol=1e-5 method=gear
+.tran 20p {first_latch + 100*50n} 0 200p
+
+.control
+save v(out) v(latch) v(vdd) v(out_reset) v(xdut.vr) v(xdut.xpreamp.xhalf_p.cs_top) v(xdut.xpreamp.xhalf_n.cs_top)
+run
+
+* count decisions
+* Decision k is sampled 25 ns after its latch rises, inside the valid window.
+let half = mean(v(vdd))/2
+let k = 1
+let correct = 0
+while k <= 100
+  meas tran latch_time when v(latch)=$&half rise=$&k
+  let sample_time = latch_time + 25e-9
+  meas tran out_level find v(out) at=$&sample_time
+  let expected = 1 - (k - 1 - 2*floor((k - 1)/2))
+  let decided = out_level gt half
+  if decided = expected
+    let correct = correct + 1
+  end
+  let k = k + 1
+end
+print correct
+
+* headroom of the reset level
+meas tran soft_end when v(out_reset)=$&half fall=8
+meas tran vr_level find v(xdut.vr) at=$&soft_end
+meas tran vcap_p find v(xdut.xpreamp.xhalf_p.cs_top) at=$&soft_end
+meas tran vcap_n find v(xdut.xpreamp.xhalf_n.cs_top) at=$&soft_end
+let headroom = vr_level - vcap_p
+if vcap_n > vcap_p
+  let headroom = vr_level - vcap_n
+end
+print headroom
+.endc
+.end

@@ -1,0 +1,39 @@
+* Q-ccAmp half
+.subckt qcc_half vdd vss in_own in_other vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout
+
+* input select
+* Inputs stay below 0.45 V, so NMOS pass gates suffice.
+XMsel_own gate sel_own in_own vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XMsel_other gate sel_other in_other vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+
+* sampling capacitor reset
+* tau about 1 ns on Cs, well inside tick 0
+XMcs_reset cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* Min
+* Its well is tied to its source, so that the source acts through n*UT as the gate does.
+* W/L = 32 keeps Vcap,DC 0.17 V under vr at ss_cold and vcm 0.45 V. L = 0.25 rather than
+* minimum, because at 0.15 the drain conductance eats the gain.
+XMin drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+
+* transfer and output reset
+XMtransfer vout transfer_d drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XMout_reset vout out_reset_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+
+* Cs, 225 fF as four units for a common-centroid array
+XCs1 cs_top vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+XCs2 cs_top vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+XCs3 cs_top vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+XCs4 cs_top vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+
+* Cout
+* 40 fF, with the latch input, junctions and wiring about 60 fF on vout
+XCout vout vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+
+* estimated wire loads
+* The load on cs_top includes the well of Min, which the device model leaves out.
+Cw_cs cs_top vss 8f
+Cw_drain drain vss 1f
+Cw_gate gate vss 2f
+Cw_out vout vss 5f
+.ends qcc_half

@@ -1,0 +1,36 @@
+* rodqcc column comparator
+.include qcc_pair.spice
+.include sa_latch.spice
+.include sr_latch.spice
+.include phase_drivers.spice
+.include refgen.spice
+
+.subckt rodqcc vdd vss inp inn cs_reset out_reset transfer own_input latch out out_b
+
+* phase drivers
+Xdrivers vdd vss cs_reset out_reset transfer own_input latch
++ cs_reset_b out_reset_d transfer_d sel_own sel_other latch_b phase_drivers
+
+* reset level
+Xrefgen vdd vss vr refgen
+
+* preamp
+Xpreamp vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other
++ vout_p vout_n qcc_pair
+
+* decision
+Xlatch vdd vss vout_p vout_n latch_b set_b reset_b sa_latch
+Xoutput vdd vss set_b reset_b out out_b sr_latch
+
+* estimated wire loads
+* Each phase net runs the length of both halves.
+Cw_vr vr vss 10f
+Cw_cs_reset_b cs_reset_b vss 5f
+Cw_out_reset_d out_reset_d vss 5f
+Cw_transfer_d transfer_d vss 5f
+Cw_sel_own sel_own vss 8f
+Cw_sel_other sel_other vss 8f
+Cw_latch_b latch_b vss 5f
+Cw_set_b set_b vss 2f
+Cw_reset_b reset_b vss 2f
+.ends rodqcc

@@ -1,0 +1,49 @@
+// rodqcc phase sequencer
+
+`timescale 1ns/1ps
+
+module rodqcc_sequencer (
+    input  logic clk,
+    input  logic rst_n,
+    output logic cs_reset,
+    output logic out_reset,
+    output logic transfer,
+    output logic own_input,
+    output logic latch
+);
+
+    localparam logic [2:0] LAST_TICK = 3'd7;
+
+    logic [2:0] tick;
+    logic [2:0] next_tick;
+
+    assign next_tick = tick + 3'd1;
+
+    // Count ticks of one decision
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            tick <= LAST_TICK;
+        else
+            tick <= next_tick;
+    end
+
+    // Register the phases of the coming tick
+    // Decoding next_tick keeps every phase on a flip-flop output and aligned
+    // with the counter, so the phases need no extra cycle of latency.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cs_reset  <= 1'b0;
+            out_reset <= 1'b0;
+            transfer  <= 1'b0;
+            own_input <= 1'b0;
+            latch     <= 1'b0;
+        end else begin
+            cs_reset  <= (next_tick == 3'd0);
+            out_reset <= (next_tick <= 3'd2);
+            transfer  <= (next_tick >= 3'd1) && (next_tick <= 3'd6);
+            own_input <= (next_tick >= 3'd3) && (next_tick <= 3'd6);
+            latch     <= (next_tick == LAST_TICK);
+        end
+    end
+
+endmodule
