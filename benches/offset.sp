@@ -1,0 +1,95 @@
+* rodqcc offset bench
+.include ../circuits/rodqcc.spice
+.include sequencer_drive.inc
+.include trip_tracker.inc
+
+.param vdd=1.8 vcm=0.3
+.param release=1000n tick=6.25n
+.param searches=14 dithers=4
+.param first_tick={release + 3.125n}
+.param last_latch={first_tick + 7*tick + (searches + dithers)*50n}
+
+* supplies
+vdd vdd 0 {vdd}
+vdd_dig vdd_dig 0 {vdd}
+
+* phases
+xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive release_time={release}
+
+* input difference
+* The search starts at 16 mV steps, so it covers offsets up to 40 mV.
+xtracker out cs_reset diff 0 trip_tracker level={vdd} first={first_tick + 50n} period=50n
++ searches={searches} dithers={dithers} first_step=16m ratio=0.6 tick={tick}
+
+* inputs
+bsource_p source_p 0 v = {vcm} + 0.5*v(diff)
+bsource_n source_n 0 v = {vcm} - 0.5*v(diff)
+rsource_p source_p inp 10k
+rsource_n source_n inn 10k
+cline_p inp 0 0.5p
+cline_n inn 0 0.5p
+
+* comparator
+xdut vdd 0 inp inn cs_reset out_reset transfer own_input latch out out_b rodqcc
+cload out 0 20f
+cload_b out_b 0 20f
+
+.options reltol=1e-5 method=gear
+.tran 20p {last_latch + 8n} 0 200p
+
+.control
+save v(out) v(latch) v(vdd) v(out_reset) v(diff) v(xdut.vr) v(xdut.xpreamp.xhalf_p.cs_top) v(xdut.xpreamp.xhalf_n.cs_top)
+run
+
+* read each decision and the difference it saw
+* Decision k is read 5 ns after its latch rises, before the next update starts.
+let half = mean(v(vdd))/2
+let decisions = 19
+let decided = vector(decisions)
+let seen = vector(decisions)
+let k = 0
+while k lt decisions
+  let rise = k + 1
+  meas tran latch_time when v(latch)=$&half rise=$&rise
+  let sample_time = latch_time + 5e-9
+  meas tran out_level find v(out) at=$&sample_time
+  meas tran diff_level find v(diff) at=$&latch_time
+  let decided[k] = out_level gt half
+  let seen[k] = diff_level
+  echo decision $&k diff $&diff_level out $&out_level
+  let k = k + 1
+end
+
+* check that the last three decisions dither
+let last = decisions - 1
+let toggles = 0
+if decided[last] ne decided[last - 1]
+  let toggles = toggles + 1
+end
+if decided[last - 1] ne decided[last - 2]
+  let toggles = toggles + 1
+end
+
+* report the trip point
+* A search that did not converge prints no offset, and the measure on an
+* impossible level fails, which voids the run.
+if toggles eq 2
+  let offset = 1e3*(seen[last] + seen[last - 1])/2
+  print offset
+else
+  echo search did not converge
+  meas tran no_trip when v(out)=10
+end
+
+* headroom of the reset level
+meas tran soft_end when v(out_reset)=$&half fall=8
+meas tran vr_level find v(xdut.vr) at=$&soft_end
+meas tran vcap_p find v(xdut.xpreamp.xhalf_p.cs_top) at=$&soft_end
+meas tran vcap_n find v(xdut.xpreamp.xhalf_n.cs_top) at=$&soft_end
+let headroom = vr_level - vcap_p
+if vcap_n gt vcap_p
+  let headroom = vr_level - vcap_n
+end
+print headroom
+.endc
+.end

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading the specification, the
+architecture and the SKY130 model cards. Nothing was simulated in the review itself. Each
+finding below is a failing case that was worked through by hand, with the fix that went into
+the design and the test or run that now covers it. A second reading of the plan added the
+last two rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With Min's well at vdd the source acts through UT and the gate through n*UT, so the
+       gain falls by n (1.2 to 1.45). With 5 to 9 fF of junctions and wiring on vout left out,
+       the gain of 5 fell to 3.1 to 3.8, and the noise estimate rose to 310 to 345 uV.
+     - serious
+     - Min sits in an n-well of its own tied to its source. Cs over Cout is sized against all
+       capacitance on vout, the latch input included. Soft reset 2 ticks, amplify 4 (r = 2).
+     - Row ``gain`` at both window ends and every corner. Row ``noise``.
+   * - 2
+     - At ss_cold and vcm 0.55 V, Min needs a source-gate voltage near 0.87 V to end the soft
+       reset, so Vcap,DC sat above vr and the gain fell under 0.3.
+     - serious
+     - Window moved to 0.15 to 0.45 V. Min widened to W/L = 8/0.25 so that Vcap,DC stays
+       well under vr. Every bench prints the headroom vr - Vcap,DC.
+     - Row ``gain`` at ss_cold and vcm 0.45 V, with the recorded headroom in the datasheet.
+   * - 3
+     - The two Cs load vr like 110 kOhm. A divider tapped at 0.85 vdd with 57 to 64 kOhm
+       Thevenin resistance kept only 0.08 V of the 0.15 V headroom.
+     - serious
+     - Tap at 0.975 vdd with 9.75 kOhm Thevenin resistance and 6.4 pF of MIM decoupling,
+       designed for the loaded level.
+     - Rows ``gain`` and ``decisions`` at ss_cold and vcm 0.45 V, with the printed headroom.
+   * - 4
+     - With the well at vdd, a 30 mV ripple edge between the soft reset and the amplify phase
+       moved Min's threshold by 5 to 8 mV and the gain of that decision by 10 %, so the trip
+       point of a sample with latch offset moved by 1 mV.
+     - serious
+     - Well at the source. Only the Cs reset switch junction (about 2 fF on 225 fF) sees vdd.
+     - Row ``ripple_trip_shift``, with the ripple edge at the start of tick 3. The sweep of
+       the edge over all eight ticks is a make target outside CI.
+   * - 5
+     - The preamp inverts, so (vout_p - vout_n)/(inp - inn) reads about -4, and a latch wired
+       by habit inverts out.
+     - minor
+     - Gain defined as (vout_n - vout_p)/(inp - inn). out is 1 when inp is above inn.
+     - Row ``gain``. Row ``decisions`` checks out end to end.
+   * - 6
+     - Half a millivolt is about 0.05 fC on Cs, below ngspice's default charge tolerance of
+       10 fC.
+     - minor
+     - The gain bench runs with reltol 1e-5, chgtol 1e-18 and a 50 ps step limit.
+     - A recorded gain run with the tolerances tightened tenfold.
+   * - 7
+     - The runs started before vr had settled, so the first decisions and the power figure
+       held vr's charging.
+     - minor
+     - A lead-in of 1 us that no measure reads.
+     - Every bench.
+   * - 8
+     - Ripple states repeat every fourth decision, so a slow ramp stepped too coarsely.
+     - minor
+     - The trip point is searched without ripple, then for each of the four decision
+       positions in the ripple period, to 0.05 mV.
+     - Row ``ripple_trip_shift``.
+   * - 9
+     - Min's gate capacitance kicks both inputs by 15 to 25 mV at the start of the soft reset.
+       With unequal source impedances part of it stays as an offset.
+     - minor
+     - Min no wider than the soft reset needs. The kick is common mode for equal source
+       impedances.
+     - Not run yet: the decide bench with unequal source impedances is listed in
+       ``signoff/pending``.
+   * - 10
+     - A 5 us decide run held at most 99 valid decisions.
+     - minor
+     - 100 decisions are counted from the first latch after reset, in a run of 6.1 us.
+     - Rows ``function_tt`` and ``decisions``.
+   * - 11
+     - A phase-split input would let a user choose 4 soft-reset and 2 amplify ticks, where the
+       gain is 2.5 and the noise and offset rows are missed, while every row runs at the
+       default split.
+     - serious
+     - The sequencer has no split input. The timing is fixed at 2 soft-reset and 4 amplify
+       ticks.
+     - The sequencer's port list. Its self-checking bench, when built, checks the tick table.
+   * - 12
+     - Rows that the specification sets on the extracted layout run only in a configuration
+       of kind models, where the schematic stands in. 50 fF more on the drawn vout would take
+       the gain to 2.7 while the schematic still reads 4.5.
+     - serious
+     - qcc_pair and sa_latch get configurations of kind analog when they are drawn, and the
+       benches then simulate their extracted netlists.
+     - Listed in ``signoff/pending`` until the layout exists.

@@ -1,0 +1,61 @@
+# Design notes
+
+Each design failure met on the way, with its cause and its fix. Figures come from schematic
+simulations in ngspice with the SKY130 models.
+
+## Preamp
+
+**Gain of 2.8 at ss_cold and vcm 0.45 V.** The first Min was 4/0.5 um. At ss_cold its
+source-gate voltage at the end of the soft reset was 1.04 V, so Vcap,DC reached 1.49 V against
+an ideal vr of 1.54 V. The soft reset then barely moved Cs, and the gain fell from 5.3 to 2.8.
+Min was widened and shortened to 8/0.25 um (W/L 32), which put Vcap,DC at 1.37 V and the
+gain back to 4.3 in the same pair-only run.
+
+**Gain of 3.8 with minimum-length Min.** At L = 0.15 um the soft-reset level fell further, but
+Min's drain conductance and its larger overlap capacitance on the drain side took the gain
+down to 3.8 to 4.0. L = 0.25 um keeps the gain at 4.3 to 4.6 over the corners.
+
+## Reset level
+
+**Loaded vr at 0.89 vdd.** The first divider had 20 equal 20k units tapped at 0.95 vdd. With
+the real Cs resets (from Vcap,DC of about 0.96 V at vcm 0.15 V) vr averaged 1.60 V at tt, not
+1.71 V, because the two Cs load it like 110 kOhm against its 19 kOhm Thevenin resistance. The
+divider now has forty 10k units tapped at 0.975 vdd, which halves the Thevenin resistance and
+raises the unloaded level, for the same 4.4 uA.
+
+## StrongARM latch
+
+**Offset sigma of 11.9 mV.** The first cut had a 4 um tail, 4 um input pair and 2 um upper
+cross-coupled pair. With inputs near ground the input pair has a large overdrive and little gain
+before the upper pair turns on, so that pair's mismatch reached the input with a weight of
+0.94. A 2 um tail, 8 um input pair and 4 um upper pair cut the weight to 0.56 and the sigma to
+5.5 mV (20 samples at tt, vcm 0.15 V), for about 0.1 ns more delay.
+
+**Longer upper cross pair made it worse.** At L = 0.3 um its higher threshold turned the pair on
+after the input pair had entered triode. Its weight rose to 2.5 and the ss_cold decision took
+2.2 ns. The pair stays at minimum length.
+
+**Noise at the balanced operating point was meaningless.** A .noise run at the latch's balanced
+DC point gave 35 to 80 mV rms, because there the input pair sits in deep triode. The estimate
+now takes a snapshot of the integration phase, with the output and middle nodes held so that
+the input pair is in saturation.
+
+## Phase drivers
+
+**latch_b edge of 102 ps.** A single 1.0/2.0 um inverter was too slow on the falling edge that
+fires the latch. A 1.5/2.1 um inverter gives 71 ps at tt and 87 ps at ss_cold, with the input
+load still under 5 fF.
+
+## Sequencer and benches
+
+**Clock edges counted twice.** Icarus counts a 0-x-1 change as two rising edges, so the
+adc_bridge of the cosimulated sequencer has a single threshold at vdd/2.
+
+**A decide run took 50 minutes.** With chgtol = 1e-18 and a 50 ps step limit a 100-decision run
+at tt took about 50 minutes. The decide, delay, power and trip-point benches work with
+millivolt signals and run at reltol = 1e-5 with the default charge tolerance and a 200 ps step
+limit (about 5 minutes). Only the gain bench, at 0.5 mV, keeps chgtol = 1e-18.
+
+**No decision counted as correct.** In a .control block, `>` is output redirection, so
+`let decided = level > half` wrote a file and left `decided` at the level. Comparisons in the
+benches use `gt` and `lt`.
