@@ -60,21 +60,25 @@ while k lt decisions
   let k = k + 1
 end
 
-* check that the last three decisions dither
-let last = decisions - 1
-let toggles = 0
-if decided[last] ne decided[last - 1]
-  let toggles = toggles + 1
-end
-if decided[last - 1] ne decided[last - 2]
-  let toggles = toggles + 1
+* average the dither
+* The last four decisions are made at the final step. A trip point that was
+* reached gives both outcomes among them. The trip point itself moves by about
+* one final step from decision to decision, so the four differences are averaged.
+let first_dither = decisions - 4
+let highs = 0
+let total = 0
+let k = first_dither
+while k lt decisions
+  let highs = highs + decided[k]
+  let total = total + seen[k]
+  let k = k + 1
 end
 
 * report the trip point
-* A search that did not converge prints no offset, and the measure on an
-* impossible level fails, which voids the run.
-if toggles eq 2
-  let offset = 1e3*(seen[last] + seen[last - 1])/2
+* A search that did not reach the trip point prints no offset, and the measure
+* on an impossible level fails, which voids the run.
+if highs gt 0 and highs lt 4
+  let offset = 1e3*total/4
   print offset
 else
   echo search did not converge

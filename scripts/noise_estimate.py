@@ -16,7 +16,6 @@ SEQUENCER = os.path.join(ROOT, "build", "sequencer", "rodqcc_sequencer.vvp")
 
 RELEASE = 1e-6
 INPUT_STEP = 2e-3
-AMPLIFY_WINDOW = 25e-9
 FREQUENCY_START = 1e3
 FREQUENCY_STOP = 100e9
 NOISE_POINTS_PER_DECADE = 50
@@ -27,6 +26,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(" + NUMBER + r")\s*$")
 LOG_FAULTS = re.compile(r"error|failed|no such vector|not available|singular|timestep too small"
                         r"|aborted|unknown subckt|unable to find", re.IGNORECASE)
+LOG_NOTES = re.compile(r"^\s*Warning: (Dynamic )?gmin stepping failed|^\s*Warning: source stepping failed",
+                       re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -49,8 +50,9 @@ def ktc_noise(capacitance, kelvin, factor=1.0):
 def soft_reset_noise(sampling_capacitance, slope_factor, kelvin):
     """Input-referred soft-reset noise of the pair.
 
-    Each Cs keeps m*kT/(2*Cs), and each half carries half the differential gain,
-    so the pair refers m*kT/(4*Cs) to its input.
+    Each Cs keeps m*kT/(2*Cs) after the soft reset (charge-injection cell
+    dissertation, chapter 2, soft-reset noise analysis). Each half carries half
+    the differential gain, so the pair refers m*kT/(4*Cs) to its input.
     """
     return ktc_noise(sampling_capacitance, kelvin, slope_factor / 4)
 
@@ -144,7 +146,10 @@ def root_sum_square(terms):
 
 def check_log(text, returncode=0):
     """Raise NgspiceError on a nonzero exit or any error line in the log."""
-    faults = [line.strip() for line in text.splitlines() if LOG_FAULTS.search(line)]
+    # A failed gmin step is a note on the way to the operating point. If the point
+    # is not found at all, ngspice reports other errors.
+    faults = [line.strip() for line in text.splitlines()
+              if LOG_FAULTS.search(line) and not LOG_NOTES.search(line)]
     if returncode != 0 or faults:
         detail = "; ".join(faults[:5]) or f"exit code {returncode}"
         raise NgspiceError(detail)
@@ -365,9 +370,9 @@ def main():
 
     # integrate Min's channel noise over the amplify window
     middle = run_device(folder, "min_amplify", header, netlist, parameters, point["mid_bias"])
-    charge_held = math.sqrt(weighted_integral(middle["spectrum"], AMPLIFY_WINDOW))
-    charge_loop = math.sqrt(weighted_integral(middle["spectrum"], AMPLIFY_WINDOW,
-                                              loop_time=point["loop_time"]))
+    window = point["window"]
+    charge_held = math.sqrt(weighted_integral(middle["spectrum"], window))
+    charge_loop = math.sqrt(weighted_integral(middle["spectrum"], window, loop_time=point["loop_time"]))
     noise_min = math.sqrt(2) * charge_held / (point["cout"] * gain)
     noise_min_loop = math.sqrt(2) * charge_loop / (point["cout"] * gain)
     loop_time_op = point["cs"] / (middle["gm"] + middle["gds"])

@@ -176,7 +176,8 @@ def test_log_faults_raise(log, code):
 
 
 def test_clean_log_passes():
-    estimate.check_log("Circuit: * rodqcc noise estimate\nNo. of Data Rows : 61\ngain = 4.5\n", 0)
+    estimate.check_log("Circuit: * rodqcc noise estimate\nWarning: Dynamic gmin stepping failed\n"
+                       "No. of Data Rows : 61\ngain = 4.5\n", 0)
 
 
 # deck filling
