@@ -2,6 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 
+* top level and sequencer, filled from the project files
 @TOP@
 
 @DRIVE@
