@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/sequencer/rodqcc_sequencer.vvp
 PYTHON ?= python3
 
-.PHONY: all build decide test pytest signoff pending clean
+.PHONY: all build decide test pytest signoff pending tolerance clean
 
 all: build decide
 
@@ -34,6 +34,17 @@ signoff: build
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# gain with every tolerance tightened tenfold, outside CI
+tolerance: build
+	mkdir -p build/tolerance
+	sed -e 's/reltol=1e-5 chgtol=1e-18 method=gear/reltol=1e-6 chgtol=1e-19 method=gear minbreak=1e-15/' \
+	    -e 's/^\.tran 20p \(.*\) 0 50p$$/.tran 2p \1 0 5p/' \
+	    -e 's#\.\./circuits/#$(CURDIR)/circuits/#' -e 's#^\.include sequencer_drive#.include $(CURDIR)/benches/sequencer_drive#' \
+	    benches/gain.sp > build/tolerance/gain_tight.sp
+	sed -e '/^\[\[bench\]\]/,$$d' signoff/rodqcc.toml > build/tolerance/tight.toml
+	printf '[[bench]]\nname = "gain"\ndeck = "build/tolerance/gain_tight.sp"\nminutes = 120\n' >> build/tolerance/tight.toml
+	signoff sim build/tolerance/tight.toml gain --corner tt --at vcm=0.15
 
 clean:
 	rm -rf build

@@ -60,7 +60,7 @@ meas tran vr_level find v(xdut.vr) at=$&soft_end
 meas tran vcap_p find v(xdut.xpreamp.xhalf_p.cs_top) at=$&soft_end
 meas tran vcap_n find v(xdut.xpreamp.xhalf_n.cs_top) at=$&soft_end
 let headroom = vr_level - vcap_p
-if vcap_n > vcap_p
+if vcap_n gt vcap_p
   let headroom = vr_level - vcap_n
 end
 print headroom

@@ -43,6 +43,7 @@ run
 
 * read each decision and the difference it saw
 * Decision k is read 5 ns after its latch rises, before the next update starts.
+* The count must stay at searches + dithers + 1.
 let half = mean(v(vdd))/2
 let decisions = 19
 let decided = vector(decisions)
@@ -62,8 +63,8 @@ end
 
 * average the dither
 * The last four decisions are made at the final step. A trip point that was
-* reached gives both outcomes among them. The trip point itself moves by about
-* one final step from decision to decision, so the four differences are averaged.
+* reached gives both outcomes among them. Near the trip point a decision can
+* also depend on the one before, so the four differences are averaged.
 let first_dither = decisions - 4
 let highs = 0
 let total = 0

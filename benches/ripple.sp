@@ -40,9 +40,11 @@ xlow out cs_reset shift_low 0 trip_tracker level={vdd} first={ripple_start + 200
 + searches=12 dithers=4 first_step=4m ratio=0.6 tick={tick}
 
 * select the tracker of each decision
-* The selection changes 1 ns after the clock edge that raises latch, when the
-* inputs are already isolated from the preamp outputs. The input filter then
-* has 25 ns to settle before the soft reset ends.
+* The selection changes 1 ns after the clock edge that raises latch, the
+* earliest point at which the previous decision no longer sees its input. The
+* input filter then settles for about 3.5 time constants before the soft reset
+* ends, so about 3 % of the difference between two trackers leaks into the
+* next decision.
 vselect_rise select_rise 0 pulse(0 1 {ripple_start - tick + 1n} 0.5n 0.5n {50n - 0.5n} 200n)
 vselect_high select_high 0 pulse(0 1 {ripple_start + 50n - tick + 1n} 0.5n 0.5n {50n - 0.5n} 200n)
 vselect_fall select_fall 0 pulse(0 1 {ripple_start + 100n - tick + 1n} 0.5n 0.5n {50n - 0.5n} 200n)
@@ -72,6 +74,7 @@ run
 
 * read each decision and the difference it saw
 * Decision k is read 5 ns after its latch rises, before the next update starts.
+* The count must match the last decision of the low tracker.
 let half = mean(v(vdd_dig))/2
 let decisions = 88
 let decided = vector(decisions)

@@ -59,3 +59,14 @@ limit (about 5 minutes). Only the gain bench, at 0.5 mV, keeps chgtol = 1e-18.
 **No decision counted as correct.** In a .control block, `>` is output redirection, so
 `let decided = level > half` wrote a file and left `decided` at the level. Comparisons in the
 benches use `gt` and `lt`.
+
+**A converged search was voided.** The first offset bench required the last three decisions
+to alternate. Near the trip point the same difference can give either decision, by about
+20 uV of memory from the decision before, and one sample in about ten was voided. The bench
+now averages the differences of the last four decisions at the final step and requires both
+outcomes among them.
+
+**A search lost a decision after a large step.** The input filter (10 kOhm and 0.5 pF) does not
+settle fully within one tick after a 16 mV step, so a search that halved its step could not
+recover from one wrong decision. The step now shrinks by 0.6 a decision, so the later steps add
+up to 1.5 times the current one.
