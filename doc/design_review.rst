@@ -35,9 +35,10 @@ last two rows.
      - The two Cs load vr like 110 kOhm. A divider tapped at 0.85 vdd with 57 to 64 kOhm
        Thevenin resistance kept only 0.08 V of the 0.15 V headroom.
      - serious
-     - Tap at 0.975 vdd with 9.75 kOhm Thevenin resistance and 6.4 pF of MIM decoupling,
-       designed for the loaded level.
-     - Rows ``gain`` and ``decisions`` at ss_cold and vcm 0.45 V, with the printed headroom.
+     - Tap at 0.975 vdd with about 10 kOhm Thevenin resistance and 6.4 pF of MIM
+       decoupling, designed for the loaded level.
+     - Rows ``gain`` and ``decisions`` at ss_cold and vcm 0.45 V, with the printed headroom,
+       and the recorded gain run in the verification records.
    * - 4
      - With the well at vdd, a 30 mV ripple edge between the soft reset and the amplify phase
        moved Min's threshold by 5 to 8 mV and the gain of that decision by 10 %, so the trip
@@ -45,7 +46,7 @@ last two rows.
      - serious
      - Well at the source. Only the Cs reset switch junction (about 2 fF on 225 fF) sees vdd.
      - Row ``ripple_trip_shift``, with the ripple edge at the start of tick 3. The sweep of
-       the edge over all eight ticks is a make target outside CI.
+       the edge over all eight ticks is listed in ``signoff/pending``.
    * - 5
      - The preamp inverts, so (vout_p - vout_n)/(inp - inn) reads about -4, and a latch wired
        by habit inverts out.
@@ -57,7 +58,7 @@ last two rows.
        10 fC.
      - minor
      - The gain bench runs with reltol 1e-5, chgtol 1e-18 and a 50 ps step limit.
-     - A recorded gain run with the tolerances tightened tenfold.
+     - A recorded gain run with the tolerances tightened tenfold (``make tolerance``).
    * - 7
      - The runs started before vr had settled, so the first decisions and the power figure
        held vr's charging.

@@ -18,7 +18,32 @@ eight times the decision rate.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run of `signoff run signoff/rodqcc.toml` (the CI run of
+this revision, report in build/signoff/rodqcc/report.json). No block is drawn yet, so every
+figure is from the schematic, with estimated wire loads, even where the specification sets the
+row on the extracted layout. Each row gives the worst value over the corners and the input
+common-mode window ends (0.15 V and 0.45 V) that the row runs at.
+
+| Row | Specification | Worst | Where | Status |
+|---|---|---|---|---|
+| Correct decisions, +-2 mV alternating, typical corner | 100 of 100 | 100 | tt | met, schematic |
+| Correct decisions, +-2 mV alternating, every corner | 100 of 100 | 100 | tt, ss_cold, ff_hot | met, schematic |
+| Trip-point shift with 30 mV ripple on vdd | at most 1 mV | 0.033 mV | ff_hot, vcm 0.15 V | met, schematic, no mismatch |
+| Preamp gain | at least 3 V/V | 4.67 V/V | ss_cold, vcm 0.45 V | met, schematic |
+| Delay, latch to valid output at 1 mV | at most 3 ns | 1.07 ns | ss_cold | met, schematic |
+| Offset sigma, untrimmed, 30 samples | at most 6 mV | 1.12 mV | tt, vcm 0.15 V | met, schematic |
+| Input-referred noise, estimate | at most 400 uV | 232 uV | tt, vcm 0.15 V | met, schematic |
+| Noise, stretch goal | at most 300 uV | 232 uV | tt, vcm 0.15 V | met, schematic |
+| Power at 20 MS/s with the divider | at most 100 uW | 32.7 uW | tt, vcm 0.15 V | met, schematic |
+| Energy per decision, stretch goal | at most 1.5 pJ | 1.64 pJ | tt, vcm 0.15 V | missed, schematic |
+| Model against transistors on gain | within 10 % | | | not built |
+| Sequencer bench, reset test and OpenROAD flow | no failure, no negative slack | | | not built |
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the
+kT/C of the soft reset on Cs and of the Cout reset, Min's channel noise from .noise
+integrated over the amplify window, and the latch's .noise divided by the preamp gain. The
+verdict of that run is `SIGNOFF OPEN`: everything that failed is on the list in
+`signoff/pending`, which also names the parts of the specification that are not built yet.
 
 ## How it works
 
