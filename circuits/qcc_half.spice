@@ -12,7 +12,7 @@ XMcs_reset cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 
 * Min
 * Its well is tied to its source, so that the source acts through n*UT as the gate does.
-* W/L = 32 keeps Vcap,DC 0.17 V under vr at ss_cold and vcm 0.45 V. L = 0.25 rather than
+* W/L = 32 keeps Vcap,DC about 0.16 V under vr at ss_cold and vcm 0.45 V. L = 0.25 rather than
 * minimum, because at 0.15 the drain conductance eats the gain.
 XMin drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 

@@ -1,7 +1,10 @@
 # Design notes
 
 Each design failure met on the way, with its cause and its fix. Figures come from schematic
-simulations in ngspice with the SKY130 models.
+simulations in ngspice with the SKY130 models. Where a note names no bench, its figures come
+from a study deck of the block alone (the preamp pair with ideal phase sources, or the latch
+with a kit inverter on latch_b), which is not kept in the project. The later figures of the
+same blocks are those of the benches in the README.
 
 ## Preamp
 
