@@ -18,8 +18,9 @@ eight times the decision rate.
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/rodqcc.toml` (the CI run of
-this revision, report in build/signoff/rodqcc/report.json). No block is drawn yet, so every
+Every figure below comes from one whole run of `signoff run signoff/rodqcc.toml` (the run inside
+`bash .ci/run` on a clean clone, with the circuits and benches of this revision, report in
+build/signoff/rodqcc/report.json). No block is drawn yet, so every
 figure is from the schematic, with estimated wire loads, even where the specification sets the
 row on the extracted layout. Each row gives the worst value over the corners and the input
 common-mode window ends (0.15 V and 0.45 V) that the row runs at.

@@ -1,7 +1,8 @@
 # Run times
 
 These are the wall-clock times of the benches in one whole `signoff run signoff/rodqcc.toml`
-on 8 cores, the CI run of this revision, taken from the times of each run's deck and log in
+on 8 cores, inside `bash .ci/run` on a clean clone with the circuits and benches of this
+revision, taken from the times of each run's deck and log in
 build/signoff/rodqcc/spec. Every core was busy, so a run alone is somewhat faster. Every
 ngspice run uses one thread.
 
