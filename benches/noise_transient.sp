@@ -36,7 +36,7 @@ cload_b out_b 0 20f
 .tran 20p {first_latch + 55n} {release} 20p
 
 .control
-save v(vdd) v(xdut.out_reset_d) v(xdut.transfer_d) v(xdut.latch_b)
+save v(vdd) v(xdut.vr) v(xdut.out_reset_d) v(xdut.transfer_d) v(xdut.latch_b)
 save v(xdut.vout_p) v(xdut.vout_n) v(xdut.xlatch.mid_p) v(xdut.xlatch.mid_n)
 save v(xdut.xpreamp.xhalf_p.cs_top) v(xdut.xpreamp.xhalf_p.gate) v(xdut.xpreamp.xhalf_p.drain)
 save v(xdut.xpreamp.xhalf_n.cs_top) v(xdut.xpreamp.xhalf_n.gate) v(xdut.xpreamp.xhalf_n.drain)
@@ -99,6 +99,10 @@ while k lt 2
   let latch_time_$tag = latch_time
   let window_$tag = window
 
+  * sample the reset level at the end of the soft reset
+  meas tran soft_vr find v(xdut.vr) at=$&t_start
+  let soft_vr_$tag = soft_vr
+
   foreach side p n
     * take charge and steps over the inner window
     meas tran charge integ current_$side from=$&t_inner_start to=$&t_inner_end
@@ -139,7 +143,7 @@ end
 * report
 echo "results"
 foreach tag d0 d1
-  print vdiff_end_$tag common_end_$tag latch_time_$tag window_$tag
+  print vdiff_end_$tag common_end_$tag latch_time_$tag window_$tag soft_vr_$tag
   foreach side p n
     print charge_{$side}_$tag source_step_{$side}_$tag out_step_{$side}_$tag
     print soft_source_{$side}_$tag soft_gate_{$side}_$tag soft_drain_{$side}_$tag soft_current_{$side}_$tag

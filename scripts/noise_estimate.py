@@ -293,8 +293,13 @@ def run_transient(folder, header, netlist, vcm):
     loop = [abs(require(values, f"mid_current_{side}_{tag}") / require(values, f"current_slope_{side}_{tag}"))
             for side, tag in halves]
 
+    headroom = min(require(values, f"soft_vr_{tag}")
+                   - max(require(values, f"soft_source_p_{tag}"), require(values, f"soft_source_n_{tag}"))
+                   for tag in ("d0", "d1"))
+
     return {
         "gain": gain,
+        "headroom": headroom,
         "cs": sum(sampling) / len(sampling),
         "cout": sum(output) / len(output),
         "vcap_dc": mean("soft_source"),
@@ -413,6 +418,7 @@ def main():
     print(f"cout_ff = {point['cout']*1e15:.2f}")
     print(f"slope_factor = {slope_factor:.4f}")
     print(f"vcap_dc = {point['vcap_dc']:.4f}")
+    print(f"headroom = {point['headroom']:.4f}")
     print(f"loop_time_ns = {point['loop_time']*1e9:.2f}")
     print(f"loop_time_op_ns = {loop_time_op*1e9:.2f}")
     print(f"latch_time_ps = {latch_window*1e12:.1f}")
