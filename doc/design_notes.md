@@ -21,8 +21,8 @@ down to 3.8 to 4.0. L = 0.25 um keeps the gain at 4.3 to 4.6 over the corners.
 ## Reset level
 
 **Loaded vr at 0.89 vdd.** The first divider had 20 equal 20k units tapped at 0.95 vdd. With
-the real Cs resets (from Vcap,DC of about 0.96 V at vcm 0.15 V) vr averaged 1.60 V at tt, not
-1.71 V, because the two Cs load it like 110 kOhm against its 19 kOhm Thevenin resistance. The
+the real Cs resets (from Vcap,DC of about 0.96 V at vcm 0.15 V) vr sat at 1.60 V at tt, not
+1.71 V (`signoff sim signoff/rodqcc.toml power --corner tt --at vcm=0.15`), because the two Cs load it like 110 kOhm against its 19 kOhm Thevenin resistance. The
 divider now has forty 10k units tapped at 0.975 vdd, which halves the Thevenin resistance and
 raises the unloaded level, for the same 4.4 uA.
 
@@ -54,8 +54,8 @@ load still under 5 fF.
 **Clock edges counted twice.** Icarus counts a 0-x-1 change as two rising edges, so the
 adc_bridge of the cosimulated sequencer has a single threshold at vdd/2.
 
-**A decide run took 50 minutes.** With chgtol = 1e-18 and a 50 ps step limit a 100-decision run
-at tt took about 50 minutes. The decide, delay, power and trip-point benches work with
+**A decide run took 50 minutes.** With chgtol = 1e-18 and a 50 ps step limit, a 10-decision copy
+of the decide bench at tt took 304 s of CPU, so a 100-decision run would take about 50 minutes. The decide, delay, power and trip-point benches work with
 millivolt signals and run at reltol = 1e-5 with the default charge tolerance and a 200 ps step
 limit (about 5 minutes). Only the gain bench, at 0.5 mV, keeps chgtol = 1e-18.
 
