@@ -2,9 +2,12 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/sequencer/rodqcc_sequencer.vvp
+LAYOUT_CELLS := qcc_pair sa_latch
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all build decide test pytest signoff pending tolerance clean
+.PHONY: all build layout decide test pytest signoff pending tolerance clean
 
 all: build decide
 
@@ -15,17 +18,26 @@ $(SEQUENCER): rtl/rodqcc_sequencer.sv rtl/rodqcc_sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s rodqcc_sequencer_cosim -o $@ $^
 
+# draw the layouts with the kit's device generators
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	test -s $@
+
 # main job: decisions at the typical corner
-decide: build
+decide: build layout
 	signoff sim signoff/rodqcc.toml decide --corner tt
 
-test: build pytest signoff pending
+test: build layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: build
+signoff: build layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
