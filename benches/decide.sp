@@ -4,6 +4,7 @@
 
 .param vdd=1.8 vcm=0.3
 .param vstep=2m release=1000n tick=6.25n
+.param rsource_p=10k rsource_n=10k
 .param first_latch={release + 3.125n + 7*tick}
 
 * supplies
@@ -19,8 +20,8 @@ xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive
 * decision sees one sign from its reset to its latch.
 vsource_p source_p 0 pulse({vcm+vstep/2} {vcm-vstep/2} {first_latch+1n} 0.5n 0.5n {50n-0.5n} 100n)
 vsource_n source_n 0 pulse({vcm-vstep/2} {vcm+vstep/2} {first_latch+1n} 0.5n 0.5n {50n-0.5n} 100n)
-rsource_p source_p inp 10k
-rsource_n source_n inn 10k
+rsource_p source_p inp {rsource_p}
+rsource_n source_n inn {rsource_n}
 cline_p inp 0 0.5p
 cline_n inn 0 0.5p
 

@@ -6,6 +6,7 @@
 .param vdd=1.8 vcm=0.3
 .param release=1000n tick=6.25n
 .param searches=14 dithers=4
+.param rsource_p=10k rsource_n=10k
 .param first_tick={release + 3.125n}
 .param last_latch={first_tick + 7*tick + (searches + dithers)*50n}
 
@@ -24,8 +25,8 @@ xtracker out cs_reset diff 0 trip_tracker level={vdd} first={first_tick + 50n} p
 * inputs
 bsource_p source_p 0 v = {vcm} + 0.5*v(diff)
 bsource_n source_n 0 v = {vcm} - 0.5*v(diff)
-rsource_p source_p inp 10k
-rsource_n source_n inn 10k
+rsource_p source_p inp {rsource_p}
+rsource_n source_n inn {rsource_n}
 cline_p inp 0 0.5p
 cline_n inn 0 0.5p
 
