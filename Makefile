@@ -6,8 +6,10 @@ LAYOUT_CELLS := qcc_pair sa_latch
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+RECORDS := build/records
+CROSSINGS := slow_hot,fast_hot_low_supply,slow_fast_passives,fast_slow_passives
 
-.PHONY: all build layout decide test pytest signoff pending tolerance clean
+.PHONY: all build layout decide test pytest signoff pending tolerance vr-settling crossings clean
 
 all: build decide
 
@@ -50,13 +52,31 @@ pending:
 # gain with every tolerance tightened tenfold, outside CI
 tolerance: build
 	mkdir -p build/tolerance
-	sed -e 's/reltol=1e-5 chgtol=1e-18 method=gear/reltol=1e-6 chgtol=1e-19 method=gear minbreak=1e-15/' \
+	sed -e 's/reltol=1e-5 chgtol=1e-17 method=gear/reltol=1e-6 chgtol=1e-18 method=gear minbreak=1e-15/' \
 	    -e 's/^\.tran 20p \(.*\) 0 50p$$/.tran 2p \1 0 5p/' \
 	    -e 's#\.\./circuits/#$(CURDIR)/circuits/#' -e 's#^\.include sequencer_drive#.include $(CURDIR)/benches/sequencer_drive#' \
+	    -e 's#^\.include headroom#.include $(CURDIR)/benches/headroom#' \
 	    benches/gain.sp > build/tolerance/gain_tight.sp
 	sed -e '/^\[\[bench\]\]/,$$d' signoff/rodqcc.toml > build/tolerance/tight.toml
 	printf '[[bench]]\nname = "gain"\ndeck = "build/tolerance/gain_tight.sp"\nminutes = 120\n' >> build/tolerance/tight.toml
 	signoff sim build/tolerance/tight.toml gain --corner tt --at vcm=0.15
+
+# settling of vr from the release of reset, outside CI
+vr-settling: build layout
+	mkdir -p $(RECORDS)
+	cat signoff/rodqcc.toml records/vr_settling.toml > $(RECORDS)/vr_settling.toml
+	signoff sim $(RECORDS)/vr_settling.toml vr_settling --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  --out $(RECORDS)/vr_settling
+
+# shortest bench of each drawn block at the crossings of the ranges, outside CI
+crossings: build layout
+	mkdir -p $(RECORDS)
+	cat signoff/qcc_pair.toml records/crossing_corners.toml > $(RECORDS)/crossings_qcc_pair.toml
+	cat signoff/sa_latch.toml records/crossing_corners.toml > $(RECORDS)/crossings_sa_latch.toml
+	signoff sim $(RECORDS)/crossings_qcc_pair.toml gain --corner $(CROSSINGS) --at vcm=0.15,0.45 \
+	  --out $(RECORDS)/crossings_qcc_pair
+	signoff sim $(RECORDS)/crossings_sa_latch.toml delay --corner $(CROSSINGS) --at vcm=0.15,0.45 \
+	  --out $(RECORDS)/crossings_sa_latch
 
 clean:
 	rm -rf build

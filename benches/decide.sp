@@ -3,9 +3,10 @@
 .include sequencer_drive.inc
 
 .param vdd=1.8 vcm=0.3
-.param vstep=2m release=1000n tick=6.25n
+.param vstep=2m release=50n lead=6 tick=6.25n
 .param rsource_p=10k rsource_n=10k
-.param first_latch={release + 3.125n + 7*tick}
+.param first_latch={release + 3.125n + 7*tick + lead*50n}
+.csparam lead={lead}
 
 * supplies
 * The sequencer and its buffers run from their own supply, as they do in the column.
@@ -13,6 +14,8 @@ vdd vdd 0 {vdd}
 vdd_dig vdd_dig 0 {vdd}
 
 * phases
+* The sequencer leaves reset early and the comparator runs through a lead-in of
+* lead decisions, in which vr settles to its loaded periodic level.
 xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive release_time={release}
 
 * inputs
@@ -43,7 +46,8 @@ let half = mean(v(vdd))/2
 let k = 1
 let correct = 0
 while k <= 100
-  meas tran latch_time when v(latch)=$&half rise=$&k
+  let rise = lead + k
+  meas tran latch_time when v(latch)=$&half rise=$&rise
   let sample_time = latch_time + 25e-9
   meas tran out_level find v(out) at=$&sample_time
   let expected = 1 - (k - 1 - 2*floor((k - 1)/2))
@@ -56,14 +60,7 @@ end
 print correct
 
 * headroom of the reset level
-meas tran soft_end when v(out_reset)=$&half fall=8
-meas tran vr_level find v(xdut.vr) at=$&soft_end
-meas tran vcap_p find v(xdut.xpreamp.xhalf_p.cs_top) at=$&soft_end
-meas tran vcap_n find v(xdut.xpreamp.xhalf_n.cs_top) at=$&soft_end
-let headroom = vr_level - vcap_p
-if vcap_n gt vcap_p
-  let headroom = vr_level - vcap_n
-end
-print headroom
+let headroom_reset = lead + 8
+.include headroom.inc
 .endc
 .end

@@ -3,14 +3,17 @@
 .include sequencer_drive.inc
 
 .param vdd=1.8 vcm=0.3
-.param release=1000n tick=6.25n
-.param first_latch={release + 3.125n + 7*tick}
+.param release=50n lead=6 tick=6.25n
+.param first_latch={release + 3.125n + 7*tick + lead*50n}
+.csparam lead={lead}
 
 * supplies
 vdd vdd 0 {vdd}
 vdd_dig vdd_dig 0 {vdd}
 
 * phases
+* The sequencer leaves reset early and the comparator runs through a lead-in of
+* lead decisions, in which vr settles to its loaded periodic level.
 xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive release_time={release}
 
 * inputs
@@ -32,7 +35,7 @@ cload out 0 20f
 cload_b out_b 0 20f
 
 * Half a millivolt is about 0.05 fC on Cs, so the charge tolerance is far below the default.
-.options reltol=1e-5 chgtol=1e-18 method=gear
+.options reltol=1e-5 chgtol=1e-17 method=gear
 .tran 20p {first_latch + 160n} 0 50p
 
 .control
@@ -46,7 +49,8 @@ let k = 1
 let swing = vector(4)
 let difference = vector(4)
 while k le 4
-  meas tran latch_time when v(latch)=$&half rise=$&k
+  let rise = lead + k
+  meas tran latch_time when v(latch)=$&half rise=$&rise
   meas tran out_p find v(xdut.vout_p) at=$&latch_time
   meas tran out_n find v(xdut.vout_n) at=$&latch_time
   meas tran in_p find v(inp) at=$&latch_time
@@ -69,14 +73,7 @@ let output_common_mode = (out_p + out_n)/2
 print output_common_mode
 
 * headroom of the reset level
-meas tran soft_end when v(out_reset)=$&half fall=3
-meas tran vr_level find v(xdut.vr) at=$&soft_end
-meas tran vcap_p find v(xdut.xpreamp.xhalf_p.cs_top) at=$&soft_end
-meas tran vcap_n find v(xdut.xpreamp.xhalf_n.cs_top) at=$&soft_end
-let headroom = vr_level - vcap_p
-if vcap_n gt vcap_p
-  let headroom = vr_level - vcap_n
-end
-print headroom
+let headroom_reset = lead + 3
+.include headroom.inc
 .endc
 .end

@@ -7,8 +7,8 @@ vsource source 0 dc @SOURCE@
 vgate gate 0 dc @GATE@ ac 1
 vdrain drain_bias 0 dc @DRAIN@
 
-* Min, well on its source as in the preamp
-xmin drain gate source source sky130_fd_pr__pfet_01v8 @PARAMETERS@
+* Min, well on its source as in the preamp, one line a finger
+@FINGERS@
 
 * drain current out through a noiseless CCVS, 1 V per A
 vsense drain drain_bias 0
@@ -16,11 +16,10 @@ hsense sense 0 vsense 1
 
 .control
 op
-let current = @m.xmin.msky130_fd_pr__pfet_01v8[id]
-let gm = @m.xmin.msky130_fd_pr__pfet_01v8[gm]
-let gds = @m.xmin.msky130_fd_pr__pfet_01v8[gds]
-let gmbs = @m.xmin.msky130_fd_pr__pfet_01v8[gmbs]
-print current gm gds gmbs
+let current = @CURRENT@
+let gm = @GM@
+let gds = @GDS@
+print current gm gds
 noise v(sense) vgate dec @POINTS@ @FSTART@ @FSTOP@
 setplot noise1
 wrdata @SPECTRUM@ onoise_spectrum

@@ -7,14 +7,15 @@
 
 @DRIVE@
 
-.param vstep=2m release=@RELEASE@ tick=6.25n
-.param first_latch={release + 3.125n + 7*tick}
+.param vstep=2m release=@RELEASE@ lead=@LEAD@ tick=6.25n
+.param first_latch={release + 3.125n + 7*tick + lead*50n}
 
 * supplies
 vdd vdd 0 {vdd}
 vdd_dig vdd_dig 0 {vdd}
 
 * phases
+* The comparator runs through a lead-in of lead decisions, in which vr settles.
 xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive release_time={release}
 
 * inputs
@@ -32,27 +33,18 @@ xdut vdd 0 inp inn cs_reset out_reset transfer own_input latch out out_b rodqcc
 cload out 0 20f
 cload_b out_b 0 20f
 
-.options reltol=1e-5 chgtol=1e-18 method=gear
-.tran 20p {first_latch + 55n} {release} 20p
+.options reltol=1e-5 chgtol=1e-17 method=gear
+.tran 20p {first_latch + 55n} {release + lead*50n} 20p
 
 .control
 save v(vdd) v(xdut.vr) v(xdut.out_reset_d) v(xdut.transfer_d) v(xdut.latch_b)
 save v(xdut.vout_p) v(xdut.vout_n) v(xdut.xlatch.mid_p) v(xdut.xlatch.mid_n)
-save v(xdut.xpreamp.xhalf_p.cs_top) v(xdut.xpreamp.xhalf_p.gate) v(xdut.xpreamp.xhalf_p.drain)
-save v(xdut.xpreamp.xhalf_n.cs_top) v(xdut.xpreamp.xhalf_n.gate) v(xdut.xpreamp.xhalf_n.drain)
-save @m.xdut.xpreamp.xhalf_p.xmin.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xpreamp.xhalf_n.xmin.msky130_fd_pr__pfet_01v8[id]
+@SAVE_MIN@
 run
 
 * name the probed nets
 let half = mean(v(vdd))/2
-let current_p = @m.xdut.xpreamp.xhalf_p.xmin.msky130_fd_pr__pfet_01v8[id]
-let current_n = @m.xdut.xpreamp.xhalf_n.xmin.msky130_fd_pr__pfet_01v8[id]
-foreach side p n
-  let source_$side = v(xdut.xpreamp.xhalf_{$side}.cs_top)
-  let gate_$side = v(xdut.xpreamp.xhalf_{$side}.gate)
-  let drain_$side = v(xdut.xpreamp.xhalf_{$side}.drain)
-end
+@NAME_MIN@
 let out_p = v(xdut.vout_p)
 let out_n = v(xdut.vout_n)
 let vdiff = out_n - out_p
@@ -62,7 +54,7 @@ let common = (out_p + out_n)/2
 let k = 0
 while k lt 2
   set tag = "d$&k"
-  let search_from = @RELEASE@ + k*50e-9 + 10e-9
+  let search_from = @RELEASE@ + (@LEAD@ + k)*50e-9 + 10e-9
 
   * find the amplify window
   meas tran t_start when v(xdut.out_reset_d)=$&half fall=1 td=$&search_from

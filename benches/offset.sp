@@ -4,10 +4,11 @@
 .include trip_tracker.inc
 
 .param vdd=1.8 vcm=0.3
-.param release=1000n tick=6.25n
+.param release=50n lead=6 tick=6.25n
 .param searches=14 dithers=4
 .param rsource_p=10k rsource_n=10k
-.param first_tick={release + 3.125n}
+.param first_tick={release + 3.125n + lead*50n}
+.csparam lead={lead}
 .param last_latch={first_tick + 7*tick + (searches + dithers)*50n}
 
 * supplies
@@ -15,6 +16,8 @@ vdd vdd 0 {vdd}
 vdd_dig vdd_dig 0 {vdd}
 
 * phases
+* The sequencer leaves reset early and the comparator runs through a lead-in of
+* lead decisions, in which vr settles to its loaded periodic level.
 xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive release_time={release}
 
 * input difference
@@ -51,7 +54,7 @@ let decided = vector(decisions)
 let seen = vector(decisions)
 let k = 0
 while k lt decisions
-  let rise = k + 1
+  let rise = lead + k + 1
   meas tran latch_time when v(latch)=$&half rise=$&rise
   let sample_time = latch_time + 5e-9
   meas tran out_level find v(out) at=$&sample_time
@@ -88,14 +91,7 @@ else
 end
 
 * headroom of the reset level
-meas tran soft_end when v(out_reset)=$&half fall=8
-meas tran vr_level find v(xdut.vr) at=$&soft_end
-meas tran vcap_p find v(xdut.xpreamp.xhalf_p.cs_top) at=$&soft_end
-meas tran vcap_n find v(xdut.xpreamp.xhalf_n.cs_top) at=$&soft_end
-let headroom = vr_level - vcap_p
-if vcap_n gt vcap_p
-  let headroom = vr_level - vcap_n
-end
-print headroom
+let headroom_reset = lead + 8
+.include headroom.inc
 .endc
 .end

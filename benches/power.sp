@@ -3,8 +3,9 @@
 .include sequencer_drive.inc
 
 .param vdd=1.8 vcm=0.3
-.param vstep=2m release=1000n tick=6.25n
-.param first_latch={release + 3.125n + 7*tick}
+.param vstep=2m release=50n lead=6 tick=6.25n
+.param first_latch={release + 3.125n + 7*tick + lead*50n}
+.csparam lead={lead}
 
 * supplies
 * Only the comparator's own supply is measured. The sequencer and its buffers are shared by the column array.
@@ -12,6 +13,8 @@ vdd vdd 0 {vdd}
 vdd_dig vdd_dig 0 {vdd}
 
 * phases
+* The sequencer leaves reset early and the comparator runs through a lead-in of
+* lead decisions, in which vr settles to its loaded periodic level.
 xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive release_time={release}
 
 * inputs
@@ -38,22 +41,17 @@ run
 * average over eight whole decisions
 let half = mean(v(vdd))/2
 let supply = mean(v(vdd))
-meas tran start when v(latch)=$&half rise=1
-meas tran stop when v(latch)=$&half rise=9
+let first = lead + 1
+let last = lead + 9
+meas tran start when v(latch)=$&half rise=$&first
+meas tran stop when v(latch)=$&half rise=$&last
 meas tran current avg i(vdd) from=$&start to=$&stop
 let power = -current*supply*1e6
 let energy = power*50e-9*1e6
 print power energy
 
 * headroom of the reset level
-meas tran soft_end when v(out_reset)=$&half fall=4
-meas tran vr_level find v(xdut.vr) at=$&soft_end
-meas tran vcap_p find v(xdut.xpreamp.xhalf_p.cs_top) at=$&soft_end
-meas tran vcap_n find v(xdut.xpreamp.xhalf_n.cs_top) at=$&soft_end
-let headroom = vr_level - vcap_p
-if vcap_n gt vcap_p
-  let headroom = vr_level - vcap_n
-end
-print headroom
+let headroom_reset = lead + 4
+.include headroom.inc
 .endc
 .end

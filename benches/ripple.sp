@@ -5,8 +5,9 @@
 
 .param vdd=1.8 vcm=0.3
 .param ripple=30m ripple_tick=3
-.param release=1000n tick=6.25n
-.param first_tick={release + 3.125n}
+.param release=50n lead=6 tick=6.25n
+.param first_tick={release + 3.125n + lead*50n}
+.csparam lead={lead}
 .param ripple_start={first_tick + 20*50n}
 .param last_latch={first_tick + 7*tick + 87*50n}
 
@@ -19,6 +20,8 @@ vripple vdd ripple_base pulse(0 {ripple} {ripple_start + ripple_tick*tick} 1n 1n
 vdd_dig vdd_dig 0 {vdd}
 
 * phases
+* The sequencer leaves reset early and the comparator runs through a lead-in of
+* lead decisions, in which vr settles to its loaded periodic level.
 xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive release_time={release}
 
 * trip point without ripple
@@ -81,7 +84,7 @@ let decided = vector(decisions)
 let seen = vector(decisions)
 let k = 0
 while k lt decisions
-  let rise = k + 1
+  let rise = lead + k + 1
   meas tran latch_time when v(latch)=$&half rise=$&rise
   let sample_time = latch_time + 5e-9
   meas tran out_level find v(out) at=$&sample_time
@@ -152,14 +155,7 @@ else
 end
 
 * headroom of the reset level
-meas tran soft_end when v(out_reset)=$&half fall=8
-meas tran vr_level find v(xdut.vr) at=$&soft_end
-meas tran vcap_p find v(xdut.xpreamp.xhalf_p.cs_top) at=$&soft_end
-meas tran vcap_n find v(xdut.xpreamp.xhalf_n.cs_top) at=$&soft_end
-let headroom = vr_level - vcap_p
-if vcap_n gt vcap_p
-  let headroom = vr_level - vcap_n
-end
-print headroom
+let headroom_reset = lead + 8
+.include headroom.inc
 .endc
 .end

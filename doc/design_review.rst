@@ -100,3 +100,83 @@ last two rows.
      - qcc_pair and sa_latch get configurations of kind analog when they are drawn, and the
        benches then simulate their extracted netlists.
      - Listed in ``signoff/pending`` until the layout exists.
+
+Review of the first cut
+-----------------------
+
+The landed circuit was read as netlists and waveforms (the gain bench at ss_cold and vcm
+0.45 V with every phase, gate, cs_top and vout saved), and a second reading of the
+specification, the plan and the landed circuits and benches worked four more cases by hand.
+These rows follow the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At the latch edge, ss_cold and vcm 0.45 V, vout_p and vout_n both jump by about 70 mV
+       on about 60 fF, because the StrongARM kicks back onto the floating preamp outputs. Any
+       asymmetry of the drawn vout nets or of the latch input pair turns part of it into
+       offset.
+     - minor
+     - The vout nets, the latch input pair and its inner nodes are drawn mirror-symmetric.
+     - Extracted capacitance of each symmetric net pair in the verification records. Row
+       ``offset`` on the extracted core.
+   * - 14
+     - The noise estimate found Min by its instance name, which an extracted netlist
+       renumbers, so the estimate would stop once qcc_pair is drawn.
+     - minor
+     - Min is found by its connections: the only PMOS of the pair whose well is tied to
+       its own source. The halves are told apart by the sel_own switch that reaches inp.
+     - Unit tests on a schematic and an extracted-style netlist. Row ``noise`` on the
+       extracted core.
+   * - 15
+     - Extracted runs and two configurations of kind analog add to a CI run of 16.5 to
+       34.6 minutes.
+     - minor
+     - The lead-in is sized to vr's settling, shown by a recorded run, and each planted
+       fault runs on the shortest bench that catches it.
+     - The run times in ``doc/run_times.md``.
+   * - 16
+     - The gain margin at ss_cold and vcm 0.45 V is the smallest. The gain of 4.67 rests on
+       about 60 fF on vout, and 33 fF more of drawn wiring would take it to 3.
+     - serious
+     - vout's drawn wiring is kept short, and its extracted capacitance is reported.
+     - Rows ``gain`` of rodqcc and qcc_pair on the extracted pair.
+   * - 17
+     - The planted gain fault patched only the schematic. Once the extracted pair is
+       simulated, it changes nothing or breaks the layout match, which is a crash and not a
+       catch.
+     - serious
+     - The fault patches the layout script and the schematic together, and its build step
+       redraws the layout.
+     - The fault ``cout_side_doubled`` of the qcc_pair configuration.
+   * - 18
+     - The ideal gain formula with the drawn Cs and vout's capacitance reads 12 to 16 % above
+       the 4.67 measured at ss_cold and 0.45 V, because drain feedback and the real phase
+       edges are missing from it, so a model built on it misses the 10 % agreement.
+     - serious
+     - The model also fits the charge that one half delivers per millivolt of gate step into
+       a vout held at two levels, and the phase edges, from block runs, never from the gain.
+     - Row ``model_gain``, when the model is built (listed in ``signoff/pending``).
+   * - 19
+     - The sequencer left reset only at 1 us, so no Cs was reset during the lead-in and vr
+       sat unloaded at 0.975 vdd. It then drooped tens of millivolts with a 60 ns time
+       constant while the gain, power and noise benches read their first decisions.
+     - serious
+     - The sequencer leaves reset at 50 ns and the comparator runs a lead-in of six
+       decisions, after which vr lies within 1 mV of its loaded periodic level.
+     - The recorded settling run in the verification records. Every bench.
+   * - 20
+     - The soft-reset fall of cs_top (0.16 V at ss_cold and 0.45 V, about 1.2 V at ff_hot and
+       0.15 V) kicks the inputs through Min's gate capacitance. With 10 kOhm on one input and
+       1 kOhm on the other, part of the kick stays as offset.
+     - serious
+     - Up to three recorded attempts to cut the shift in the circuit before qcc_half is
+       drawn.
+     - The unequal-source records in the verification records.

@@ -14,7 +14,8 @@ ELECTRON_CHARGE = 1.602176634e-19
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SEQUENCER = os.path.join(ROOT, "build", "sequencer", "rodqcc_sequencer.vvp")
 
-RELEASE = 1e-6
+RELEASE = 50e-9
+LEAD_DECISIONS = 6
 INPUT_STEP = 2e-3
 FREQUENCY_START = 1e3
 FREQUENCY_STOP = 100e9
@@ -211,20 +212,191 @@ def parse_spectrum(text, square=True):
     return sorted(points)
 
 
-def device_parameters(netlist_text, name="XMin", model="sky130_fd_pr__pfet_01v8"):
-    """Instance parameters of Min, as a dict that must hold w and l."""
-    for line in netlist_text.splitlines():
-        fields = line.split()
-        if not fields or fields[0].lower() != name.lower() or model not in fields:
+PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
+PREAMP = "qcc_pair"
+PREAMP_PORTS = ("vdd", "vss", "inp", "inn", "vr", "cs_reset_b", "out_reset_d", "transfer_d",
+                "sel_own", "sel_other", "vout_p", "vout_n")
+
+
+def netlist_lines(text):
+    """Logical lines of a SPICE netlist, continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
             continue
-        parameters = {}
-        for field in fields[fields.index(model) + 1:]:
-            key, separator, value = field.partition("=")
-            if separator:
-                parameters[key.lower()] = value
-        if "w" in parameters and "l" in parameters:
-            return parameters
-    raise NgspiceError(f"no {name} line with w and l in the netlist")
+        if stripped.startswith("+"):
+            if not lines:
+                raise NgspiceError(f"continuation without a line: {stripped}")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def parse_subcircuits(text):
+    """Subcircuits as {name: (ports, instances)}, each instance (name, nodes, cell, parameters)."""
+    subcircuits = {}
+    current = None
+    for line in netlist_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if len(fields) < 2:
+                raise NgspiceError(f"unnamed subcircuit: {line}")
+            ports = [field.lower() for field in fields[2:] if "=" not in field]
+            current = (fields[1].lower(), ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NgspiceError(f".ends without .subckt: {line}")
+            subcircuits[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            positional = [field for field in fields[1:] if "=" not in field]
+            if len(positional) < 2:
+                raise NgspiceError(f"instance without nodes: {line}")
+            parameters = {}
+            for field in fields[1:]:
+                key, separator, value = field.partition("=")
+                if separator:
+                    parameters[key.lower()] = value
+            current[2].append((keyword, [node.lower() for node in positional[:-1]],
+                               positional[-1].lower(), parameters))
+    if current is not None:
+        raise NgspiceError(f"subcircuit {current[0]} has no .ends")
+    return subcircuits
+
+
+def flatten(subcircuits, top):
+    """Primitive instances below top, with their paths and nets named as ngspice names them.
+
+    Nets of the top cell keep their names. An inner net of instance x1 becomes
+    x1.net, the name that ngspice probes.
+    """
+    if top not in subcircuits:
+        raise NgspiceError(f"no subcircuit {top} in the netlist")
+    devices = []
+
+    def expand(cell, prefix, mapping, depth):
+        if depth > 20:
+            raise NgspiceError(f"subcircuit {cell} nests too deep")
+        ports, instances = subcircuits[cell]
+        for name, nodes, child, parameters in instances:
+            nets = [mapping.get(node, prefix + node) for node in nodes]
+            if child in subcircuits:
+                child_ports = subcircuits[child][0]
+                if len(child_ports) != len(nets):
+                    raise NgspiceError(f"{prefix}{name} has {len(nets)} nodes for {child}'s {len(child_ports)} ports")
+                expand(child, f"{prefix}{name}.", dict(zip(child_ports, nets)), depth + 1)
+            else:
+                devices.append((prefix + name, nets, child, parameters))
+
+    expand(top, "", {port: port for port in subcircuits[top][0]}, 0)
+    return devices
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, such as 650000u or 4."""
+    match = re.fullmatch(r"(" + NUMBER + r")(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise NgspiceError(f"not a number: {text}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+             "g": 1e9, "t": 1e12, None: 1.0}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def find_input_devices(netlist_text):
+    """Min's fingers of each preamp half, found by their connections.
+
+    Min is the only PMOS of the pair whose well is tied to one of its own
+    diffusions (cs_top) rather than to vdd, so the search holds for the schematic
+    and for an extracted netlist, whose devices are renumbered. A half is the
+    positive one when its Min gate reaches inp through a switch gated by sel_own.
+    Returns {"p": half, "n": half}, each half a dict with the nets source, gate
+    and drain and the list fingers of (path, parameters).
+    """
+    subcircuits = parse_subcircuits(netlist_text)
+    if PREAMP not in subcircuits:
+        raise NgspiceError(f"no subcircuit {PREAMP} in the netlist")
+    ports = dict(zip(PREAMP_PORTS, subcircuits[PREAMP][0]))
+    if len(ports) != len(PREAMP_PORTS):
+        raise NgspiceError(f"{PREAMP} has {len(subcircuits[PREAMP][0])} ports, not {len(PREAMP_PORTS)}")
+    devices = flatten(subcircuits, PREAMP)
+
+    groups = {}
+    for path, nets, cell, parameters in devices:
+        if cell != PFET or len(nets) != 4:
+            continue
+        drain, gate, source, body = nets
+        if body == ports["vdd"] or body not in (drain, source):
+            continue
+        if drain == body:
+            drain, source = source, drain
+        if "w" not in parameters or "l" not in parameters:
+            raise NgspiceError(f"input device {path} has no w or l")
+        group = groups.setdefault(source, {"source": source, "gate": gate, "drain": drain, "fingers": []})
+        if (group["gate"], group["drain"]) != (gate, drain):
+            raise NgspiceError(f"fingers on {source} do not share gate and drain")
+        group["fingers"].append((path, parameters))
+    if len(groups) != 2:
+        raise NgspiceError(f"found {len(groups)} input devices with their well on a diffusion, not 2")
+
+    halves = {}
+    for group in groups.values():
+        for path, nets, cell, parameters in devices:
+            if cell != NFET or len(nets) != 4 or nets[1] != ports["sel_own"]:
+                continue
+            if {nets[0], nets[2]} == {group["gate"], ports["inp"]}:
+                side = "p"
+            elif {nets[0], nets[2]} == {group["gate"], ports["inn"]}:
+                side = "n"
+            else:
+                continue
+            if side in halves:
+                raise NgspiceError(f"two input devices reach {side} through sel_own")
+            halves[side] = group
+    if set(halves) != {"p", "n"}:
+        raise NgspiceError("cannot tell the halves apart: no sel_own switch from Min's gate to inp and inn")
+    return halves
+
+
+def total_width(half):
+    return sum(spice_number(parameters["w"]) for _, parameters in half["fingers"])
+
+
+def device_probe(path, quantity):
+    return f"@m.{path}.m{PFET}[{quantity}]"
+
+
+def probe_sum(paths, quantity):
+    return " + ".join(device_probe(path, quantity) for path in paths)
+
+
+def transient_probes(halves, instance="xdut.xpreamp"):
+    """Save and naming lines of the transient deck for Min's nets and currents."""
+    save = []
+    name = []
+    for side in ("p", "n"):
+        half = halves[side]
+        paths = [f"{instance}.{path}" for path, _ in half["fingers"]]
+        nets = {role: f"v({instance}.{half[role]})" for role in ("source", "gate", "drain")}
+        save.append("save " + " ".join(nets.values()))
+        save.append("save " + " ".join(device_probe(path, "id") for path in paths))
+        name.append(f"let current_{side} = {probe_sum(paths, 'id')}")
+        for role, vector in nets.items():
+            name.append(f"let {role}_{side} = {vector}")
+    return "\n".join(save), "\n".join(name)
+
+
+def device_fingers(half):
+    """Instance lines of the device deck, one a finger of Min, with its own parameters."""
+    lines = []
+    for index, (_, parameters) in enumerate(half["fingers"]):
+        values = " ".join(f"{key}={value}" for key, value in parameters.items())
+        lines.append(f"xmin{index} drain gate source source {PFET} {values}")
+    paths = [f"xmin{index}" for index in range(len(lines))]
+    return "\n".join(lines), {quantity: probe_sum(paths, quantity) for quantity in ("id", "gm", "gds")}
 
 
 # decks
@@ -271,13 +443,15 @@ def run_ngspice(folder, name, deck):
 
 # steps
 
-def run_transient(folder, header, netlist, vcm):
+def run_transient(folder, header, netlist, halves, vcm):
     if not os.path.exists(SEQUENCER):
         raise NgspiceError(f"sequencer not built: {SEQUENCER}")
     drive = read(os.path.join(ROOT, "benches", "sequencer_drive.inc")).replace("$ROOT", ROOT)
+    save_min, name_min = transient_probes(halves)
     deck = fill(read(os.path.join(ROOT, "benches", "noise_transient.sp")),
                 header=header, netlist=netlist, top=top_level_subcircuit(),
-                drive=drive, vcm=vcm, release=RELEASE)
+                drive=drive, vcm=vcm, release=RELEASE, lead=LEAD_DECISIONS,
+                save_min=save_min, name_min=name_min)
     values = parse_values(run_ngspice(folder, "transient", deck), after="results")
 
     gain = (require(values, "vdiff_end_d0") - require(values, "vdiff_end_d1")) / (2 * INPUT_STEP)
@@ -314,12 +488,13 @@ def run_transient(folder, header, netlist, vcm):
     }
 
 
-def run_device(folder, name, header, netlist, parameters, bias):
+def run_device(folder, name, header, netlist, half, bias):
     source, gate, drain = bias
     spectrum_path = os.path.join(folder, name + ".dat")
+    fingers, probes = device_fingers(half)
     deck = fill(read(os.path.join(ROOT, "benches", "noise_device.sp")),
-                header=header, netlist=netlist,
-                parameters=" ".join(f"{key}={value}" for key, value in parameters.items()),
+                header=header, netlist=netlist, fingers=fingers,
+                current=probes["id"], gm=probes["gm"], gds=probes["gds"],
                 source=f"{source:.6f}", gate=f"{gate:.6f}", drain=f"{drain:.6f}",
                 points=NOISE_POINTS_PER_DECADE, fstart=f"{FREQUENCY_START:g}",
                 fstop=f"{FREQUENCY_STOP:g}", spectrum=spectrum_path)
@@ -355,12 +530,14 @@ def main():
     vcm = float(environment["SIGNOFF_VCM"])
     os.makedirs(folder, exist_ok=True)
 
-    # read Min's size
-    parameters = device_parameters(read(netlist))
-    print(f"step 1 of 5: Min is w={parameters['w']} l={parameters['l']}", flush=True)
+    # find Min in the netlist
+    halves = find_input_devices(read(netlist))
+    half = halves["p"]
+    print(f"step 1 of 5: Min is {len(half['fingers'])} finger(s), w={total_width(half):g} in all, "
+          f"l={half['fingers'][0][1]['l']}", flush=True)
 
     # take the operating points from two decisions
-    point = run_transient(folder, header, netlist, vcm)
+    point = run_transient(folder, header, netlist, halves, vcm)
     gain = point["gain"]
     if gain <= 0:
         raise NgspiceError(f"preamp gain {gain:.3g} is not positive")
@@ -368,13 +545,13 @@ def main():
           f"Cout {point['cout']*1e15:.1f} fF, window {point['window']*1e9:.2f} ns", flush=True)
 
     # find the slope factor at the end of the soft reset
-    soft = run_device(folder, "min_soft_reset", header, netlist, parameters, point["soft_bias"])
+    soft = run_device(folder, "min_soft_reset", header, netlist, half, point["soft_bias"])
     slope_factor = soft["current"] / (soft["gm"] * thermal_voltage(kelvin))
     print(f"step 3 of 5: soft-reset bias, Id {soft['current']*1e6:.3f} uA "
           f"(transient {point['soft_current']*1e6:.3f} uA), m {slope_factor:.3f}", flush=True)
 
     # integrate Min's channel noise over the amplify window
-    middle = run_device(folder, "min_amplify", header, netlist, parameters, point["mid_bias"])
+    middle = run_device(folder, "min_amplify", header, netlist, half, point["mid_bias"])
     window = point["window"]
     charge_held = math.sqrt(weighted_integral(middle["spectrum"], window))
     charge_loop = math.sqrt(weighted_integral(middle["spectrum"], window, loop_time=point["loop_time"]))

@@ -182,25 +182,102 @@ def test_clean_log_passes():
 
 # deck filling
 
-NETLIST = """.subckt qcc_half vdd vss in_own in_other vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout
+SCHEMATIC = """.subckt qcc_half vdd vss in_own in_other vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout
 XMsel_own gate sel_own in_own vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMin drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XMsel_other gate sel_other in_other vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMcs_reset cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMin_a drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16
++ pd=8.58 ps=8.58 nf=1
+XMin_b drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMtransfer vout transfer_d drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends qcc_half
+
+* pair
+.subckt qcc_pair vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_p vout_n
+Xhalf_p vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_p qcc_half
+Xhalf_n vdd vss inn inp vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_n qcc_half
+.ends qcc_pair
+"""
+
+# Flat and renumbered as an extraction writes it, the n half first, one finger
+# with drain and source exchanged, and widths in the kit's scaled form.
+EXTRACTED = """.subckt qcc_pair vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_p vout_n
+X0 xhalf_n_gate sel_own inn vss sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 xhalf_n_drain xhalf_n_gate xhalf_n_cs_top xhalf_n_cs_top sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
+X2 xhalf_n_cs_top xhalf_n_gate xhalf_n_drain xhalf_n_cs_top sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
+X3 xhalf_p_drain xhalf_p_gate xhalf_p_cs_top xhalf_p_cs_top sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
+X4 xhalf_p_drain xhalf_p_gate xhalf_p_cs_top xhalf_p_cs_top sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
+X5 inp sel_own xhalf_p_gate vss sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X6 xhalf_p_cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
+X7 xhalf_n_cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
+.ends
 """
 
 
-def test_min_size_from_netlist():
-    parameters = estimate.device_parameters(NETLIST)
-    assert parameters["w"] == "8"
-    assert parameters["l"] == "0.25"
-    assert parameters["nf"] == "1"
+def test_min_found_in_schematic():
+    halves = estimate.find_input_devices(SCHEMATIC)
+    assert [path for path, _ in halves["p"]["fingers"]] == ["xhalf_p.xmin_a", "xhalf_p.xmin_b"]
+    assert halves["p"]["source"] == "xhalf_p.cs_top"
+    assert halves["p"]["gate"] == "xhalf_p.gate"
+    assert halves["p"]["drain"] == "xhalf_p.drain"
+    assert halves["n"]["source"] == "xhalf_n.cs_top"
+    assert estimate.total_width(halves["p"]) == pytest.approx(8)
+    assert halves["p"]["fingers"][0][1]["pd"] == "8.58"
 
 
-def test_missing_min_raises():
+def test_min_found_in_extracted_netlist():
+    halves = estimate.find_input_devices(EXTRACTED)
+    assert [path for path, _ in halves["p"]["fingers"]] == ["x3", "x4"]
+    assert [path for path, _ in halves["n"]["fingers"]] == ["x1", "x2"]
+    assert halves["n"]["source"] == "xhalf_n_cs_top"
+    assert halves["n"]["drain"] == "xhalf_n_drain"
+    assert estimate.total_width(halves["n"]) == pytest.approx(8)
+
+
+def test_halves_follow_the_inputs():
+    exchanged = EXTRACTED.replace("X0 xhalf_n_gate sel_own inn", "X0 xhalf_n_gate sel_own inp")
+    exchanged = exchanged.replace("X5 inp sel_own", "X5 inn sel_own")
+    halves = estimate.find_input_devices(exchanged)
+    assert halves["p"]["source"] == "xhalf_n_cs_top"
+    assert halves["n"]["source"] == "xhalf_p_cs_top"
+
+
+def test_probes_name_each_finger():
+    save, name = estimate.transient_probes(estimate.find_input_devices(EXTRACTED))
+    assert "let current_p = @m.xdut.xpreamp.x3.msky130_fd_pr__pfet_01v8[id] + " \
+           "@m.xdut.xpreamp.x4.msky130_fd_pr__pfet_01v8[id]" in name
+    assert "let source_n = v(xdut.xpreamp.xhalf_n_cs_top)" in name
+    assert "v(xdut.xpreamp.xhalf_p_drain)" in save
+    fingers, probes = estimate.device_fingers(estimate.find_input_devices(SCHEMATIC)["p"])
+    assert fingers.splitlines()[1].startswith("xmin1 drain gate source source sky130_fd_pr__pfet_01v8 w=4 l=0.25")
+    assert probes["gm"] == "@m.xmin0.msky130_fd_pr__pfet_01v8[gm] + @m.xmin1.msky130_fd_pr__pfet_01v8[gm]"
+
+
+@pytest.mark.parametrize("netlist", [
+    SCHEMATIC.replace("XMin_a drain gate cs_top cs_top", "XMin_a drain gate cs_top vdd")
+             .replace("XMin_b drain gate cs_top cs_top", "XMin_b drain gate cs_top vdd"),
+    SCHEMATIC.replace(" l=0.25", ""),
+    SCHEMATIC.replace(".subckt qcc_pair", ".subckt other_pair"),
+    SCHEMATIC.replace("XMsel_own gate sel_own in_own", "XMsel_own gate sel_other in_own"),
+    EXTRACTED.replace("X2 xhalf_n_cs_top xhalf_n_gate", "X2 xhalf_n_cs_top xhalf_p_gate"),
+    EXTRACTED.replace(".ends", ""),
+    "garbled text\n",
+    "",
+])
+def test_missing_or_garbled_min_raises(netlist):
     with pytest.raises(estimate.NgspiceError):
-        estimate.device_parameters(NETLIST.replace("XMin", "XMother"))
+        estimate.find_input_devices(netlist)
+
+
+@pytest.mark.parametrize("text, value", [("4", 4.0), ("650000u", 0.65), ("4e+06u", 4.0), ("1.5k", 1500.0),
+                                         ("2meg", 2e6), ("10f", 1e-14)])
+def test_spice_numbers(text, value):
+    assert estimate.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_number_raises():
     with pytest.raises(estimate.NgspiceError):
-        estimate.device_parameters(NETLIST.replace(" l=0.25", ""))
+        estimate.spice_number("w4")
 
 
 def test_unfilled_field_raises():

@@ -73,3 +73,24 @@ outcomes among them.
 settle fully within one tick after a 16 mV step, so a search that halved its step could not
 recover from one wrong decision. The step now shrinks by 0.6 a decision, so the later steps add
 up to 1.5 times the current one.
+
+**Measurements read before vr had settled.** The sequencer was held in reset for 1 us, so no
+Cs was reset in the lead-in and vr sat at its unloaded level. The first decision then saw vr
+66 mV high at tt and 93 mV high at ff_hot (vcm 0.15 V), decaying with a 60 ns time constant.
+The sequencer now leaves reset at 50 ns and every bench runs six decisions before it measures.
+In `make vr-settling` the fifth decision after release is the first within 1 mV of the loaded
+level at every corner and window end, so six leave a margin of about two.
+
+**The lead-in doubled the gain bench.** A decision costs about six times more CPU at
+chgtol = 1e-18 than at the default charge tolerance, so six lead-in decisions took the gain run
+at tt from about 105 s to 210 s, where the 1 us in reset had cost little. At chgtol = 1e-17 the
+same run takes 118 s, and the gain moved by less than 0.002 % against chgtol = 1e-18 (5.04976
+and 5.04966 at 0.5 mV, tt and vcm 0.15 V, schematic). A larger step limit saved nothing,
+because the step is set by the phase edges. The gain bench and the noise estimate's transient
+now run at chgtol = 1e-17, and `make tolerance` tightens it to 1e-18.
+
+**The delay bench could not see an inverted output.** It timed the first crossing of out in
+either direction, so an SR latch with its inputs exchanged still gave about 1 ns. Each edge is
+now timed in its own direction, so the exchanged latch reads 51 ns (ss_cold, vcm 0.15 V,
+schematic) and the planted fault is caught by the delay row, which runs two decks where the
+decide row ran six.
