@@ -92,5 +92,5 @@ now run at chgtol = 1e-17, and `make tolerance` tightens it to 1e-18.
 **The delay bench could not see an inverted output.** It timed the first crossing of out in
 either direction, so an SR latch with its inputs exchanged still gave about 1 ns. Each edge is
 now timed in its own direction, so the exchanged latch reads 51 ns (ss_cold, vcm 0.15 V,
-schematic) and the planted fault is caught by the delay row, which runs two decks where the
-decide row ran six.
+schematic). The planted fault is now aimed at the delay row, whose two runs take about a
+minute and a half each, where function_tt took five minutes a run.
