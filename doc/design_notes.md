@@ -73,3 +73,42 @@ outcomes among them.
 settle fully within one tick after a 16 mV step, so a search that halved its step could not
 recover from one wrong decision. The step now shrinks by 0.6 a decision, so the later steps add
 up to 1.5 times the current one.
+
+## sa_latch layout
+
+Figures in this section come from the drawn latch, extracted by `signoff extract
+signoff/sa_latch.toml sa_latch`. Delays are from `signoff sim signoff/sa_latch.toml delay
+--corner ss_cold --at vcm=0.15` on that netlist, against 1.073 ns for the schematic in the same run
+with `--schematic`.
+
+**Metal2 notch between via landings.** The first tracks were 0.3 um wide. A via1 landing
+(0.32 um) beside a via2 landing (0.37 um) on one track left a step 5 nm wide, which Magic flags
+as met2.2. Every metal2 and metal3 track is now 0.37 um wide, the width of a via2 landing, so
+the landings lie inside the track.
+
+**Metal3 notches at the crossovers.** The bent metal3 bridge of each crossover was drawn from
+butted pieces, and its corners left notches under the 0.3 um width of met3.1. The vertical piece
+now runs half a track width past each bend.
+
+**Crossover via against the crossing track.** With the bridge's via2 0.5 um off the axis, its
+landing came within 0.125 um of the metal2 that crosses on the axis (met2.2). The via2 now sits
+0.55 um off the axis, and 1.0 um in the gate channel, where the vias of the inner input fingers are.
+
+**N-well enclosure of the vdd tap.** The tap row under the vdd rail ran to the edge of the
+n-well, inside the 0.18 um of diff/tap.10. It now ends at the side tap columns, 0.25 um inside
+the well. The metal of those columns stopped 0.05 um short of the rail (met1.2) and now runs
+into it.
+
+**Old layout under the new one.** An early version of the script saved sa_latch.mag in
+build/layout, and the next run loaded that cell and drew on top of it. The script now creates
+the cell before loading it and writes only GDS.
+
+**Delay of 1.68 ns after extraction.** The first drawn latch met the 3 ns row but missed the
+1.5 ns budget of the delay chain. Study runs of the same bench on copies of the extracted netlist
+without the wiring capacitance of one net pair (through a scratch configuration that is not
+kept in the project) put 0.48 ns of the 0.61 ns rise on out_p and out_n (7.3 fF each)
+and 0.10 ns on mid_p and mid_n (7.7 fF each). A second pair of out tracks under the latch_b
+track reached the drains of the lower cross pair and the output resets, so latch_b ran between
+two out tracks. That pair was removed. The lower cross pair's drain now rises to the upper
+out track on metal3, and the output reset's drain joins it on metal2 in its own row. This cut
+out_p and out_n to 6.0 fF and the delay to 1.52 ns.
