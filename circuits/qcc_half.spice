@@ -14,7 +14,9 @@ XMcs_reset cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 * Its well is tied to its source, so that the source acts through n*UT as the gate does.
 * W/L = 32 keeps Vcap,DC about 0.16 V under vr at ss_cold and vcm 0.45 V. L = 0.25 rather than
 * minimum, because at 0.15 the drain conductance eats the gain.
-XMin drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* Two parts of 4 um, each in a well of its own, so that the halves' parts form a common-centroid quad.
+XMin_a drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMin_b drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * transfer and output reset
 XMtransfer vout transfer_d drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
@@ -28,12 +30,8 @@ XCs4 cs_top vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 
 * Cout
 * 40 fF, with the latch input, junctions and wiring about 60 fF on vout
-XCout vout vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-
-* estimated wire loads
-* The load on cs_top includes the well of Min, which the device model leaves out.
-Cw_cs cs_top vss 8f
-Cw_drain drain vss 1f
-Cw_gate gate vss 2f
-Cw_out vout vss 5f
+* Two units, so that both halves' Cout share the centroid of the array. 3.0 by 2.99 keeps the
+* total within 1% of one 4.3 um unit at every corner, perimeter included.
+XCout_a vout vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=2.99
+XCout_b vout vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=2.99
 .ends qcc_half

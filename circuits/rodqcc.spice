@@ -33,4 +33,8 @@ Cw_sel_other sel_other vss 8f
 Cw_latch_b latch_b vss 5f
 Cw_set_b set_b vss 2f
 Cw_reset_b reset_b vss 2f
+
+* preamp outputs to the latch
+Cw_vout_p vout_p vss 3f
+Cw_vout_n vout_n vss 3f
 .ends rodqcc

@@ -87,8 +87,9 @@ the columns and runs from its own supply.
 |---|---|
 | circuits/ | one SPICE subcircuit a block: qcc_half, qcc_pair, sa_latch, sr_latch, phase_drivers, refgen, and the top level rodqcc |
 | rtl/ | the sequencer and its wrapper for ngspice's d_cosim |
+| layout/ | Magic scripts that draw the drawn blocks from the kit's device generators (`make layout`) |
 | benches/ | ngspice decks, one a figure of the specification, and the noise estimate's decks |
-| scripts/ | the noise estimate |
+| scripts/ | the noise estimate, the layout picture and the wiring capacitance of qcc_pair's symmetric nets |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the project's own measurement code, and the planted faults |
 | doc/ | design review, design notes and run times |
