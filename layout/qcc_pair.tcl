@@ -91,7 +91,7 @@ proc place {device name x y flip args} {
     select clear
 }
 
-# channel tracks on met3
+# assign the channel tracks on met3
 # The tracks keep 1.2 um from the bottom plates and 1.34 um from the MIM top plates. vss
 # shields the vout, drain, cs_top and input tracks, so that vr and the phases reach both halves
 # alike. vout and drain sit low, next to the switches. Stubs land on the lowest vss track.
@@ -115,7 +115,7 @@ proc stub {x y net} {
     via2_at $x $track($net)
 }
 
-# MIM array
+# draw the MIM array
 # Each row runs p n p n p n in Cs and Cout units (p, n, Cout p, Cout n, p, n below; its
 # mirror with the halves swapped above), so every group has its centroid at the centre.
 set array_half [expr {$cout_pitch + 2 * $cs_pitch}]
@@ -156,7 +156,7 @@ foreach row {0 1} {
     }
 }
 
-# bottom plates
+# join the bottom plates
 # Each row has one met3 plane (vss). Stubs at both ends join the planes and the vss tracks.
 rect metal3 -$array_half -$cs_height $array_half 0
 rect metal3 -$array_half $channel $array_half [expr {$channel + $cs_height}]
@@ -168,7 +168,7 @@ foreach x [list [expr {0.5 - $array_half}] [expr {$array_half - 0.5}]] {
     lappend taps(vss) $x
 }
 
-# Min quad
+# place the Min quad
 # Parts a and b of each half sit on a diagonal (p_a n_a over n_b p_b), each in its own
 # well. Sources face outwards, drains inwards.
 set top_y [expr {$quad_centre + $quad_y}]
@@ -192,7 +192,7 @@ foreach {name x y contact} [list \
     set gate($name) $pad_y
 }
 
-# quad wiring on met2, joined on met1 columns beside the quad
+# wire the quad on met2 to met1 joins beside it
 set join(cs_top) 3.4
 set join(gate) 4.15
 set join(drain) 4.9
@@ -233,7 +233,7 @@ foreach half {p n} {
     }
 }
 
-# switches
+# place and wire the switches
 # Each half has a row of switches beside the quad; terminals leave on met1 and rise on met2
 # stubs to the tracks. The columns list the outer terminal, inner terminal, gate and body.
 set switches {
@@ -267,11 +267,10 @@ foreach half {p n} {
         set resolved {}
         foreach net $nets {
             switch $net {
-                vout - drain - gate - cs_top { set net ${net}_$half }
+                vout - cs_top { set net ${net}_$half }
                 own { set net $own }
                 other { set net $other }
             }
-            if {$net eq "drain_$half" || $net eq "gate_$half"} { set net [string range $net 0 end-2] }
             lappend resolved $net
         }
         lassign $resolved outer_net inner_net gate_net body_net
@@ -299,7 +298,7 @@ foreach half {p n} {
     }
 }
 
-# tracks
+# draw the tracks
 # gate and drain carry the p half on the left and the n half on the right.
 foreach net [lsort -unique $tracks] {
     set xs $taps($net)
@@ -318,7 +317,7 @@ foreach net [lsort -unique $tracks] {
     }
 }
 
-# labels
+# label the ports
 foreach net {vout_p vdd vout_n vr cs_reset_b transfer_d out_reset_d sel_own sel_other inp inn} {
     set x [lindex $taps($net) 0]
     box values $x $track($net) $x $track($net)
@@ -327,7 +326,7 @@ foreach net {vout_p vdd vout_n vr cs_reset_b transfer_d out_reset_d sel_own sel_
 box values 0 -1 0 -1
 label vss c metal3
 
-# inner nets probed by the benches
+# label the inner nets that the benches probe
 foreach half {p n} {
     set side [expr {$half eq "p" ? -1 : 1}]
     foreach {net track_net} [list cs_top cs_top_$half gate gate drain drain] {
@@ -337,7 +336,7 @@ foreach half {p n} {
     }
 }
 
-# output
+# write the GDS
 select top cell
 gds write qcc_pair.gds
 quit -noprompt
