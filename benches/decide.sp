@@ -37,7 +37,7 @@ cload_b out_b 0 20f
 .tran 20p {first_latch + 100*50n} 0 200p
 
 .control
-save v(out) v(latch) v(vdd) v(out_reset) v(xdut.vr) v(xdut.xpreamp.xhalf_p.cs_top) v(xdut.xpreamp.xhalf_n.cs_top)
+save v(out) v(latch) v(vdd) v(out_reset) v(xdut.vr) v(xdut.xpreamp.cs_top_p) v(xdut.xpreamp.cs_top_n)
 run
 
 * count decisions

@@ -36,7 +36,7 @@ cload_b out_b 0 20f
 
 .control
 save v(latch) v(vdd) v(out) v(out_b) v(out_reset) v(xdut.vr)
-+ v(xdut.xpreamp.xhalf_p.cs_top) v(xdut.xpreamp.xhalf_n.cs_top)
++ v(xdut.xpreamp.cs_top_p) v(xdut.xpreamp.cs_top_n)
 run
 
 * time each output edge from its latch edge

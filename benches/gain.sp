@@ -40,7 +40,7 @@ cload_b out_b 0 20f
 
 .control
 save v(latch) v(vdd) v(out_reset) v(inp) v(inn) v(xdut.vout_p) v(xdut.vout_n) v(xdut.vr)
-+ v(xdut.xpreamp.xhalf_p.cs_top) v(xdut.xpreamp.xhalf_n.cs_top)
++ v(xdut.xpreamp.cs_top_p) v(xdut.xpreamp.cs_top_n)
 run
 
 * sample the outputs as each latch rises

@@ -5,8 +5,8 @@
 * against the higher of the two cs_top levels. The deck defines half.
 meas tran soft_end when v(out_reset)=$&half fall=$&headroom_reset
 meas tran vr_level find v(xdut.vr) at=$&soft_end
-meas tran vcap_p find v(xdut.xpreamp.xhalf_p.cs_top) at=$&soft_end
-meas tran vcap_n find v(xdut.xpreamp.xhalf_n.cs_top) at=$&soft_end
+meas tran vcap_p find v(xdut.xpreamp.cs_top_p) at=$&soft_end
+meas tran vcap_n find v(xdut.xpreamp.cs_top_n) at=$&soft_end
 let headroom = vr_level - vcap_p
 if vcap_n gt vcap_p
   let headroom = vr_level - vcap_n

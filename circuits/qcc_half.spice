@@ -1,5 +1,5 @@
 * Q-ccAmp half
-.subckt qcc_half vdd vss in_own in_other vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout
+.subckt qcc_half vdd vss in_own in_other vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout cs_top
 
 * input select
 * Inputs stay below 0.45 V, so NMOS pass gates suffice.

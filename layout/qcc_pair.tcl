@@ -332,7 +332,11 @@ foreach half {p n} {
     foreach {net track_net} [list cs_top cs_top_$half gate gate drain drain] {
         set x [expr {$side * $join($net)}]
         box values $x $track($track_net) $x $track($track_net)
-        label xhalf_${half}_$net c metal3
+        if {$net eq "cs_top"} {
+            label cs_top_$half c metal3
+        } else {
+            label xhalf_${half}_$net c metal3
+        }
     }
 }
 

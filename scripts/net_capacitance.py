@@ -7,7 +7,7 @@ from collections import defaultdict
 
 PAIRS = [
     ("vout_p", "vout_n"),
-    ("xhalf_p_cs_top", "xhalf_n_cs_top"),
+    ("cs_top_p", "cs_top_n"),
     ("xhalf_p_gate", "xhalf_n_gate"),
     ("xhalf_p_drain", "xhalf_n_drain"),
 ]

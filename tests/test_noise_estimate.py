@@ -182,7 +182,7 @@ def test_clean_log_passes():
 
 # deck filling
 
-SCHEMATIC = """.subckt qcc_half vdd vss in_own in_other vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout
+SCHEMATIC = """.subckt qcc_half vdd vss in_own in_other vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout cs_top
 XMsel_own gate sel_own in_own vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMsel_other gate sel_other in_other vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMcs_reset cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -194,8 +194,8 @@ XMtransfer vout transfer_d drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * pair
 .subckt qcc_pair vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_p vout_n
-Xhalf_p vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_p qcc_half
-Xhalf_n vdd vss inn inp vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_n qcc_half
+Xhalf_p vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_p cs_top_p qcc_half
+Xhalf_n vdd vss inn inp vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_n cs_top_n qcc_half
 .ends qcc_pair
 """
 
@@ -203,13 +203,13 @@ Xhalf_n vdd vss inn inp vr cs_reset_b out_reset_d transfer_d sel_own sel_other v
 # with drain and source exchanged, and widths in the kit's scaled form.
 EXTRACTED = """.subckt qcc_pair vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_p vout_n
 X0 xhalf_n_gate sel_own inn vss sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X1 xhalf_n_drain xhalf_n_gate xhalf_n_cs_top xhalf_n_cs_top sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
-X2 xhalf_n_cs_top xhalf_n_gate xhalf_n_drain xhalf_n_cs_top sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
-X3 xhalf_p_drain xhalf_p_gate xhalf_p_cs_top xhalf_p_cs_top sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
-X4 xhalf_p_drain xhalf_p_gate xhalf_p_cs_top xhalf_p_cs_top sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
+X1 xhalf_n_drain xhalf_n_gate cs_top_n cs_top_n sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
+X2 cs_top_n xhalf_n_gate xhalf_n_drain cs_top_n sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
+X3 xhalf_p_drain xhalf_p_gate cs_top_p cs_top_p sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
+X4 xhalf_p_drain xhalf_p_gate cs_top_p cs_top_p sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
 X5 inp sel_own xhalf_p_gate vss sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X6 xhalf_p_cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
-X7 xhalf_n_cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
+X6 cs_top_p cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
+X7 cs_top_n cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
 .ends
 """
 
@@ -217,10 +217,10 @@ X7 xhalf_n_cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
 def test_min_found_in_schematic():
     halves = estimate.find_input_devices(SCHEMATIC)
     assert [path for path, _ in halves["p"]["fingers"]] == ["xhalf_p.xmin_a", "xhalf_p.xmin_b"]
-    assert halves["p"]["source"] == "xhalf_p.cs_top"
+    assert halves["p"]["source"] == "cs_top_p"
     assert halves["p"]["gate"] == "xhalf_p.gate"
     assert halves["p"]["drain"] == "xhalf_p.drain"
-    assert halves["n"]["source"] == "xhalf_n.cs_top"
+    assert halves["n"]["source"] == "cs_top_n"
     assert estimate.total_width(halves["p"]) == pytest.approx(8)
     assert halves["p"]["fingers"][0][1]["pd"] == "8.58"
 
@@ -229,7 +229,7 @@ def test_min_found_in_extracted_netlist():
     halves = estimate.find_input_devices(EXTRACTED)
     assert [path for path, _ in halves["p"]["fingers"]] == ["x3", "x4"]
     assert [path for path, _ in halves["n"]["fingers"]] == ["x1", "x2"]
-    assert halves["n"]["source"] == "xhalf_n_cs_top"
+    assert halves["n"]["source"] == "cs_top_n"
     assert halves["n"]["drain"] == "xhalf_n_drain"
     assert estimate.total_width(halves["n"]) == pytest.approx(8)
 
@@ -238,15 +238,15 @@ def test_halves_follow_the_inputs():
     exchanged = EXTRACTED.replace("X0 xhalf_n_gate sel_own inn", "X0 xhalf_n_gate sel_own inp")
     exchanged = exchanged.replace("X5 inp sel_own", "X5 inn sel_own")
     halves = estimate.find_input_devices(exchanged)
-    assert halves["p"]["source"] == "xhalf_n_cs_top"
-    assert halves["n"]["source"] == "xhalf_p_cs_top"
+    assert halves["p"]["source"] == "cs_top_n"
+    assert halves["n"]["source"] == "cs_top_p"
 
 
 def test_probes_name_each_finger():
     save, name = estimate.transient_probes(estimate.find_input_devices(EXTRACTED))
     assert "let current_p = @m.xdut.xpreamp.x3.msky130_fd_pr__pfet_01v8[id] + " \
            "@m.xdut.xpreamp.x4.msky130_fd_pr__pfet_01v8[id]" in name
-    assert "let source_n = v(xdut.xpreamp.xhalf_n_cs_top)" in name
+    assert "let source_n = v(xdut.xpreamp.cs_top_n)" in name
     assert "v(xdut.xpreamp.xhalf_p_drain)" in save
     fingers, probes = estimate.device_fingers(estimate.find_input_devices(SCHEMATIC)["p"])
     assert fingers.splitlines()[1].startswith("xmin1 drain gate source source sky130_fd_pr__pfet_01v8 w=4 l=0.25")
@@ -259,7 +259,7 @@ def test_probes_name_each_finger():
     SCHEMATIC.replace(" l=0.25", ""),
     SCHEMATIC.replace(".subckt qcc_pair", ".subckt other_pair"),
     SCHEMATIC.replace("XMsel_own gate sel_own in_own", "XMsel_own gate sel_other in_own"),
-    EXTRACTED.replace("X2 xhalf_n_cs_top xhalf_n_gate", "X2 xhalf_n_cs_top xhalf_p_gate"),
+    EXTRACTED.replace("X2 cs_top_n xhalf_n_gate", "X2 cs_top_n xhalf_p_gate"),
     EXTRACTED.replace(".ends", ""),
     "garbled text\n",
     "",
