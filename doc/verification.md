@@ -1,8 +1,9 @@
 # Verification records
 
 These are the recorded runs that the sign-off configuration does not repeat at every landing.
-Every figure here comes from the schematic (no block is drawn yet), simulated in ngspice 45
-with the SKY130 models through `signoff sim`, and each entry gives the command that made it.
+Every figure here comes from the schematic unless its section names the extracted layout, and
+is simulated in ngspice 45 with the SKY130 models through `signoff sim`. Each entry gives the
+command that made it.
 
 ## Gain and headroom at the top of the window
 
@@ -28,3 +29,58 @@ schematic.
 | change | 0.01 % | 0.02 % |
 
 The gain moves far less than 1 %, so the bench's tolerances are fit for its 0.5 mV input.
+
+## qcc_pair layout
+
+The pair is drawn by layout/qcc_pair.tcl, built with `make build/layout/qcc_pair.gds`.
+`signoff run signoff/qcc_pair.toml --only drc,lvs,pex` passes: no error in KLayout's rules or in
+Magic's, and the extracted layout matches the schematic. The block measures 1283.3 um²
+(qcc_pair.area_um2). The layout is pictured in doc/qcc_pair_layout.png, which
+`$PYTHON_EXE scripts/layout_picture.py build/layout/qcc_pair.gds doc/qcc_pair_layout.png` writes.
+
+### Wiring capacitance of the symmetric nets
+
+Run: `signoff extract signoff/qcc_pair.toml qcc_pair`, then `python3 scripts/net_capacitance.py`,
+extracted layout. The script adds up every capacitor of build/extracted/qcc_pair.spice on each
+net, which is the netlist that signoff simulates. Junctions and the MIM plates themselves are
+in the device models and not in these sums.
+
+| Net pair | p half | n half | Difference | Of which to vss, p and n |
+|---|---|---|---|---|
+| vout_p, vout_n | 9.79 fF | 9.78 fF | 0.02 fF | 7.52, 7.39 fF |
+| cs_top | 40.52 fF | 40.87 fF | -0.34 fF | 29.95, 30.13 fF |
+| gate | 10.51 fF | 9.98 fF | 0.53 fF | 4.25, 3.87 fF |
+| drain | 6.78 fF | 6.80 fF | -0.02 fF | 1.81, 2.06 fF |
+
+The gate nets differ most, because the p half's lower Min part has its gate contact at the
+bottom of the quad and the n half's at the top, so the p half's gate join is longer. The gate
+is driven through its select switch, so the difference does not reach the output.
+
+### Gain on the extracted pair
+
+Runs: `signoff sim signoff/qcc_pair.toml gain --corner C --at vcm=V` on the extracted pair, and
+the same with `--schematic` on the schematic of this revision, which has no estimated wire load
+inside qcc_half and 3 fF on each vout in rodqcc. The bench prints the gain at 0.5 mV and at
+2 mV, and the row takes the smaller.
+
+The project's gain bench does not yet run on the extracted pair. It reads cs_top through
+rodqcc as v(xdut.xpreamp.xhalf_p.cs_top), and signoff renames such probes only below an
+instance of the drawn cell written in the deck itself, so ngspice stops with "no such vector".
+The extracted figures below therefore come from a copy of benches/gain.sp, not kept, in which
+the two cs_top probes name the flat nets (v(xdut.xpreamp.xhalf_p_cs_top) and the n half's).
+Nothing else in the copy differs.
+
+| Corner | vcm | Schematic, 0.5 mV | Schematic, 2 mV | Extracted, 0.5 mV | Extracted, 2 mV | Row, extracted against schematic |
+|---|---|---|---|---|---|---|
+| tt | 0.15 V | 5.19 | 5.15 | 4.55 | 4.47 | 4.47 against 5.15 (-13%) |
+| tt | 0.45 V | 5.20 | 5.14 | 4.67 | 4.42 | 4.42 against 5.14 (-14%) |
+| ss_cold | 0.15 V | 5.25 | 5.18 | 4.81 | 4.50 | 4.50 against 5.18 (-13%) |
+| ss_cold | 0.45 V | 4.77 | 4.78 | 3.82 | 3.95 | 3.82 against 4.77 (-20%) |
+| ff_hot | 0.15 V | 5.07 | 5.05 | 4.23 | 4.35 | 4.23 against 5.05 (-16%) |
+| ff_hot | 0.45 V | 5.13 | 5.10 | 4.39 | 4.36 | 4.36 against 5.10 (-15%) |
+
+The row (at least 3) is met at every corner and both window ends, with 27% to spare at ss_cold,
+vcm 0.45 V. The loss against the schematic is the drawn load on vout and on Min's drain, as the
+design notes record. On the extracted pair the gains at 0.5 mV and 2 mV differ by up to 7%,
+where the schematic's differ by under 1.5%, so a small offset that moves from one decision to
+the next is left. The offset row on the extracted pair will show its size.
