@@ -86,12 +86,12 @@ runs on a met3 track in the channel. The rule errors come from
 through a copy of the gain bench, as described in the verification records.
 
 **Cout area did not match.** One 4.3 um Cout cannot share the centroid of the array with the
-other half's, so each Cout became two units. At 3.0 by 3.0 um the pair is 0.3% above the
-4.3 um unit at tt but 1.2% above it at ff_hot, because the perimeter term grows with the
-split. Units of 3.0 by 2.99 um keep the total within 1% at every corner, and qcc_half now
+other half's, so each Cout became two units. By the model card's area and perimeter terms,
+two units of 3.0 by 3.0 um are 0.3% above the 4.3 um unit at tt but 1.2% above it at ff_hot,
+because the perimeter term grows with the split. Units of 3.0 by 2.99 um keep the total within 1% at every corner, and qcc_half now
 has XCout_a and XCout_b of that size.
 
-**Metal1 spacing at every switch (m1.2, 64 errors).** With only the upper gate contact drawn
+**Metal1 spacing at every switch (m1.2, 32 errors in KLayout and 64 in Magic).** With only the upper gate contact drawn
 (topc 1, botc 0), the generator keeps the cell centred and moves the diffusion down by 0.155 um
 (nfet) or 0.18 um (pfet). The source and drain exits, drawn at the cell centre, came within
 0.065 um of the gate pad. The exits now leave at the height of the strips.
@@ -117,13 +117,13 @@ cs_top_n), inp beside cs_top_n (3.42 fF), and vr beside vout_n (1.31 fF). vss sh
 the cs_top and vout tracks mended that, but the reordered tracks put inn beside sel_own
 (2.80 fF against 0.16 fF on inp). The sel_own edge then kicked inn alone, and the gain at
 ss_cold, vcm 0.45 V fell to 2.74 (0.5 mV) and 3.47 (2 mV). With vss shields on both sides of
-the input pair the couplings to the phases differ by under 0.05 fF, and the two gains agree
-again.
+the input pair the couplings to the phases differ by under 0.05 fF, and the two gains at
+ss_cold, vcm 0.45 V differ by 3% instead of 21%.
 
 **Gain below the schematic's by a fifth.** Study runs of the gain deck at ss_cold, vcm 0.45 V,
 with groups of coupling capacitors removed from the extracted netlist (not kept), showed that
-the loss is the load on vout and on Min's drain,
-which is joined to vout through the transfer switch in the amplify phase. The drain join had
+the loss is the load on vout and on Min's drain, which is joined to vout through the transfer
+switch in the amplify phase. The drain join had
 run beside the cs_top join over the whole quad height and up to a track at the top of the
 channel. The vout and drain tracks now sit at the bottom of the channel next to the switches,
 the drain join lies outside the gate join, and the drain track lies within the quad's span.
