@@ -86,22 +86,23 @@ runs on a met3 track in the channel. The rule errors come from
 through a copy of the gain bench, as described in the verification records.
 
 **Cout area did not match.** One 4.3 um Cout cannot share the centroid of the array with the
-other half's, so each Cout became two units. By the model card's area and perimeter terms,
-two units of 3.0 by 3.0 um are 0.3% above the 4.3 um unit at tt but 1.2% above it at ff_hot,
-because the perimeter term grows with the split. Units of 3.0 by 2.99 um keep the total within 1% at every corner, and qcc_half now
-has XCout_a and XCout_b of that size.
+other half's, so each Cout became two units. By the model card's area and perimeter terms, two
+units of 3.0 by 3.0 um are 0.3% above the 4.3 um unit at tt but 1.2% above it at ff_hot,
+because the perimeter term grows with the split. Units of 3.0 by 2.99 um keep the total within
+1% at every corner, and qcc_half now has XCout_a and XCout_b of that size.
 
-**Metal1 spacing at every switch (m1.2, 32 errors in KLayout and 64 in Magic).** With only the upper gate contact drawn
-(topc 1, botc 0), the generator keeps the cell centred and moves the diffusion down by 0.155 um
-(nfet) or 0.18 um (pfet). The source and drain exits, drawn at the cell centre, came within
-0.065 um of the gate pad. The exits now leave at the height of the strips.
+**Metal1 spacing at every switch (m1.2, 32 errors in KLayout and 64 in Magic).** With only the
+upper gate contact drawn (topc 1, botc 0), the generator keeps the cell centred and moves the
+diffusion down by 0.155 um (nfet) or 0.18 um (pfet). The source and drain exits, drawn at the
+cell centre, came within 0.065 um of the gate pad. The exits now leave at the height of the
+strips.
 
 **Two via1 0.03 um apart (via.2).** On the p half's cs_top join, the via of a quad line and the
-via of the track stack nearly met. The script now leaves out the stack's via1 when another
-via1 on the same join lies within 0.45 um, and the met2 pads connect the two.
+via of the track stack nearly met. The script now leaves out the stack's via1 when another via1
+on the same join lies within 0.45 um, and the met2 pads connect the two.
 
-**Tracks too close to the MIM plates (capm.2b_a in KLayout, capm.11 in Magic).** The bottom-plate
-planes reached 0.6 um into the channel and were joined by met3 bars at its ends, so the
+**Tracks too close to the MIM plates (capm.2b_a in KLayout, capm.11 in Magic).** The bottom-
+plate planes reached 0.6 um into the channel and were joined by met3 bars at its ends, so the
 nearest tracks were 0.4 um from bottom-plate metal. KLayout treats every met3 touching a bottom
 plate as plate and wants 1.2 um to other met3, and Magic wants 1.34 um from capm to unrelated
 met3. The planes now stop at the rows, every track keeps 1.2 um from them, and met2 stubs at
@@ -114,19 +115,18 @@ ring left a 0.06 um notch beside the ring's side. The tap pad now has the ring's
 of 2.60 (0.5 mV) and 4.28 (2 mV) at tt, vcm 0.15 V, and an output offset of about -5 mV, where
 the schematic gives 5.19 and 5.15. vr ran beside cs_top_p (4.35 fF against 0.58 fF on
 cs_top_n), inp beside cs_top_n (3.42 fF), and vr beside vout_n (1.31 fF). vss shields around
-the cs_top and vout tracks mended that, but the reordered tracks put inn beside sel_own
-(2.80 fF against 0.16 fF on inp). The sel_own edge then kicked inn alone, and the gain at
-ss_cold, vcm 0.45 V fell to 2.74 (0.5 mV) and 3.47 (2 mV). With vss shields on both sides of
-the input pair the couplings to the phases differ by under 0.05 fF, and the two gains at
-ss_cold, vcm 0.45 V differ by 3% instead of 21%.
+the cs_top and vout tracks mended that, but the reordered tracks put inn beside sel_own (2.80
+fF against 0.16 fF on inp). The sel_own edge then kicked inn alone, and the gain at ss_cold,
+vcm 0.45 V fell to 2.74 (0.5 mV) and 3.47 (2 mV). With vss shields on both sides of the input
+pair the couplings to the phases differ by under 0.05 fF, and the two gains at ss_cold, vcm
+0.45 V differ by 3% instead of 21%.
 
 **Gain below the schematic's by a fifth.** Study runs of the gain deck at ss_cold, vcm 0.45 V,
 with groups of coupling capacitors removed from the extracted netlist (not kept), showed that
 the loss is the load on vout and on Min's drain, which is joined to vout through the transfer
-switch in the amplify phase. The drain join had
-run beside the cs_top join over the whole quad height and up to a track at the top of the
-channel. The vout and drain tracks now sit at the bottom of the channel next to the switches,
-the drain join lies outside the gate join, and the drain track lies within the quad's span.
-This took vout from 10.5 to 9.8 fF and the drain from 8.3 to 6.8 fF. Together with the input
-shields it raised the gain at ss_cold, vcm 0.45 V from 2.74 to 3.82 (0.5 mV) and from 3.47 to
-3.95 (2 mV), against 4.77 and 4.78 on the schematic.
+switch in the amplify phase. The drain join had run beside the cs_top join over the whole quad
+height and up to a track at the top of the channel. The vout and drain tracks now sit at the
+bottom of the channel next to the switches, the drain join lies outside the gate join, and the
+drain track lies within the quad's span. This took vout from 10.5 to 9.8 fF and the drain from
+8.3 to 6.8 fF. Together with the input shields it raised the gain at ss_cold, vcm 0.45 V from
+2.74 to 3.82 (0.5 mV) and from 3.47 to 3.95 (2 mV), against 4.77 and 4.78 on the schematic.
