@@ -101,12 +101,12 @@ strips.
 via of the track stack nearly met. The script now leaves out the stack's via1 when another via1
 on the same join lies within 0.45 um, and the met2 pads connect the two.
 
-**Tracks too close to the MIM plates (capm.2b_a in KLayout, capm.11 in Magic).** The bottom-
-plate planes reached 0.6 um into the channel and were joined by met3 bars at its ends, so the
-nearest tracks were 0.4 um from bottom-plate metal. KLayout treats every met3 touching a bottom
-plate as plate and wants 1.2 um to other met3, and Magic wants 1.34 um from capm to unrelated
-met3. The planes now stop at the rows, every track keeps 1.2 um from them, and met2 stubs at
-both ends of the channel join the planes to the vss tracks.
+**Tracks too close to the MIM plates (capm.2b_a in KLayout, capm.11 in Magic).** The
+bottom-plate planes reached 0.6 um into the channel and were joined by met3 bars at its ends,
+so the nearest tracks were 0.4 um from bottom-plate metal. KLayout treats every met3 touching a
+bottom plate as plate and wants 1.2 um to other met3, and Magic wants 1.34 um from capm to
+unrelated met3. The planes now stop at the rows, every track keeps 1.2 um from them, and met2
+stubs at both ends of the channel join the planes to the vss tracks.
 
 **Local interconnect notch at the guard-ring taps (li.3).** A 0.29 um li pad on the 0.17 um
 ring left a 0.06 um notch beside the ring's side. The tap pad now has the ring's height.
