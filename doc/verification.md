@@ -84,3 +84,17 @@ vcm 0.45 V. The loss against the schematic is the drawn load on vout and on Min'
 design notes record. On the extracted pair the gains at 0.5 mV and 2 mV differ by up to 7%,
 where the schematic's differ by under 1.5%, so a small offset that moves from one decision to
 the next is left. The offset row on the extracted pair will show its size.
+
+### Planted faults and the whole run
+
+Run: `signoff run signoff/qcc_pair.toml -j 2`, whole, once in this project and once in a copy
+that differs only by the two cs_top probes of the gain bench described above.
+
+| Fault | Build | Expected | In the copy | In the project |
+|---|---|---|---|---|
+| cout_side_doubled (Cout side doubled in the script and the schematic) | `make build/layout/qcc_pair.gds` | spec:gain | caught, gain 1.44 to 1.82 | not judged, because the gain row gives no value without the fault either |
+| cs_unit_other_half (one Cs unit wired to the other half) | `make build/layout/qcc_pair.gds` | lvs | caught, 3 Cs units on the p half and 5 on the n half | caught |
+
+The copy's run ends in SIGNOFF PASS, with the gain row met at 3.82 (ss_cold, vcm 0.45 V). The
+project's run ends in SIGNOFF FAIL with the same drc, lvs and pex results, and fails spec and
+faults only on the gain bench's cs_top probes.
