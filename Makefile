@@ -7,7 +7,7 @@ LAYOUTS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all build layout decide test pytest signoff pending tolerance clean
+.PHONY: all build layout decide test pytest signoff pending tolerance unequal-sources clean
 
 all: build decide
 
@@ -57,6 +57,13 @@ tolerance: build
 	sed -e '/^\[\[bench\]\]/,$$d' signoff/rodqcc.toml > build/tolerance/tight.toml
 	printf '[[bench]]\nname = "gain"\ndeck = "build/tolerance/gain_tight.sp"\nminutes = 120\n' >> build/tolerance/tight.toml
 	signoff sim build/tolerance/tight.toml gain --corner tt --at vcm=0.15
+
+# decisions with inp and inn fed through 1 kOhm and 10 kOhm, both ways round, outside CI
+unequal-sources: build layout
+	signoff sim signoff/rodqcc.toml decide --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  --at rsource_p=1k --at rsource_n=10k --out build/unequal_sources/inp_1k
+	signoff sim signoff/rodqcc.toml decide --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  --at rsource_p=10k --at rsource_n=1k --out build/unequal_sources/inn_1k
 
 clean:
 	rm -rf build

@@ -4,7 +4,14 @@
 * input select
 * Inputs stay below 0.45 V, so NMOS pass gates suffice.
 XMsel_own gate sel_own in_own vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-XMsel_other gate sel_other in_other vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XMsel_other gate_other sel_other in_other vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+
+* gate release during the Cs reset
+* The gate floats while cs_reset_b is low and rides up with cs_top. At the start of the soft
+* reset it hands that charge back to the other input just as the fall of cs_top draws it off
+* again, so a slow source has no kick left to settle when Vcap,DC is set. Minimum size, like the
+* select switches, because it only has to pass the gate's own charge.
+XMrelease gate cs_reset_b gate_other vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
 * sampling capacitor reset
 * tau about 1 ns on Cs, well inside tick 0

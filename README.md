@@ -64,6 +64,12 @@ inp - inn with a gain of about 1.33 Cs/Cout.
 | 3-6 | amplify | 0 | 0 | 1 | 1 | 0 |
 | 7 | latch | 0 | 0 | 0 | 0 | 1 |
 
+In the reset tick a release switch in series with the other-input switch, driven by cs_reset_b,
+leaves Min's gate open, so the gate rides up with Cs. At the start of the soft reset it hands
+that charge back to the other input just as the fall of Cs draws it off again. The inputs
+therefore carry no kick that a slow source would still be settling when the soft-reset level is
+set, and the trip point holds with unequal source impedances on inp and inn.
+
 out is 1 when inp is above inn. It is valid from 3 ns after latch rises until the next latch
 rise. The input common-mode window is 0.15 V to 0.45 V.
 

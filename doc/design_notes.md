@@ -18,6 +18,44 @@ gain back to 4.3 in the same pair-only run.
 Min's drain conductance and its larger overlap capacitance on the drain side took the gain
 down to 3.8 to 4.0. L = 0.25 um keeps the gain at 4.3 to 4.6 over the corners.
 
+**Trip shift of 3.7 mV with unequal source impedances.** With inp fed through 1 kOhm and inn
+through 10 kOhm (0.5 pF each), the trip point moved by 0.47 mV at ss_cold and vcm 0.45 V, by
+2.4 mV at tt and 0.15 V, and by 3.65 mV at ff_hot and 0.15 V, with the sign of the ratio, and
+decide counted 50 of 100 where the shift passed 2 mV. A study deck of the whole comparator with
+fixed inputs (ff_hot, 0.15 V, inn at 10 kOhm, not kept in the project) showed the cause. Min's
+gate sat on the other input in the reset tick, so the 1.09 V rise of cs_top kicked inn up by
+22 mV through Min's gate capacitance, and the 1.0 V fall in the first 3 ns of the soft reset
+kicked it down by 13 mV. The 1 kOhm line settled within a nanosecond. The 10 kOhm line was
+still 2.7 mV low when the soft reset ended, and left that half's Vcap,DC 6 mV below the
+other's. Each half now has a release switch between its other-input switch and Min's gate,
+driven by cs_reset_b, so the gate floats in the reset tick and rides up with cs_top. When the
+soft reset starts, the gate returns that charge to the other input while the fall draws it off
+again. At ff_hot, where the shift was largest, it is now at most 0.11 mV at both window ends
+(`signoff sim signoff/rodqcc.toml offset --samples 0`, see the verification records).
+
+**Gate released by sel_other cost 1.7 uW.** The first form of that fix held sel_other low
+while cs_reset was high, in the phase drivers. It cut the trip shift as far (0.11 mV at most),
+but sel_other then switched twice more a decision, and the power at tt rose from 32.7 to
+34.4 uW at vcm 0.15 V (1.64 to 1.72 pJ a decision) and from 28.4 to 30.3 uW at 0.45 V. It was
+not kept. cs_reset_b already switches once a decision, so the release switch adds only its own
+gate to that net.
+
+**Gate open through the latch tick.** The second form held sel_other low while transfer was
+off, so that sel_other kept one pulse a decision. The trip shift stayed under 0.21 mV and the
+power barely moved, but the gate then also floated through the whole lead-in, because the
+sequencer holds transfer low in reset. With inp at 10 kOhm and inn at 1 kOhm the first decision
+after reset was wrong at tt and ff_hot at both window ends (99 of 100 in `signoff sim
+signoff/rodqcc.toml decide`), one case more than with the release switch, and the gain at
+ss_cold and 0.45 V rose less (4.70 against 4.79). It was not kept.
+
+**First decision after reset.** Before the first reset tick cs_top already sits at vr, so the
+first soft reset has a fall with no rise before it to cancel. In the study deck at ff_hot and
+0.15 V this left the 10 kOhm input 4.2 mV low at the end of the first soft reset, against
+0.9 mV from the second on. With the release switch the first decision after reset is therefore
+still wrong at tt and 0.15 V and at ff_hot with inp at 10 kOhm and inn at 1 kOhm, while every
+later one is right. A lead-in of six decisions after an early reset release leaves that decision
+out, and with it those three runs count 100 of 100.
+
 ## Reset level
 
 **Loaded vr at 0.89 vdd.** The first divider had 20 equal 20k units tapped at 0.95 vdd. With
