@@ -88,11 +88,11 @@ alternating +2 mV and -2 mV inputs, counted from the first latch after reset.
 
 | Corner | vcm | Before, inp at 1k | Before, inn at 1k | As built, inp at 1k | As built, inn at 1k |
 |---|---|---|---|---|---|
-| tt | 0.15 V | 50 | not run | 100 | 99 |
+| tt | 0.15 V | 50 | 50 | 100 | 99 |
 | tt | 0.45 V | not run | not run | 100 | 100 |
-| ss_cold | 0.15 V | 100 | not run | 100 | 100 |
+| ss_cold | 0.15 V | 100 | 100 | 100 | 100 |
 | ss_cold | 0.45 V | not run | not run | 100 | 100 |
-| ff_hot | 0.15 V | 50 | not run | 100 | 99 |
+| ff_hot | 0.15 V | 50 | 50 | 100 | 99 |
 | ff_hot | 0.45 V | not run | not run | 100 | 99 |
 
 Every miss after the change is the first decision after reset. Before the first reset tick
@@ -121,7 +121,7 @@ a switch to qcc_half. Every figure comes from the command in its row, schematic.
 |---|---|---|---|---|
 | Largest trip shift, 1 kOhm against 10 kOhm, `offset` | 3.67 mV | 0.11 mV | 0.21 mV | 0.11 mV at ff_hot only |
 | Trip shift at ff_hot and 0.15 V, inp at 1k and inn at 1k, `offset` | -3.67, +3.63 mV | -0.11, +0.10 mV | +0.04, +0.00 mV | -0.08, +0.03 mV |
-| Fewest correct decisions with 1 kOhm against 10 kOhm, `decide` | 50 of 100 (3 runs) | not run | 99 of 100 (12 runs) | 99 of 100 (12 runs) |
+| Fewest correct decisions with 1 kOhm against 10 kOhm, `decide` | 50 of 100 (6 runs) | not run | 99 of 100 (12 runs) | 99 of 100 (12 runs) |
 | Gain at ss_cold and 0.45 V, 0.5 mV and 2 mV, `gain` | 4.668, 4.691 | 4.776, 4.794 | 4.702, 4.820 | 4.797, 4.795 |
 | Headroom in that run, `gain` | 0.164 V | 0.162 V | 0.161 V | 0.162 V |
 | Delay at ss_cold, 0.15 V and 0.45 V, `delay` | 1.073, 1.072 ns | 1.077, 1.075 ns | 1.075, 1.073 ns | 1.074, 1.074 ns |
