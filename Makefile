@@ -9,7 +9,7 @@ PYTHON ?= python3
 RECORDS := build/records
 CROSSINGS := slow_hot,fast_hot_low_supply,slow_fast_passives,fast_slow_passives
 
-.PHONY: all build layout decide test pytest signoff pending tolerance vr-settling crossings clean
+.PHONY: all build layout decide test pytest signoff pending tolerance vr-settling crossings unequal-sources clean
 
 all: build decide
 
@@ -77,6 +77,13 @@ crossings: build layout
 	  --out $(RECORDS)/crossings_qcc_pair
 	signoff sim $(RECORDS)/crossings_sa_latch.toml delay --corner $(CROSSINGS) --at vcm=0.15,0.45 \
 	  --out $(RECORDS)/crossings_sa_latch
+
+# decisions with inp and inn fed through 1 kOhm and 10 kOhm, both ways round, outside CI
+unequal-sources: build layout
+	signoff sim signoff/rodqcc.toml decide --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  --at rsource_p=1k --at rsource_n=10k --out $(RECORDS)/unequal_sources_inp_1k
+	signoff sim signoff/rodqcc.toml decide --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  --at rsource_p=10k --at rsource_n=1k --out $(RECORDS)/unequal_sources_inn_1k
 
 clean:
 	rm -rf build
