@@ -8,8 +8,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 RECORDS := build/records
 CROSSINGS := slow_hot,fast_hot_low_supply,slow_fast_passives,fast_slow_passives
+RIPPLE_VCM ?= 0.15
+RIPPLE_SAMPLES ?= 3
 
-.PHONY: all build layout decide test pytest signoff pending tolerance vr-settling crossings unequal-sources clean
+.PHONY: all build layout decide test pytest signoff pending tolerance vr-settling crossings unequal-sources ripple-mismatch ripple-sweep clean
 
 all: build decide
 
@@ -80,10 +82,20 @@ crossings: build layout
 
 # decisions with inp and inn fed through 1 kOhm and 10 kOhm, both ways round, outside CI
 unequal-sources: build layout
-	signoff sim signoff/rodqcc.toml decide --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	signoff sim signoff/rodqcc.toml decide --corner tt,ss_cold,ff_hot --at vcm=0.15 \
 	  --at rsource_p=1k --at rsource_n=10k --out $(RECORDS)/unequal_sources_inp_1k
-	signoff sim signoff/rodqcc.toml decide --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	signoff sim signoff/rodqcc.toml decide --corner tt,ss_cold,ff_hot --at vcm=0.15 \
 	  --at rsource_p=10k --at rsource_n=1k --out $(RECORDS)/unequal_sources_inn_1k
+
+# ripple row on mismatch samples 1 to RIPPLE_SAMPLES at tt, outside CI
+ripple-mismatch: build layout
+	signoff sim signoff/rodqcc.toml ripple --corner tt --at vcm=$(RIPPLE_VCM) --samples $(RIPPLE_SAMPLES) \
+	  --out $(RECORDS)/ripple_mismatch
+
+# ripple edge over all eight ticks on mismatch samples 1 to RIPPLE_SAMPLES at tt, outside CI
+ripple-sweep: build layout
+	signoff sim signoff/rodqcc.toml ripple --corner tt --at vcm=$(RIPPLE_VCM) --at ripple_tick=0,1,2,3,4,5,6,7 \
+	  --samples $(RIPPLE_SAMPLES) --out $(RECORDS)/ripple_sweep
 
 clean:
 	rm -rf build

@@ -240,7 +240,7 @@ set switches {
     transfer    nfet 6.8  {vout drain transfer_d vss}
     out_reset   nfet 10.0 {vss vout out_reset_d vss}
     sel_own     nfet 13.2 {own gate sel_own vss}
-    sel_other   nfet 16.4 {other gate sel_other vss}
+    sel_other   nfet 16.4 {other gate_other sel_other vss}
     cs_reset    pfet 19.6 {vr cs_top cs_reset_b vdd}
 }
 foreach half {p n} {
@@ -282,9 +282,14 @@ foreach half {p n} {
         hwire metal1 $exit_y [expr {$x + $side * 0.22}] $outer_x 0.3
         hwire metal1 $exit_y [expr {$x - $side * 0.22}] $inner_x 0.3
         stub $outer_x $exit_y $outer_net
-        stub $inner_x $exit_y $inner_net
         lappend taps($outer_net) $outer_x
-        lappend taps($inner_net) $inner_x
+        set exit($name,$half) [list $inner_x $exit_y]
+
+        # gate_other has no track and is wired with the release switch
+        if {[info exists track($inner_net)]} {
+            stub $inner_x $exit_y $inner_net
+            lappend taps($inner_net) $inner_x
+        }
 
         # gate from its top contact
         stub $x [expr {$y + $gate_y}] $gate_net
@@ -296,6 +301,42 @@ foreach half {p n} {
         stub $ring_x [expr {$y + $ring_y}] $body_net
         lappend taps($body_net) $ring_x
     }
+}
+
+# place and wire the release switches
+# Each stands right above the inner terminal of its sel_other switch, and the bottom of its ring
+# lies on a vss shield, so one via stack ties the body.
+set release_y [expr {[lindex $shields 3] + 0.84}]
+foreach half {p n} {
+    set side [expr {$half eq "p" ? -1 : 1}]
+    lassign $exit(sel_other,$half) other_x other_y
+    set x [expr {$other_x + $side * 0.22}]
+    place sky130_fd_pr__nfet_01v8 xrelease_$half $x $release_y 0 w $switch_w l $switch_l nf 1 \
+        guard 1 topc 1 botc 0
+    set strip_y [expr {$release_y - 0.155}]
+
+    # gate_other up on met1 from sel_other
+    vwire metal1 $other_x [expr {$other_y - 0.15}] $strip_y 0.3
+
+    # outer terminal to the gate track
+    # Draw the exit as tall as the strip, because a thinner one leaves a notch under 0.14 um
+    # between the strip and the via pad.
+    set gate_x [expr {$x + $side * 0.58}]
+    hwire metal1 $strip_y [expr {$x + $side * 0.22}] $gate_x 0.42
+    stub $gate_x $strip_y gate
+    lappend taps(gate) $gate_x
+
+    # poly to cs_reset_b
+    stub $x [expr {$release_y + 0.375}] cs_reset_b
+    lappend taps(cs_reset_b) $x
+
+    # body on the shield
+    set ring_x [expr {$x + $side * 0.45}]
+    set ring_y [expr {$release_y - 0.84}]
+    ring_tap $ring_x $ring_y
+    via1_at $ring_x $ring_y
+    via2_at $ring_x $ring_y
+    lappend taps(vss) $ring_x
 }
 
 # draw the tracks
