@@ -1,4 +1,5 @@
-"""Wiring capacitance of symmetric net pairs."""
+#!/usr/bin/env python3
+# wiring capacitance of symmetric net pairs
 
 import argparse
 import re
@@ -10,6 +11,7 @@ PAIRS = [
     ("cs_top_p", "cs_top_n"),
     ("xhalf_p_gate", "xhalf_n_gate"),
     ("xhalf_p_drain", "xhalf_n_drain"),
+    ("xhalf_p_gate_other", "xhalf_n_gate_other"),
 ]
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
@@ -22,38 +24,51 @@ def parse_value(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def read_capacitors(path):
-    """Return {net: {other net: farads}} for every plain capacitor in a netlist."""
+def read_capacitors_text(text):
+    """Return {net: {other net: farads}} for every plain capacitor in a netlist's text."""
     coupling = defaultdict(lambda: defaultdict(float))
-    lines = open(path).read().replace("\n+", " ").splitlines()
-    for line in lines:
+    for line in text.replace("\n+", " ").splitlines():
         fields = line.split()
         if not fields or not fields[0][0] in "Cc":
             continue
+        if len(fields) < 4:
+            raise ValueError(f"capacitor line without a value: {line.strip()}")
         first, second, value = fields[1], fields[2], parse_value(fields[3])
         coupling[first][second] += value
         coupling[second][first] += value
     return coupling
 
 
+def read_capacitors(path):
+    with open(path) as handle:
+        return read_capacitors_text(handle.read())
+
+
 def parse_arguments():
-    parser = argparse.ArgumentParser(description="Print the wiring capacitance of the symmetric net pairs of an extracted qcc_pair.")
+    parser = argparse.ArgumentParser(description="Print the wiring capacitance of symmetric net pairs of an extracted block.")
     parser.add_argument("netlist", nargs="?", default="build/extracted/qcc_pair.spice", help="extracted netlist")
+    parser.add_argument("--pair", action="append", metavar="FIRST:SECOND",
+                        help="a net pair to compare, in place of qcc_pair's pairs; may be repeated")
     parser.add_argument("--detail", action="store_true", help="also list each net's largest couplings")
     return parser.parse_args()
 
 
 def main():
     arguments = parse_arguments()
+    pairs = PAIRS
+    if arguments.pair:
+        if not all(text.count(":") == 1 and all(text.split(":")) for text in arguments.pair):
+            sys.exit("net_capacitance: a pair is written FIRST:SECOND")
+        pairs = [tuple(text.split(":")) for text in arguments.pair]
     try:
         coupling = read_capacitors(arguments.netlist)
-    except OSError as error:
+    except (OSError, ValueError) as error:
         sys.exit(f"net_capacitance: {error}")
     print(f"net_capacitance: {arguments.netlist}")
 
     # one row a pair
     print(f"{'net':<16} {'total fF':>9} {'to vss fF':>9} | {'net':<16} {'total fF':>9} {'to vss fF':>9} | {'difference fF':>13}")
-    for first, second in PAIRS:
+    for first, second in pairs:
         totals = []
         for net in (first, second):
             if net not in coupling:
@@ -64,7 +79,7 @@ def main():
 
     # largest couplings
     if arguments.detail:
-        for pair in PAIRS:
+        for pair in pairs:
             for net in pair:
                 largest = sorted(coupling[net].items(), key=lambda item: -item[1])[:6]
                 print(net + ": " + ", ".join(f"{other} {value * 1e15:.2f}" for other, value in largest))
