@@ -95,21 +95,28 @@ the columns and runs from its own supply.
 | rtl/ | the sequencer and its wrapper for ngspice's d_cosim |
 | layout/ | Magic scripts that draw the drawn blocks from the kit's device generators (`make layout`) |
 | benches/ | ngspice decks, one a figure of the specification, and the noise estimate's decks |
-| scripts/ | the noise estimate, the layout picture and the wiring capacitance of qcc_pair's symmetric nets |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| scripts/ | the noise estimate, the layout picture and the wiring capacitance of symmetric net pairs |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| records/ | the extra corners and benches of the records that CI does not repeat |
 | tests/ | unit tests of the project's own measurement code, and the planted faults |
-| doc/ | design review, design notes and run times |
+| doc/ | design review, design notes, verification records, run times and layout pictures |
 
 ## Use
 
 You need the tools of this machine: ngspice 45 with XSPICE and its Icarus Verilog interface,
-Icarus Verilog, Python 3 with pytest, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the
-sign-off command that judges the project. Only a run whose last line is `SIGNOFF PASS` is
+Icarus Verilog, Magic, Netgen, KLayout (its Python module in `$PYTHON_EXE` for the layout
+pictures), Python 3 with pytest, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off
+command that judges the project. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in
 `signoff/pending`.
 
-    make          # build the sequencer and run the decide bench at tt
+    make          # build the sequencer and the layouts, and run the decide bench at tt
     make test     # build, run the unit tests and every sign-off configuration, print signoff/pending
 
 `make test` is what CI runs (`bash .ci/run`). To run one bench at one corner while you work,
 use `signoff sim signoff/rodqcc.toml BENCH --corner tt --at vcm=0.15`.
+
+The records in doc/verification.md that CI does not repeat have make targets of their own:
+`make vr-settling`, `make crossings`, `make unequal-sources`, `make ripple-mismatch`,
+`make ripple-sweep` and `make tolerance`. Each writes its runs under build/records/ or
+build/tolerance/.

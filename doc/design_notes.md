@@ -228,3 +228,8 @@ bottom of the channel next to the switches, the drain join lies outside the gate
 drain track lies within the quad's span. This took vout from 10.5 to 9.8 fF and the drain from
 8.3 to 6.8 fF. Together with the input shields it raised the gain at ss_cold, vcm 0.45 V from
 2.74 to 3.82 (0.5 mV) and from 3.47 to 3.95 (2 mV), against 4.77 and 4.78 on the schematic.
+
+**Metal1 notch at the release switch (m1.2, 4 errors in KLayout and 12 in Magic).** The release
+switch stands above its sel_other switch, and its outer terminal leaves on met1 to a via only
+0.36 um away. A 0.3 um exit between the 0.42 um strip and the via pad left a gap of 0.085 um
+between them. The exit is now drawn as tall as the strip.
