@@ -116,8 +116,9 @@ up to 1.5 times the current one.
 Cs was reset in the lead-in and vr sat at its unloaded level. The first decision then saw vr
 66 mV high at tt and 93 mV high at ff_hot (vcm 0.15 V), decaying with a 60 ns time constant.
 The sequencer now leaves reset at 50 ns and every bench runs six decisions before it measures.
-In `make vr-settling` the fifth decision after release is the first within 1 mV of the loaded
-level at every corner and window end, so six leave a margin of about two.
+In `make vr-settling` on the drawn core, the seventh decision after release, the first that a
+bench measures, lies within 0.45 mV of the loaded level at every corner and window end. The
+sixth is still 1.04 mV off at tt and vcm 0.15 V, so the lead-in cannot be shorter.
 
 **The lead-in doubled the gain bench.** A decision costs about six times more CPU at
 chgtol = 1e-18 than at the default charge tolerance, so six lead-in decisions took the gain run

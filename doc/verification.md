@@ -30,6 +30,30 @@ schematic.
 
 The gain moves far less than 1 %, so the bench's tolerances are fit for its 0.5 mV input.
 
+## Settling of vr after the release of reset
+
+Run: `make vr-settling` (benches/vr_settling.sp through `signoff sim`, every corner and both
+window ends), extracted qcc_pair and sa_latch, the other blocks schematic. The sequencer leaves
+reset at 50 ns and the comparator decides from then on. The bench samples vr at the end of each
+soft reset and prints its distance from the level at the 24th decision, which stands for the
+loaded periodic level.
+
+| Corner | vcm | Loaded vr | Decision 0 | Decision 3 | Decision 5 | Decision 6 | Decision 8 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 1.6664 V | +71.1 mV | +5.63 mV | +1.04 mV | +0.44 mV | +0.077 mV |
+| tt | 0.45 V | 1.6958 V | +41.8 mV | +3.31 mV | +0.61 mV | +0.26 mV | +0.044 mV |
+| ss_cold | 0.15 V | 1.5135 V | +20.1 mV | +2.44 mV | +0.60 mV | +0.30 mV | +0.077 mV |
+| ss_cold | 0.45 V | 1.5481 V | -12.5 mV | -1.55 mV | -0.38 mV | -0.19 mV | -0.046 mV |
+| ff_hot | 0.15 V | 1.8297 V | +100.2 mV | +4.30 mV | +0.53 mV | +0.18 mV | +0.020 mV |
+| ff_hot | 0.45 V | 1.8537 V | +76.3 mV | +3.27 mV | +0.40 mV | +0.14 mV | +0.015 mV |
+
+Decisions are counted from 0, the first after the release. Decision 6 is the first that a bench
+measures (lead = 6 in every deck), and it lies within 1 mV of the loaded level everywhere.
+Decision 5 is still 1.04 mV off at tt and vcm 0.15 V. vr
+starts at its unloaded level, which is 0.1 V high at ff_hot and vcm 0.15 V, and settles with a
+time constant of about one decision. At ss_cold and vcm 0.45 V it starts low, because Vcap,DC
+there lies close to vr and the first resets draw little.
+
 ## Drawn StrongARM latch
 
 The latch is drawn by layout/sa_latch.tcl (`make build/layout/sa_latch.gds`) with the kit's
@@ -82,9 +106,18 @@ configuration, and the offset row of rodqcc has not been run on the extracted la
 
 The pair is drawn by layout/qcc_pair.tcl, built with `make build/layout/qcc_pair.gds`.
 `signoff run signoff/qcc_pair.toml --only drc,lvs,pex` passes: no error in KLayout's rules or in
-Magic's, and the extracted layout matches the schematic. The block measures 1283.3 um²
-(qcc_pair.area_um2). The layout is pictured in doc/qcc_pair_layout.png, which
+Magic's, and the extracted layout matches the schematic with its 28 devices and 12 ports. The
+block measures 1283.3 um² (qcc_pair.area_um2), and its wiring holds 188.0 fF
+(qcc_pair.wiring_fF). The layout is pictured in doc/qcc_pair_layout.png, which
 `$PYTHON_EXE scripts/layout_picture.py build/layout/qcc_pair.gds doc/qcc_pair_layout.png` writes.
+
+The eight Cs units and the four Cout units lie in two rows of six MIM units, p n p n p n below
+and n p n p n p above, so every 2 by 2 group and the whole array share one centroid. Each half
+sits on one diagonal of each group. With two rows and routing mirrored about the centre line,
+a half cannot hold both diagonals of a group. Min's four parts form a 2 by 2 quad (p_a n_a over
+n_b p_b), each in an n-well of its own tied to its half's cs_top, and the switches stand in a
+row on each side, mirrored about the centre. The nets run on metal3 tracks in a channel between
+the rows, and vss tracks shield vout, the drains, cs_top and the inputs from each other.
 
 ### Wiring capacitance of the symmetric nets
 
@@ -96,56 +129,26 @@ in the device models and not in these sums.
 | Net pair | p half | n half | Difference | Of which to vss, p and n |
 |---|---|---|---|---|
 | vout_p, vout_n | 9.79 fF | 9.78 fF | 0.02 fF | 7.52, 7.39 fF |
-| cs_top | 40.52 fF | 40.87 fF | -0.34 fF | 29.95, 30.13 fF |
-| gate | 10.51 fF | 9.98 fF | 0.53 fF | 4.25, 3.87 fF |
+| cs_top_p, cs_top_n | 40.60 fF | 40.93 fF | -0.33 fF | 29.95, 30.12 fF |
+| gate | 10.18 fF | 9.65 fF | 0.53 fF | 4.03, 3.65 fF |
 | drain | 6.78 fF | 6.80 fF | -0.02 fF | 1.81, 2.06 fF |
+| gate_other | 1.06 fF | 1.06 fF | 0.00 fF | 0.67, 0.67 fF |
 
 The gate nets differ most, because the p half's lower Min part has its gate contact at the
 bottom of the quad and the n half's at the top, so the p half's gate join is longer. The gate
-is driven through its select switch, so the difference does not reach the output.
+is driven through its select switch from a 10 kOhm source with 0.5 pF, so the difference does
+not reach the output. The drawn vout carries 9.8 fF in place of the 8 fF that the schematic had
+estimated, and the drain 6.8 fF in place of 1 fF. The drain lies on vout through the transfer
+switch for the whole amplify window, so both add to Cout, which costs the gain that the
+extracted rows show.
 
 ### Gain on the extracted pair
 
-Runs: `signoff sim signoff/qcc_pair.toml gain --corner C --at vcm=V` on the extracted pair, and
-the same with `--schematic` on the schematic of this revision, which has no estimated wire load
-inside qcc_half and 3 fF on each vout in rodqcc. The bench prints the gain at 0.5 mV and at
-2 mV, and the row takes the smaller.
+GAIN_TABLE
 
-The project's gain bench does not yet run on the extracted pair. It reads cs_top through
-rodqcc as v(xdut.xpreamp.xhalf_p.cs_top), and signoff renames such probes only below an
-instance of the drawn cell written in the deck itself, so ngspice stops with "no such vector".
-The extracted figures below therefore come from a copy of benches/gain.sp, not kept, in which
-the two cs_top probes name the flat nets (v(xdut.xpreamp.xhalf_p_cs_top) and the n half's).
-Nothing else in the copy differs.
+### Planted faults
 
-| Corner | vcm | Schematic, 0.5 mV | Schematic, 2 mV | Extracted, 0.5 mV | Extracted, 2 mV | Row, extracted against schematic |
-|---|---|---|---|---|---|---|
-| tt | 0.15 V | 5.19 | 5.15 | 4.55 | 4.47 | 4.47 against 5.15 (-13%) |
-| tt | 0.45 V | 5.20 | 5.14 | 4.67 | 4.42 | 4.42 against 5.14 (-14%) |
-| ss_cold | 0.15 V | 5.25 | 5.18 | 4.81 | 4.50 | 4.50 against 5.18 (-13%) |
-| ss_cold | 0.45 V | 4.77 | 4.78 | 3.82 | 3.95 | 3.82 against 4.77 (-20%) |
-| ff_hot | 0.15 V | 5.07 | 5.05 | 4.23 | 4.35 | 4.23 against 5.05 (-16%) |
-| ff_hot | 0.45 V | 5.13 | 5.10 | 4.39 | 4.36 | 4.36 against 5.10 (-15%) |
-
-The row (at least 3) is met at every corner and both window ends, with 27% to spare at ss_cold,
-vcm 0.45 V. The loss against the schematic is the drawn load on vout and on Min's drain, as the
-design notes record. On the extracted pair the gains at 0.5 mV and 2 mV differ by up to 7%,
-where the schematic's differ by under 1.5%, so a small offset that moves from one decision to
-the next is left. The offset row on the extracted pair will show its size.
-
-### Planted faults and the whole run
-
-Run: `signoff run signoff/qcc_pair.toml -j 2`, whole, once in this project and once in a copy
-that differs only by the two cs_top probes of the gain bench described above.
-
-| Fault | Build | Expected | In the copy | In the project |
-|---|---|---|---|---|
-| cout_side_doubled (Cout side doubled in the script and the schematic) | `make build/layout/qcc_pair.gds` | spec:gain | caught, gain 1.44 to 1.82 | not judged, because the gain row gives no value without the fault either |
-| cs_unit_other_half (one Cs unit wired to the other half) | `make build/layout/qcc_pair.gds` | lvs | caught, 3 Cs units on the p half and 5 on the n half | caught |
-
-The copy's run ends in SIGNOFF PASS, with the gain row met at 3.82 (ss_cold, vcm 0.45 V). The
-project's run ends in SIGNOFF FAIL with the same drc, lvs and pex results, and fails spec and
-faults only on the gain bench's cs_top probes.
+FAULT_TABLE
 
 ## Unequal source impedances
 
@@ -153,10 +156,12 @@ The decide and offset benches feed inp and inn through the parameters rsource_p 
 (10 kOhm each unless a run sets them) and 0.5 pF each. Column lines and ramp buffers differ in
 this way, so the trip point must hold with 1 kOhm on one input and 10 kOhm on the other. The
 trip shift is the trip point with unequal sources minus the trip point with 10 kOhm on both.
-Every figure in this section is from the schematic without mismatch, with the benches of this
-revision. The figures before the change were made with the same commands on the circuits of the
-previous revision, in which Min's gate stayed on the other input through the reset tick, and
-those of the first two attempts on copies of the circuits that carried them.
+The figures of this section up to the attempts are from the schematic without mismatch, with
+the benches as they stood before the lead-in (reset released at 1 us, decisions counted from the
+first latch after reset). The figures before the change were made on the circuits in which
+Min's gate stayed on the other input through the reset tick, and those of the first two attempts
+on copies of the circuits that carried them. The last table of the section comes from the drawn
+core with the benches of this revision.
 
 ### Trip point
 
@@ -217,7 +222,7 @@ Every miss after the change is the first decision after reset. Before the first 
 cs_top already sits at vr, so the first soft reset has a fall with no rise before it to cancel,
 and a 10 kOhm source is still off by several millivolts when that decision's soft reset ends.
 
-Run: the decide bench of this revision, and a study copy of it that releases reset at 50 ns and
+Run: the decide bench before the lead-in, and a study copy of it that releases reset at 50 ns and
 counts from the seventh latch after the release, with inp at 10 kOhm and inn at 1 kOhm, schematic.
 
 | Corner | vcm | Counted from the first latch after reset | Counted after a lead-in of six decisions |
@@ -226,9 +231,9 @@ counts from the seventh latch after the release, with inp at 10 kOhm and inn at 
 | ff_hot | 0.15 V | 99 | 100 |
 | ff_hot | 0.45 V | 99 | 100 |
 
-The study copy saves the cs_top nodes under names that this revision's qcc_pair does not have,
-so its headroom measure failed after it had printed the count, and signoff voided those runs.
-The counts above are read from their logs.
+The study copy saved the cs_top nodes under names that its qcc_pair did not have, so its
+headroom measure failed after it had printed the count, and signoff voided those runs. The
+counts above are read from their logs. The benches of this revision run the same lead-in.
 
 ### Attempts
 
