@@ -177,6 +177,9 @@ These rows follow the same form.
        0.15 V) kicks the inputs through Min's gate capacitance. With 10 kOhm on one input and
        1 kOhm on the other, part of the kick stays as offset.
      - serious
-     - Up to three recorded attempts to cut the shift in the circuit before qcc_half is
-       drawn.
-     - The unequal-source records in the verification records.
+     - Three recorded attempts before qcc_half was drawn. The third is kept: a release switch
+       in each half, driven by cs_reset_b, opens Min's gate from the other input during the
+       reset tick, so the gate hands its kick back at the start of the soft reset. The shift
+       fell from 3.67 mV to 0.11 mV at ff_hot.
+     - Row ``unequal_sources`` (ff_hot, both window ends, inn at 1 kOhm) and the unequal-source
+       records in the verification records.
