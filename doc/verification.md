@@ -54,6 +54,38 @@ starts at its unloaded level, which is 0.1 V high at ff_hot and vcm 0.15 V, and 
 time constant of about one decision. At ss_cold and vcm 0.45 V it starts low, because Vcap,DC
 there lies close to vr and the first resets draw little.
 
+## Crossings of the ranges
+
+Runs: `make crossings`, which adds the four corners below (records/crossing_corners.toml) to
+the configurations of the drawn blocks and runs the shortest bench of each: the gain bench on
+the extracted qcc_pair (with refgen and phase_drivers as schematics) and the delay bench on the
+extracted sa_latch (with sr_latch as a schematic). Each bench prints the headroom vr - Vcap,DC
+beside its figure.
+
+| Crossing | Process, vdd, temperature, passives |
+|---|---|
+| slow_hot | ss, 1.62 V, 85 C, passives high |
+| fast_hot_low_supply | ff, 1.62 V, 85 C, passives high |
+| slow_fast_passives | ss, 1.62 V, -20 C, passives low |
+| fast_slow_passives | ff, 1.98 V, -20 C, passives high |
+
+| Crossing | vcm | Gain at 0.5 mV and 2 mV | Headroom, gain run | Delay, worst edge | Headroom, delay run |
+|---|---|---|---|---|---|
+| slow_hot | 0.15 V | 4.65, 4.60 | 0.591 V | 1.28 ns | 0.612 V |
+| slow_hot | 0.45 V | 4.58, 4.51 | 0.337 V | 1.27 ns | 0.355 V |
+| fast_hot_low_supply | 0.15 V | 4.69, 4.63 | 0.642 V | 0.86 ns | 0.665 V |
+| fast_hot_low_supply | 0.45 V | 4.65, 4.59 | 0.389 V | 0.86 ns | 0.409 V |
+| slow_fast_passives | 0.15 V | 4.42, 4.36 | 0.448 V | 1.54 ns | 0.467 V |
+| slow_fast_passives | 0.45 V | 4.12, 4.06 | 0.182 V | 1.54 ns | 0.196 V |
+| fast_slow_passives | 0.15 V | 4.77, 4.71 | 0.767 V | 0.61 ns | 0.791 V |
+| fast_slow_passives | 0.45 V | 4.76, 4.70 | 0.511 V | 0.61 ns | 0.531 V |
+
+Every block works at every crossing, and every figure meets its row (gain at least 3 V/V,
+delay at most 3 ns). The least gain, 4.06, and the longest delay, 1.54 ns, both come at slow
+transistors with fast passives, where Cs is smallest against the drawn wiring and the
+headroom at vcm 0.45 V is 0.18 V. No crossing needed a mend, so none is listed in
+signoff/pending.
+
 ## Drawn StrongARM latch
 
 The latch is drawn by layout/sa_latch.tcl (`make build/layout/sa_latch.gds`) with the kit's
