@@ -65,13 +65,56 @@ inp - inn with a gain of about 1.33 Cs/Cout.
 | 7 | latch | 0 | 0 | 0 | 0 | 1 |
 
 In the reset tick a release switch in series with the other-input switch, driven by cs_reset_b,
-leaves Min's gate open, so the gate rides up with Cs. At the start of the soft reset it hands
+leaves Min's gate open, so the gate rides up with cs_top. At the start of the soft reset it hands
 that charge back to the other input just as the fall of Cs draws it off again. The inputs
 therefore carry no kick that a slow source would still be settling when the soft-reset level is
 set, and the trip point holds with unequal source impedances on inp and inn.
 
 out is 1 when inp is above inn. It is valid from 3 ns after latch rises until the next latch
 rise. The input common-mode window is 0.15 V to 0.45 V.
+
+## Layout
+
+qcc_pair and sa_latch, the blocks whose matching and loads set the rows, are drawn by short
+Magic scripts in layout/ from the kit's device generators (`make layout` writes
+build/layout/CELL.gds). Each passes DRC in KLayout and Magic and LVS with Netgen in its own
+sign-off configuration, and every row of signoff/rodqcc.toml simulates their extracted
+netlists. The other blocks are still schematics, and the wires between blocks keep their
+estimated loads in rodqcc.spice.
+
+| Block | Size | Content |
+|---|---|---|
+| qcc_pair | 1283.3 um² | Cs and Cout of both halves in one common-centroid array of twelve MIM units, Min's four parts in a common-centroid quad with a well each, switches mirrored about the centre |
+| sa_latch | 348.9 um² (18.15 by 19.23 um) | input pair in four fingers a side, ABBA BAAB between dummies, cross pairs, resets and output inverters mirrored about one axis |
+
+![qcc_pair](doc/qcc_pair_layout.png)
+
+![sa_latch](doc/sa_latch_layout.png)
+
+The extracted capacitance of each symmetric net pair, and its difference, is in
+doc/verification.md. The drawn load on vout and on Min's drain costs 10 to 15 % of the gain
+against the schematic.
+
+## Source impedance
+
+The trip point holds when inp and inn are driven through different source impedances, as a
+column line and a ramp buffer are. At the start of the soft reset the fall of cs_top kicks the
+input on Min's gate, and a slow source would still be settling when Vcap,DC is set. The release
+switch hands that kick back (see How it works). The table gives the trip shift against the
+source impedance on inp, with inn at 10 kOhm and 0.5 pF on each, at ff_hot and vcm 0.15 V, the
+worst point. It comes from `signoff sim signoff/rodqcc.toml offset --corner ff_hot --at
+vcm=0.15 --at rsource_p=R --samples 0` on the schematic, before and after the release switch.
+
+| Source on inp | Trip shift without the release switch | Trip shift as built |
+|---|---|---|
+| 10 kOhm | 0 | 0 |
+| 5 kOhm | -1.42 mV | not run |
+| 2 kOhm | -3.10 mV | not run |
+| 1 kOhm | -3.67 mV | -0.08 mV |
+
+With inn at 1 kOhm and inp at 10 kOhm the shift has the other sign (+3.63 mV before, +0.03 mV
+as built). The project's own row unequal_sources holds the decide bench at 100 of 100 with inn
+at 1 kOhm at ff_hot and both window ends, on the extracted core.
 
 ## Ports
 
