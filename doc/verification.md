@@ -267,6 +267,22 @@ The study copy saved the cs_top nodes under names that its qcc_pair did not have
 headroom measure failed after it had printed the count, and signoff voided those runs. The
 counts above are read from their logs. The benches of this revision run the same lead-in.
 
+### On the drawn core
+
+Run: `make unequal-sources`, extracted qcc_pair and sa_latch, the other blocks schematic, with
+the benches of this revision (reset released at 50 ns, six decisions of lead-in), no mismatch.
+Correct decisions of 100 alternating +2 mV and -2 mV inputs at vcm 0.15 V.
+
+| Corner | inp at 1 kOhm, inn at 10 kOhm | inp at 10 kOhm, inn at 1 kOhm |
+|---|---|---|
+| tt | 100 | 100 |
+| ss_cold | 100 | 100 |
+| ff_hot | 100 | 100 |
+
+The project's own row unequal_sources repeats the worst case in CI: ff_hot, inn at 1 kOhm,
+both window ends. `signoff sim signoff/rodqcc.toml decide --corner ff_hot --at vcm=0.15,0.45
+--at rsource_n=1k` gave 100 of 100 at both ends on the drawn core.
+
 ### Attempts
 
 Three attempts were simulated. The first two changed only the phase drivers, and the third adds
