@@ -86,6 +86,43 @@ transistors with fast passives, where Cs is smallest against the drawn wiring an
 headroom at vcm 0.45 V is 0.18 V. No crossing needed a mend, so none is listed in
 signoff/pending.
 
+## Supply ripple with mismatch
+
+The ripple row of the specification runs without mismatch, where the two halves are identical
+and the ripple reaches them alike. A sample with mismatch shows how much of the common-mode
+ripple turns into a trip shift. Both runs below use the drawn core at tt and vcm 0.15 V, with
+the ripple edge at the start of tick 3 unless the table gives another, and print the trip point
+without ripple (trip_quiet) and the largest shift with ripple.
+
+Run: `make ripple-mismatch` (RIPPLE_SAMPLES = 3), extracted qcc_pair and sa_latch.
+
+| Mismatch | Trip point without ripple | Trip shift |
+|---|---|---|
+| none | +0.138 mV | 0.024 mV |
+| sample 1 | +0.711 mV | 0.024 mV |
+| sample 2 | -0.202 mV | 0.024 mV |
+| sample 3 | +1.278 mV | 0.022 mV |
+
+Run: `make ripple-sweep` (RIPPLE_SAMPLES = 2), the ripple edge moved over the eight ticks of a
+decision, extracted qcc_pair and sa_latch.
+
+| Tick of the rising edge | No mismatch | Sample 1 | Sample 2 |
+|---|---|---|---|
+| 0 | 0.018 mV | 0.020 mV | 0.045 mV |
+| 1 | 0.018 mV | 0.024 mV | 0.031 mV |
+| 2 | 0.017 mV | 0.024 mV | 0.024 mV |
+| 3 | 0.024 mV | 0.024 mV | 0.024 mV |
+| 4 | 0.024 mV | 0.028 mV | 0.028 mV |
+| 5 | 0.011 mV | 0.024 mV | 0.026 mV |
+| 6 | 0.024 mV | 0.025 mV | 0.026 mV |
+| 7 | 0.017 mV | 0.029 mV | 0.038 mV |
+
+The trackers resolve the trip point to about 0.02 mV, so shifts of that size are at the
+resolution of the bench. The largest shift, 0.045 mV with the edge in tick 0 on sample 2, is a
+twentieth of the specification's 1 mV. `signoff sim` draws mismatch samples 1 to N, and the
+samples with the largest offset of the offset row lie further up, so these records stand on the
+first samples and are listed in signoff/pending.
+
 ## Drawn StrongARM latch
 
 The latch is drawn by layout/sa_latch.tcl (`make build/layout/sa_latch.gds`) with the kit's
