@@ -18,17 +18,35 @@ The divider was changed to the second form for this run, as recorded in the desi
 
 ## Tolerances of the gain bench
 
-Run: `make tolerance` (reltol 1e-6, chgtol 1e-19 and a 5 ps step limit, ten times tighter than
-the gain bench) against `signoff sim signoff/rodqcc.toml gain --corner tt --at vcm=0.15`,
-schematic.
+The gain bench runs at reltol 1e-5, chgtol 1e-17 and a 50 ps step limit. Up to the lead-in it ran
+at chgtol 1e-18. That version was checked against `make tolerance` (reltol 1e-6, chgtol 1e-19
+and a 5 ps step limit) with `signoff sim signoff/rodqcc.toml gain --corner tt --at vcm=0.15`,
+on the schematic of the first cut, without a lead-in.
 
 | Tolerances | Gain at 0.5 mV | Gain at 2 mV |
 |---|---|---|
-| bench (reltol 1e-5, chgtol 1e-18, 50 ps) | 5.0417 | 4.9972 |
+| reltol 1e-5, chgtol 1e-18, 50 ps | 5.0417 | 4.9972 |
 | ten times tighter | 5.0413 | 4.9960 |
 | change | 0.01 % | 0.02 % |
 
-The gain moves far less than 1 %, so the bench's tolerances are fit for its 0.5 mV input.
+With the lead-in, chgtol 1e-18 took twice as long as before, so the charge tolerance was compared on its
+own. The deck that `signoff sim signoff/rodqcc.toml gain --corner tt --at vcm=0.15` wrote (six
+decisions of lead-in, schematic before the layout) was run by hand in ngspice with one value
+changed at a time. These study runs are not kept.
+
+| chgtol, step limit | Gain at 0.5 mV | Gain at 2 mV | ngspice user time |
+|---|---|---|---|
+| 1e-18, 50 ps | 5.04966 | 4.99520 | 199 s |
+| 1e-17, 50 ps (the bench) | 5.04976 | 4.99520 | 118 s |
+| 1e-16, 50 ps | 5.04966 | 4.99515 | 83 s |
+| 1e-18, 100 ps | 5.04996 | 4.99490 | 210 s |
+| 1e-18, 200 ps | 5.04916 | 4.99473 | 212 s |
+
+The gain moves by less than 0.02 % over a hundredfold range of chgtol and a fourfold range of
+the step limit, so the bench's tolerances are fit for its 0.5 mV input. On the drawn core, `make tolerance` (reltol
+1e-6, chgtol 1e-18 and a 5 ps step limit, extracted qcc_pair and sa_latch) gave 4.3614 and
+4.3064 at tt and vcm 0.15 V, against 4.3614 and 4.3069 from the bench at its own tolerances in
+the CI run named in the README, a change under 0.01 %.
 
 ## Settling of vr after the release of reset
 
