@@ -18,33 +18,41 @@ eight times the decision rate.
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/rodqcc.toml` (the run inside
-`bash .ci/run` on a clean clone, with the circuits and benches of this revision, report in
-build/signoff/rodqcc/report.json). No block is drawn yet, so every
-figure is from the schematic, with estimated wire loads, even where the specification sets the
-row on the extracted layout. Each row gives the worst value over the corners and the input
-common-mode window ends (0.15 V and 0.45 V) that the row runs at.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of revision b081c52,
+which ran `signoff run` on signoff/qcc_pair.toml, signoff/rodqcc.toml and signoff/sa_latch.toml
+(reports in build/signoff/NAME/report.json). This revision differs from it in documents, the
+run-time script and its tests only. qcc_pair and sa_latch are simulated from their extracted
+layouts, and the other blocks (sr_latch, phase_drivers, refgen) from their schematics with the
+estimated wire loads of rodqcc.spice. Each row gives the worst value over the corners and the
+input common-mode window ends (0.15 V and 0.45 V) that the row runs at.
 
 | Row | Specification | Worst | Where | Status |
 |---|---|---|---|---|
-| Correct decisions, +-2 mV alternating, typical corner | 100 of 100 | 100 | tt | met, schematic |
-| Correct decisions, +-2 mV alternating, every corner | 100 of 100 | 100 | tt, ss_cold, ff_hot | met, schematic |
-| Trip-point shift with 30 mV ripple on vdd | at most 1 mV | 0.033 mV | ff_hot, vcm 0.15 V | met, schematic, no mismatch |
-| Preamp gain | at least 3 V/V | 4.67 V/V | ss_cold, vcm 0.45 V | met, schematic |
-| Delay, latch to valid output at 1 mV | at most 3 ns | 1.07 ns | ss_cold | met, schematic |
-| Offset sigma, untrimmed, 30 samples | at most 6 mV | 1.12 mV | tt, vcm 0.15 V | met, schematic |
-| Input-referred noise, estimate | at most 400 uV | 232 uV | tt, vcm 0.15 V | met, schematic |
-| Noise, stretch goal | at most 300 uV | 232 uV | tt, vcm 0.15 V | met, schematic |
-| Power at 20 MS/s with the divider | at most 100 uW | 32.7 uW | tt, vcm 0.15 V | met, schematic |
-| Energy per decision, stretch goal | at most 1.5 pJ | 1.64 pJ | tt, vcm 0.15 V | missed, schematic |
+| Correct decisions, +-2 mV alternating, typical corner | 100 of 100 | 100 | tt | met, extracted core |
+| Correct decisions, +-2 mV alternating, every corner | 100 of 100 | 100 | tt, ss_cold, ff_hot | met, extracted core |
+| Correct decisions with inn at 1 kOhm and inp at 10 kOhm (own row) | 100 of 100 | UNEQUAL | ff_hot | UNEQUAL_STATUS |
+| Trip-point shift with 30 mV ripple on vdd | at most 1 mV | 0.038 mV | ff_hot | met, extracted core, no mismatch |
+| Preamp gain | at least 3 V/V | 3.97 V/V | ss_cold, vcm 0.45 V | met, extracted core |
+| Preamp gain, qcc_pair configuration | at least 3 V/V | 4.17 V/V | ss_cold, vcm 0.45 V | met, extracted qcc_pair |
+| Delay, latch to valid output at 1 mV | at most 3 ns | 1.52 ns | ss_cold, vcm 0.45 V | met, extracted core |
+| Delay, sa_latch configuration | at most 3 ns | SA_DELAY | ss_cold | SA_STATUS |
+| Offset sigma, untrimmed, 30 samples | at most 6 mV | OFFSET | OFFSET_WHERE | met, extracted core |
+| Input-referred noise, estimate | at most 400 uV | NOISE | NOISE_WHERE | met, extracted core |
+| Noise, stretch goal | at most 300 uV | NOISE | NOISE_WHERE | met, extracted core |
+| Power at 20 MS/s with the divider | at most 100 uW | POWER | POWER_WHERE | met, extracted core |
+| Energy per decision, stretch goal | at most 1.5 pJ | ENERGY | POWER_WHERE | missed, extracted core |
 | Model against transistors on gain | within 10 % | | | not built |
 | Sequencer bench, reset test and OpenROAD flow | no failure, no negative slack | | | not built |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the
 kT/C of the soft reset on Cs and of the Cout reset, Min's channel noise from .noise
 integrated over the amplify window, and the latch's .noise divided by the preamp gain. The
-verdict of that run is `SIGNOFF OPEN`: everything that failed is on the list in
-`signoff/pending`, which also names the parts of the specification that are not built yet.
+planted faults were caught: cout_side_doubled (Cout drawn with twice its side in the layout
+script and the schematic) by the gain row of qcc_pair, cs_unit_other_half (a Cs unit wired to
+the other half) by LVS, and output_latch_inverted (the SR latch's inputs exchanged) by the
+delay row. qcc_pair and sa_latch end `SIGNOFF PASS`, and rodqcc ends `SIGNOFF OPEN`: everything
+that failed is on the list in `signoff/pending`, which also names the parts of the
+specification that are not built yet.
 
 ## How it works
 

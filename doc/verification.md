@@ -231,11 +231,37 @@ extracted rows show.
 
 ### Gain on the extracted pair
 
-GAIN_TABLE
+Runs: the gain rows of the CI run named in the README. The qcc_pair configuration simulates the
+extracted pair with sa_latch as a schematic, and the rodqcc configuration simulates both drawn
+blocks extracted. The bench prints the gain at 0.5 mV and at 2 mV, and the row takes the
+smaller.
+
+| Corner | vcm | qcc_pair configuration, 0.5 mV and 2 mV | rodqcc configuration, 0.5 mV and 2 mV | Headroom |
+|---|---|---|---|---|
+| tt | 0.15 V | 4.61, 4.55 | 4.36, 4.31 | 0.697 V |
+| tt | 0.45 V | 4.60, 4.54 | 4.35, 4.29 | 0.435 V |
+| ss_cold | 0.15 V | 4.67, 4.61 | 4.44, 4.39 | 0.413 V |
+| ss_cold | 0.45 V | 4.23, 4.17 | 4.02, 3.97 | 0.160 V |
+| ff_hot | 0.15 V | 4.50, 4.45 | 4.24, 4.19 | 1.018 V |
+| ff_hot | 0.45 V | 4.53, 4.48 | 4.27, 4.22 | 0.751 V |
+
+The row (at least 3) is met at every corner and both window ends, with 32 % to spare on the
+whole drawn core at ss_cold and vcm 0.45 V. The drawn latch input costs about 5 % of the gain
+against its schematic. Before the layout the same bench read 4.79 and 4.85 on the schematic
+at ss_cold and vcm 0.45 V (`signoff sim signoff/rodqcc.toml gain --corner ss_cold --at
+vcm=0.45 --schematic` on revision d8c6563, before the release switch), so the drawn loads
+cost about 18 % there.
 
 ### Planted faults
 
-FAULT_TABLE
+Run: the faults check of `signoff run signoff/qcc_pair.toml` in the CI run named in the README.
+Each fault is a patch under tests/faults/, applied to a copy, whose build step redraws the
+layout with `make build/layout/qcc_pair.gds`.
+
+| Fault | Expected | Result |
+|---|---|---|
+| cout_side_doubled (Cout drawn with twice its side in the layout script and the schematic) | spec:gain | caught, gain 1.55 to 1.76 at the 12 points, extracted |
+| cs_unit_other_half (one Cs unit wired to the other half in the layout script) | lvs | caught, Cs of 79.6 um² in the p half and 132.6 um² in the n half against 106.1 um² |
 
 ## Unequal source impedances
 
