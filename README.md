@@ -23,24 +23,26 @@ which ran `signoff run` on signoff/qcc_pair.toml, signoff/rodqcc.toml and signof
 (reports in build/signoff/NAME/report.json). This revision differs from it in documents, the
 run-time script and its tests only. qcc_pair and sa_latch are simulated from their extracted
 layouts, and the other blocks (sr_latch, phase_drivers, refgen) from their schematics with the
-estimated wire loads of rodqcc.spice. Each row gives the worst value over the corners and the
-input common-mode window ends (0.15 V and 0.45 V) that the row runs at.
+estimated wire loads of rodqcc.spice. The table that signoff writes for the rodqcc configuration
+words these rows "met on the schematic", because three blocks of the comparator are still
+schematics. Each row gives the worst value over the corners and the input common-mode window
+ends (0.15 V and 0.45 V) that the row runs at.
 
 | Row | Specification | Worst | Where | Status |
 |---|---|---|---|---|
 | Correct decisions, +-2 mV alternating, typical corner | 100 of 100 | 100 | tt | met, extracted core |
 | Correct decisions, +-2 mV alternating, every corner | 100 of 100 | 100 | tt, ss_cold, ff_hot | met, extracted core |
-| Correct decisions with inn at 1 kOhm and inp at 10 kOhm (own row) | 100 of 100 | UNEQUAL | ff_hot | UNEQUAL_STATUS |
+| Correct decisions with inn at 1 kOhm and inp at 10 kOhm (own row) | 100 of 100 | 100 | ff_hot | met, extracted core |
 | Trip-point shift with 30 mV ripple on vdd | at most 1 mV | 0.038 mV | ff_hot | met, extracted core, no mismatch |
 | Preamp gain | at least 3 V/V | 3.97 V/V | ss_cold, vcm 0.45 V | met, extracted core |
 | Preamp gain, qcc_pair configuration | at least 3 V/V | 4.17 V/V | ss_cold, vcm 0.45 V | met, extracted qcc_pair |
 | Delay, latch to valid output at 1 mV | at most 3 ns | 1.52 ns | ss_cold, vcm 0.45 V | met, extracted core |
-| Delay, sa_latch configuration | at most 3 ns | SA_DELAY | ss_cold | SA_STATUS |
-| Offset sigma, untrimmed, 30 samples | at most 6 mV | OFFSET | OFFSET_WHERE | met, extracted core |
-| Input-referred noise, estimate | at most 400 uV | NOISE | NOISE_WHERE | met, extracted core |
-| Noise, stretch goal | at most 300 uV | NOISE | NOISE_WHERE | met, extracted core |
-| Power at 20 MS/s with the divider | at most 100 uW | POWER | POWER_WHERE | met, extracted core |
-| Energy per decision, stretch goal | at most 1.5 pJ | ENERGY | POWER_WHERE | missed, extracted core |
+| Delay, sa_latch configuration | at most 3 ns | 1.52 ns | ss_cold, vcm 0.45 V | met, extracted sa_latch |
+| Offset sigma, untrimmed, 30 samples | at most 6 mV | 1.99 mV | tt, vcm 0.15 V | met, extracted core |
+| Input-referred noise, estimate | at most 400 uV | 230 uV | tt, vcm 0.15 V | met, extracted core |
+| Noise, stretch goal | at most 300 uV | 230 uV | tt, vcm 0.15 V | met, extracted core |
+| Power at 20 MS/s with the divider | at most 100 uW | 40.0 uW | tt, vcm 0.15 V | met, extracted core |
+| Energy per decision, stretch goal | at most 1.5 pJ | 2.00 pJ | tt, vcm 0.15 V | missed, extracted core |
 | Model against transistors on gain | within 10 % | | | not built |
 | Sequencer bench, reset test and OpenROAD flow | no failure, no negative slack | | | not built |
 

@@ -234,3 +234,14 @@ drain track lies within the quad's span. This took vout from 10.5 to 9.8 fF and 
 switch stands above its sel_other switch, and its outer terminal leaves on met1 to a via only
 0.36 um away. A 0.3 um exit between the 0.42 um strip and the via pad left a gap of 0.085 um
 between them. The exit is now drawn as tall as the strip.
+
+## Drawn core
+
+**Offset sigma rose with the release switch.** On the drawn core before the release switch,
+the offset row gave 1.23 mV (30 samples at tt, vcm 0.15 V, a whole `signoff run
+signoff/rodqcc.toml` on revision f77c0b2 that was stopped after its spec check). With the
+release switch drawn, the CI run named in the README gives 1.99 mV, with a largest sample of
+4.95 mV. The attempts that chose the switch were compared on gain, delay, power and decisions,
+not on offset. The row keeps a margin of three against its 6 mV, so the switch is kept for the
+unequal-source fix, and the cause (most likely the mismatch of the release switch's charge on
+the floating gate) is not yet traced.

@@ -138,8 +138,8 @@ decision, extracted qcc_pair and sa_latch.
 The trackers resolve the trip point to about 0.02 mV, so shifts of that size are at the
 resolution of the bench. The largest shift, 0.045 mV with the edge in tick 0 on sample 2, is a
 twentieth of the specification's 1 mV. `signoff sim` draws mismatch samples 1 to N, and the
-samples with the largest offset of the offset row lie further up, so these records stand on the
-first samples and are listed in signoff/pending.
+samples with the largest offset in the CI run (5, 23 and 11) have not been run yet, so these
+records stand on the first samples and are listed in signoff/pending.
 
 ## Drawn StrongARM latch
 
