@@ -102,7 +102,7 @@ estimated loads in rodqcc.spice.
 ![sa_latch](doc/sa_latch_layout.png)
 
 The extracted capacitance of each symmetric net pair, and its difference, is in
-doc/verification.md. The drawn load on vout and on Min's drain costs 10 to 15 % of the gain
+doc/verification.md. The drawn load on vout and on Min's drain costs 10 to 18 % of the gain
 against the schematic.
 
 ## Source impedance
@@ -113,7 +113,8 @@ input on Min's gate, and a slow source would still be settling when Vcap,DC is s
 switch hands that kick back (see How it works). The table gives the trip shift against the
 source impedance on inp, with inn at 10 kOhm and 0.5 pF on each, at ff_hot and vcm 0.15 V, the
 worst point. It comes from `signoff sim signoff/rodqcc.toml offset --corner ff_hot --at
-vcm=0.15 --at rsource_p=R --samples 0` on the schematic, before and after the release switch.
+vcm=0.15 --at rsource_p=R --samples 0` on the schematic with the benches before the lead-in,
+before and after the release switch.
 
 | Source on inp | Trip shift without the release switch | Trip shift as built |
 |---|---|---|
