@@ -112,7 +112,10 @@ ripple turns into a trip shift. Both runs below use the drawn core at tt and vcm
 the ripple edge at the start of tick 3 unless the table gives another, and print the trip point
 without ripple (trip_quiet) and the largest shift with ripple.
 
-Run: `make ripple-mismatch` (RIPPLE_SAMPLES = 3), extracted qcc_pair and sa_latch.
+Run: `make ripple-mismatch RIPPLE_SAMPLES=23`, extracted qcc_pair and sa_latch. The samples are
+those of the offset row (the trip points without ripple equal the offsets of the CI run), and the
+three with the largest offset at tt are 5, 23 and 11. The largest shift over all 24 runs is
+0.052 mV.
 
 | Mismatch | Trip point without ripple | Trip shift |
 |---|---|---|
@@ -120,6 +123,9 @@ Run: `make ripple-mismatch` (RIPPLE_SAMPLES = 3), extracted qcc_pair and sa_latc
 | sample 1 | +0.711 mV | 0.024 mV |
 | sample 2 | -0.202 mV | 0.024 mV |
 | sample 3 | +1.278 mV | 0.022 mV |
+| sample 5, largest offset | +4.948 mV | 0.024 mV |
+| sample 23, second largest | -4.171 mV | 0.022 mV |
+| sample 11, third largest | +3.716 mV | 0.023 mV |
 
 Run: `make ripple-sweep` (RIPPLE_SAMPLES = 2), the ripple edge moved over the eight ticks of a
 decision, extracted qcc_pair and sa_latch.
@@ -137,9 +143,8 @@ decision, extracted qcc_pair and sa_latch.
 
 The trackers resolve the trip point to about 0.02 mV, so shifts of that size are at the
 resolution of the bench. The largest shift, 0.045 mV with the edge in tick 0 on sample 2, is a
-twentieth of the specification's 1 mV. `signoff sim` draws mismatch samples 1 to N, and the
-samples with the largest offset in the CI run (5, 23 and 11) have not been run yet, so these
-records stand on the first samples and are listed in signoff/pending.
+twentieth of the specification's 1 mV. The sweep ran on samples 1 and 2, not on sample 5, which
+has the largest offset, so it is listed in signoff/pending.
 
 ## Drawn StrongARM latch
 
