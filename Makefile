@@ -1,6 +1,7 @@
 # rodqcc build and checks
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 SEQUENCER := build/sequencer/rodqcc_sequencer.vvp
 LAYOUT_CELLS := qcc_pair sa_latch
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
@@ -11,7 +12,7 @@ CROSSINGS := slow_hot,fast_hot_low_supply,slow_fast_passives,fast_slow_passives
 RIPPLE_VCM ?= 0.15
 RIPPLE_SAMPLES ?= 3
 
-.PHONY: all build layout decide test pytest signoff pending tolerance vr-settling crossings unequal-sources ripple-mismatch ripple-sweep clean
+.PHONY: all build layout decide test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep clean
 
 all: build decide
 
@@ -41,11 +42,14 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
+# The configurations run side by side, so that the short ones fill the cores that
+# the long runs of rodqcc leave idle. Each prints its log when it ends.
 signoff: build layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 pending:
 	@echo "== signoff/pending"
@@ -62,6 +66,30 @@ tolerance: build
 	sed -e '/^\[\[bench\]\]/,$$d' signoff/rodqcc.toml > build/tolerance/tight.toml
 	printf '[[bench]]\nname = "gain"\ndeck = "build/tolerance/gain_tight.sp"\nminutes = 120\n' >> build/tolerance/tight.toml
 	signoff sim build/tolerance/tight.toml gain --corner tt --at vcm=0.15
+
+# decision benches at reltol 1e-5, tenfold tighter than their own, outside CI
+tolerance-decisions: tolerance-decide tolerance-ripple tolerance-offset
+
+build/tolerance/decisions_tight.toml: signoff/rodqcc.toml benches/decide.sp benches/offset.sp benches/ripple.sp
+	mkdir -p build/tolerance
+	sed -e 's#deck = "benches/\(decide\|offset\|ripple\)\.sp"#deck = "build/tolerance/\1_tight.sp"#' \
+	    signoff/rodqcc.toml > $@
+	for bench in decide offset ripple; do \
+	  sed -e 's/^\.options reltol=1e-4 method=gear$$/.options reltol=1e-5 method=gear/' \
+	      -e 's#\.\./circuits/#$(CURDIR)/circuits/#' -e 's#^\.include \([a-z_]*\.inc\)#.include $(CURDIR)/benches/\1#' \
+	      benches/$$bench.sp > build/tolerance/$${bench}_tight.sp; \
+	done
+
+tolerance-decide: build layout build/tolerance/decisions_tight.toml
+	signoff sim build/tolerance/decisions_tight.toml decide --corner ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  --out build/tolerance/decide
+
+tolerance-ripple: build layout build/tolerance/decisions_tight.toml
+	signoff sim build/tolerance/decisions_tight.toml ripple --corner tt --at vcm=0.15 --out build/tolerance/ripple
+
+tolerance-offset: build layout build/tolerance/decisions_tight.toml
+	signoff sim build/tolerance/decisions_tight.toml offset --corner tt --at vcm=0.15 --samples 4 \
+	  --out build/tolerance/offset
 
 # settling of vr from the release of reset, outside CI
 vr-settling: build layout

@@ -33,7 +33,10 @@ xdut vdd 0 inp inn cs_reset out_reset transfer own_input latch out out_b rodqcc
 cload out 0 20f
 cload_b out_b 0 20f
 
-.options reltol=1e-5 method=gear
+* simulation
+* reltol 1e-4 saves a third to a half of the run time. At 1e-5 the count and the headroom
+* came out the same.
+.options reltol=1e-4 method=gear
 .tran 20p {first_latch + 100*50n} 0 200p
 
 .control

@@ -68,7 +68,10 @@ xdut vdd 0 inp inn cs_reset out_reset transfer own_input latch out out_b rodqcc
 cload out 0 20f
 cload_b out_b 0 20f
 
-.options reltol=1e-5 method=gear
+* simulation
+* reltol 1e-4 saves a third to a half of the run time. At 1e-5 each trip point moved by under 0.011 mV
+* and the trip shift by under 0.001 mV.
+.options reltol=1e-4 method=gear
 .tran 20p {last_latch + 8n} 0 200p
 
 .control

@@ -36,7 +36,7 @@ XCs3 cs_top vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 XCs4 cs_top vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 
 * Cout
-* 40 fF, with the latch input, junctions and wiring about 60 fF on vout
+* 40 fF, with the latch input, junctions, drain and wiring about 70 fF on vout once drawn
 * Two units, so that both halves' Cout share the centroid of the array. 3.0 by 2.99 keeps the
 * total within 1% of one 4.3 um unit at every corner, perimeter included.
 XCout_a vout vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=2.99
