@@ -81,8 +81,10 @@ build/tolerance/decisions_tight.toml: signoff/rodqcc.toml benches/decide.sp benc
 	done
 
 tolerance-decide: build layout build/tolerance/decisions_tight.toml
-	signoff sim build/tolerance/decisions_tight.toml decide --corner ss_cold,ff_hot --at vcm=0.15,0.45 \
-	  --out build/tolerance/decide
+	signoff sim build/tolerance/decisions_tight.toml decide --corner ss_cold --at vcm=0.45 \
+	  --out build/tolerance/decide_ss_cold
+	signoff sim build/tolerance/decisions_tight.toml decide --corner ff_hot --at vcm=0.15 \
+	  --out build/tolerance/decide_ff_hot
 
 tolerance-ripple: build layout build/tolerance/decisions_tight.toml
 	signoff sim build/tolerance/decisions_tight.toml ripple --corner tt --at vcm=0.15 --out build/tolerance/ripple

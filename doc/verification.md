@@ -127,24 +127,27 @@ three with the largest offset at tt are 5, 23 and 11. The largest shift over all
 | sample 23, second largest | -4.171 mV | 0.022 mV |
 | sample 11, third largest | +3.716 mV | 0.023 mV |
 
-Run: `make ripple-sweep` (RIPPLE_SAMPLES = 2), the ripple edge moved over the eight ticks of a
-decision, extracted qcc_pair and sa_latch.
+Run: `make ripple-sweep RIPPLE_SAMPLES=5`, the ripple edge moved over the eight ticks of a
+decision on samples 1 to 5, extracted qcc_pair and sa_latch. This run uses the ripple bench at
+reltol 1e-4 (see the tolerances of the decision benches below). Sample 5 has the largest offset
+of the 30 samples at tt (+4.95 mV).
 
-| Tick of the rising edge | No mismatch | Sample 1 | Sample 2 |
-|---|---|---|---|
-| 0 | 0.018 mV | 0.020 mV | 0.045 mV |
-| 1 | 0.018 mV | 0.024 mV | 0.031 mV |
-| 2 | 0.017 mV | 0.024 mV | 0.024 mV |
-| 3 | 0.024 mV | 0.024 mV | 0.024 mV |
-| 4 | 0.024 mV | 0.028 mV | 0.028 mV |
-| 5 | 0.011 mV | 0.024 mV | 0.026 mV |
-| 6 | 0.024 mV | 0.025 mV | 0.026 mV |
-| 7 | 0.017 mV | 0.029 mV | 0.038 mV |
+| Tick of the rising edge | No mismatch | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|---|
+| 0 | 0.017 mV | 0.022 mV | 0.030 mV | 0.032 mV | 0.037 mV | 0.026 mV |
+| 1 | 0.017 mV | 0.017 mV | 0.030 mV | 0.032 mV | 0.037 mV | 0.024 mV |
+| 2 | 0.012 mV | 0.018 mV | 0.024 mV | 0.030 mV | 0.030 mV | 0.030 mV |
+| 3 | 0.024 mV | 0.022 mV | 0.024 mV | 0.026 mV | 0.030 mV | 0.024 mV |
+| 4 | 0.024 mV | 0.022 mV | 0.024 mV | 0.026 mV | 0.030 mV | 0.024 mV |
+| 5 | 0.024 mV | 0.022 mV | 0.024 mV | 0.030 mV | 0.030 mV | 0.012 mV |
+| 6 | 0.011 mV | 0.022 mV | 0.039 mV | 0.030 mV | 0.030 mV | 0.012 mV |
+| 7 | 0.011 mV | 0.037 mV | 0.039 mV | 0.030 mV | 0.030 mV | 0.012 mV |
 
 The trackers resolve the trip point to about 0.02 mV, so shifts of that size are at the
-resolution of the bench. The largest shift, 0.045 mV with the edge in tick 0 on sample 2, is a
-twentieth of the specification's 1 mV. The sweep ran on samples 1 and 2, not on sample 5, which
-has the largest offset, so it is listed in signoff/pending.
+resolution of the bench. On sample 5 the shift stays between 0.012 mV and 0.030 mV wherever the
+edge falls, and the largest shift of the 48 runs, 0.039 mV (sample 2, edge in tick 6 or 7), is
+a twenty-fifth of the specification's 1 mV. An earlier run of the same sweep on samples 1 and 2
+at reltol 1e-5 gave at most 0.045 mV.
 
 ## Drawn StrongARM latch
 
