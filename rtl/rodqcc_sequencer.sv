@@ -5,19 +5,25 @@
 module rodqcc_sequencer (
     input  logic clk,
     input  logic rst_n,
+    input  logic enable,
     output logic cs_reset,
     output logic out_reset,
     output logic transfer,
     output logic own_input,
-    output logic latch
+    output logic latch,
+    output logic valid
 );
 
-    localparam logic [2:0] LAST_TICK = 3'd7;
+    localparam logic [2:0] RESET_TICK = 3'd0;
+    localparam logic [2:0] LAST_TICK  = 3'd7;
 
     logic [2:0] tick;
     logic [2:0] next_tick;
 
-    assign next_tick = tick + 3'd1;
+    // Hold the reset tick in standby
+    // enable is sampled only at the edge that ends the reset tick, so a
+    // decision that has left its reset tick always runs to its latch tick.
+    assign next_tick = (tick == RESET_TICK && !enable) ? RESET_TICK : tick + 3'd1;
 
     // Count ticks of one decision
     always_ff @(posedge clk or negedge rst_n) begin
@@ -38,12 +44,22 @@ module rodqcc_sequencer (
             own_input <= 1'b0;
             latch     <= 1'b0;
         end else begin
-            cs_reset  <= (next_tick == 3'd0);
+            cs_reset  <= (next_tick == RESET_TICK);
             out_reset <= (next_tick <= 3'd2);
             transfer  <= (next_tick >= 3'd1) && (next_tick <= 3'd6);
             own_input <= (next_tick >= 3'd3) && (next_tick <= 3'd6);
             latch     <= (next_tick == LAST_TICK);
         end
+    end
+
+    // Strobe the decision in the tick after the latch tick
+    // out settles within 3 ns of the latch rise, so the strobe waits for the
+    // next edge, and it follows the latch output to mark only real decisions.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            valid <= 1'b0;
+        else
+            valid <= latch;
     end
 
 endmodule
