@@ -12,7 +12,7 @@ CROSSINGS := slow_hot,fast_hot_low_supply,slow_fast_passives,fast_slow_passives
 RIPPLE_VCM ?= 0.15
 RIPPLE_SAMPLES ?= 3
 
-.PHONY: all build layout decide test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep clean
+.PHONY: all build layout decide sequencer-bench sequencer-flow test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep clean
 
 all: build decide
 
@@ -35,6 +35,14 @@ build/layout/%.gds: layout/%.tcl
 # main job: decisions at the typical corner
 decide: build layout
 	signoff sim signoff/rodqcc.toml decide --corner tt
+
+# sequencer bench around the model and reset test in Icarus
+sequencer-bench:
+	bash tests/sequencer/run.sh
+
+# sequencer through the stock OpenROAD flow, with outputs in build/flow
+sequencer-flow:
+	bash flow/run.sh
 
 test: build layout pytest signoff pending
 
