@@ -245,3 +245,35 @@ release switch drawn, the CI run named in the README gives 1.99 mV, with a large
 not on offset. The row keeps a margin of three against its 6 mV, so the switch is kept for the
 unequal-source fix, and the cause (most likely the mismatch of the release switch's charge on
 the floating gate) is not yet traced.
+
+## Sequencer bench and flow
+
+Figures in this section come from `make sequencer-bench` with the real-number model at its
+nominal parameters (tests/cases/model_params_nominal.txt), and from `make sequencer-flow` on
+two cores of a machine shared with other runs.
+
+**The tick table did not compile.** Icarus Verilog 13 does not support unpacked array
+parameters, so the table of phases could not be a localparam. The testbench looks each tick up
+in a function.
+
+**The conversion counted one code too many.** The counter in the testbench started at the
+strobe of the decision before the ramp, which it samples at the edge that ends the strobe, and
+gave code 12 where 11 was expected. Counting now starts two ticks after that strobe rises.
+
+**A standby entry in the reset tick was missed.** The testbench waited for the level of cs_reset
+while it was already high, so enable fell one tick late, in the soft reset, where it is not
+sampled. A decision then started in standby. The testbench waits for rising edges of the phases.
+
+**The testbench hung on an early strobe.** With valid rising with latch, as in the planted fault,
+a wait for the rising edge of valid after that of latch never returned, and the run printed no
+count. The testbench waits for the level of valid there, and a limit of 20 us of simulated time
+ends a hung run with a failure and its count.
+
+**The strobe check raced the latch rise.** With valid and latch rising at the same edge, the
+strobe's check could run before the latch time was recorded and then compared with the latch
+rise 50 ns before. The check now runs 1 ps after the strobe rises.
+
+**The DRC step remade the whole flow.** flow/run.sh first ran the stock flow and then a second
+make for its DRC goal in the same work folder. That make found outputs of the flow older than
+their inputs and remade every step from synthesis on, so the run took 570 s where the flow alone
+took about four minutes. Both goals now go to one make, and the whole script takes 217 s.

@@ -1,0 +1,101 @@
+# Sequencer
+
+rodqcc_sequencer makes the five phases of the comparator from a clock at eight times the
+decision rate, 160 MHz for 20 MS/s, so that each tick lasts 6.25 ns. One sequencer drives the
+phase lines of a whole column array, and its valid strobe tells the column counters when out
+holds a new decision. It is written in SystemVerilog (rtl/rodqcc_sequencer.sv) and mapped onto
+sky130_fd_sc_hd. Every output comes straight from a flip-flop with an asynchronous reset.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | clock at eight times the decision rate |
+| rst_n | input | asynchronous reset, active low |
+| enable | input | runs decisions while high and parks the phases in standby while low, synchronous to clk |
+| cs_reset, out_reset, transfer, own_input, latch | output | phases of the comparator, active high |
+| valid | output | one-tick strobe that marks a new decision on out |
+
+## Decisions
+
+A decision takes eight ticks. The tick table is fixed at two soft-reset and four amplify ticks.
+
+| Tick | Phase | cs_reset | out_reset | transfer | own_input | latch | valid |
+|---|---|---|---|---|---|---|---|
+| 0 | reset | 1 | 1 | 0 | 0 | 0 | 1 after a latch tick |
+| 1-2 | soft reset | 0 | 1 | 1 | 0 | 0 | 0 |
+| 3-6 | amplify | 0 | 0 | 1 | 1 | 0 | 0 |
+| 7 | latch | 0 | 0 | 0 | 0 | 1 | 0 |
+
+While rst_n is low every output is 0. The first rising edge after the release starts tick 0.
+
+## Valid strobe
+
+out settles within 3 ns of the latch rise and holds until the next latch rise. valid is the
+latch output delayed by one register, so it is high for exactly the tick after each latch tick.
+You should sample out and valid together on the rising edge that ends the strobe, 12.5 ns after
+the latch rise and 37.5 ns before the next one. No strobe follows reset until a decision has been
+latched.
+
+## Standby
+
+While enable is low at the end of the reset tick, the sequencer stays in tick 0. The phases are
+then parked at the reset tick's levels: Cs is held at vr (cs_reset high), Cout at ground
+(out_reset high), and transfer, own_input and latch are low. No phase switches, the preamp and
+the StrongARM latch draw no current, and only refgen's divider does. out keeps the last
+decision because the SR latch holds while latch is low.
+
+enable is sampled at no other edge, so a decision that has left its reset tick always runs to
+its latch tick and its strobe. The rising edge that first samples enable high ends the
+stretched reset tick and starts the soft reset.
+
+| Event | Time from the rising edge E that samples enable |
+|---|---|
+| enable low at the end of tick 0 | E: tick 0 continues, the phases do not change |
+| enable falls in ticks 1 to 7 | the decision completes, and the next tick 0 is held |
+| enable high at the end of a held tick 0 | E: soft reset (tick 1) starts |
+| first latch rise after standby | E + 6 ticks (37.5 ns) |
+| first valid strobe after standby | E + 7 ticks (43.75 ns), for one tick |
+
+enable must meet the clock edge like any synchronous input. The flow constrains it, and rst_n,
+with an input delay of 2.0 ns after the clock.
+
+Note that no Cs draws charge from vr in standby, so vr rises to its unloaded level, as it does
+during reset. The benches let the comparator run six decisions after reset before they measure,
+and the same lead-in should pass after standby before a conversion starts. Standby has been run
+only on the real-number model, not on transistors. The transistor benches run the sequencer in
+d_cosim through rtl/rodqcc_sequencer_cosim.sv, which ties enable high and leaves valid open.
+
+## Verification
+
+`make sequencer-bench` compiles and runs two Icarus simulations and prints `failures = N` and
+`unknown_outputs = N`. It stops with an error when a file is missing, a simulation does not
+compile or run, or a summary line is missing.
+
+The testbench (tests/sequencer/rodqcc_sequencer_tb.sv) runs the sequencer with the real-number
+model of the comparator at its nominal parameters and counts failures of these checks:
+
+| Check | How |
+|---|---|
+| tick table | the phases and valid against a reference tick in the middle of every tick |
+| standby | entry in the amplify phase and in the reset tick, 40 and 24 held ticks, exit, and enable pulses outside the reset tick that must be ignored |
+| strobe | valid rises at least 3 ns after latch, out does not change while valid is high, out equals the sign of inp - inn at every strobe, one strobe per decision |
+| conversion | a 4 mV-a-decision ramp on inn against a pixel level on inp, counted in the testbench until out falls, must give code 11 |
+
+The reset test (tests/sequencer/rodqcc_sequencer_reset_tb.sv) holds rst_n low from power-up with
+enable unknown, releases it into standby and into running decisions, and resets again in the
+amplify phase. It counts the outputs that are ever x or z after reset.
+
+The planted fault tests/faults/valid_with_latch.patch makes valid rise with latch, one tick
+early. The sign-off fault check applies it to a copy and expects the sequencer_bench row to fail.
+
+## Flow
+
+`make sequencer-flow` runs flow/run.sh, which takes the sequencer through the stock OpenROAD
+flow on sky130hd (flow/config.mk, flow/constraint.sdc) with its outputs under build/flow. The
+flow repairs setup and hold at a slow corner (sky130_fd_sc_hd__ss_n40C_1v60) and a fast corner
+(sky130_fd_sc_hd__ff_n40C_1v95), with a hold margin of 0.1 ns, and repairs once more after the
+clock tree with the constraints read again. The constraints derate every cell and net by 5%,
+early and late. The script runs KLayout's DRC deck of the flow on the final GDS, times the
+routed block with its extracted parasitics at each corner (flow/timing.tcl), and prints
+`violations = N` (routing, antenna and DRC) and `slack = X`, the worst setup or hold slack in ns.
+It stops with an error when a report or a figure is missing. The flow's LVS target is not used,
+because it fails as installed.
