@@ -11,8 +11,9 @@ RECORDS := build/records
 CROSSINGS := slow_hot,fast_hot_low_supply,slow_fast_passives,fast_slow_passives
 RIPPLE_VCM ?= 0.15
 RIPPLE_SAMPLES ?= 3
+RECORD_CORES ?= 3
 
-.PHONY: all build layout decide test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep clean
+.PHONY: all build layout decide test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep gain-vcm offset-spread delay-step energy-split vr-power-up noise-terms datasheet-records plots clean
 
 all: build decide
 
@@ -124,6 +125,54 @@ ripple-mismatch: build layout
 ripple-sweep: build layout
 	signoff sim signoff/rodqcc.toml ripple --corner tt --at vcm=$(RIPPLE_VCM) --at ripple_tick=0,1,2,3,4,5,6,7 \
 	  --samples $(RIPPLE_SAMPLES) --out $(RECORDS)/ripple_sweep
+
+# records for the datasheet's curves, outside CI
+datasheet-records: gain-vcm offset-spread delay-step energy-split vr-power-up noise-terms
+
+# gain across the input common-mode window at the three corners
+gain-vcm: build layout
+	signoff sim signoff/rodqcc.toml gain --corner tt,ss_cold,ff_hot --at vcm=0.15,0.25,0.35,0.45 \
+	  -j $(RECORD_CORES) --out $(RECORDS)/gain_vcm
+
+# offset of the 30 mismatch samples at both window ends
+# Each end is a record of its own, so the two can run on different cores.
+offset-spread: offset-spread-0.15 offset-spread-0.45
+
+offset-spread-%: build layout
+	signoff sim signoff/rodqcc.toml offset --corner tt --at vcm=$* --samples 30 \
+	  -j $(RECORD_CORES) --out $(RECORDS)/offset_spread/vcm_$*
+
+# delay against the input step at the slow corner
+# The delay row holds at 1 mV only, and signoff sim exits non-zero when a smaller
+# step takes longer than its limit, so the exit code is not taken. The plot script
+# fails on any figure that is missing.
+delay-step: build layout
+	-signoff sim signoff/rodqcc.toml delay --corner ss_cold --at vcm=0.15,0.45 --at vstep=0.1m,0.3m,1m,3m,10m \
+	  -j $(RECORD_CORES) --out $(RECORDS)/delay_step
+
+# supply current of each block, and the power bench at the same points
+# The power bench also prints the energy of the stretch row, which is missed, so
+# the exit code is not taken here either.
+energy-split: build layout
+	mkdir -p $(RECORDS)
+	cat signoff/rodqcc.toml records/energy_split.toml > $(RECORDS)/energy_split.toml
+	-signoff sim $(RECORDS)/energy_split.toml energy_split power --corner tt --at vcm=0.15,0.45 \
+	  -j $(RECORD_CORES) --out $(RECORDS)/energy_split
+
+# vr from a supply ramp that starts at 0 V
+vr-power-up: build layout
+	mkdir -p $(RECORDS)
+	cat signoff/rodqcc.toml records/vr_power_up.toml > $(RECORDS)/vr_power_up.toml
+	signoff sim $(RECORDS)/vr_power_up.toml vr_power_up --corner tt,ss_cold,ff_hot --at vcm=0.15 \
+	  -j $(RECORD_CORES) --out $(RECORDS)/vr_power_up
+
+# terms of the noise estimate at both window ends
+noise-terms: build layout
+	signoff sim signoff/rodqcc.toml noise --corner tt --at vcm=0.15,0.45 -j $(RECORD_CORES) --out $(RECORDS)/noise_terms
+
+# datasheet curves from the records
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --records $(RECORDS) --out doc
 
 clean:
 	rm -rf build

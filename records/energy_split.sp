@@ -1,0 +1,108 @@
+* rodqcc energy split bench
+.include ../circuits/qcc_pair.spice
+.include ../circuits/sa_latch.spice
+.include ../circuits/sr_latch.spice
+.include ../circuits/phase_drivers.spice
+.include ../circuits/refgen.spice
+.include ../benches/sequencer_drive.inc
+
+* comparator with a supply for each block
+* The blocks and the estimated wire loads are those of circuits/rodqcc.spice, and
+* must follow it. Only the supplies are split, and a 0 V meter between refgen and
+* vr takes the charge that the Cs resets draw, which refgen passes on from its own
+* supply.
+.subckt rodqcc_split vdd_drivers vdd_refgen vdd_preamp vdd_strongarm vdd_output vss inp inn
++ cs_reset out_reset transfer own_input latch out out_b
+Xdrivers vdd_drivers vss cs_reset out_reset transfer own_input latch
++ cs_reset_b out_reset_d transfer_d sel_own sel_other latch_b phase_drivers
+Xrefgen vdd_refgen vss vr_refgen refgen
+vmeter_vr vr_refgen vr 0
+Xpreamp vdd_preamp vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other
++ vout_p vout_n qcc_pair
+Xlatch vdd_strongarm vss vout_p vout_n latch_b set_b reset_b sa_latch
+Xoutput vdd_output vss set_b reset_b out out_b sr_latch
+Cw_vr vr vss 10f
+Cw_cs_reset_b cs_reset_b vss 5f
+Cw_out_reset_d out_reset_d vss 5f
+Cw_transfer_d transfer_d vss 5f
+Cw_sel_own sel_own vss 8f
+Cw_sel_other sel_other vss 8f
+Cw_latch_b latch_b vss 5f
+Cw_set_b set_b vss 2f
+Cw_reset_b reset_b vss 2f
+Cw_vout_p vout_p vss 3f
+Cw_vout_n vout_n vss 3f
+.ends rodqcc_split
+
+.param vdd=1.8 vcm=0.3
+.param vstep=2m release=50n lead=6 tick=6.25n
+.param first_latch={release + 3.125n + 7*tick + lead*50n}
+.csparam lead={lead}
+
+* supplies
+vdd_drivers vdd_drivers 0 {vdd}
+vdd_refgen vdd_refgen 0 {vdd}
+vdd_preamp vdd_preamp 0 {vdd}
+vdd_strongarm vdd_strongarm 0 {vdd}
+vdd_output vdd_output 0 {vdd}
+vdd_dig vdd_dig 0 {vdd}
+
+* phases
+xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive release_time={release}
+
+* inputs
+vsource_p source_p 0 pulse({vcm+vstep/2} {vcm-vstep/2} {first_latch+1n} 0.5n 0.5n {50n-0.5n} 100n)
+vsource_n source_n 0 pulse({vcm-vstep/2} {vcm+vstep/2} {first_latch+1n} 0.5n 0.5n {50n-0.5n} 100n)
+rsource_p source_p inp 10k
+rsource_n source_n inn 10k
+cline_p inp 0 0.5p
+cline_n inn 0 0.5p
+
+* comparator
+xdut vdd_drivers vdd_refgen vdd_preamp vdd_strongarm vdd_output 0 inp inn
++ cs_reset out_reset transfer own_input latch out out_b rodqcc_split
+cload out 0 20f
+cload_b out_b 0 20f
+
+.options reltol=1e-5 method=gear
+.tran 20p {first_latch + 460n} 0 200p
+
+.control
+save v(latch) v(vdd_preamp) v(out_reset) v(xdut.vr) v(xdut.xpreamp.cs_top_p) v(xdut.xpreamp.cs_top_n)
++ i(vdd_drivers) i(vdd_refgen) i(v.xdut.vmeter_vr) i(vdd_preamp) i(vdd_strongarm) i(vdd_output)
+run
+
+* average each supply over the eight decisions of the power bench
+let half = mean(v(vdd_preamp))/2
+let supply = mean(v(vdd_preamp))
+let first = lead + 1
+let last = lead + 9
+meas tran start when v(latch)=$&half rise=$&first
+meas tran stop when v(latch)=$&half rise=$&last
+meas tran current_drivers avg i(vdd_drivers) from=$&start to=$&stop
+meas tran current_refgen avg i(vdd_refgen) from=$&start to=$&stop
+meas tran current_preamp avg i(vdd_preamp) from=$&start to=$&stop
+meas tran current_vr avg i(v.xdut.vmeter_vr) from=$&start to=$&stop
+meas tran current_strongarm avg i(vdd_strongarm) from=$&start to=$&stop
+meas tran current_output avg i(vdd_output) from=$&start to=$&stop
+
+* convert to energy per decision
+let decisions = 8
+let period = (stop - start)/decisions
+let energy_drivers = -current_drivers*supply*period*1e12
+* The Cs resets are counted with the preamp, and the rest of refgen's share is its divider.
+let energy_vr = current_vr*supply*period*1e12
+let energy_refgen = -current_refgen*supply*period*1e12 - energy_vr
+let energy_preamp = -current_preamp*supply*period*1e12 + energy_vr
+let energy_strongarm = -current_strongarm*supply*period*1e12
+let energy_output = -current_output*supply*period*1e12
+let energy_total = energy_drivers + energy_refgen + energy_preamp + energy_strongarm + energy_output
+let power_total = energy_total/period*1e-6
+print energy_drivers energy_refgen energy_preamp energy_strongarm energy_output energy_vr
+print energy_total power_total
+
+* headroom of the reset level
+let headroom_reset = lead + 4
+.include ../benches/headroom.inc
+.endc
+.end

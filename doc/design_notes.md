@@ -245,3 +245,21 @@ release switch drawn, the CI run named in the README gives 1.99 mV, with a large
 not on offset. The row keeps a margin of three against its 6 mV, so the switch is kept for the
 unequal-source fix, and the cause (most likely the mismatch of the release switch's charge on
 the floating gate) is not yet traced.
+
+## Datasheet records
+
+**The power-up record voided its own curve.** The vr_power_up deck printed vr every 20 ns from
+0 to the stop time of the run, and the `find ... at=` on the stop time itself found nothing, so
+signoff voided the run (tt, vcm 0.15 V). The curve now ends one sample before the stop time.
+
+**The meter on vr read nothing.** The energy split deck measures the charge that the Cs resets
+draw from refgen with a 0 V source inside its comparator subcircuit. ngspice names that source
+`v.xdut.vmeter_vr`, not `xdut.vmeter_vr`, so the measure of its current failed at both window
+ends and no energy was printed. The deck now reads `i(v.xdut.vmeter_vr)`.
+
+**A record stopped the ones after it.** `signoff sim` exits non-zero when any figure that a row
+judges is outside its limit, even at a point where the row does not apply. The delay at 0.1 mV
+(3.27 ns at ss_cold and vcm 0.15 V, where the delay row holds at 1 mV) and the energy of the
+stretch row (2.00 pJ) each stopped make before the next record started. The delay-step and
+energy-split targets no longer take that exit code. The plot script fails on every figure that
+a run did not print, so a run that failed is still caught.
