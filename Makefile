@@ -13,7 +13,7 @@ RIPPLE_VCM ?= 0.15
 RIPPLE_SAMPLES ?= 3
 RECORD_CORES ?= 3
 
-.PHONY: all build layout decide test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep gain-vcm offset-spread delay-step energy-split vr-power-up noise-terms datasheet-records plots clean
+.PHONY: all build layout decide test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep gain-vcm offset-spread offset-nominal delay-step energy-split vr-power-up noise-terms datasheet-records plots plot-transfer clean
 
 all: build decide
 
@@ -136,7 +136,12 @@ gain-vcm: build layout
 
 # offset of the 30 mismatch samples at both window ends
 # Each end is a record of its own, so the two can run on different cores.
-offset-spread: offset-spread-0.15 offset-spread-0.45
+offset-spread: offset-spread-0.15 offset-spread-0.45 offset-nominal
+
+# offset without mismatch at both window ends
+offset-nominal: build layout
+	signoff sim signoff/rodqcc.toml offset --corner tt --at vcm=0.15,0.45 --samples 0 \
+	  -j $(RECORD_CORES) --out $(RECORDS)/offset_nominal
 
 offset-spread-%: build layout
 	signoff sim signoff/rodqcc.toml offset --corner tt --at vcm=$* --samples 30 \
@@ -172,7 +177,11 @@ noise-terms: build layout
 
 # datasheet curves from the records
 plots:
-	$(PYTHON) scripts/datasheet_plots.py --records $(RECORDS) --out doc
+	$(PYTHON) scripts/datasheet_plots.py --records $(RECORDS) --out doc gain offset delay energy power_up
+
+# transfer curve from the model's conversion record
+plot-transfer: $(RECORDS)/conversion/transfer.csv
+	$(PYTHON) scripts/datasheet_plots.py --records $(RECORDS) --out doc transfer
 
 clean:
 	rm -rf build

@@ -240,8 +240,9 @@ def plot_gain(records, out):
     points = {}
     for corner, parameters, _, run in runs:
         vcm = si_value(parameters["vcm"])
-        points[(corner, vcm)] = (printed_value(os.path.join(run, "run.log"), "gain_small"),
-                                 printed_value(os.path.join(run, "run.log"), "gain_large"))
+        log = os.path.join(run, "run.log")
+        points[(corner, vcm)] = (printed_value(log, "gain_small"), printed_value(log, "gain_large"),
+                                 printed_value(log, "output_common_mode"), printed_value(log, "headroom"))
     pyplot, figure, axes = new_figure()
     for corner in CORNERS:
         levels = sorted(vcm for name, vcm in points if name == corner)
@@ -252,12 +253,14 @@ def plot_gain(records, out):
         axes.plot(levels, [points[(corner, vcm)][1] for vcm in levels], "s--", color=COLOURS[corner],
                   label=f"{corner}, +-2 mV")
     for corner, vcm in sorted(points):
-        print(f"  gain {corner} vcm {vcm} V: {points[(corner, vcm)][0]:.3f} at 0.5 mV, "
-              f"{points[(corner, vcm)][1]:.3f} at 2 mV")
+        small, large, common_mode, headroom = points[(corner, vcm)]
+        print(f"  gain {corner} vcm {vcm} V: {small:.3f} at 0.5 mV, {large:.3f} at 2 mV, "
+              f"output common mode {common_mode:.3f} V, headroom {headroom:.3f} V")
     axes.axhline(3, color="0.3", linestyle=":", label="specification, at least 3")
     axes.set_xlabel("input common mode (V)")
     axes.set_ylabel("preamp gain (V/V)")
-    axes.set_ylim(bottom=0)
+    highest = max(max(point[0], point[1]) for point in points.values())
+    axes.set_ylim(2, max(5, highest + 0.3))
     axes.set_title("Preamp gain against input common mode")
     axes.legend(fontsize=7, ncol=2, loc="lower center")
     save(pyplot, figure, f"make gain-vcm (gain bench), {kind}", os.path.join(out, "gain_vcm.png"))
@@ -281,14 +284,29 @@ def plot_offset(records, out):
               f"sigma {sigmas[vcm]:.3f} mV, from {values[0]:.3f} to {values[-1]:.3f} mV")
         normal = statistics.NormalDist()
         quantiles = [normal.inv_cdf((rank + 0.5) / len(values)) for rank in range(len(values))]
+        mean = statistics.fmean(values)
+        axes.plot([quantiles[0], quantiles[-1]], [mean + sigmas[vcm] * quantiles[0], mean + sigmas[vcm] * quantiles[-1]],
+                  "--", color=COLOURS.get(vcm, "0.3"), linewidth=0.8)
         axes.plot(quantiles, values, "o", color=COLOURS.get(vcm, "0.3"), markersize=4,
                   label=f"vcm {vcm} V: {len(values)} samples, mean {statistics.fmean(values):.2f} mV, "
                         f"sigma {sigmas[vcm]:.2f} mV")
-    axes.set_xlabel("normal quantile")
+    nominal_runs = bench_runs(records, "offset_nominal", "offset")
+    if record_kind(nominal_runs) != kind:
+        raise RecordError("offset_nominal: another netlist than the mismatch samples")
+    nominal = {}
+    for corner, parameters, sample, run in nominal_runs:
+        nominal[si_value(parameters["vcm"])] = printed_value(os.path.join(run, "run.log"), "offset")
+    if set(nominal) != set(offsets):
+        raise RecordError("offset_nominal: not run at the window ends of the samples")
+    for vcm in sorted(nominal):
+        print(f"  offset vcm {vcm} V without mismatch: {nominal[vcm]:.3f} mV")
+        axes.axhline(nominal[vcm], color=COLOURS.get(vcm, "0.3"), linestyle=":", linewidth=1,
+                     label=f"vcm {vcm} V without mismatch: {nominal[vcm]:.2f} mV")
+    axes.set_xlabel("normal quantile of the sample's rank (dashed: mean + sigma x quantile)")
     axes.set_ylabel("offset (mV)")
     axes.set_title("Offset of the mismatch samples, tt")
     axes.legend(fontsize=7, loc="upper left")
-    save(pyplot, figure, f"make offset-spread (offset bench, 30 samples), {kind}",
+    save(pyplot, figure, f"make offset-spread (offset bench), {kind}",
          os.path.join(out, "offset_spread.png"))
     return {vcm: (offsets[vcm], sigmas[vcm]) for vcm in offsets}
 
@@ -348,11 +366,16 @@ def plot_energy(records, out):
         heights = [split[vcm][name] for vcm in levels]
         axes.bar(positions, heights, 0.5, bottom=base, color=colour, label=label)
         base = [low + height for low, height in zip(base, heights)]
-    axes.plot(positions, [bench[vcm] for vcm in levels], "k_", markersize=40, markeredgewidth=2,
-              label="power bench, whole supply")
+    axes.hlines([bench[vcm] for vcm in levels], [position - 0.32 for position in positions],
+                [position + 0.32 for position in positions], colors="k", linewidth=2,
+                label="power bench, whole supply")
+    for position, vcm in zip(positions, levels):
+        axes.annotate(f"{energy_total(split[vcm]):.2f} pJ", (position, bench[vcm]), textcoords="offset points",
+                      xytext=(0, 4), ha="center", fontsize=8)
     axes.set_xticks(positions, [f"vcm {vcm} V" for vcm in levels])
     axes.set_xlim(-0.8, len(levels) + 1.2)
     axes.set_ylabel("energy per decision (pJ)")
+    axes.set_ylim(0, max(bench.values()) * 1.15)
     axes.set_title("Energy per decision by block, tt, 20 MS/s")
     axes.legend(fontsize=7, loc="upper right")
     save(pyplot, figure, f"make energy-split (energy_split and power benches), {kind}",
