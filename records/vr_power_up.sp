@@ -33,7 +33,7 @@ cload_b out_b 0 20f
 .tran 20p {stop} 0 200p
 
 .control
-save v(vdd) v(out_reset) v(xdut.vr)
+save v(vdd) v(out_reset) v(xdut.vr) v(xdut.xpreamp.cs_top_p) v(xdut.xpreamp.cs_top_n)
 run
 
 * print vr and vdd every 20 ns for the curve
@@ -75,5 +75,10 @@ end
 let settle_us = settle_time*1e6
 let ramp_end_us = ramp_end*1e6
 print vr_final settle_us ramp_end_us
+
+* headroom of the reset level
+* Soft resets are counted from the first whose fall crosses half the final supply.
+let headroom_reset = 40
+.include ../benches/headroom.inc
 .endc
 .end

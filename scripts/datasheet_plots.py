@@ -63,6 +63,10 @@ def tagged_rows(log_path, tag, columns):
             fields = line.split()
             if not fields or fields[0] != tag:
                 continue
+
+            # skip a figure printed under the same name
+            if len(fields) == 3 and fields[1] == "=":
+                continue
             if len(fields) != columns + 1:
                 raise RecordError(f"{log_path}: {tag} line with {len(fields) - 1} numbers, not {columns}")
             try:

@@ -41,6 +41,7 @@ def test_missing_log_fails(tmp_path):
 def test_tagged_rows():
     rows = plots.tagged_rows(RUN_LOG, "soft_end", 3)
     assert rows[0] == [1.27246e-06, 1.66543, -0.939]
+    assert len(rows) == 2
     assert len(plots.tagged_rows(RUN_LOG, "curve", 3)) == 3
 
 

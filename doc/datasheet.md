@@ -270,11 +270,14 @@ on the extracted core. vr is sampled at the end of each soft reset, and counts a
 the first sample after which it stays within 1 mV of its loaded level at the end of the 3 us
 run.
 
-| Corner | Loaded vr | vdd at 90 % | vr within 1 mV | After vdd at 90 % |
-|---|---|---|---|---|
-| tt | 1.666 V | 0.90 us | 1.27 us | 0.37 us |
-| ss_cold | 1.514 V | 0.90 us | 1.37 us | 0.47 us |
-| ff_hot | 1.830 V | 0.90 us | 1.22 us | 0.32 us |
+| Corner | Loaded vr | Headroom vr - Vcap,DC | vdd at 90 % | vr within 1 mV | After vdd at 90 % |
+|---|---|---|---|---|---|
+| tt | 1.666 V | 0.698 V | 0.90 us | 1.27 us | 0.37 us |
+| ss_cold | 1.514 V | 0.413 V | 0.90 us | 1.37 us | 0.47 us |
+| ff_hot | 1.830 V | 1.019 V | 0.90 us | 1.22 us | 0.32 us |
+
+The headroom is taken at a soft reset near 2.4 us, and agrees with the gain bench at the same
+corners within 1 mV.
 
 With a 1 us ramp you must therefore allow 0.5 us after vdd reaches 90 % of its value before you
 use a decision. A slower ramp was not run.

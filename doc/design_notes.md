@@ -263,3 +263,7 @@ judges is outside its limit, even at a point where the row does not apply. The d
 stretch row (2.00 pJ) each stopped make before the next record started. The delay-step and
 energy-split targets no longer take that exit code. The plot script fails on every figure that
 a run did not print, so a run that failed is still caught.
+
+**The power-up record lost its headroom.** headroom.inc reads the two cs_top nodes, and the
+vr_power_up deck saved only vdd, out_reset and vr, so every run ended in an ngspice error. The
+deck now saves both cs_top nodes as well.
