@@ -281,6 +281,7 @@ corners within 1 mV.
 
 With a 1 us ramp you must therefore allow 0.5 us after vdd reaches 90 % of its value before you
 use a decision. A slower ramp was not run.
+
 When the supply is already up and only the sequencer leaves reset, six decisions (300 ns)
 suffice (verification records, section "Settling of vr after the release of reset").
 
