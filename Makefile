@@ -155,13 +155,13 @@ delay-step: build layout
 	-signoff sim signoff/rodqcc.toml delay --corner ss_cold --at vcm=0.15,0.45 --at vstep=0.1m,0.3m,1m,3m,10m \
 	  -j $(RECORD_CORES) --out $(RECORDS)/delay_step
 
-# supply current of each block, and the power bench at the same points
+# supply current of each block, and the power bench at the same points, every corner
 # The power bench also prints the energy of the stretch row, which is missed, so
 # the exit code is not taken here either.
 energy-split: build layout
 	mkdir -p $(RECORDS)
 	cat signoff/rodqcc.toml records/energy_split.toml > $(RECORDS)/energy_split.toml
-	-signoff sim $(RECORDS)/energy_split.toml energy_split power --corner tt --at vcm=0.15,0.45 \
+	-signoff sim $(RECORDS)/energy_split.toml energy_split power --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
 	  -j $(RECORD_CORES) --out $(RECORDS)/energy_split
 
 # vr from a supply ramp that starts at 0 V

@@ -352,35 +352,36 @@ def plot_energy(records, out):
         log = os.path.join(run, "run.log")
         energies = {name: printed_value(log, name) for name, _ in BLOCKS}
         energy_total(energies)
-        split[si_value(parameters["vcm"])] = energies
+        split[(corner, si_value(parameters["vcm"]))] = energies
     bench = {}
     for corner, parameters, _, run in power_runs:
-        bench[si_value(parameters["vcm"])] = printed_value(os.path.join(run, "run.log"), "energy")
+        bench[(corner, si_value(parameters["vcm"]))] = printed_value(os.path.join(run, "run.log"), "energy")
     if set(bench) != set(split):
         raise RecordError("energy_split: the power bench ran at other points")
-    for vcm in sorted(split):
-        parts = ", ".join(f"{name[7:]} {split[vcm][name]:.3f}" for name, _ in BLOCKS)
-        print(f"  energy tt vcm {vcm} V: {parts}, sum {energy_total(split[vcm]):.4f} pJ, "
-              f"power bench {bench[vcm]:.4f} pJ")
+    points = sorted(split, key=lambda point: (CORNERS.index(point[0]), point[1]))
+    for point in points:
+        parts = ", ".join(f"{name[7:]} {split[point][name]:.3f}" for name, _ in BLOCKS)
+        print(f"  energy {point[0]} vcm {point[1]} V: {parts}, sum {energy_total(split[point]):.4f} pJ, "
+              f"power bench {bench[point]:.4f} pJ")
+
     pyplot, figure, axes = new_figure()
-    levels = sorted(split)
-    positions = list(range(len(levels)))
-    base = [0.0] * len(levels)
+    positions = list(range(len(points)))
+    base = [0.0] * len(points)
     for (name, label), colour in zip(BLOCKS, ["tab:purple", "tab:blue", "tab:orange", "tab:green", "tab:olive"]):
-        heights = [split[vcm][name] for vcm in levels]
-        axes.bar(positions, heights, 0.5, bottom=base, color=colour, label=label)
+        heights = [split[point][name] for point in points]
+        axes.bar(positions, heights, 0.6, bottom=base, color=colour, label=label)
         base = [low + height for low, height in zip(base, heights)]
-    axes.hlines([bench[vcm] for vcm in levels], [position - 0.32 for position in positions],
-                [position + 0.32 for position in positions], colors="k", linewidth=2,
+    axes.hlines([bench[point] for point in points], [position - 0.38 for position in positions],
+                [position + 0.38 for position in positions], colors="k", linewidth=2,
                 label="power bench, whole supply")
-    for position, vcm in zip(positions, levels):
-        axes.annotate(f"{energy_total(split[vcm]):.2f} pJ", (position, bench[vcm]), textcoords="offset points",
-                      xytext=(0, 4), ha="center", fontsize=8)
-    axes.set_xticks(positions, [f"vcm {vcm} V" for vcm in levels])
-    axes.set_xlim(-0.8, len(levels) + 1.2)
+    for position, point in zip(positions, points):
+        axes.annotate(f"{bench[point]:.2f}", (position, bench[point]), textcoords="offset points",
+                      xytext=(0, 3), ha="center", fontsize=7)
+    axes.set_xticks(positions, [f"{corner}\n{vcm} V" for corner, vcm in points], fontsize=8)
+    axes.set_xlim(-0.7, len(points) + 2.6)
     axes.set_ylabel("energy per decision (pJ)")
     axes.set_ylim(0, max(bench.values()) * 1.15)
-    axes.set_title("Energy per decision by block, tt, 20 MS/s")
+    axes.set_title("Energy per decision by block at 20 MS/s")
     axes.legend(fontsize=7, loc="upper right")
     save(pyplot, figure, f"make energy-split (energy_split and power benches), {kind}",
          os.path.join(out, "energy_split.png"))

@@ -130,10 +130,9 @@ maximum figures are taken over the corners and the input common-mode points that
 | Delay, latch to valid output, 10 mV input | ss_cold, both window ends, no mismatch | | | 1.14 | ns | extracted core | make delay-step |
 | Delay, latch to valid output, 0.1 mV input | ss_cold, both window ends, no mismatch | | | 3.27 | ns | extracted core | make delay-step |
 | Input-referred noise, estimate | tt, both window ends | | 230 | | uV rms | extracted core | make noise-terms |
-| Power at 20 MS/s, refgen included, sequencer excluded | tt, vcm 0.15 V | | 40.0 | | uW | extracted core | make energy-split, power bench |
-| Power at 20 MS/s, refgen included, sequencer excluded | tt, vcm 0.45 V | | 35.2 | | uW | extracted core | make energy-split, power bench |
-| Energy per decision | tt, vcm 0.15 V and 0.45 V | | 2.00, 1.76 | | pJ | extracted core | make energy-split, power bench |
-| refgen divider current | tt, both window ends | | 4.2 | | uA | extracted core | make energy-split |
+| Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 23.9 | 40.0 | 54.3 | uW | extracted core | make energy-split, power bench |
+| Energy per decision | as above | 1.19 | 2.00 | 2.71 | pJ | extracted core | make energy-split, power bench |
+| refgen divider current | as above | 3.5 | 4.2 | 5.2 | uA | extracted core | make energy-split |
 | vr, loaded | every corner, vcm 0.15 V | 1.514 | 1.666 | 1.830 | V | extracted core | make vr-power-up |
 | vr within 1 mV of its level, after vdd reaches 90 % | 1 us vdd ramp, every corner, vcm 0.15 V | | 0.37 | 0.47 | us | extracted core | make vr-power-up |
 
@@ -225,28 +224,29 @@ nominal one, and those points are only a guide.
 
 ![Energy per decision by block](energy_split.png)
 
-`make energy-split` runs records/energy_split.sp, which wires the blocks as rodqcc does
-but feeds each from its own vdd source, and the power bench at the same points (tt, both window
-ends, extracted core). Each supply current is averaged over the same eight whole decisions
-after the lead-in as in the power bench. A 0 V meter between refgen and vr takes the charge
-that the Cs resets draw from vr. refgen passes that charge on from its own supply, so the
-figure counts it with the preamp, and refgen keeps only its divider.
+`make energy-split` runs records/energy_split.sp, which wires the blocks as rodqcc does but
+feeds each from its own vdd source, and the power bench at the same points (every corner, both
+window ends, extracted core). Each supply current is averaged over the same eight whole
+decisions after the lead-in as in the power bench. A 0 V meter between refgen and vr takes the
+charge that the Cs resets draw from vr. refgen passes that charge on from its own supply, so
+the figure counts it with the preamp, and refgen keeps only its divider. Energies are in pJ a
+decision.
 
-| Block | vcm 0.15 V | vcm 0.45 V |
-|---|---|---|
-| refgen divider | 0.380 pJ | 0.386 pJ |
-| preamp, Cs resets through vr | 0.731 pJ | 0.490 pJ |
-| phase drivers | 0.578 pJ | 0.576 pJ |
-| StrongARM latch | 0.217 pJ | 0.217 pJ |
-| SR latch | 0.092 pJ | 0.092 pJ |
-| sum | 1.998 pJ | 1.761 pJ |
-| power bench, one vdd | 1.998 pJ | 1.761 pJ |
+| Block | tt, 0.15 V | tt, 0.45 V | ss_cold, 0.15 V | ss_cold, 0.45 V | ff_hot, 0.15 V | ff_hot, 0.45 V |
+|---|---|---|---|---|---|---|
+| refgen divider | 0.380 | 0.386 | 0.282 | 0.289 | 0.514 | 0.519 |
+| preamp, Cs resets through vr | 0.731 | 0.490 | 0.450 | 0.215 | 1.011 | 0.772 |
+| phase drivers | 0.578 | 0.576 | 0.458 | 0.456 | 0.755 | 0.753 |
+| StrongARM latch | 0.217 | 0.217 | 0.161 | 0.162 | 0.302 | 0.302 |
+| SR latch | 0.092 | 0.092 | 0.073 | 0.073 | 0.133 | 0.133 |
+| sum | 1.998 | 1.761 | 1.425 | 1.195 | 2.714 | 2.479 |
+| power bench, one vdd | 1.998 | 1.761 | 1.425 | 1.195 | 2.714 | 2.479 |
 
-The sum matches the power bench to four digits at both ends. The preamp's own vdd carries
-only leakage (under 0.1 nA), because Min draws its charge from Cs. That charge, and so the
-energy of the preamp, is larger at the bottom of the window, where Vcap,DC is lower and each
-reset has more to restore. The stretch goal of 1.5 pJ a decision is missed by 0.5 pJ at
-vcm 0.15 V.
+The sum matches the power bench to four digits at every point. The preamp's own vdd carries
+only leakage (under 0.1 nA at tt), because Min draws its charge from Cs. That charge, and so
+the energy of the preamp, is larger at the bottom of the window, where Vcap,DC is lower and each
+reset has more to restore. The stretch goal of 1.5 pJ a decision is met only at ss_cold, and is
+missed by 0.5 pJ at tt and vcm 0.15 V.
 
 ### Single-slope transfer
 
@@ -301,5 +301,5 @@ These parts of the IP have no run behind them yet, so this draft gives no figure
 - the model's agreement with the transistors on preamp gain (specification: within 10 %);
 - the sequencer's enable and valid ports, its self-checking bench and its timing after the
   OpenROAD flow;
-- power, offset and noise at ss_cold and ff_hot, which were run at tt only;
+- offset and noise at ss_cold and ff_hot, which were run at tt only;
 - the delay at tt and ff_hot, which was run at ss_cold only.
