@@ -237,32 +237,37 @@ module rodqcc_model (
     endtask
 
     // delay the phase inputs by the drivers
+    // Each delayed edge first lands on a request, and its handler advances the halves under
+    // the old phases before it takes the new one.
+    logic cs_reset_request = 1'b0;
+    logic sel_own_request = 1'b0;
+    logic released_request = 1'b0;
+    logic conducting_request = 1'b0;
+
     always @(cs_reset)
-        if (cs_reset)
-            cs_reset_d <= #(cs_reset_delay * SECOND) 1'b1;
-        else
-            cs_reset_d <= #(cs_reset_delay * SECOND) 1'b0;
+        cs_reset_request <= #(cs_reset_delay * SECOND) cs_reset;
 
     always @(own_input)
         if (own_input)
-            sel_own <= #(own_input_delay * SECOND) 1'b1;
+            sel_own_request <= #(own_input_delay * SECOND) 1'b1;
         else
-            sel_own <= #(other_input_delay * SECOND) 1'b0;
+            sel_own_request <= #(other_input_delay * SECOND) 1'b0;
 
     always @(out_reset)
-        released <= #(out_reset_delay * SECOND) !out_reset;
+        released_request <= #(out_reset_delay * SECOND) !out_reset;
 
     always @(transfer)
         if (transfer)
-            conducting <= #(transfer_on_delay * SECOND) 1'b1;
+            conducting_request <= #(transfer_on_delay * SECOND) 1'b1;
         else
-            conducting <= #(transfer_off_delay * SECOND) 1'b0;
+            conducting_request <= #(transfer_off_delay * SECOND) 1'b0;
 
     // reset Cs and start the soft reset
-    // The age at the fall of cs_reset is minus soft_reset_origin, so the subthreshold-inversion decay
-    // starts from the fitted origin rather than from the edge.
-    always @(cs_reset_d) begin
+    // The age at the fall of cs_reset is minus soft_reset_origin, so the decay starts from
+    // the fitted origin rather than from the edge.
+    always @(cs_reset_request) begin
         advance();
+        cs_reset_d = cs_reset_request;
         if (cs_reset_d) begin
             noise_sample = (input_noise > 0.0) ? 1.0e-9 * $dist_normal(seed, 0, $rtoi(input_noise * 1.0e9)) : 0.0;
             gate[P] = own_gate(P);
@@ -277,15 +282,23 @@ module rodqcc_model (
     end
 
     // follow the gates and the inputs
-    always @(sel_own or inp or inn) begin
+    always @(sel_own_request) begin
+        advance();
+        sel_own = sel_own_request;
+        step_gates();
+        update_cs_voltage();
+    end
+
+    always @(inp or inn) begin
         advance();
         step_gates();
         update_cs_voltage();
     end
 
     // release or hold Cout
-    always @(released) begin
+    always @(released_request) begin
         advance();
+        released = released_request;
         if (!released) begin
             for (int half = 0; half < 2; half++) begin
                 if (subthreshold[half])
@@ -297,8 +310,10 @@ module rodqcc_model (
         update_cs_voltage();
     end
 
-    always @(conducting)
+    always @(conducting_request) begin
         advance();
+        conducting = conducting_request;
+    end
 
     // sample the preamp outputs as latch rises
     always @(posedge latch) begin

@@ -6,13 +6,13 @@ module rodqcc_model_gain_tb;
 
     localparam real TICK = 6.25;
     localparam real RELEASE = 50.0;
-    localparam real SOURCE_TIME_CONSTANT = 5.0;
     localparam real SOURCE_STEP = 0.25;
     localparam int DECISIONS = 4;
 
     real vdd = 1.8;
     real vss = 0.0;
     real vcm = 0.3;
+    real source_time_constant = 5.0;
     real inp;
     real inn;
     real source_p;
@@ -80,6 +80,7 @@ module rodqcc_model_gain_tb;
     // feed the inputs through the source time constant
     // The inputs follow their sources as through 10 kOhm and 0.5 pF, updated every
     // SOURCE_STEP, so that a level set after a latch has settled as far as in the deck.
+    // A time constant of zero sets them at once.
     initial begin
         differences[0] = 0.5e-3;
         differences[1] = -0.5e-3;
@@ -93,13 +94,20 @@ module rodqcc_model_gain_tb;
             lead = 6;
         if (!$value$plusargs("swap=%d", swap))
             swap = 0;
+        if (!$value$plusargs("source_time_constant=%g", source_time_constant))
+            source_time_constant = 5.0;
         set_sources(differences[0]);
         inp = source_p;
         inn = source_n;
         forever begin
             #(SOURCE_STEP);
-            inp = source_p + (inp - source_p) * $exp(-SOURCE_STEP / SOURCE_TIME_CONSTANT);
-            inn = source_n + (inn - source_n) * $exp(-SOURCE_STEP / SOURCE_TIME_CONSTANT);
+            if (source_time_constant > 0.0) begin
+                inp = source_p + (inp - source_p) * $exp(-SOURCE_STEP / source_time_constant);
+                inn = source_n + (inn - source_n) * $exp(-SOURCE_STEP / source_time_constant);
+            end else begin
+                inp = source_p;
+                inn = source_n;
+            end
         end
     end
 
