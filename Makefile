@@ -11,8 +11,13 @@ RECORDS := build/records
 CROSSINGS := slow_hot,fast_hot_low_supply,slow_fast_passives,fast_slow_passives
 RIPPLE_VCM ?= 0.15
 RIPPLE_SAMPLES ?= 3
+FAULT_COPY := build/model_fault
+CONVERSION := $(RECORDS)/conversion
+CONVERSION_PARAMS ?= $(CONVERSION)/fit/spec/model/tt_vcm_0.15/model_params.txt
+CONVERSION_SEEDS ?= 8
+CONVERSION_PIXELS ?= 33
 
-.PHONY: all build layout decide test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep clean
+.PHONY: all build layout decide test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep model-fault conversion clean
 
 all: build decide
 
@@ -124,6 +129,24 @@ ripple-mismatch: build layout
 ripple-sweep: build layout
 	signoff sim signoff/rodqcc.toml ripple --corner tt --at vcm=$(RIPPLE_VCM) --at ripple_tick=0,1,2,3,4,5,6,7 \
 	  --samples $(RIPPLE_SAMPLES) --out $(RECORDS)/ripple_sweep
+
+# model bench with Cout drawn at twice its side, in a patched copy, outside CI
+# The copy holds what the bench reads, and builds its own sequencer and layouts.
+model-fault:
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)
+	cp -r Makefile benches circuits layout model rtl scripts signoff tests $(FAULT_COPY)/
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/cout_side_doubled.patch
+	$(MAKE) -C $(FAULT_COPY) build layout
+	cd $(FAULT_COPY) && signoff sim signoff/rodqcc.toml model --corner tt --at vcm=0.15 -j 1 --out build/model_tt
+
+# single-slope conversions on the model fitted at tt, outside CI
+conversion: build layout $(CONVERSION_PARAMS)
+	$(PYTHON) scripts/conversion.py --parameters $(CONVERSION_PARAMS) --out $(CONVERSION) \
+	  --seeds $(CONVERSION_SEEDS) --pixels $(CONVERSION_PIXELS)
+
+$(CONVERSION)/fit/spec/model/tt_vcm_0.15/model_params.txt: | build layout
+	signoff sim signoff/rodqcc.toml model --corner tt --at vcm=0.15 -j 1 --out $(CONVERSION)/fit
 
 clean:
 	rm -rf build
