@@ -16,6 +16,7 @@ CONVERSION := $(RECORDS)/conversion
 CONVERSION_PARAMS ?= $(CONVERSION)/fit/spec/model/tt_vcm_0.15/model_params.txt
 CONVERSION_SEEDS ?= 8
 CONVERSION_PIXELS ?= 33
+CONVERSION_JOBS ?= 2
 
 .PHONY: all build layout decide test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep model-fault conversion clean
 
@@ -143,7 +144,7 @@ model-fault:
 # single-slope conversions on the model fitted at tt, outside CI
 conversion: build layout $(CONVERSION_PARAMS)
 	$(PYTHON) scripts/conversion.py --parameters $(CONVERSION_PARAMS) --out $(CONVERSION) \
-	  --seeds $(CONVERSION_SEEDS) --pixels $(CONVERSION_PIXELS)
+	  --seeds $(CONVERSION_SEEDS) --pixels $(CONVERSION_PIXELS) --jobs $(CONVERSION_JOBS)
 
 $(CONVERSION)/fit/spec/model/tt_vcm_0.15/model_params.txt: | build layout
 	signoff sim signoff/rodqcc.toml model --corner tt --at vcm=0.15 -j 1 --out $(CONVERSION)/fit

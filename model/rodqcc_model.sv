@@ -168,14 +168,25 @@ module rodqcc_model (
     // An input offset and the noise of the decision are added to inp, which is the own
     // input of the p half and the other input of the n half.
     function automatic real effective_inp();
-        return inp + input_offset + noise_sample;
+        return inp - vss + input_offset + noise_sample;
     endfunction
 
     function automatic real own_gate(input int half);
         if (half == P)
-            return sel_own ? effective_inp() : inn;
-        return sel_own ? inn : effective_inp();
+            return sel_own ? effective_inp() : inn - vss;
+        return sel_own ? inn - vss : effective_inp();
     endfunction
+
+    // check the supply against the fit
+    // The parameters hold at the supply they were fitted at, so a run at another vdd is
+    // flagged once and then continues.
+    bit supply_flagged = 1'b0;
+
+    always @(posedge cs_reset)
+        if (!supply_flagged && (vdd - vss > 1.01 * supply || vdd - vss < 0.99 * supply)) begin
+            $warning("rodqcc_model: vdd %.3f V differs from the %.3f V of the parameters", vdd - vss, supply);
+            supply_flagged = 1'b1;
+        end
 
     // advance both halves to now with the phases unchanged
     // In subthreshold inversion Min's current is Cs*n*UT/age. The age grows by one second a second

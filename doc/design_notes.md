@@ -245,3 +245,39 @@ release switch drawn, the CI run named in the README gives 1.99 mV, with a large
 not on offset. The row keeps a margin of three against its 6 mV, so the switch is kept for the
 unequal-source fix, and the cause (most likely the mismatch of the release switch's charge on
 the floating gate) is not yet traced.
+
+## Real-number model
+
+Figures in this section come from `signoff sim signoff/rodqcc.toml model --corner tt --at
+vcm=0.15`, which fits the model to block runs of the extracted qcc_pair and sa_latch and of the
+other blocks' schematics, unless a note says otherwise.
+
+**Model gain 6 % below its own equation.** With the nominal parameter file and settled inputs,
+the model read a gain of 4.45 where its equation gives 4.72. Each delayed phase edge set its
+flag first and then advanced the halves to the present, so the interval before an edge was
+integrated under the phase that followed it. The soft reset was aged at the faster rate of a
+free vout, and the 70 ps between the fall of cs_reset_b and the rise of transfer_d counted as
+conducting. Each delayed edge now lands on a request, and its handler advances the halves under
+the old phases before it takes the new one. The model then reads 4.7206 against 4.7206 from the
+equation, and 5.3610 against 5.3610 without drain feedback.
+
+**Latch deck stopped with a timestep too small.** The deck that times the latch stopped at
+85 ns, on the fourth clock edge, with a 20 ps step limit, whether the clock was a pulse or a
+piecewise-linear source and with either integration method. Without a step limit it runs to the
+end in 15 s, and ngspice's own error control sets the step.
+
+**Decay and held charge disagreed on the age of the soft reset.** Just before the gate step,
+the slope of Cs (an age of Cs*n*UT/I of 11.73 ns) and the charge per volt of gate step into a
+held vout (15.26 ns) disagreed by a third. The held run showed the cause. sel_other falls
+0.25 ns before sel_own rises, and its edge kicks the floating gate from 0.148 to 0.103 V, which
+doubles Min's current until the gate is driven again. The age that the amplify phase finds is
+therefore longer than the slope before the step gives. The fit takes the age from the held
+charge and prints the decay's age as a check. With the decay's age the model's equation would
+read about 14 % above the transistor gain at this point.
+
+**Slope factor of 2.4.** At the end of the soft reset at tt, Min carries 1.7 uA at a
+source-gate voltage of 0.83 V, in moderate inversion, and Id/(gm*UT) is 2.44. The soft reset
+still follows the weak-inversion law with that slope voltage (62 mV), because 1/I in the held
+run rises linearly with time from 4 ns to 1 ns before the gate step, at a rate that gives
+Cs*n*UT = 16.6 fC.
+The model takes n from the device run at that bias.

@@ -402,3 +402,51 @@ Two other ideas were weighed and not simulated.
 - Less gate area at the same W/L. That needs L = 0.15 um, where the gain fell to 3.8 to 4.0 (see
   the design notes), and a lower W/L raises Vcap,DC at ss_cold and 0.45 V, where the gain row has
   the least margin.
+
+## Real-number model against the transistors
+
+The model (model/rodqcc_model.sv) follows each half's age, Cs*n*UT over Min's current, through
+the soft reset and the amplify phase. A gate step dV scales the age by exp(dV/(n*UT)), and the
+age grows by one second a second while vout is held and by 1 + eta*Cs/Cout while vout is free,
+where eta is the drain feedback. This gives the step on Cs of the architecture,
+n*UT*ln(1 + r*exp(-Vd/(n*UT))), with drain feedback added, and a small-signal gain of
+2*(Cs/Cout)*r/(1 + (1 + eta*Cs/Cout)*r). The model bench (`scripts/model_fit.py`) fits it to
+block runs at each corner and window end and then runs it in Icarus on the gain bench's inputs.
+
+| Parameter | Block run |
+|---|---|
+| slope_factor | Min alone at its bias 1.5 ns before the soft reset ends, Id/(gm*UT) |
+| sampling_capacitance | charge into a held vout over the fall of Cs after the gate step |
+| output_capacitance | charge of the held step at 0.25 V less that at 0.05 V, Min's current taken out |
+| soft_reset_origin | age at the gate step from the charge per volt of gate step into vout held at 0.05 V |
+| drain_feedback | the same charge at 0.05 V and 0.25 V |
+| phase delays | port edge to driver output at vdd/2, in the held run |
+| latch_delay, latch_regeneration | sa_latch and sr_latch fed from 20 kOhm and Cout at 10 mV and 1 mV |
+
+The age at the gate step is taken from the held charge rather than from the slope of Cs before
+the step, because the select edges kick Min's floating gate (see the design notes). The slope's
+age is printed as decay_age_ns. The transistor gain is the gain bench's deck, run inside the
+model bench with the same cells, and serves only for the comparison.
+
+Run: `signoff sim signoff/rodqcc.toml model --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 -j 2
+--out build/model_all`, extracted qcc_pair and sa_latch, the other blocks from their schematics.
+Gains are at 0.5 mV. The limit is the specification's 10 %.
+
+| Corner | vcm | Transistor gain | Model gain | Gain error | Ideal formula | Error at 2 mV | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 4.3614 | 4.4426 | 1.86 % | 4.8588 | 1.55 % | 350 s |
+| tt | 0.45 V | 4.3486 | 4.4018 | 1.23 % | 4.8360 | 0.95 % | 338 s |
+| ss_cold | 0.15 V | 4.4431 | 4.5362 | 2.09 % | 4.9056 | 1.80 % | 318 s |
+| ss_cold | 0.45 V | 4.0231 | 4.0761 | 1.32 % | 4.4910 | 0.76 % | 306 s |
+| ff_hot | 0.15 V | 4.2434 | 4.2855 | 0.99 % | 4.7346 | 0.66 % | 313 s |
+| ff_hot | 0.45 V | 4.2716 | 4.3164 | 1.05 % | 4.7776 | 0.81 % | 312 s |
+
+The ideal formula, 2*(Cs/Cout)*r/(1 + r) with the fitted Cs, Cout and r, reads 10.4 to 11.6 %
+above the transistors. The fitted values at the worst point (ss_cold, vcm 0.15 V) are Cs
+305.1 fF, Cout 75.4 fF, n 2.47, r 1.54 and eta 0.021.
+
+The CPU time is that of the bench's own processes (ngspice and Icarus) on a shared machine
+with a load near 27 on 8 cores. By the times of the run's files, the gain bench's deck took 159
+to 215 s of wall time, the held run 128 to 145 s, and the device, latch and model runs 17 to
+25 s. A point therefore costs 5 to 6 CPU-minutes, over the 2 minutes aimed at, and the six
+points add about 32 CPU-minutes to a CI run. The gain bench's deck alone is over 2 minutes.
