@@ -450,3 +450,52 @@ with a load near 27 on 8 cores. By the times of the run's files, the gain bench'
 to 215 s of wall time, the held run 128 to 145 s, and the device, latch and model runs 17 to
 25 s. A point therefore costs 5 to 6 CPU-minutes, over the 2 minutes aimed at, and the six
 points add about 32 CPU-minutes to a CI run. The gain bench's deck alone is over 2 minutes.
+
+### With Cout drawn at twice its side
+
+`make model-fault` copies the project's sources into build/model_fault, applies
+tests/faults/cout_side_doubled.patch there, draws the layouts of the copy and runs `signoff sim
+signoff/rodqcc.toml model --corner tt --at vcm=0.15` in it. The fitted Cout follows the drawn
+one, and the model's gain follows the transistor gain down.
+
+| Run | Cout fitted | Transistor gain | Model gain | Gain error (0.5 mV, 2 mV) | CPU time |
+|---|---|---|---|---|---|
+| as drawn (build/model_all) | 68.45 fF | 4.3614 | 4.4426 | 1.86 %, 1.55 % | 350 s |
+| Cout side doubled (build/model_fault) | 185.93 fF | 1.7161 | 1.7114 | 0.27 %, 0.39 % | 273 s |
+
+The row stays met under this fault, so it is no [[fault]] entry. The gain rows of qcc_pair and
+rodqcc catch it.
+
+## Single-slope conversion on the model
+
+`make conversion` fits the model at tt and vcm 0.15 V (or takes the file named by
+CONVERSION_PARAMS), then runs model/rodqcc_conversion_tb.sv in Icarus. The sequencer from rtl/
+drives the phases, inn carries a 10-bit ramp from 0.15 V to 0.45 V (293 uV a code, one step a
+decision, through the same 5 ns source time constant as the benches), and inp holds the pixel
+level. The code is the first ramp step that the comparator finds above the pixel. Each seed is
+one comparator, with an input offset drawn from the 1.99 mV sigma of the offset row, and every
+decision adds a fresh sample of the 230 uV rms noise estimate. Both figures come from the CI run
+named in the README (extracted core). The codes are written to
+build/records/conversion/transfer.csv, one row a conversion, with the header `pixel_v,seed,code`.
+
+Run: `make conversion CONVERSION_PARAMS=build/model_all/spec/model/tt_vcm_0.15/model_params.txt
+CONVERSION_JOBS=1`, 33 pixel levels from 0.16 V to 0.44 V and 8 seeds, 264 conversions in
+752 s on one core. The parameters are those of the model run in the table above, so every code
+comes from the model.
+
+| Seed | Input offset | Mean code error | Residual rms | Largest residual |
+|---|---|---|---|---|
+| 1 | +0.200 mV (+0.68 codes) | +1.18 codes | 0.67 codes | 1.58 codes |
+| 2 | -2.063 mV (-7.04 codes) | -6.70 codes | 0.66 codes | 1.50 codes |
+| 3 | -1.880 mV (-6.42 codes) | -6.09 codes | 0.87 codes | 1.69 codes |
+| 4 | -4.784 mV (-16.33 codes) | -16.00 codes | 0.69 codes | 2.00 codes |
+| 5 | -4.267 mV (-14.56 codes) | -14.06 codes | 0.80 codes | 1.79 codes |
+| 6 | -0.818 mV (-2.79 codes) | -2.24 codes | 0.76 codes | 1.49 codes |
+| 7 | +2.207 mV (+7.53 codes) | +8.12 codes | 0.67 codes | 1.92 codes |
+| 8 | -4.979 mV (-17.00 codes) | -16.85 codes | 0.62 codes | 1.62 codes |
+
+The code error is the code less (pixel - 0.15 V)/293 uV. Each seed's mean error is its offset
+plus 0.3 to 0.6 codes, which is the half code of taking the first step above the pixel. The
+residual, the error less the seed's mean, has an rms of 0.72 codes over all conversions, close
+to the noise (0.79 codes) and the quantization (0.29 codes) together. The spread of a pixel
+level over the seeds, 23 to 27 codes, is set by the offsets.
