@@ -16,7 +16,8 @@ vdd vdd 0 {vdd}
 vdd_dig vdd_dig 0 {vdd}
 
 * phases
-* The comparator runs through a lead-in of lead decisions, in which vr settles.
+* The lead-in is shorter than the benches' own, because the soft reset forgets vr. With two
+* decisions in place of three, the fitted figures moved by under 0.1 %.
 xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive release_time={release}
 
 * inputs
@@ -48,7 +49,9 @@ bhold hold 0 v = v(level) * min(1, max(0, (0.2*{vdd} - v(out_reset_d)) / (0.15*{
 vsense_p vout_p hold 0
 vsense_n vout_n hold 0
 
-.options reltol=1e-5 chgtol=1e-17 method=gear
+* Against chgtol = 1e-17, no fitted figure moved by more than 0.02 %, and the run took 100 s
+* in place of about 130 s (tt, vcm 0.15 V).
+.options reltol=1e-5 chgtol=1e-16 method=gear
 .tran 20p {first_latch + 160n} {release + (lead - 1)*50n} 50p
 
 .control

@@ -63,7 +63,6 @@ module rodqcc_model (
     real vout [0:1];
     real cs_voltage [0:1];
     real gate [0:1];
-    real gate_soft_end [0:1];
     bit  subthreshold [0:1];
     real last_time;
 
@@ -189,7 +188,7 @@ module rodqcc_model (
         end
 
     // advance both halves to now with the phases unchanged
-    // In subthreshold inversion Min's current is Cs*n*UT/age. The age grows by one second a second
+    // In weak inversion Min's current is Cs*n*UT/age. The age grows by one second a second
     // while vout is held, and by feedback_rate while vout is free.
     task automatic advance();
         real now;
@@ -235,7 +234,7 @@ module rodqcc_model (
     endtask
 
     // step the gates
-    // A gate step dV on a device in subthreshold inversion scales its current by exp(-dV/(n*UT)),
+    // A gate step dV on a device in weak inversion scales its current by exp(-dV/(n*UT)),
     // which is a jump of the age by exp(dV/(n*UT)).
     task automatic step_gates();
         real next_gate;

@@ -19,7 +19,7 @@ MODEL_RTL = os.path.join(ROOT, "model", "rodqcc_model.sv")
 MODEL_BENCH = os.path.join(ROOT, "model", "rodqcc_model_gain_tb.sv")
 
 RELEASE = 50e-9
-LEAD_DECISIONS = 3
+LEAD_DECISIONS = 2
 DECISION_PERIOD = 50e-9
 TICK = 6.25e-9
 INPUT_STEP = 2e-3

@@ -413,6 +413,19 @@ n*UT*ln(1 + r*exp(-Vd/(n*UT))), with drain feedback added, and a small-signal ga
 2*(Cs/Cout)*r/(1 + (1 + eta*Cs/Cout)*r). The model bench (`scripts/model_fit.py`) fits it to
 block runs at each corner and window end and then runs it in Icarus on the gain bench's inputs.
 
+The model's ports are those of the rodqcc subcircuit. vdd, vss, inp and inn are reals, and vdd
+is only compared with the supply that the parameters were fitted at (a warning is printed once
+when they differ by more than 1 %). It runs in Icarus with `iverilog -g2012`.
+
+| Plusarg | Content |
+|---|---|
+| +rodqcc_params=FILE | parameter file, one `name value` line a parameter in SI units, `#` for comments; the run stops with $fatal when the file, a parameter or a readable line is missing |
+| +rodqcc_seed=N | seed of the input noise drawn at every cs_reset when input_noise is not zero (default 1) |
+
+tests/cases/model_params_nominal.txt holds a hand-written set for the typical corner, and the
+model bench writes a fitted set to model_params.txt in each run's folder. out and out_b are
+unknown until the first decision, as the SR latch is at power-up.
+
 | Parameter | Block run |
 |---|---|
 | slope_factor | Min alone at its bias 1.5 ns before the soft reset ends, Id/(gm*UT) |
@@ -495,7 +508,7 @@ comes from the model.
 | 8 | -4.979 mV (-17.00 codes) | -16.85 codes | 0.62 codes | 1.62 codes |
 
 The code error is the code less (pixel - 0.15 V)/293 uV. Each seed's mean error is its offset
-plus 0.3 to 0.6 codes, which is the half code of taking the first step above the pixel. The
+plus 0.15 to 0.59 codes, near the half code that taking the first step above the pixel adds. The
 residual, the error less the seed's mean, has an rms of 0.72 codes over all conversions, close
 to the noise (0.79 codes) and the quantization (0.29 codes) together. The spread of a pixel
 level over the seeds, 23 to 27 codes, is set by the offsets.
