@@ -253,3 +253,58 @@ def test_parameter_file_lists_every_parameter():
 
 def test_nominal_file_holds_every_parameter():
     assert set(read_nominal()) == set(fit.MODEL_PARAMETERS)
+
+
+# latch timing
+
+def latch_waves(delays, inverted=False):
+    """Waves of the latch deck with out moving a given delay after each latch crossing."""
+    points = {0.0: (0.0, 0.0), 150e-9: (0.0, 0.0)}
+    level = 0.0
+    edges = []
+    for index in range(5):
+        start = 10e-9 + index * 25e-9
+        points[start] = (0.0, None)
+        points[start + 0.1e-9] = (1.8, None)
+        points[start + 6.25e-9] = (1.8, None)
+        points[start + 6.35e-9] = (0.0, None)
+        if index:
+            edges.append((start + 0.05e-9 + delays[index - 1], index % 2 == 1))
+    times = sorted(set(points) | {edge + shift for edge, _ in edges for shift in (-0.05e-9, 0.05e-9)})
+    latch = [value_at_points(points, moment) for moment in times]
+    output = []
+    for moment in times:
+        level = 0.0
+        for edge, rising in edges:
+            if moment >= edge + 0.05e-9:
+                level = 1.8 if rising else 0.0
+            elif moment > edge - 0.05e-9:
+                fraction = (moment - edge + 0.05e-9) / 0.1e-9
+                level = 1.8 * fraction if rising else 1.8 * (1 - fraction)
+        output.append(1.8 - level if inverted else level)
+    return {"time": times, "v(latch)": latch, "v(out)": output}
+
+
+def value_at_points(points, moment):
+    known = sorted((time, value[0]) for time, value in points.items())
+    for (t0, v0), (t1, v1) in zip(known, known[1:]):
+        if t0 <= moment <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+    raise AssertionError("outside")
+
+
+def test_latch_delay_and_regeneration():
+    waves = latch_waves([1.0e-9, 1.0e-9, 0.8e-9, 0.8e-9])
+    timing = fit.measure_latch(waves, 1.8)
+    assert timing["latch_delay"] == pytest.approx(0.8e-9, rel=1e-3)
+    assert timing["latch_regeneration"] == pytest.approx(0.2e-9 / math.log(10), rel=1e-3)
+
+
+def test_inverted_latch_output_fails():
+    with pytest.raises(fit.MeasureError):
+        fit.measure_latch(latch_waves([1.0e-9, 1.0e-9, 0.8e-9, 0.8e-9], inverted=True), 1.8)
+
+
+def test_latch_slower_at_the_large_input_fails():
+    with pytest.raises(fit.MeasureError):
+        fit.measure_latch(latch_waves([0.8e-9, 0.8e-9, 1.0e-9, 1.0e-9]), 1.8)
