@@ -349,8 +349,8 @@ def decision_edges(waves, first_latch, index, half_supply):
 def measure_held(waves, first_latch, supply, slope_voltage_of):
     """Phase delays, decay, Cs, Cout and the charge per volt of gate step at each held level.
 
-    slope_voltage_of maps the soft-reset bias to n*UT by a device run, so it is called once
-    with the mean bias.
+    slope_voltage_of maps the soft-reset bias to n*UT and Min's current by a device run, and is
+    called once, with the mean bias.
     """
     times = column(waves, "time")
     half_supply = supply / 2
@@ -425,14 +425,12 @@ def measure_held(waves, first_latch, supply, slope_voltage_of):
 
     # find the charge per volt of gate step at each held level
     charge_slopes = []
-    differences = []
     for level_index in range(2):
         plus, minus = decisions[2 * level_index], decisions[2 * level_index + 1]
         charges = {}
         for name, edges in (("plus", plus), ("minus", minus)):
             difference = (value_at(times, column(waves, "v(inp)"), edges["sample"])
                           - value_at(times, column(waves, "v(inn)"), edges["sample"]))
-            differences.append(difference)
             for side in ("p", "n"):
                 charges[(name, side)] = integral(times, column(waves, f"i(vsense_{side})"),
                                                  edges["hold_start"] - STEP_MARGIN[0], edges["sample"])

@@ -428,7 +428,7 @@ unknown until the first decision, as the SR latch is at power-up.
 
 | Parameter | Block run |
 |---|---|
-| slope_factor | Min alone at its bias 1.5 ns before the soft reset ends, Id/(gm*UT) |
+| slope_factor | Min alone at its bias 1.5 ns before sel_other falls at the end of the soft reset, Id/(gm*UT) |
 | sampling_capacitance | charge into a held vout over the fall of Cs after the gate step |
 | output_capacitance | charge of the held step at 0.25 V less that at 0.05 V, Min's current taken out |
 | soft_reset_origin | age at the gate step from the charge per volt of gate step into vout held at 0.05 V |
@@ -442,27 +442,29 @@ age is printed as decay_age_ns. The transistor gain is the gain bench's deck, ru
 model bench with the same cells, and serves only for the comparison.
 
 Run: `signoff sim signoff/rodqcc.toml model --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 -j 2
---out build/model_all`, extracted qcc_pair and sa_latch, the other blocks from their schematics.
+--out build/model_final`, extracted qcc_pair and sa_latch, the other blocks from their schematics.
 Gains are at 0.5 mV. The limit is the specification's 10 %.
 
 | Corner | vcm | Transistor gain | Model gain | Gain error | Ideal formula | Error at 2 mV | CPU time |
 |---|---|---|---|---|---|---|---|
-| tt | 0.15 V | 4.3614 | 4.4426 | 1.86 % | 4.8588 | 1.55 % | 350 s |
-| tt | 0.45 V | 4.3486 | 4.4018 | 1.23 % | 4.8360 | 0.95 % | 338 s |
-| ss_cold | 0.15 V | 4.4431 | 4.5362 | 2.09 % | 4.9056 | 1.80 % | 318 s |
-| ss_cold | 0.45 V | 4.0231 | 4.0761 | 1.32 % | 4.4910 | 0.76 % | 306 s |
-| ff_hot | 0.15 V | 4.2434 | 4.2855 | 0.99 % | 4.7346 | 0.66 % | 313 s |
-| ff_hot | 0.45 V | 4.2716 | 4.3164 | 1.05 % | 4.7776 | 0.81 % | 312 s |
+| tt | 0.15 V | 4.3614 | 4.4424 | 1.86 % | 4.8597 | 1.55 % | 306 s |
+| tt | 0.45 V | 4.3486 | 4.4041 | 1.28 % | 4.8364 | 1.00 % | 306 s |
+| ss_cold | 0.15 V | 4.4431 | 4.5357 | 2.08 % | 4.9091 | 1.79 % | 289 s |
+| ss_cold | 0.45 V | 4.0231 | 4.0747 | 1.28 % | 4.4808 | 0.72 % | 287 s |
+| ff_hot | 0.15 V | 4.2434 | 4.2830 | 0.93 % | 4.7330 | 0.60 % | 268 s |
+| ff_hot | 0.45 V | 4.2716 | 4.3156 | 1.03 % | 4.7770 | 0.79 % | 258 s |
 
-The ideal formula, 2*(Cs/Cout)*r/(1 + r) with the fitted Cs, Cout and r, reads 10.4 to 11.6 %
+The ideal formula, 2*(Cs/Cout)*r/(1 + r) with the fitted Cs, Cout and r, reads 10.5 to 11.5 %
 above the transistors. The fitted values at the worst point (ss_cold, vcm 0.15 V) are Cs
 305.1 fF, Cout 75.4 fF, n 2.47, r 1.54 and eta 0.021.
 
-The CPU time is that of the bench's own processes (ngspice and Icarus) on a shared machine
-with a load near 27 on 8 cores. By the times of the run's files, the gain bench's deck took 159
-to 215 s of wall time, the held run 128 to 145 s, and the device, latch and model runs 17 to
-25 s. A point therefore costs 5 to 6 CPU-minutes, over the 2 minutes aimed at, and the six
-points add about 32 CPU-minutes to a CI run. The gain bench's deck alone is over 2 minutes.
+The CPU time is that of the bench's own processes (ngspice and Icarus), on a machine shared
+with other runs at a load of 9 to 27 on 8 cores. By the times of the run's files, the gain
+bench's deck took 161 to 215 s of wall time, the held run 83 to 88 s, and the device, latch and
+model runs 10 to 15 s. A point therefore costs 4.3 to 5.1 CPU-minutes, over the 2 minutes
+aimed at, and the six points add about 29 CPU-minutes to a CI run. The gain bench's deck alone
+is over 2 minutes. An earlier run with a lead-in of three decisions and chgtol = 1e-17 in the
+held run (build/model_all) gave gain errors within 0.06 points of these at 305 to 350 s a point.
 
 ### With Cout drawn at twice its side
 
@@ -473,7 +475,7 @@ one, and the model's gain follows the transistor gain down.
 
 | Run | Cout fitted | Transistor gain | Model gain | Gain error (0.5 mV, 2 mV) | CPU time |
 |---|---|---|---|---|---|
-| as drawn (build/model_all) | 68.45 fF | 4.3614 | 4.4426 | 1.86 %, 1.55 % | 350 s |
+| as drawn (build/model_final) | 68.45 fF | 4.3614 | 4.4424 | 1.86 %, 1.55 % | 306 s |
 | Cout side doubled (build/model_fault) | 185.93 fF | 1.7161 | 1.7114 | 0.27 %, 0.39 % | 273 s |
 
 The row stays met under this fault, so it is no [[fault]] entry. The gain rows of qcc_pair and
