@@ -252,8 +252,9 @@ Figures in this section come from `signoff sim signoff/rodqcc.toml model --corne
 vcm=0.15`, which fits the model to block runs of the extracted qcc_pair and sa_latch and of the
 other blocks' schematics, unless a note says otherwise.
 
-**Model gain 6 % below its own equation.** With the nominal parameter file and settled inputs,
-the model read a gain of 4.45 where its equation gives 4.72. Each delayed phase edge set its
+**Model gain 6 % below its own equation.** With the nominal parameter file and settled inputs
+(the model's gain testbench in Icarus with +source_time_constant=0, as the tests run it), the
+model read a gain of 4.45 where its equation gives 4.72. Each delayed phase edge set its
 flag first and then advanced the halves to the present, so the interval before an edge was
 integrated under the phase that followed it. The soft reset was aged at the faster rate of a
 free vout, and the 70 ps between the fall of cs_reset_b and the rise of transfer_d counted as
@@ -263,12 +264,12 @@ equation, and 5.3610 against 5.3610 without drain feedback.
 
 **Latch deck stopped with a timestep too small.** The deck that times the latch stopped at
 85 ns, on the fourth clock edge, with a 20 ps step limit, whether the clock was a pulse or a
-piecewise-linear source and with either integration method. Without a step limit it runs to the
-end in 15 s, and ngspice's own error control sets the step.
+piecewise-linear source and with either integration method. Without a step limit the deck ran
+to the end in 15 s (a run of the deck by hand), and ngspice's own error control sets the step.
 
 **Decay and held charge disagreed on the age of the soft reset.** Just before the gate step,
 the slope of Cs (an age of Cs*n*UT/I of 11.73 ns) and the charge per volt of gate step into a
-held vout (15.26 ns) disagreed by a third. The held run showed the cause. sel_other falls
+held vout (15.25 ns) disagreed by a third. The held run showed the cause. sel_other falls
 0.25 ns before sel_own rises, and its edge kicks the floating gate from 0.148 to 0.103 V, which
 doubles Min's current until the gate is driven again. The age that the amplify phase finds is
 therefore longer than the slope before the step gives. The fit takes the age from the held
