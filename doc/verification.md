@@ -419,7 +419,7 @@ when they differ by more than 1 %). It runs in Icarus with `iverilog -g2012`.
 
 | Plusarg | Content |
 |---|---|
-| +rodqcc_params=FILE | parameter file, one `name value` line a parameter in SI units, `#` for comments; the run stops with $fatal when the file, a parameter or a readable line is missing |
+| +rodqcc_params=FILE | parameter file, one `name value` line a parameter in SI units, `#` for comments; the run stops with $fatal when the file or a parameter is missing or a line cannot be read |
 | +rodqcc_seed=N | seed of the input noise drawn at every cs_reset when input_noise is not zero (default 1) |
 
 tests/cases/model_params_nominal.txt holds a hand-written set for the typical corner, and the
@@ -443,7 +443,8 @@ model bench with the same cells, and serves only for the comparison.
 
 Run: `signoff sim signoff/rodqcc.toml model --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 -j 2
 --out build/model_final`, extracted qcc_pair and sa_latch, the other blocks from their schematics.
-Gains are at 0.5 mV. The limit is the specification's 10 %.
+Gains are at 0.5 mV. The bench prints the larger of the errors at 0.5 mV and 2 mV as gain_error,
+which the row holds to the specification's 10 %.
 
 | Corner | vcm | Transistor gain | Model gain | Gain error | Ideal formula | Error at 2 mV | CPU time |
 |---|---|---|---|---|---|---|---|
@@ -476,7 +477,7 @@ one, and the model's gain follows the transistor gain down.
 | Run | Cout fitted | Transistor gain | Model gain | Gain error (0.5 mV, 2 mV) | CPU time |
 |---|---|---|---|---|---|
 | as drawn (build/model_final) | 68.45 fF | 4.3614 | 4.4424 | 1.86 %, 1.55 % | 306 s |
-| Cout side doubled (build/model_fault) | 185.93 fF | 1.7161 | 1.7114 | 0.27 %, 0.39 % | 273 s |
+| Cout side doubled (build/model_fault) | 185.93 fF | 1.7161 | 1.7116 | 0.26 %, 0.38 % | 237 s |
 
 The row stays met under this fault, so it is no [[fault]] entry. The gain rows of qcc_pair and
 rodqcc catch it.
@@ -493,10 +494,11 @@ decision adds a fresh sample of the 230 uV rms noise estimate. Both figures come
 named in the README (extracted core). The codes are written to
 build/records/conversion/transfer.csv, one row a conversion, with the header `pixel_v,seed,code`.
 
-Run: `make conversion CONVERSION_PARAMS=build/model_all/spec/model/tt_vcm_0.15/model_params.txt
+Run: `make conversion CONVERSION_PARAMS=build/model_final/spec/model/tt_vcm_0.15/model_params.txt
 CONVERSION_JOBS=1`, 33 pixel levels from 0.16 V to 0.44 V and 8 seeds, 264 conversions in
-752 s on one core. The parameters are those of the model run in the table above, so every code
-comes from the model.
+724 s on one core. The parameters are those of the model run in the table above at tt and
+vcm 0.15 V, so every code comes from the model. An earlier run on the parameters of
+build/model_all gave the same codes.
 
 | Seed | Input offset | Mean code error | Residual rms | Largest residual |
 |---|---|---|---|---|
