@@ -12,8 +12,14 @@ CROSSINGS := slow_hot,fast_hot_low_supply,slow_fast_passives,fast_slow_passives
 RIPPLE_VCM ?= 0.15
 RIPPLE_SAMPLES ?= 3
 RECORD_CORES ?= 3
+FAULT_COPY := build/model_fault
+CONVERSION := $(RECORDS)/conversion
+CONVERSION_PARAMS ?= $(CONVERSION)/fit/spec/model/tt_vcm_0.15/model_params.txt
+CONVERSION_SEEDS ?= 8
+CONVERSION_PIXELS ?= 33
+CONVERSION_JOBS ?= 2
 
-.PHONY: all build layout decide sequencer-bench sequencer-flow test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep gain-vcm offset-spread offset-nominal delay-step energy-split vr-power-up noise-terms datasheet-records plots plot-transfer clean
+.PHONY: all build layout decide sequencer-bench sequencer-flow test pytest signoff pending tolerance tolerance-decisions tolerance-decide tolerance-ripple tolerance-offset vr-settling crossings unequal-sources ripple-mismatch ripple-sweep gain-vcm offset-spread offset-nominal delay-step energy-split vr-power-up noise-terms datasheet-records plots plot-transfer model-fault conversion clean
 
 all: build decide
 
@@ -192,6 +198,24 @@ plots:
 # transfer curve from the model's conversion record
 plot-transfer: $(RECORDS)/conversion/transfer.csv
 	$(PYTHON) scripts/datasheet_plots.py --records $(RECORDS) --out doc transfer
+
+# model bench with Cout drawn at twice its side, in a patched copy, outside CI
+# The copy holds what the bench reads, and builds its own sequencer and layouts.
+model-fault:
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)
+	cp -r Makefile benches circuits layout model rtl scripts signoff tests $(FAULT_COPY)/
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/cout_side_doubled.patch
+	$(MAKE) -C $(FAULT_COPY) build layout
+	cd $(FAULT_COPY) && signoff sim signoff/rodqcc.toml model --corner tt --at vcm=0.15 -j 1 --out build/model_tt
+
+# single-slope conversions on the model fitted at tt, outside CI
+conversion: build layout $(CONVERSION_PARAMS)
+	$(PYTHON) scripts/conversion.py --parameters $(CONVERSION_PARAMS) --out $(CONVERSION) \
+	  --seeds $(CONVERSION_SEEDS) --pixels $(CONVERSION_PIXELS) --jobs $(CONVERSION_JOBS)
+
+$(CONVERSION)/fit/spec/model/tt_vcm_0.15/model_params.txt: | build layout
+	signoff sim signoff/rodqcc.toml model --corner tt --at vcm=0.15 -j 1 --out $(CONVERSION)/fit
 
 clean:
 	rm -rf build

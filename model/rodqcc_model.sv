@@ -63,7 +63,6 @@ module rodqcc_model (
     real vout [0:1];
     real cs_voltage [0:1];
     real gate [0:1];
-    real gate_soft_end [0:1];
     bit  subthreshold [0:1];
     real last_time;
 
@@ -168,17 +167,28 @@ module rodqcc_model (
     // An input offset and the noise of the decision are added to inp, which is the own
     // input of the p half and the other input of the n half.
     function automatic real effective_inp();
-        return inp + input_offset + noise_sample;
+        return inp - vss + input_offset + noise_sample;
     endfunction
 
     function automatic real own_gate(input int half);
         if (half == P)
-            return sel_own ? effective_inp() : inn;
-        return sel_own ? inn : effective_inp();
+            return sel_own ? effective_inp() : inn - vss;
+        return sel_own ? inn - vss : effective_inp();
     endfunction
 
+    // check the supply against the fit
+    // The parameters hold at the supply they were fitted at, so a run at another vdd is
+    // flagged once and then continues.
+    bit supply_flagged = 1'b0;
+
+    always @(posedge cs_reset)
+        if (!supply_flagged && (vdd - vss > 1.01 * supply || vdd - vss < 0.99 * supply)) begin
+            $warning("rodqcc_model: vdd %.3f V differs from the %.3f V of the parameters", vdd - vss, supply);
+            supply_flagged = 1'b1;
+        end
+
     // advance both halves to now with the phases unchanged
-    // In subthreshold inversion Min's current is Cs*n*UT/age. The age grows by one second a second
+    // In weak inversion Min's current is Cs*n*UT/age. The age grows by one second a second
     // while vout is held, and by feedback_rate while vout is free.
     task automatic advance();
         real now;
@@ -224,7 +234,7 @@ module rodqcc_model (
     endtask
 
     // step the gates
-    // A gate step dV on a device in subthreshold inversion scales its current by exp(-dV/(n*UT)),
+    // A gate step dV on a device in weak inversion scales its current by exp(-dV/(n*UT)),
     // which is a jump of the age by exp(dV/(n*UT)).
     task automatic step_gates();
         real next_gate;

@@ -405,3 +405,117 @@ Two other ideas were weighed and not simulated.
 - Less gate area at the same W/L. That needs L = 0.15 um, where the gain fell to 3.8 to 4.0 (see
   the design notes), and a lower W/L raises Vcap,DC at ss_cold and 0.45 V, where the gain row has
   the least margin.
+
+## Real-number model against the transistors
+
+The model (model/rodqcc_model.sv) follows each half's age, Cs*n*UT over Min's current, through
+the soft reset and the amplify phase. A gate step dV scales the age by exp(dV/(n*UT)), and the
+age grows by one second a second while vout is held and by 1 + eta*Cs/Cout while vout is free,
+where eta is the drain feedback. This gives the step on Cs of the architecture,
+n*UT*ln(1 + r*exp(-Vd/(n*UT))), with drain feedback added, and a small-signal gain of
+2*(Cs/Cout)*r/(1 + (1 + eta*Cs/Cout)*r). The model bench (`scripts/model_fit.py`) fits it to
+block runs at each corner and window end and then runs it in Icarus on the gain bench's inputs.
+
+The model's ports are those of the rodqcc subcircuit. vdd, vss, inp and inn are reals, and vdd
+is only compared with the supply that the parameters were fitted at (a warning is printed once
+when they differ by more than 1 %). It runs in Icarus with `iverilog -g2012`.
+
+| Plusarg | Content |
+|---|---|
+| +rodqcc_params=FILE | parameter file, one `name value` line a parameter in SI units, `#` for comments; the run stops with $fatal when the file or a parameter is missing or a line cannot be read |
+| +rodqcc_seed=N | seed of the input noise drawn at every cs_reset when input_noise is not zero (default 1) |
+
+tests/cases/model_params_nominal.txt holds a hand-written set for the typical corner, and the
+model bench writes a fitted set to model_params.txt in each run's folder. out and out_b are
+unknown until the first decision, as the SR latch is at power-up.
+
+| Parameter | Block run |
+|---|---|
+| slope_factor | Min alone at its bias 1.5 ns before sel_other falls at the end of the soft reset, Id/(gm*UT) |
+| sampling_capacitance | charge into a held vout over the fall of Cs after the gate step |
+| output_capacitance | charge of the held step at 0.25 V less that at 0.05 V, Min's current taken out |
+| soft_reset_origin | age at the gate step from the charge per volt of gate step into vout held at 0.05 V |
+| drain_feedback | the same charge at 0.05 V and 0.25 V |
+| phase delays | port edge to driver output at vdd/2, in the held run |
+| latch_delay, latch_regeneration | sa_latch and sr_latch fed from 20 kOhm and Cout at 10 mV and 1 mV |
+
+The age at the gate step is taken from the held charge rather than from the slope of Cs before
+the step, because the select edges kick Min's floating gate (see the design notes). The slope's
+age is printed as decay_age_ns. The transistor gain is the gain bench's deck, run inside the
+model bench with the same cells, and serves only for the comparison.
+
+Run: `signoff sim signoff/rodqcc.toml model --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 -j 2
+--out build/model_final`, extracted qcc_pair and sa_latch, the other blocks from their schematics.
+Gains are at 0.5 mV. The bench prints the larger of the errors at 0.5 mV and 2 mV as gain_error,
+which the row holds to the specification's 10 %.
+
+| Corner | vcm | Transistor gain | Model gain | Gain error | Ideal formula | Error at 2 mV | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 4.3614 | 4.4424 | 1.86 % | 4.8597 | 1.55 % | 306 s |
+| tt | 0.45 V | 4.3486 | 4.4041 | 1.28 % | 4.8364 | 1.00 % | 306 s |
+| ss_cold | 0.15 V | 4.4431 | 4.5357 | 2.08 % | 4.9091 | 1.79 % | 289 s |
+| ss_cold | 0.45 V | 4.0231 | 4.0747 | 1.28 % | 4.4808 | 0.72 % | 287 s |
+| ff_hot | 0.15 V | 4.2434 | 4.2830 | 0.93 % | 4.7330 | 0.60 % | 268 s |
+| ff_hot | 0.45 V | 4.2716 | 4.3156 | 1.03 % | 4.7770 | 0.79 % | 258 s |
+
+The ideal formula, 2*(Cs/Cout)*r/(1 + r) with the fitted Cs, Cout and r, reads 10.5 to 11.5 %
+above the transistors. The fitted values at the worst point (ss_cold, vcm 0.15 V) are Cs
+305.1 fF, Cout 75.4 fF, n 2.47, r 1.54 and eta 0.021.
+
+The CPU time is that of the bench's own processes (ngspice and Icarus), on a machine shared
+with other runs at a load of 9 to 27 on 8 cores. By the times of the run's files, the gain
+bench's deck took 161 to 215 s of wall time, the held run 83 to 88 s, and the device, latch and
+model runs 10 to 15 s. A point therefore costs 4.3 to 5.1 CPU-minutes, over the 2 minutes
+aimed at, and the six points add about 29 CPU-minutes to a CI run. The gain bench's deck alone
+is over 2 minutes. An earlier run with a lead-in of three decisions and chgtol = 1e-17 in the
+held run (build/model_all) gave gain errors within 0.06 points of these at 305 to 350 s a point.
+
+### With Cout drawn at twice its side
+
+`make model-fault` copies the project's sources into build/model_fault, applies
+tests/faults/cout_side_doubled.patch there, draws the layouts of the copy and runs `signoff sim
+signoff/rodqcc.toml model --corner tt --at vcm=0.15` in it. The fitted Cout follows the drawn
+one, and the model's gain follows the transistor gain down.
+
+| Run | Cout fitted | Transistor gain | Model gain | Gain error (0.5 mV, 2 mV) | CPU time |
+|---|---|---|---|---|---|
+| as drawn (build/model_final) | 68.45 fF | 4.3614 | 4.4424 | 1.86 %, 1.55 % | 306 s |
+| Cout side doubled (build/model_fault) | 185.93 fF | 1.7161 | 1.7116 | 0.26 %, 0.38 % | 237 s |
+
+The row stays met under this fault, so it is no [[fault]] entry. The gain rows of qcc_pair and
+rodqcc catch it.
+
+## Single-slope conversion on the model
+
+`make conversion` fits the model at tt and vcm 0.15 V (or takes the file named by
+CONVERSION_PARAMS), then runs model/rodqcc_conversion_tb.sv in Icarus. The sequencer from rtl/
+drives the phases, inn carries a 10-bit ramp from 0.15 V to 0.45 V (293 uV a code, one step a
+decision, through the same 5 ns source time constant as the benches), and inp holds the pixel
+level. The code is the first ramp step that the comparator finds above the pixel. Each seed is
+one comparator, with an input offset drawn from the 1.99 mV sigma of the offset row, and every
+decision adds a fresh sample of the 230 uV rms noise estimate. Both figures come from the CI run
+named in the README (extracted core). The codes are written to
+build/records/conversion/transfer.csv, one row a conversion, with the header `pixel_v,seed,code`.
+
+Run: `make conversion CONVERSION_PARAMS=build/model_final/spec/model/tt_vcm_0.15/model_params.txt
+CONVERSION_JOBS=1`, 33 pixel levels from 0.16 V to 0.44 V and 8 seeds, 264 conversions in
+724 s on one core. The parameters are those of the model run in the table above at tt and
+vcm 0.15 V, so every code comes from the model. An earlier run on the parameters of
+build/model_all gave the same codes.
+
+| Seed | Input offset | Mean code error | Residual rms | Largest residual |
+|---|---|---|---|---|
+| 1 | +0.200 mV (+0.68 codes) | +1.18 codes | 0.67 codes | 1.58 codes |
+| 2 | -2.063 mV (-7.04 codes) | -6.70 codes | 0.66 codes | 1.50 codes |
+| 3 | -1.880 mV (-6.42 codes) | -6.09 codes | 0.87 codes | 1.69 codes |
+| 4 | -4.784 mV (-16.33 codes) | -16.00 codes | 0.69 codes | 2.00 codes |
+| 5 | -4.267 mV (-14.56 codes) | -14.06 codes | 0.80 codes | 1.79 codes |
+| 6 | -0.818 mV (-2.79 codes) | -2.24 codes | 0.76 codes | 1.49 codes |
+| 7 | +2.207 mV (+7.53 codes) | +8.12 codes | 0.67 codes | 1.92 codes |
+| 8 | -4.979 mV (-17.00 codes) | -16.85 codes | 0.62 codes | 1.62 codes |
+
+The code error is the code less (pixel - 0.15 V)/293 uV. Each seed's mean error is its offset
+plus 0.15 to 0.59 codes, near the half code that taking the first step above the pixel adds. The
+residual, the error less the seed's mean, has an rms of 0.72 codes over all conversions, close
+to the noise (0.79 codes) and the quantization (0.29 codes) together. The spread of a pixel
+level over the seeds, 23 to 27 codes, is set by the offsets.
