@@ -140,8 +140,10 @@ These rows follow the same form.
        34.6 minutes.
      - minor
      - The lead-in is sized to vr's settling, shown by a recorded run, and each planted
-       fault runs on the shortest bench that catches it.
-     - The run times in ``doc/run_times.md``.
+       fault runs on the shortest bench that catches it. The decide, offset and ripple
+       benches run at reltol 1e-4, which a tenfold-tight record shows moves none of their
+       figures, the offset search stops at 0.16 mV, and the configurations run side by side.
+     - The run times in ``doc/run_times.md``. ``make tolerance-decisions``.
    * - 16
      - The gain margin at ss_cold and vcm 0.45 V is the smallest. The gain of 4.67 rests on
        about 60 fF on vout, and 33 fF more of drawn wiring would take it to 3.
@@ -163,7 +165,9 @@ These rows follow the same form.
      - serious
      - The model also fits the charge that one half delivers per millivolt of gate step into
        a vout held at two levels, and the phase edges, from block runs, never from the gain.
-     - Row ``model_gain``, when the model is built (listed in ``signoff/pending``).
+     - Row ``model_gain`` at every corner and window end, on the extracted core. The
+       model's gain error is 0.93 to 2.08 %, where the ideal formula reads 10.5 to 11.5 %
+       high (model records in the verification records).
    * - 19
      - The sequencer left reset only at 1 us, so no Cs was reset during the lead-in and vr
        sat unloaded at 0.975 vdd. It then drooped tens of millivolts with a 60 ns time

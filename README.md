@@ -16,6 +16,9 @@ eight times the decision rate.
                                                  ◄── rodqcc_sequencer ◄── clk (160 MHz), rst_n
 ```
 
+The datasheet, doc/datasheet.md, is the user guide: ports, timing, electrical
+characteristics over the corners and the input common-mode window, and the main curves.
+
 ## Results
 
 Every figure below comes from one whole `bash .ci/run` on a clean clone of revision b081c52,
@@ -83,6 +86,29 @@ set, and the trip point holds with unequal source impedances on inp and inn.
 out is 1 when inp is above inn. It is valid from 3 ns after latch rises until the next latch
 rise. The input common-mode window is 0.15 V to 0.45 V.
 
+## Model
+
+model/rodqcc_model.sv is a real-number SystemVerilog model of rodqcc with the ports of the
+transistor top level (inp and inn as reals). It follows each half's soft reset and amplify step
+on Cs, dV = n*UT*ln(1 + r*exp(-Vd/(n*UT))), with the drain feedback onto vout, the transfer onto
+Cout, and the latch's offset, noise and delay. It reads its parameters from a file named by
+`+rodqcc_params=FILE` and runs in Icarus Verilog. The model bench (scripts/model_fit.py) fits
+the parameters at each corner and window end to block runs of the extracted cells (Min's slope
+factor at its soft-reset bias, the capacitance on Cs and on vout, the charge one half delivers
+per volt of gate step into a vout held at two levels, the phase edges and the latch's delay),
+then compares the model's gain with the transistors' gain bench at the same point. The
+records in doc/verification.md show the model following the planted Cout fault, and a whole
+single-slope conversion run on it.
+
+## Sequencer
+
+rtl/rodqcc_sequencer.sv makes the five phases from the clock with a three-bit tick counter,
+and adds a standby enable and a registered valid strobe for the column counter. Its testbench
+around the model (tests/sequencer/) checks the tick table cycle by cycle, standby entry and exit,
+the strobe against the model's decisions and a short conversion, and a reset test in Icarus
+counts the outputs that are unknown after reset. flow/run.sh takes it through the stock
+OpenROAD flow on sky130hd at 160 MHz with slow and fast corners and a 5 % derate.
+
 ## Layout
 
 qcc_pair and sa_latch, the blocks whose matching and loads set the rows, are drawn by short
@@ -137,9 +163,16 @@ at 1 kOhm at ff_hot and both window ends, on the extracted core.
 | cs_reset, out_reset, transfer, own_input, latch | input | phases from the sequencer, active high at vdd levels |
 | out, out_b | output | decision and its complement, for 20 fF each |
 
-The sequencer, `rodqcc_sequencer` in rtl/, has the inputs clk (eight times the decision rate)
-and rst_n (asynchronous, active low) and the five registered phase outputs. It is shared by
-the columns and runs from its own supply.
+The sequencer, `rodqcc_sequencer` in rtl/, is shared by the columns and runs from its own
+supply. doc/sequencer.md gives its timing.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | eight times the decision rate, 160 MHz for 20 MS/s |
+| rst_n | input | asynchronous reset, active low |
+| enable | input | runs decisions while high, parks the phases in standby while low (sampled at the end of the reset tick) |
+| cs_reset, out_reset, transfer, own_input, latch | output | registered phases |
+| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision |
 
 ## Files
 
@@ -147,20 +180,23 @@ the columns and runs from its own supply.
 |---|---|
 | circuits/ | one SPICE subcircuit a block: qcc_half, qcc_pair, sa_latch, sr_latch, phase_drivers, refgen, and the top level rodqcc |
 | rtl/ | the sequencer and its wrapper for ngspice's d_cosim |
+| model/ | the real-number model of rodqcc and its gain and conversion testbenches |
+| flow/ | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
 | layout/ | Magic scripts that draw the drawn blocks from the kit's device generators (`make layout`) |
 | benches/ | ngspice decks, one a figure of the specification, and the noise estimate's decks |
-| scripts/ | the noise estimate, the layout picture and the wiring capacitance of symmetric net pairs |
+| scripts/ | the noise estimate, the model fit, the conversion record, the datasheet's plots, the layout picture, the wiring capacitance of symmetric net pairs and the run-time table |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | records/ | the extra corners and benches of the records that CI does not repeat |
-| tests/ | unit tests of the project's own measurement code, and the planted faults |
-| doc/ | design review, design notes, verification records, run times and layout pictures |
+| tests/ | unit tests of the project's own measurement code, the sequencer's testbench and reset test, test cases, and the planted faults |
+| doc/ | datasheet, sequencer guide, design review, design notes, verification records, run times and the datasheet's pictures |
 
 ## Use
 
 You need the tools of this machine: ngspice 45 with XSPICE and its Icarus Verilog interface,
 Icarus Verilog, Magic, Netgen, KLayout (its Python module in `$PYTHON_EXE` for the layout
-pictures), Python 3 with pytest, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off
-command that judges the project. Only a run whose last line is `SIGNOFF PASS` is
+pictures), Yosys and OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, Python 3 with
+pytest and matplotlib, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command
+that judges the project. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in
 `signoff/pending`.
 
@@ -172,5 +208,8 @@ use `signoff sim signoff/rodqcc.toml BENCH --corner tt --at vcm=0.15`.
 
 The records in doc/verification.md that CI does not repeat have make targets of their own:
 `make vr-settling`, `make crossings`, `make unequal-sources`, `make ripple-mismatch`,
-`make ripple-sweep` and `make tolerance`. Each writes its runs under build/records/ or
-build/tolerance/.
+`make ripple-sweep`, `make tolerance`, `make tolerance-decisions`, `make model-fault` and
+`make conversion`. The datasheet's records come from `make datasheet-records`, and `make plots`
+and `make plot-transfer` draw its curves from them. Each writes its runs under build/records/,
+build/tolerance/ or build/model_fault/. `make sequencer-bench` and `make sequencer-flow` run the
+sequencer's testbench and flow on their own.

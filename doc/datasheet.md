@@ -58,9 +58,9 @@ The sequencer, `rodqcc_sequencer`, has these ports:
 |---|---|---|
 | clk | input | 160 MHz, eight times the decision rate |
 | rst_n | input | asynchronous reset, active low |
-| enable | input | |
+| enable | input | runs decisions while high and parks the phases in standby while low, sampled at the end of the reset tick |
 | cs_reset, out_reset, transfer, own_input, latch | output | registered phases, one set for the column array |
-| valid | output | |
+| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision |
 
 You drive inp from the pixel column and inn from the ramp buffer. Every testbench feeds each
 input through 10 kOhm with 0.5 pF of line capacitance, and the decisions stay correct with
@@ -78,10 +78,22 @@ tick are:
 | 3-6 | amplify | 0 | 0 | 1 | 1 | 0 |
 | 7 | latch | 0 | 0 | 0 | 0 | 1 |
 
-out is valid from 3 ns after latch rises until the next latch rise, and you should sample it
-there. After the sequencer leaves reset, vr needs six decisions to come within 1 mV of its
+out is valid from 3 ns after latch rises until the next latch rise. The sequencer's valid
+strobe is high for the tick after each latch tick, so you can sample out and valid together on
+the rising clock edge that ends the strobe, 12.5 ns after the latch rise. After the sequencer leaves reset, vr needs six decisions to come within 1 mV of its
 loaded level, so you must discard the first six decisions (verification records, section
 "Settling of vr after the release of reset").
+
+## Standby
+
+While enable is low at the end of the reset tick, the sequencer holds tick 0: Cs stays at vr,
+Cout at ground, transfer, own_input and latch stay low, and out keeps its last decision. Only
+the refgen divider then draws current (3.5 to 5.2 uA over the corners). enable is sampled at no
+other edge, so a decision in progress always completes with its strobe. After the edge that
+samples enable high, the first latch rises 6 ticks (37.5 ns) later and the first strobe follows
+one tick after that. vr rises to its unloaded level in standby, so you should discard the first
+six decisions after standby as after reset. Standby has been simulated on the real-number
+model only (`make sequencer-bench`), not on transistors.
 
 ## Input common-mode window
 
@@ -135,13 +147,16 @@ maximum figures are taken over the corners and the input common-mode points that
 | refgen divider current | as above | 3.5 | 4.2 | 5.2 | uA | extracted core | make energy-split |
 | vr, loaded | every corner, vcm 0.15 V | 1.514 | 1.666 | 1.830 | V | extracted core | make vr-power-up |
 | vr within 1 mV of its level, after vdd reaches 90 % | 1 us vdd ramp, every corner, vcm 0.15 V | | 0.37 | 0.47 | us | extracted core | make vr-power-up |
+| Model gain against the transistors | every corner, both window ends, larger of the errors at 0.5 mV and 2 mV | 0.93 | 1.86 | 2.08 | % | model against extracted core | model bench, build/model_final |
+| Conversion residual, rms about each comparator's mean | 10-bit ramp over 0.15 to 0.45 V, 8 comparators, 33 pixel levels | | 0.72 | | codes | model | make conversion |
 
 Typical figures are at tt and vcm 0.15 V unless the conditions name another point. The divider
 current is the refgen divider's energy per decision over vdd and the 50 ns decision period.
 
 The netlist column says what was simulated. In "extracted core", qcc_pair and sa_latch come from
 their extracted layouts, and sr_latch, phase_drivers and refgen from their schematics with the
-estimated wire loads between blocks. No figure in this draft comes from the model.
+estimated wire loads between blocks. The last two rows come from the real-number model, fitted
+to block runs of the extracted core at each point.
 
 The runs are of two kinds. The CI run is one whole `bash .ci/run` on a clean clone of revision
 b081c52 (`signoff run` on each configuration), whose worst figures are listed in the Results
@@ -250,10 +265,18 @@ missed by 0.5 pJ at tt and vcm 0.15 V.
 
 ### Single-slope transfer
 
-The transfer curve of a whole single-slope conversion comes from the model and is not drawn
-yet. The plot script reads build/records/conversion/transfer.csv (pixel_v, seed, code, one row
-a conversion) and draws code against pixel voltage for each seed with its line fit and its
-deviation from that line.
+![Single-slope transfer on the model](transfer.png)
+
+`make conversion` runs whole single-slope conversions on the real-number model, fitted at tt and
+vcm 0.15 V: a 10-bit ramp on inn from 0.15 V to 0.45 V (293 uV a code, one step a decision)
+against 33 pixel levels on inp from 0.16 V to 0.44 V, with the sequencer from rtl/ driving the
+phases. Each of 8 fixed seeds is one comparator, with an input offset drawn from the 1.99 mV
+sigma of the offset row, and every decision adds a fresh sample of the 230 uV rms noise
+estimate. The code is the first ramp step above the pixel. The line fit gives 3.413 codes/mV
+against the ideal 3.413. Each comparator's codes lie along a line shifted by its offset (23 to
+27 codes of spread between the comparators at a pixel level), and scatter about it with an rms
+of 0.72 codes, close to the noise (0.79 codes) and the quantization (0.29 codes) together.
+`make plot-transfer` draws the curve from build/records/conversion/transfer.csv.
 
 ## Power-up
 
@@ -294,12 +317,9 @@ ends, on the extracted core (own row unequal_sources, CI run).
 
 ## Not yet characterized
 
-These parts of the IP have no run behind them yet, so this draft gives no figure for them:
+These parts of the IP have no run behind them yet, so this datasheet gives no figure for them:
 
-- the single-slope transfer curve and the linearity of a whole conversion, which come from the
-  real-number model;
-- the model's agreement with the transistors on preamp gain (specification: within 10 %);
-- the sequencer's enable and valid ports, its self-checking bench and its timing after the
-  OpenROAD flow;
+- standby on transistors (it has been simulated on the model only);
 - offset and noise at ss_cold and ff_hot, which were run at tt only;
-- the delay at tt and ff_hot, which was run at ss_cold only.
+- the delay at tt and ff_hot, which was run at ss_cold only;
+- supply ramps slower than 1 us at power-up.

@@ -134,6 +134,21 @@ now timed in its own direction, so the exchanged latch reads 51 ns (ss_cold, vcm
 schematic). The planted fault is now aimed at the delay row, whose two runs take about a
 minute and a half each, where function_tt took five minutes a run.
 
+**CI took 53.5 minutes.** Once the core was drawn, one `bash .ci/run` took 326 run-minutes of
+ngspice on 8 cores, and the three configurations ran one after another, so the cores sat idle
+while the last long runs of each finished. The offset row alone took 116 run-minutes, because
+its 60 runs searched the trip point down to 0.02 mV steps at reltol = 1e-5. The decide, offset
+and ripple benches now run at reltol = 1e-4, which cuts a run by a third to a half. A run at
+1e-5 moves their figures by less than their resolution (`make tolerance-decisions`, verification
+records). The offset search now stops after ten steps, at 0.16 mV, and the configurations run
+side by side. The gain bench, whose 0.5 mV input is the smallest signal, keeps reltol = 1e-5.
+
+**Record runs timed out on a crowded machine.** The tenfold-tight decide and ripple runs were
+started beside 48 ripple-sweep runs and other simulations, about 25 processes on 8 cores, and
+each ran past the 30-minute limit of its bench. signoff's limits are wall time, so record runs
+are now started only where they get about a core each, and the tight runs were repeated with
+fewer runs beside them.
+
 ## sa_latch layout
 
 Figures in this section come from the drawn latch, extracted by `signoff extract
