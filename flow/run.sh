@@ -3,6 +3,11 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
+# Drop the flags of a calling make
+# Under `make -j` the jobserver and -k reach the stock flow through MAKEFLAGS, and its
+# goals then run side by side and miss each other's outputs.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 export PROJECT_ROOT=$PWD
 export TMPDIR=/tmp
 export NUM_CORES=${NUM_CORES:-$(nproc)}

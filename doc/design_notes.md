@@ -293,6 +293,13 @@ make for its DRC goal in the same work folder. That make found outputs of the fl
 their inputs and remade every step from synthesis on, so the run took 570 s where the flow alone
 took about four minutes. Both goals now go to one make, and the whole script takes 217 s.
 
+**The flow stopped under CI.** `make test` runs the three configurations with `make -j 3 -k`,
+and the jobserver and -k reached the stock flow's make through MAKEFLAGS. Its goals all and drc
+then ran side by side, and each missed a file that the other was still writing (2_1_floorplan.sdc),
+so the flow bench gave no figure in the CI run of revision 9f2675b. flow/run.sh now clears the
+calling make's flags, and under the same `make -j 3 -k` it routes the sequencer with no violation
+in 139 s on two cores.
+
 ## Datasheet records
 
 **The power-up record voided its own curve.** The vr_power_up deck printed vr every 20 ns from
