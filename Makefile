@@ -73,7 +73,7 @@ pending:
 # gain with every tolerance tightened tenfold, outside CI
 tolerance: build
 	mkdir -p build/tolerance
-	sed -e 's/reltol=1e-5 chgtol=1e-17 method=gear/reltol=1e-6 chgtol=1e-18 method=gear minbreak=1e-15/' \
+	sed -e 's/reltol=1e-5 chgtol=1e-16 method=gear/reltol=1e-6 chgtol=1e-17 method=gear minbreak=1e-15/' \
 	    -e 's/^\.tran 20p \(.*\) 0 50p$$/.tran 2p \1 0 5p/' \
 	    -e 's#\.\./circuits/#$(CURDIR)/circuits/#' -e 's#^\.include sequencer_drive#.include $(CURDIR)/benches/sequencer_drive#' \
 	    -e 's#^\.include headroom#.include $(CURDIR)/benches/headroom#' \

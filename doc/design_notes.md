@@ -142,6 +142,9 @@ and ripple benches now run at reltol = 1e-4, which cuts a run by a third to a ha
 1e-5 moves their figures by less than their resolution (`make tolerance-decisions`, verification
 records). The offset search now stops after ten steps, at 0.16 mV, and the configurations run
 side by side. The gain bench, whose 0.5 mV input is the smallest signal, keeps reltol = 1e-5.
+The next CI run, of revision 9f2675b, took 32 minutes. The gain deck then ran 24 times (rodqcc,
+qcc_pair, its planted fault and the model bench), so its charge tolerance went from 1e-17 to
+1e-16, which moved the gain by 0.04 % at ss_cold and vcm 0.45 V and cut its run time by a third.
 
 **Record runs timed out on a crowded machine.** The tenfold-tight decide and ripple runs were
 started beside 48 ripple-sweep runs and other simulations, about 25 processes on 8 cores, and

@@ -48,6 +48,47 @@ the step limit, so the bench's tolerances are fit for its 0.5 mV input. On the d
 4.3064 at tt and vcm 0.15 V, against 4.3614 and 4.3069 from the bench at its own tolerances in
 the CI run named in the README, a change under 0.01 %.
 
+The charge tolerance of the gain bench was then raised to 1e-16, because the gain deck runs 24
+times in a CI run (rodqcc, qcc_pair, the planted Cout fault and the model bench). Run: `signoff
+sim signoff/rodqcc.toml gain --corner ss_cold --at vcm=0.45`, extracted qcc_pair and sa_latch,
+at the point of the smallest gain, on a copy of revision 9f2675b with only chgtol changed. The
+two runs ran side by side, with one run of the sequencer's flow beside them.
+
+| chgtol | Gain at 0.5 mV | Gain at 2 mV | Run time |
+|---|---|---|---|
+| 1e-17 | 4.0231 | 3.9683 | 184 s |
+| 1e-16 (the bench) | 4.0247 | 3.9670 | 120 s |
+| change | 0.04 % | 0.03 % | |
+
+`make tolerance` now tightens the bench to reltol 1e-6, chgtol 1e-17 and a 5 ps step limit.
+
+## Tolerances of the decision benches
+
+The decide, offset and ripple benches run at reltol 1e-4. `make tolerance-decisions` runs them
+at reltol 1e-5, ten times tighter, with nothing else changed, and the table compares those runs
+with the same points of the CI run of revision 9f2675b. Both are on the extracted core. The
+offset samples are the first four of the offset row at tt and vcm 0.15 V, and the decide and
+ripple runs are without mismatch.
+
+| Bench and point | Figure | reltol 1e-4 (CI run) | reltol 1e-5 |
+|---|---|---|---|
+| decide, ss_cold, vcm 0.45 V | correct, headroom | 100, 0.16051 V | 100, 0.16051 V |
+| decide, ff_hot, vcm 0.15 V | correct, headroom | 100, 1.01868 V | 100, 1.01864 V |
+| decide, ff_hot, vcm 0.15 V, inn at 1 kOhm | correct, headroom | 100, 1.01904 V | 100, 1.01898 V |
+| ripple, tt, vcm 0.15 V | trip shift | 0.0237 mV | 0.0239 mV |
+| ripple, tt, vcm 0.15 V | trip point without ripple | 0.1377 mV | 0.1385 mV |
+| offset, sample 1 | offset | 0.6958 mV | 0.6964 mV |
+| offset, sample 2 | offset | -0.2303 mV | -0.2312 mV |
+| offset, sample 3 | offset | 1.2693 mV | 1.2695 mV |
+| offset, sample 4 | offset | 3.1520 mV | 3.1526 mV |
+
+No figure moves by more than 0.001 mV in offset, 0.001 mV in ripple shift or 0.1 mV in
+headroom, far inside the resolution of each bench (0.16 mV steps for the offset search and
+about 0.02 mV for the ripple trackers). At reltol 1e-4 the runs take a third to a half less
+time. The offset search also stops after ten steps in place of fourteen, at a last step of
+0.16 mV. On the same four samples the longer search, at reltol 1e-5, had given 0.7109,
+-0.2022, 1.2776 and 3.1589 mV, so the shorter search moves a sample by at most 0.03 mV.
+
 ## Settling of vr after the release of reset
 
 Run: `make vr-settling` (benches/vr_settling.sp through `signoff sim`, every corner and both
