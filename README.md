@@ -21,10 +21,10 @@ characteristics over the corners and the input common-mode window, and the main 
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of revision b081c52,
+Every figure below comes from one whole `bash .ci/run` on a clean clone of revision bc7425e,
 which ran `signoff run` on signoff/qcc_pair.toml, signoff/rodqcc.toml and signoff/sa_latch.toml
-(reports in build/signoff/NAME/report.json). This revision differs from it in documents, the
-run-time script and its tests only. qcc_pair and sa_latch are simulated from their extracted
+(reports in build/signoff/NAME/report.json) in 29.4 minutes on 8 cores. Later revisions change
+documents and signoff/pending only. qcc_pair and sa_latch are simulated from their extracted
 layouts, and the other blocks (sr_latch, phase_drivers, refgen) from their schematics with the
 estimated wire loads of rodqcc.spice. The table that signoff writes for the rodqcc configuration
 words these rows "met on the schematic", because three blocks of the comparator are still
@@ -36,28 +36,39 @@ ends (0.15 V and 0.45 V) that the row runs at.
 | Correct decisions, +-2 mV alternating, typical corner | 100 of 100 | 100 | tt | met, extracted core |
 | Correct decisions, +-2 mV alternating, every corner | 100 of 100 | 100 | tt, ss_cold, ff_hot | met, extracted core |
 | Correct decisions with inn at 1 kOhm and inp at 10 kOhm (own row) | 100 of 100 | 100 | ff_hot | met, extracted core |
-| Trip-point shift with 30 mV ripple on vdd | at most 1 mV | 0.038 mV | ff_hot | met, extracted core, no mismatch |
+| Trip-point shift with 30 mV ripple on vdd | at most 1 mV | 0.038 mV | ff_hot, vcm 0.15 V | met, extracted core, no mismatch |
 | Preamp gain | at least 3 V/V | 3.97 V/V | ss_cold, vcm 0.45 V | met, extracted core |
 | Preamp gain, qcc_pair configuration | at least 3 V/V | 4.17 V/V | ss_cold, vcm 0.45 V | met, extracted qcc_pair |
 | Delay, latch to valid output at 1 mV | at most 3 ns | 1.52 ns | ss_cold, vcm 0.45 V | met, extracted core |
 | Delay, sa_latch configuration | at most 3 ns | 1.52 ns | ss_cold, vcm 0.45 V | met, extracted sa_latch |
-| Offset sigma, untrimmed, 30 samples | at most 6 mV | 1.99 mV | tt, vcm 0.15 V | met, extracted core |
+| Offset sigma, untrimmed, 30 samples | at most 6 mV | 2.00 mV | tt, vcm 0.15 V | met, extracted core |
 | Input-referred noise, estimate | at most 400 uV | 230 uV | tt, vcm 0.15 V | met, extracted core |
 | Noise, stretch goal | at most 300 uV | 230 uV | tt, vcm 0.15 V | met, extracted core |
 | Power at 20 MS/s with the divider | at most 100 uW | 40.0 uW | tt, vcm 0.15 V | met, extracted core |
 | Energy per decision, stretch goal | at most 1.5 pJ | 2.00 pJ | tt, vcm 0.15 V | missed, extracted core |
-| Model against transistors on gain | within 10 % | | | not built |
-| Sequencer bench, reset test and OpenROAD flow | no failure, no negative slack | | | not built |
+| Model against transistors on gain | within 10 % | 2.09 % | ss_cold, vcm 0.15 V | met, model against the extracted core |
+| Sequencer testbench around the model, failures | none | 0 | | met, RTL and model |
+| Sequencer outputs unknown after reset in Icarus | none | 0 | | met, RTL |
+| Sequencer through the OpenROAD flow, routing, antenna and DRC violations | none | 0 | | met, routed sky130hd |
+| Sequencer, worst setup and hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.161 ns | fast corner, hold | met, routed sky130hd |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the
 kT/C of the soft reset on Cs and of the Cout reset, Min's channel noise from .noise
 integrated over the amplify window, and the latch's .noise divided by the preamp gain. The
-planted faults were caught: cout_side_doubled (Cout drawn with twice its side in the layout
-script and the schematic) by the gain row of qcc_pair, cs_unit_other_half (a Cs unit wired to
-the other half) by LVS, and output_latch_inverted (the SR latch's inputs exchanged) by the
-delay row. qcc_pair and sa_latch end `SIGNOFF PASS`, and rodqcc ends `SIGNOFF OPEN`: everything
-that failed is on the list in `signoff/pending`, which also names the parts of the
-specification that are not built yet.
+model's gain error is the larger of its errors at 0.5 mV and 2 mV, and lies between 0.94 % and
+2.09 % over the six points. Every planted fault was caught:
+
+| Fault | What it changes | Caught by |
+|---|---|---|
+| cout_side_doubled | Cout drawn with twice its side, in the layout script and the schematic | gain row of qcc_pair (1.55 V/V) |
+| cs_unit_other_half | a Cs unit of the array wired to the other half | LVS of qcc_pair |
+| output_latch_inverted | the SR latch's inputs exchanged | delay row of rodqcc (51.5 ns) |
+| valid_with_latch | the valid strobe rising with latch, one tick early | sequencer_bench row (147 failures) |
+
+The model follows the Cout fault: with it applied, the model's gain falls to 1.71 against the
+transistors' 1.72 at tt (`make model-fault`, doc/verification.md). All three configurations
+end `SIGNOFF PASS`. The only open item in `signoff/pending` is the energy stretch goal, which
+gates nothing.
 
 ## How it works
 

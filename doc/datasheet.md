@@ -87,8 +87,9 @@ loaded level, so you must discard the first six decisions (verification records,
 ## Standby
 
 While enable is low at the end of the reset tick, the sequencer holds tick 0: Cs stays at vr,
-Cout at ground, transfer, own_input and latch stay low, and out keeps its last decision. Only
-the refgen divider then draws current (3.5 to 5.2 uA over the corners). enable is sampled at no
+Cout at ground, transfer, own_input and latch stay low, and out keeps its last decision. No
+phase switches, so apart from leakage only the refgen divider should draw current (3.5 to
+5.2 uA over the corners in the energy split below). enable is sampled at no
 other edge, so a decision in progress always completes with its strobe. After the edge that
 samples enable high, the first latch rises 6 ticks (37.5 ns) later and the first strobe follows
 one tick after that. vr rises to its unloaded level in standby, so you should discard the first
@@ -147,7 +148,7 @@ maximum figures are taken over the corners and the input common-mode points that
 | refgen divider current | as above | 3.5 | 4.2 | 5.2 | uA | extracted core | make energy-split |
 | vr, loaded | every corner, vcm 0.15 V | 1.514 | 1.666 | 1.830 | V | extracted core | make vr-power-up |
 | vr within 1 mV of its level, after vdd reaches 90 % | 1 us vdd ramp, every corner, vcm 0.15 V | | 0.37 | 0.47 | us | extracted core | make vr-power-up |
-| Model gain against the transistors | every corner, both window ends, larger of the errors at 0.5 mV and 2 mV | 0.93 | 1.86 | 2.08 | % | model against extracted core | model bench, build/model_final |
+| Model gain against the transistors | every corner, both window ends, larger of the errors at 0.5 mV and 2 mV | 0.94 | 1.85 | 2.09 | % | model against extracted core | CI run |
 | Conversion residual, rms about each comparator's mean | 10-bit ramp over 0.15 to 0.45 V, 8 comparators, 33 pixel levels | | 0.72 | | codes | model | make conversion |
 
 Typical figures are at tt and vcm 0.15 V unless the conditions name another point. The divider
@@ -159,7 +160,7 @@ estimated wire loads between blocks. The last two rows come from the real-number
 to block runs of the extracted core at each point.
 
 The runs are of two kinds. The CI run is one whole `bash .ci/run` on a clean clone of revision
-b081c52 (`signoff run` on each configuration), whose worst figures are listed in the Results
+bc7425e (`signoff run` on each configuration), whose worst figures are listed in the Results
 section of the project overview. The record runs are the make targets named in the table, each a `signoff sim` of the
 benches in signoff/rodqcc.toml or records/ on the drawn core, which write under build/records/.
 

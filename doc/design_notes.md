@@ -258,7 +258,7 @@ between them. The exit is now drawn as tall as the strip.
 **Offset sigma rose with the release switch.** On the drawn core before the release switch,
 the offset row gave 1.23 mV (30 samples at tt, vcm 0.15 V, a whole `signoff run
 signoff/rodqcc.toml` on revision f77c0b2 that was stopped after its spec check). With the
-release switch drawn, the CI run named in the README gives 1.99 mV, with a largest sample of
+release switch drawn, the CI run of revision b081c52 gives 1.99 mV, with a largest sample of
 4.95 mV. The attempts that chose the switch were compared on gain, delay, power and decisions,
 not on offset. The row keeps a margin of three against its 6 mV, so the switch is kept for the
 unequal-source fix, and the cause (most likely the mismatch of the release switch's charge on

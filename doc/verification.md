@@ -46,7 +46,7 @@ The gain moves by less than 0.02 % over a hundredfold range of chgtol and a four
 the step limit, so the bench's tolerances are fit for its 0.5 mV input. On the drawn core, `make tolerance` (reltol
 1e-6, chgtol 1e-18 and a 5 ps step limit, extracted qcc_pair and sa_latch) gave 4.3614 and
 4.3064 at tt and vcm 0.15 V, against 4.3614 and 4.3069 from the bench at its own tolerances in
-the CI run named in the README, a change under 0.01 %.
+the CI run of revision b081c52, a change under 0.01 %.
 
 The charge tolerance of the gain bench was then raised to 1e-16, because the gain deck runs 24
 times in a CI run (rodqcc, qcc_pair, the planted Cout fault and the model bench). Run: `signoff
@@ -280,7 +280,7 @@ extracted rows show.
 
 ### Gain on the extracted pair
 
-Runs: the gain rows of the CI run named in the README. The qcc_pair configuration simulates the
+Runs: the gain rows of the CI run of revision b081c52. The qcc_pair configuration simulates the
 extracted pair with sa_latch as a schematic, and the rodqcc configuration simulates both drawn
 blocks extracted. The bench prints the gain at 0.5 mV and at 2 mV, and the row takes the
 smaller.
@@ -303,7 +303,7 @@ cost about 18 % there.
 
 ### Planted faults
 
-Run: the faults check of `signoff run signoff/qcc_pair.toml` in the CI run named in the README.
+Run: the faults check of `signoff run signoff/qcc_pair.toml` in the CI run of revision b081c52.
 Each fault is a patch under tests/faults/, applied to a copy, whose build step redraws the
 layout with `make build/layout/qcc_pair.gds`.
 
@@ -510,6 +510,8 @@ model runs 10 to 15 s. A point therefore costs 4.3 to 5.1 CPU-minutes, over the 
 aimed at, and the six points add about 29 CPU-minutes to a CI run. The gain bench's deck alone
 is over 2 minutes. An earlier run with a lead-in of three decisions and chgtol = 1e-17 in the
 held run (build/model_all) gave gain errors within 0.06 points of these at 305 to 350 s a point.
+These runs used the gain deck at chgtol 1e-17. The CI run of revision bc7425e, with the deck at
+1e-16, gave gain errors of 0.94 to 2.09 % at the same six points, and 222 s of wall time a point.
 
 ### With Cout drawn at twice its side
 
@@ -535,7 +537,7 @@ decision, through the same 5 ns source time constant as the benches), and inp ho
 level. The code is the first ramp step that the comparator finds above the pixel. Each seed is
 one comparator, with an input offset drawn from the 1.99 mV sigma of the offset row, and every
 decision adds a fresh sample of the 230 uV rms noise estimate. Both figures come from the CI run
-named in the README (extracted core). The codes are written to
+of revision b081c52 (extracted core). The codes are written to
 build/records/conversion/transfer.csv, one row a conversion, with the header `pixel_v,seed,code`.
 
 Run: `make conversion CONVERSION_PARAMS=build/model_final/spec/model/tt_vcm_0.15/model_params.txt
