@@ -45,8 +45,9 @@ last two rows.
        point of a sample with latch offset moved by 1 mV.
      - serious
      - Well at the source. Only the Cs reset switch junction (about 2 fF on 225 fF) sees vdd.
-     - Row ``ripple_trip_shift``, with the ripple edge at the start of tick 3. The sweep of
-       the edge over all eight ticks is listed in ``signoff/pending``.
+     - Row ``ripple_trip_shift``, with the ripple edge at the start of tick 3. The edge swept
+       over all eight ticks on mismatch samples 1 to 5, sample 5 having the largest offset
+       (``make ripple-sweep RIPPLE_SAMPLES=5``, at most 0.039 mV).
    * - 5
      - The preamp inverts, so (vout_p - vout_n)/(inp - inn) reads about -4, and a latch wired
        by habit inverts out.
@@ -91,7 +92,8 @@ last two rows.
      - serious
      - The sequencer has no split input. The timing is fixed at 2 soft-reset and 4 amplify
        ticks.
-     - The sequencer's port list. Its self-checking bench, when built, checks the tick table.
+     - The sequencer's port list. Row ``sequencer_bench``, whose testbench checks the tick
+       table cycle by cycle.
    * - 12
      - Rows that the specification sets on the extracted layout run only in a configuration
        of kind models, where the schematic stands in. 50 fF more on the drawn vout would take
@@ -99,7 +101,8 @@ last two rows.
      - serious
      - qcc_pair and sa_latch get configurations of kind analog when they are drawn, and the
        benches then simulate their extracted netlists.
-     - Listed in ``signoff/pending`` until the layout exists.
+     - signoff/qcc_pair.toml and signoff/sa_latch.toml, and every row of signoff/rodqcc.toml
+       on the extracted qcc_pair and sa_latch.
 
 Review of the first cut
 -----------------------

@@ -117,7 +117,7 @@ flow ran on two cores of a machine that was shared with other simulations.
 | setup slack, fast corner | at least 0 | 3.388 ns |
 | hold slack, fast corner | at least 0 | 0.161 ns |
 | cells | | 9 flip-flops, 12 logic gates, 4 clock buffers, 10 repair buffers |
-| wall time of flow/run.sh | | 217 s and 383 s in two runs |
+| wall time of flow/run.sh | | 217 s and 383 s on two cores, 182 s in the CI run of revision bc7425e |
 
 The worst setup path at the slow corner runs from enable to the transfer register. It starts
 2.0 ns after the clock and passes the delay cells that the flow placed on enable and rst_n to
