@@ -12,7 +12,6 @@ module rodqcc_conversion_tb;
     localparam int IDLE_DECISIONS = 4;
 
     real vdd = 1.8;
-    real vss = 0.0;
     real ramp_low = 0.15;
     real ramp_high = 0.45;
     real pixel_low = 0.16;
@@ -30,57 +29,18 @@ module rodqcc_conversion_tb;
     integer result_file;
     string result_path;
 
-    logic clk = 1'b0;
-    logic rst_n = 1'b0;
-    logic cs_reset;
-    logic out_reset;
-    logic transfer;
-    logic own_input;
     logic latch;
     logic out;
     logic out_b;
 
-    rodqcc_sequencer sequencer (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .enable    (1'b1),
-        .cs_reset  (cs_reset),
-        .out_reset (out_reset),
-        .transfer  (transfer),
-        .own_input (own_input),
-        .latch     (latch),
-        .valid     ()
+    rodqcc_model_column #(.TICK(TICK), .RELEASE(RELEASE)) column (
+        .vdd   (vdd),
+        .inp   (inp),
+        .inn   (inn),
+        .latch (latch),
+        .out   (out),
+        .out_b (out_b)
     );
-
-    rodqcc_model dut (
-        .vdd       (vdd),
-        .vss       (vss),
-        .inp       (inp),
-        .inn       (inn),
-        .cs_reset  (cs_reset),
-        .out_reset (out_reset),
-        .transfer  (transfer),
-        .own_input (own_input),
-        .latch     (latch),
-        .out       (out),
-        .out_b     (out_b)
-    );
-
-    // clock at eight times the decision rate, first rise half a period in
-    initial begin
-        #(TICK / 2);
-        forever begin
-            clk = 1'b1;
-            #(TICK / 2);
-            clk = 1'b0;
-            #(TICK / 2);
-        end
-    end
-
-    initial begin
-        #(RELEASE);
-        rst_n = 1'b1;
-    end
 
     // read the run settings
     initial begin

@@ -10,7 +10,6 @@ module rodqcc_model_gain_tb;
     localparam int DECISIONS = 4;
 
     real vdd = 1.8;
-    real vss = 0.0;
     real vcm = 0.3;
     real source_time_constant = 5.0;
     real inp;
@@ -26,58 +25,18 @@ module rodqcc_model_gain_tb;
     integer latch_count = 0;
     integer index;
 
-    logic clk = 1'b0;
-    logic rst_n = 1'b0;
-    logic cs_reset;
-    logic out_reset;
-    logic transfer;
-    logic own_input;
     logic latch;
     logic out;
     logic out_b;
 
-    rodqcc_sequencer sequencer (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .enable    (1'b1),
-        .cs_reset  (cs_reset),
-        .out_reset (out_reset),
-        .transfer  (transfer),
-        .own_input (own_input),
-        .latch     (latch),
-        .valid     ()
+    rodqcc_model_column #(.TICK(TICK), .RELEASE(RELEASE)) column (
+        .vdd   (vdd),
+        .inp   (inp),
+        .inn   (inn),
+        .latch (latch),
+        .out   (out),
+        .out_b (out_b)
     );
-
-    rodqcc_model dut (
-        .vdd       (vdd),
-        .vss       (vss),
-        .inp       (inp),
-        .inn       (inn),
-        .cs_reset  (cs_reset),
-        .out_reset (out_reset),
-        .transfer  (transfer),
-        .own_input (own_input),
-        .latch     (latch),
-        .out       (out),
-        .out_b     (out_b)
-    );
-
-    // clock at eight times the decision rate, first rise half a period in
-    initial begin
-        #(TICK / 2);
-        forever begin
-            clk = 1'b1;
-            #(TICK / 2);
-            clk = 1'b0;
-            #(TICK / 2);
-        end
-    end
-
-    // release reset early for the lead-in
-    initial begin
-        #(RELEASE);
-        rst_n = 1'b1;
-    end
 
     // feed the inputs through the source time constant
     // The inputs follow their sources as through 10 kOhm and 0.5 pF, updated every
@@ -126,7 +85,7 @@ module rodqcc_model_gain_tb;
         if (latch_count > lead && latch_count <= lead + DECISIONS) begin
             index = latch_count - lead - 1;
             #0.001;
-            swing[index] = dut.sample_n - dut.sample_p;
+            swing[index] = column.dut.sample_n - column.dut.sample_p;
             difference[index] = inp - inn;
             #0.999;
             if (index + 1 < DECISIONS)
@@ -147,7 +106,7 @@ module rodqcc_model_gain_tb;
         for (int index = 0; index < DECISIONS; index++)
             $display("decision_%0d = %0d difference_mv = %.4f swing_mv = %.4f",
                      index, decision[index], difference[index] * 1e3, swing[index] * 1e3);
-        $display("output_common_mode = %.5f", (dut.sample_p + dut.sample_n) / 2);
+        $display("output_common_mode = %.5f", (column.dut.sample_p + column.dut.sample_n) / 2);
         $display("model_gain_small = %.5f", gain_small);
         $display("model_gain_large = %.5f", gain_large);
         $finish;

@@ -12,6 +12,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "rtl", "rodqcc_sequencer.sv"),
            os.path.join(ROOT, "model", "rodqcc_model.sv"),
+           os.path.join(ROOT, "model", "rodqcc_model_column.sv"),
            os.path.join(ROOT, "model", "rodqcc_conversion_tb.sv")]
 OFFSET_SIGMA = 1.99e-3
 NOISE = 230e-6

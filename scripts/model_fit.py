@@ -16,6 +16,7 @@ from noise_estimate import NgspiceError  # noqa: E402
 ROOT = estimate.ROOT
 SEQUENCER_RTL = os.path.join(ROOT, "rtl", "rodqcc_sequencer.sv")
 MODEL_RTL = os.path.join(ROOT, "model", "rodqcc_model.sv")
+MODEL_COLUMN = os.path.join(ROOT, "model", "rodqcc_model_column.sv")
 MODEL_BENCH = os.path.join(ROOT, "model", "rodqcc_model_gain_tb.sv")
 
 RELEASE = 50e-9
@@ -296,7 +297,7 @@ def run_transistor_gain(folder, header, netlist):
 
 def run_model(folder, parameter_path, vcm, vdd):
     binary = os.path.join(folder, "model_gain.vvp")
-    compile_command = ["iverilog", "-g2012", "-Wall", "-o", binary, SEQUENCER_RTL, MODEL_RTL, MODEL_BENCH]
+    compile_command = ["iverilog", "-g2012", "-Wall", "-o", binary, SEQUENCER_RTL, MODEL_RTL, MODEL_COLUMN, MODEL_BENCH]
     result = subprocess.run(compile_command, capture_output=True, text=True)
     if result.returncode != 0:
         raise NgspiceError(f"iverilog failed: {(result.stdout + result.stderr).strip()[:500]}")

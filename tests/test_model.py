@@ -16,6 +16,7 @@ import model_fit as fit  # noqa: E402
 NOMINAL = os.path.join(ROOT, "tests", "cases", "model_params_nominal.txt")
 SOURCES = [os.path.join(ROOT, "rtl", "rodqcc_sequencer.sv"),
            os.path.join(ROOT, "model", "rodqcc_model.sv"),
+           os.path.join(ROOT, "model", "rodqcc_model_column.sv"),
            os.path.join(ROOT, "model", "rodqcc_model_gain_tb.sv")]
 TICK = 6.25e-9
 

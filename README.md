@@ -191,7 +191,7 @@ supply. doc/sequencer.md gives its timing.
 |---|---|
 | circuits/ | one SPICE subcircuit a block: qcc_half, qcc_pair, sa_latch, sr_latch, phase_drivers, refgen, and the top level rodqcc |
 | rtl/ | the sequencer and its wrapper for ngspice's d_cosim |
-| model/ | the real-number model of rodqcc and its gain and conversion testbenches |
+| model/ | the real-number model of rodqcc, the column of sequencer and model that its testbenches share, and its gain and conversion testbenches |
 | flow/ | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
 | layout/ | Magic scripts that draw the drawn blocks from the kit's device generators (`make layout`) |
 | benches/ | ngspice decks, one a figure of the specification, and the noise estimate's decks |
