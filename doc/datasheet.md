@@ -316,6 +316,24 @@ column line and a ramp buffer are. With inn at 1 kOhm and inp at 10 kOhm, the co
 100 of 100 correct decisions of alternating +2 mV and -2 mV inputs at ff_hot and both window
 ends, on the extracted core (own row unequal_sources, CI run).
 
+## Layout
+
+qcc_pair and sa_latch are drawn by Magic scripts from the PDK's device generators (`make
+layout`) and pass DRC in KLayout and Magic and LVS against their schematics in the CI run. The
+other blocks are schematics so far, and the wires between the blocks carry estimated loads.
+
+| Block | Size | Arrangement |
+|---|---|---|
+| qcc_pair | 1283.3 um² | Cs and Cout of both halves in one common-centroid array of twelve MIM units, Min of each half in four parts of a common-centroid quad, each in its own n-well |
+| sa_latch | 348.9 um² (18.15 by 19.23 um) | input pair ABBA BAAB between dummies, cross-coupled pairs, resets and output inverters mirrored about one axis |
+
+![qcc_pair layout](qcc_pair_layout.png)
+
+![sa_latch layout](sa_latch_layout.png)
+
+The pictures are drawn from the built GDS by `$PYTHON_EXE scripts/layout_picture.py
+build/layout/CELL.gds doc/CELL_layout.png`.
+
 ## Not yet characterized
 
 These parts of the IP have no run behind them yet, so this datasheet gives no figure for them:
