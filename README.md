@@ -2,7 +2,7 @@
 
 rodqcc is a column comparator for the single-slope counting ADCs of a CMOS image sensor, on
 SKY130 at 1.8 V. It compares the pixel column voltage with the ramp 20 million times a second.
-A charge-compression preamplifier (Q-ccAmp) amplifies the difference about five times without
+A charge-compression preamplifier (Q-ccAmp) amplifies the difference about four times without
 static current, a StrongARM latch decides, and a NAND SR latch holds the decision for the
 column counter until the next one. A SystemVerilog sequencer makes the phases from a clock at
 eight times the decision rate.
