@@ -8,7 +8,8 @@
 
 * comparator with a supply for each block
 * The blocks and the estimated wire loads are those of circuits/rodqcc.spice, and
-* must follow it. Only the supplies are split, and a 0 V meter between refgen and
+* must follow it (the plot script fails when the blocks no longer add up to the power
+* bench). Only the supplies are split, and a 0 V meter between refgen and
 * vr takes the charge that the Cs resets draw, which refgen passes on from its own
 * supply.
 .subckt rodqcc_split vdd_drivers vdd_refgen vdd_preamp vdd_strongarm vdd_output vss inp inn

@@ -182,6 +182,22 @@ def energy_total(energies):
     return sum(energies[name] for name, _ in BLOCKS)
 
 
+def check_split_sum(point, energies, bench_energy, tolerance=0.005):
+    """The blocks of the split deck must add up to the power bench's energy.
+
+    records/energy_split.sp wires its own copy of the rodqcc top level, so a sum that
+    differs from the power bench means that the copy no longer follows circuits/rodqcc.spice.
+    """
+    total = energy_total(energies)
+    if not bench_energy > 0:
+        raise RecordError(f"energy_split: power bench energy {bench_energy} at {point} is not positive")
+    if abs(total - bench_energy) > tolerance * bench_energy:
+        raise RecordError(f"energy_split: the blocks add up to {total:.4f} pJ against the power bench's "
+                          f"{bench_energy:.4f} pJ at {point}; records/energy_split.sp no longer follows "
+                          f"circuits/rodqcc.spice")
+    return total
+
+
 def read_transfer(path):
     """Rows of pixel voltage, seed and code from the model's conversion record."""
     if not os.path.isfile(path):
@@ -360,6 +376,7 @@ def plot_energy(records, out):
         raise RecordError("energy_split: the power bench ran at other points")
     points = sorted(split, key=lambda point: (CORNERS.index(point[0]), point[1]))
     for point in points:
+        check_split_sum(point, split[point], bench[point])
         parts = ", ".join(f"{name[7:]} {split[point][name]:.3f}" for name, _ in BLOCKS)
         print(f"  energy {point[0]} vcm {point[1]} V: {parts}, sum {energy_total(split[point]):.4f} pJ, "
               f"power bench {bench[point]:.4f} pJ")

@@ -148,6 +148,17 @@ def test_energy_total():
 
 # transfer curve
 
+def test_split_sum_against_the_power_bench():
+    energies = {"energy_refgen": 0.4, "energy_preamp": 0.7, "energy_drivers": 0.6,
+                "energy_strongarm": 0.2, "energy_output": 0.1}
+    assert plots.check_split_sum(("tt", 0.15), energies, 2.004) == pytest.approx(2.0)
+    for bench in (4.0, 1.0, 2.1, 1.9):
+        with pytest.raises(plots.RecordError):
+            plots.check_split_sum(("tt", 0.15), energies, bench)
+    with pytest.raises(plots.RecordError):
+        plots.check_split_sum(("tt", 0.15), energies, 0.0)
+
+
 def test_transfer_fit_of_half_millivolt_steps():
     rows = plots.read_transfer(os.path.join(CASES, "transfer_small.csv"))
     assert len(rows) == 8
