@@ -21,9 +21,9 @@ characteristics over the corners and the input common-mode window, and the main 
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of revision ef51f4f,
+Every figure below comes from one whole `bash .ci/run` on a clean clone of revision db312db,
 which ran `signoff run` on signoff/qcc_pair.toml, signoff/rodqcc.toml and signoff/sa_latch.toml
-(reports in build/signoff/NAME/report.json) in 28.7 minutes on 8 cores. Later revisions change
+(reports in build/signoff/NAME/report.json) in 28.9 minutes on 8 cores. Later revisions change
 documents and signoff/pending only. qcc_pair and sa_latch are simulated from their extracted
 layouts, and the other blocks (sr_latch, phase_drivers, refgen) from their schematics with the
 estimated wire loads of rodqcc.spice. The table that signoff writes for the rodqcc configuration

@@ -160,7 +160,7 @@ estimated wire loads between blocks. The last two rows come from the real-number
 to block runs of the extracted core at each point.
 
 The runs are of two kinds. The CI run is one whole `bash .ci/run` on a clean clone of revision
-ef51f4f (`signoff run` on each configuration), whose worst figures are listed in the Results
+db312db (`signoff run` on each configuration), whose worst figures are listed in the Results
 section of the project overview. The record runs are the make targets named in the table, each a `signoff sim` of the
 benches in signoff/rodqcc.toml or records/ on the drawn core, which write under build/records/.
 
