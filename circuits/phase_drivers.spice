@@ -67,4 +67,21 @@ XMfb2p other_fb other_fm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 XMlan latch_b latch vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 XMlap latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 nf=1
 
+* estimated wire loads
+* Each internal net is a few um of met1 and li between neighbouring gates.
+Cw_out_reset_m out_reset_m vss 2f
+Cw_transfer_m transfer_m vss 2f
+Cw_own_b own_b vss 2f
+Cw_own_t own_t vss 2f
+Cw_own_x own_x vss 2f
+Cw_own_xs own_xs vss 2f
+Cw_other_x other_x vss 2f
+Cw_other_xs other_xs vss 2f
+Cw_own_m own_m vss 2f
+Cw_other_m other_m vss 2f
+Cw_own_fm own_fm vss 2f
+Cw_own_fb own_fb vss 2f
+Cw_other_fm other_fm vss 2f
+Cw_other_fb other_fb vss 2f
+
 .ends phase_drivers

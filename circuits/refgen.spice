@@ -57,4 +57,45 @@ XCdec6 vr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCdec7 vr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCdec8 vr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
+* estimated wire loads
+* Each tap is a short met1 jumper between two resistor heads.
+Cw_tap1 tap1 vss 0.5f
+Cw_tap2 tap2 vss 0.5f
+Cw_tap3 tap3 vss 0.5f
+Cw_tap4 tap4 vss 0.5f
+Cw_tap5 tap5 vss 0.5f
+Cw_tap6 tap6 vss 0.5f
+Cw_tap7 tap7 vss 0.5f
+Cw_tap8 tap8 vss 0.5f
+Cw_tap9 tap9 vss 0.5f
+Cw_tap10 tap10 vss 0.5f
+Cw_tap11 tap11 vss 0.5f
+Cw_tap12 tap12 vss 0.5f
+Cw_tap13 tap13 vss 0.5f
+Cw_tap14 tap14 vss 0.5f
+Cw_tap15 tap15 vss 0.5f
+Cw_tap16 tap16 vss 0.5f
+Cw_tap17 tap17 vss 0.5f
+Cw_tap18 tap18 vss 0.5f
+Cw_tap19 tap19 vss 0.5f
+Cw_tap20 tap20 vss 0.5f
+Cw_tap21 tap21 vss 0.5f
+Cw_tap22 tap22 vss 0.5f
+Cw_tap23 tap23 vss 0.5f
+Cw_tap24 tap24 vss 0.5f
+Cw_tap25 tap25 vss 0.5f
+Cw_tap26 tap26 vss 0.5f
+Cw_tap27 tap27 vss 0.5f
+Cw_tap28 tap28 vss 0.5f
+Cw_tap29 tap29 vss 0.5f
+Cw_tap30 tap30 vss 0.5f
+Cw_tap31 tap31 vss 0.5f
+Cw_tap32 tap32 vss 0.5f
+Cw_tap33 tap33 vss 0.5f
+Cw_tap34 tap34 vss 0.5f
+Cw_tap35 tap35 vss 0.5f
+Cw_tap36 tap36 vss 0.5f
+Cw_tap37 tap37 vss 0.5f
+Cw_tap38 tap38 vss 0.5f
+
 .ends refgen

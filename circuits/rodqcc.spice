@@ -23,14 +23,15 @@ Xlatch vdd vss vout_p vout_n latch_b set_b reset_b sa_latch
 Xoutput vdd vss set_b reset_b out out_b sr_latch
 
 * estimated wire loads
-* Each phase net runs the length of both halves.
-Cw_vr vr vss 10f
-Cw_cs_reset_b cs_reset_b vss 5f
-Cw_out_reset_d out_reset_d vss 5f
-Cw_transfer_d transfer_d vss 5f
-Cw_sel_own sel_own vss 8f
-Cw_sel_other sel_other vss 8f
-Cw_latch_b latch_b vss 5f
+* Only the runs between blocks are estimated, about 20 um of met2 each. The nets inside
+* qcc_pair and sa_latch are extracted with them.
+Cw_vr vr vss 2f
+Cw_cs_reset_b cs_reset_b vss 2f
+Cw_out_reset_d out_reset_d vss 2f
+Cw_transfer_d transfer_d vss 2f
+Cw_sel_own sel_own vss 2f
+Cw_sel_other sel_other vss 2f
+Cw_latch_b latch_b vss 2f
 Cw_set_b set_b vss 2f
 Cw_reset_b reset_b vss 2f
 
