@@ -217,5 +217,13 @@ conversion: build layout $(CONVERSION_PARAMS)
 $(CONVERSION)/fit/spec/model/tt_vcm_0.15/model_params.txt: | build layout
 	signoff sim signoff/rodqcc.toml model --corner tt --at vcm=0.15 -j 1 --out $(CONVERSION)/fit
 
+# decisions after reset and after 20 us of standby, inp at 10 kOhm and inn at 1 kOhm, outside CI
+.PHONY: standby
+standby: build layout
+	mkdir -p $(RECORDS)
+	cat signoff/rodqcc.toml records/standby.toml > $(RECORDS)/standby.toml
+	signoff sim $(RECORDS)/standby.toml standby --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  -j $(RECORD_CORES) --out $(RECORDS)/standby
+
 clean:
 	rm -rf build

@@ -2,7 +2,9 @@
 
 `timescale 1ns/1ps
 
-module rodqcc_sequencer (
+module rodqcc_sequencer #(
+    parameter int SETTLING_DECISIONS = 6
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic enable,
@@ -19,11 +21,14 @@ module rodqcc_sequencer (
 
     logic [2:0] tick;
     logic [2:0] next_tick;
+    logic       standby;
+    logic [2:0] settling;
 
     // Hold the reset tick in standby
     // enable is sampled only at the edge that ends the reset tick, so a
     // decision that has left its reset tick always runs to its latch tick.
-    assign next_tick = (tick == RESET_TICK && !enable) ? RESET_TICK : tick + 3'd1;
+    assign standby = (tick == RESET_TICK) && !enable;
+    assign next_tick = standby ? RESET_TICK : tick + 3'd1;
 
     // Count ticks of one decision
     always_ff @(posedge clk or negedge rst_n) begin
@@ -35,7 +40,9 @@ module rodqcc_sequencer (
 
     // Register the phases of the coming tick
     // Decoding next_tick keeps every phase on a flip-flop output and aligned
-    // with the counter, so the phases need no extra cycle of latency.
+    // with the counter, so the phases need no extra cycle of latency. In standby
+    // own_input stays high, so Min's gate sits on its own input instead of
+    // floating on junction leakage through a long reset tick.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cs_reset  <= 1'b0;
@@ -47,9 +54,21 @@ module rodqcc_sequencer (
             cs_reset  <= (next_tick == RESET_TICK);
             out_reset <= (next_tick <= 3'd2);
             transfer  <= (next_tick >= 3'd1) && (next_tick <= 3'd6);
-            own_input <= (next_tick >= 3'd3) && (next_tick <= 3'd6);
+            own_input <= ((next_tick >= 3'd3) && (next_tick <= 3'd6)) || standby;
             latch     <= (next_tick == LAST_TICK);
         end
+    end
+
+    // Count the decisions still to discard
+    // vr and the Cs history settle over the first decisions after reset and
+    // after standby, so their strobes are held low.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            settling <= 3'(SETTLING_DECISIONS);
+        else if (standby)
+            settling <= 3'(SETTLING_DECISIONS);
+        else if (latch && settling != 3'd0)
+            settling <= settling - 3'd1;
     end
 
     // Strobe the decision in the tick after the latch tick
@@ -59,7 +78,7 @@ module rodqcc_sequencer (
         if (!rst_n)
             valid <= 1'b0;
         else
-            valid <= latch;
+            valid <= latch && (settling == 3'd0);
     end
 
 endmodule

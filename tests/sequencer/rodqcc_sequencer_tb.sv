@@ -14,11 +14,13 @@ module rodqcc_sequencer_tb;
     localparam int PIXEL_CODE = 11;
     localparam int RAMP_DECISIONS = 16;
     localparam int REPORTED = 10;
+    localparam int SETTLING = 6;
 
     // Phases of each tick: cs_reset out_reset transfer own_input latch
-    function automatic logic [4:0] table_phases(input int tick);
+    // A reset tick held in standby also selects the own input, so the gate is tied.
+    function automatic logic [4:0] table_phases(input int tick, input logic held);
         case (tick)
-            0:       return 5'b11000;
+            0:       return held ? 5'b11010 : 5'b11000;
             1, 2:    return 5'b01100;
             3, 4, 5, 6: return 5'b00110;
             7:       return 5'b00001;
@@ -74,16 +76,29 @@ module rodqcc_sequencer_tb;
 
     // Reference tick from the table's own rules
     // -1 stands for the state after reset, before the first tick 0.
+    // The strobe is held for the first SETTLING decisions after reset and standby.
     int reference_tick = -1;
+    logic reference_held = 1'b0;
     logic reference_valid = 1'b0;
+    int reference_settling = SETTLING;
     int standby_ticks = 0;
+    int discarded = 0;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             reference_tick <= -1;
+            reference_held <= 1'b0;
             reference_valid <= 1'b0;
+            reference_settling <= SETTLING;
         end else begin
-            reference_valid <= (reference_tick == 7);
+            reference_valid <= (reference_tick == 7) && (reference_settling == 0);
+            reference_held <= (reference_tick == 0) && !enable;
+            if (reference_tick == 0 && !enable)
+                reference_settling <= SETTLING;
+            else if (reference_tick == 7 && reference_settling > 0) begin
+                reference_settling <= reference_settling - 1;
+                discarded++;
+            end
             if (reference_tick == -1 || reference_tick == 7)
                 reference_tick <= 0;
             else if (reference_tick == 0 && !enable)
@@ -98,7 +113,7 @@ module rodqcc_sequencer_tb;
         logic [4:0] expected;
         logic [4:0] phases;
         phases = {cs_reset, out_reset, transfer, own_input, latch};
-        expected = table_phases(reference_tick);
+        expected = table_phases(reference_tick, reference_held);
         if (phases !== expected)
             fail($sformatf("tick %0d phases %b, expected %b", reference_tick, phases, expected));
         if (valid !== reference_valid)
@@ -237,8 +252,18 @@ module rodqcc_sequencer_tb;
         ticks(7);
         if (latch !== 1'b1)
             fail("no latch tick 7 ticks after leaving standby");
-        alternate(4);
+
+        // Check that the settling decisions after standby carry no strobe
+        $display("sequencer bench: %0d decisions after standby without a strobe", SETTLING);
+        strobes_before = strobes;
+        alternate(SETTLING - 1);
         ticks(2);
+        if (strobes != strobes_before)
+            fail($sformatf("%0d strobes in the %0d decisions after standby", strobes - strobes_before, SETTLING));
+        alternate(2);
+        ticks(2);
+        if (strobes != strobes_before + 1)
+            fail($sformatf("%0d strobes after the settling decisions, expected 1", strobes - strobes_before));
 
         // Enter standby at the decision boundary
         $display("sequencer bench: standby entered in the reset tick");
@@ -249,7 +274,7 @@ module rodqcc_sequencer_tb;
         if (latches != latches_before)
             fail("a decision started in standby");
         enable = 1'b1;
-        alternate(3);
+        alternate(SETTLING + 1);
 
         // Pulse enable low outside the reset tick, which is not sampled
         $display("sequencer bench: enable pulsed low in the soft reset and latch ticks");
@@ -285,10 +310,12 @@ module rodqcc_sequencer_tb;
             fail($sformatf("conversion gave code %0d, expected %0d", count, PIXEL_CODE));
 
         // Report
-        $display("sequencer bench: %0d decisions, %0d strobes, %0d standby ticks, code %0d",
-                 latches, strobes, standby_ticks, count);
-        if (strobes != latches)
-            fail($sformatf("%0d strobes for %0d decisions", strobes, latches));
+        $display("sequencer bench: %0d decisions, %0d discarded, %0d strobes, %0d standby ticks, code %0d",
+                 latches, discarded, strobes, standby_ticks, count);
+        if (strobes != latches - discarded)
+            fail($sformatf("%0d strobes for %0d decisions and %0d discarded", strobes, latches, discarded));
+        if (discarded != 3 * SETTLING)
+            fail($sformatf("%0d decisions discarded, expected %0d after reset and two standby periods", discarded, 3 * SETTLING));
         $display("failures = %0d", failures);
         $finish;
     end
