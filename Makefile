@@ -225,5 +225,12 @@ standby: build layout
 	signoff sim $(RECORDS)/standby.toml standby --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
 	  -j $(RECORD_CORES) --out $(RECORDS)/standby
 
+# trip shift with supply ripple by a slow input ramp at the worst point of the ripple row, outside CI
+.PHONY: ripple-ramp
+ripple-ramp: build layout
+	mkdir -p $(RECORDS)
+	cat signoff/rodqcc.toml records/ripple_ramp.toml > $(RECORDS)/ripple_ramp.toml
+	signoff sim $(RECORDS)/ripple_ramp.toml ripple_ramp --corner ff_hot --at vcm=0.15 --out $(RECORDS)/ripple_ramp
+
 clean:
 	rm -rf build
