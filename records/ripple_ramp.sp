@@ -61,6 +61,7 @@ run
 let half = mean(v(vdd_dig))/2
 let found_quiet = 0
 let found_ripple = 0
+let early = 0
 let previous = 0
 let k = 0
 while k lt decisions
@@ -70,13 +71,16 @@ while k lt decisions
   meas tran quiet_level find v(out_quiet) at=$&sample_time
   meas tran ripple_level find v(out_ripple) at=$&sample_time
   meas tran diff_level find v(diff) at=$&latch_time
+  if k eq 0 and (quiet_level gt half or ripple_level gt half)
+    let early = 1
+  end
   if quiet_level gt half and found_quiet eq 0
     let trip_quiet = 1e3*(diff_level + previous)/2
-    let found_quiet = k
+    let found_quiet = k + 1
   end
   if ripple_level gt half and found_ripple eq 0
     let trip_ripple = 1e3*(diff_level + previous)/2
-    let found_ripple = k
+    let found_ripple = k + 1
   end
   let previous = diff_level
   let k = k + 1
@@ -85,7 +89,7 @@ end
 * report the trip points and their shift
 * A comparator that never flipped, or flipped at the first decision, did not
 * bracket its trip point, and a measure on an impossible level voids the run.
-if found_quiet eq 0 or found_ripple eq 0
+if found_quiet eq 0 or found_ripple eq 0 or early eq 1
   echo trip point not bracketed by the ramp
   meas tran no_trip when v(out_quiet)=10
 else
