@@ -90,12 +90,15 @@ inp - inn with a gain of about 1.33 Cs/Cout.
 
 In the reset tick a release switch in series with the other-input switch, driven by cs_reset_b,
 leaves Min's gate open, so the gate rides up with cs_top. At the start of the soft reset it hands
-that charge back to the other input just as the fall of Cs draws it off again. The inputs
-therefore carry no kick that a slow source would still be settling when the soft-reset level is
-set, and the trip point holds with unequal source impedances on inp and inn.
+that charge back to the other input just as the fall of Cs draws it off again. This cuts the
+trip shift that unequal source impedances on inp and inn cause, but the inputs still carry a
+kick at every phase edge, and the source must settle it within its sampling window. The
+datasheet's section "Driving the comparator" gives the limits on the source impedance, the kick
+and the input steps.
 
-out is 1 when inp is above inn. It is valid from 3 ns after latch rises until the next latch
-rise. The input common-mode window is 0.15 V to 0.45 V.
+out is 1 when inp is above inn. With 1 mV between the inputs it is valid from 3 ns after latch
+rises until the next latch rise, and a smaller difference takes longer (3.27 ns at 0.1 mV at
+ss_cold, datasheet). The input common-mode window is 0.15 V to 0.45 V.
 
 ## Model
 
@@ -114,10 +117,14 @@ single-slope conversion run on it.
 ## Sequencer
 
 rtl/rodqcc_sequencer.sv makes the five phases from the clock with a three-bit tick counter,
-and adds a standby enable and a registered valid strobe for the column counter. Its testbench
+and adds a standby enable and a registered valid strobe for the column counter. In standby it
+holds the reset tick with own_input high, so Min's gate sits on its own input and does not
+float. The strobe stays low for the first six decisions after reset and after standby, while vr
+and the Cs history settle (`make standby` shows the first decision after either wrong with inp
+at 10 kOhm and inn at 1 kOhm, and vr within 1 mV of its level from the seventh). Its testbench
 around the model (tests/sequencer/) checks the tick table cycle by cycle, standby entry and exit,
-the strobe against the model's decisions and a short conversion, and a reset test in Icarus
-counts the outputs that are unknown after reset. flow/run.sh takes it through the stock
+the strobe against the model's decisions, the discarded decisions and a short conversion, and a
+reset test in Icarus counts the outputs that are unknown after reset. flow/run.sh takes it through the stock
 OpenROAD flow on sky130hd at 160 MHz with slow and fast corners and a 5 % derate.
 
 ## Layout
@@ -183,7 +190,7 @@ supply. doc/sequencer.md gives its timing.
 | rst_n | input | asynchronous reset, active low |
 | enable | input | runs decisions while high, parks the phases in standby while low (sampled at the end of the reset tick) |
 | cs_reset, out_reset, transfer, own_input, latch | output | registered phases |
-| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision |
+| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision, low for the first six decisions after reset and after standby |
 
 ## Files
 

@@ -60,7 +60,7 @@ The sequencer, `rodqcc_sequencer`, has these ports:
 | rst_n | input | asynchronous reset, active low |
 | enable | input | runs decisions while high and parks the phases in standby while low, sampled at the end of the reset tick |
 | cs_reset, out_reset, transfer, own_input, latch | output | registered phases, one set for the column array |
-| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision |
+| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision, low for the first six decisions after reset and after standby |
 
 You drive inp from the pixel column and inn from the ramp buffer. Every testbench feeds each
 input through 10 kOhm with 0.5 pF of line capacitance, and the decisions stay correct with
@@ -80,9 +80,11 @@ tick are:
 
 out is valid from 3 ns after latch rises until the next latch rise. The sequencer's valid
 strobe is high for the tick after each latch tick, so you can sample out and valid together on
-the rising clock edge that ends the strobe, 12.5 ns after the latch rise. After the sequencer leaves reset, vr needs six decisions to come within 1 mV of its
-loaded level, so you must discard the first six decisions (verification records, section
-"Settling of vr after the release of reset").
+the rising clock edge that ends the strobe, 12.5 ns after the latch rise. After the sequencer
+leaves reset, vr needs six decisions to come within 1 mV of its loaded level, so the sequencer
+holds valid low for the first six decisions (verification records, sections "Settling of vr
+after the release of reset" and "Standby"). If you count decisions by latch rather than by
+valid, you must discard those six yourself.
 
 ## Standby
 

@@ -12,7 +12,7 @@ sky130_fd_sc_hd. Every output comes straight from a flip-flop with an asynchrono
 | rst_n | input | asynchronous reset, active low |
 | enable | input | runs decisions while high and parks the phases in standby while low, synchronous to clk |
 | cs_reset, out_reset, transfer, own_input, latch | output | phases of the comparator, active high |
-| valid | output | one-tick strobe that marks a new decision on out |
+| valid | output | one-tick strobe that marks a new decision on out, held low for the first six decisions after reset and after standby |
 
 ## Decisions
 
@@ -20,7 +20,7 @@ A decision takes eight ticks. The tick table is fixed at two soft-reset and four
 
 | Tick | Phase | cs_reset | out_reset | transfer | own_input | latch | valid |
 |---|---|---|---|---|---|---|---|
-| 0 | reset | 1 | 1 | 0 | 0 | 0 | 1 after a latch tick |
+| 0 | reset | 1 | 1 | 0 | 0 | 0 | 1 after a latch tick that is not discarded |
 | 1-2 | soft reset | 0 | 1 | 1 | 0 | 0 | 0 |
 | 3-6 | amplify | 0 | 0 | 1 | 1 | 0 | 0 |
 | 7 | latch | 0 | 0 | 0 | 0 | 1 | 0 |
@@ -32,16 +32,23 @@ While rst_n is low every output is 0. The first rising edge after the release st
 out settles within 3 ns of the latch rise and holds until the next latch rise. valid is the
 latch output delayed by one register, so it is high for exactly the tick after each latch tick.
 You should sample out and valid together on the rising edge that ends the strobe, 12.5 ns after
-the latch rise and 37.5 ns before the next one. No strobe follows reset until a decision has been
-latched.
+the latch rise and 37.5 ns before the next one.
+
+The first six decisions after reset and after standby carry no strobe. vr starts them from its
+unloaded level and settles over about six decisions, and the first decision after either can
+be wrong when inp and inn have unequal source impedances. A three-bit counter, loaded with
+SETTLING_DECISIONS (6) by reset and by every held reset tick, counts the latch ticks down, and
+valid follows latch only once it reads zero.
 
 ## Standby
 
 While enable is low at the end of the reset tick, the sequencer stays in tick 0. The phases are
-then parked at the reset tick's levels: Cs is held at vr (cs_reset high), Cout at ground
-(out_reset high), and transfer, own_input and latch are low. No phase switches, the preamp and
-the StrongARM latch draw no current, and only refgen's divider does. out keeps the last
-decision because the SR latch holds while latch is low.
+then parked: Cs is held at vr (cs_reset high), Cout at ground (out_reset high), transfer and
+latch are low, and own_input rises from the second held tick on. In a normal reset tick Min's
+gate floats for one tick while the release switch is open, and own_input then ties it to its own
+input, so that it does not drift on junction leakage through a long standby. No phase switches,
+the preamp and the StrongARM latch draw no current, and only refgen's divider does. out keeps
+the last decision because the SR latch holds while latch is low.
 
 enable is sampled at no other edge, so a decision that has left its reset tick always runs to
 its latch tick and its strobe. The rising edge that first samples enable high ends the
@@ -53,16 +60,19 @@ stretched reset tick and starts the soft reset.
 | enable falls in ticks 1 to 7 | the decision completes, and the next tick 0 is held |
 | enable high at the end of a held tick 0 | E: soft reset (tick 1) starts |
 | first latch rise after standby | E + 6 ticks (37.5 ns) |
-| first valid strobe after standby | E + 7 ticks (43.75 ns), for one tick |
+| first latch rise after standby whose decision is strobed | E + 6 ticks + 6 decisions (337.5 ns) |
+| first valid strobe after standby | E + 7 ticks + 6 decisions (343.75 ns), for one tick |
 
 enable must meet the clock edge like any synchronous input. The flow constrains it, and rst_n,
 with an input delay of 2.0 ns after the clock.
 
 Note that no Cs draws charge from vr in standby, so vr rises to its unloaded level, as it does
-during reset. The benches let the comparator run six decisions after reset before they measure,
-and the same lead-in should pass after standby before a conversion starts. Standby has been run
-only on the real-number model, not on transistors. The transistor benches run the sequencer in
-d_cosim through rtl/rodqcc_sequencer_cosim.sv, which ties enable high and leaves valid open.
+during reset, and the strobe is held for the six decisions in which it settles. `make standby`
+runs the transistor benches through 20 us of standby at every corner and both window ends (see
+the verification records). The transistor benches run the sequencer in d_cosim through
+rtl/rodqcc_sequencer_cosim.sv, whose input vector carries clk, rst_n and enable and whose
+output vector carries the phases and valid. benches/sequencer_drive.inc holds enable high
+unless a deck sets a standby window.
 
 ## Verification
 
@@ -76,8 +86,9 @@ model of the comparator at its nominal parameters and counts failures of these c
 | Check | How |
 |---|---|
 | tick table | the phases and valid against a reference tick in the middle of every tick |
-| standby | entry in the amplify phase and in the reset tick, 40 and 24 held ticks, exit, and enable pulses outside the reset tick that must be ignored |
-| strobe | valid rises at least 3 ns after latch, out does not change while valid is high, out equals the sign of inp - inn at every strobe, one strobe per decision |
+| standby | entry in the amplify phase and in the reset tick, 40 and 24 held ticks with own_input high, exit, and enable pulses outside the reset tick that must be ignored |
+| strobe | valid rises at least 3 ns after latch, out does not change while valid is high, out equals the sign of inp - inn at every strobe, one strobe per decision that is not discarded |
+| discarded decisions | no strobe for the six decisions after reset and after each standby, and a strobe for the seventh, 18 discarded in all |
 | conversion | a 4 mV-a-decision ramp on inn against a pixel level on inp, counted in the testbench until out falls, must give code 11 |
 
 The reset test (tests/sequencer/rodqcc_sequencer_reset_tb.sv) holds rst_n low from power-up with
