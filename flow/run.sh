@@ -11,8 +11,8 @@ unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 export PROJECT_ROOT=$PWD
 
 # Give Yosys a scratch folder that exists
-# The abc pass makes its work folder under TMPDIR and stops on mkdtemp when a caller's
-# TMPDIR is gone, as a test's temporary folder can be by the time the flow runs.
+# The abc pass makes its work folder under TMPDIR, and synthesis stops on mkdtemp when
+# the caller's TMPDIR names a folder that does not exist.
 export TMPDIR=/tmp
 export NUM_CORES=${NUM_CORES:-$(nproc)}
 export SEQUENCER_SDC=$PROJECT_ROOT/flow/constraint.sdc
