@@ -35,7 +35,13 @@ input on its gate (the soft reset), until it runs in weak inversion at a level V
 input. For the next four ticks Min sees its own input, and the charge it still draws from Cs
 lands on Cout. Because one device sees both inputs, its threshold, its mismatch and its flicker
 noise cancel, and supply ripple and clock feedthrough reach both halves alike as common mode.
-The pair inverts, so vout_n - vout_p follows inp - inn with a gain of about 1.33 Cs/Cout. Its
+The pair inverts, so vout_n - vout_p follows inp - inn with a gain of
+2(Cs/Cout)r/(1 + (1 + eta Cs/Cout)r), where Cout is all the capacitance on vout, r the ratio of
+the amplify time to the soft-reset time and eta the drain feedback. r is 2 by the tick counts,
+but the phase edges and the select kicks on Min's gate bring it to about 1.5 as fitted by the
+model bench, and eta is about 0.02. At ss_cold and vcm 0.15 V the fitted values (Cs 305 fF,
+Cout 75 fF, r 1.54, eta 0.021) give the model a gain of 4.54 against 4.44 on the transistors
+(verification records, section "Real-number model against the transistors"). Its
 output common mode stays between 0.23 V and 0.30 V over the corners and the input common-mode
 window. The latch phase then fires the StrongARM latch, and the SR latch holds its decision.
 
