@@ -16,10 +16,23 @@ Run: `signoff sim signoff/rodqcc.toml gain --corner ss_cold --at vcm=0.45`, sche
 
 The divider was changed to the second form for this run, as recorded in the design notes.
 
+## Tolerances of the benches
+
+Every bench integrates with gear, and keeps ngspice's defaults for what this table does not
+name. The two sections after it hold the records behind the first two rows, in the order they
+were made.
+
+| Bench | reltol | chgtol | Step limit | Record |
+|---|---|---|---|---|
+| decide, offset, ripple, and the standby and slow-ramp records | 1e-4 | default | 200 ps | Tolerances of the decision benches |
+| gain, and the model bench's held run | 1e-5 | 1e-16 | 50 ps | Tolerances of the gain bench |
+| delay | 1e-5 | default | 20 ps | none |
+| noise estimate's transient run | 1e-5 | 1e-17 | 20 ps | none |
+| power, vr settling, energy split, power-up | 1e-5 | default | 200 ps | none |
+
 ## Tolerances of the gain bench
 
-The gain bench runs at reltol 1e-5, chgtol 1e-17 and a 50 ps step limit. Up to the lead-in it ran
-at chgtol 1e-18. That version was checked against `make tolerance` (reltol 1e-6, chgtol 1e-19
+The gain bench first ran at reltol 1e-5, chgtol 1e-18 and a 50 ps step limit. That version was checked against `make tolerance` (reltol 1e-6, chgtol 1e-19
 and a 5 ps step limit) with `signoff sim signoff/rodqcc.toml gain --corner tt --at vcm=0.15`,
 on the schematic of the first cut, without a lead-in.
 
