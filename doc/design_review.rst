@@ -58,7 +58,8 @@ last two rows.
      - Half a millivolt is about 0.05 fC on Cs, below ngspice's default charge tolerance of
        10 fC.
      - minor
-     - The gain bench runs with reltol 1e-5, chgtol 1e-18 and a 50 ps step limit.
+     - The gain bench runs with reltol 1e-5, chgtol 1e-16 and a 50 ps step limit, which a
+       chgtol sweep from 1e-18 to 1e-16 shows moves the gain by under 0.05 %.
      - A recorded gain run with the tolerances tightened tenfold (``make tolerance``).
    * - 7
      - The runs started before vr had settled, so the first decisions and the power figure
@@ -78,8 +79,8 @@ last two rows.
      - minor
      - Min no wider than the soft reset needs. The kick is common mode for equal source
        impedances.
-     - Not run yet: the decide bench with unequal source impedances is listed in
-       ``signoff/pending``.
+     - Row ``unequal_sources`` (ff_hot, both window ends, inn at 1 kOhm), ``make
+       unequal-sources``, and the source-impedance sweep of ``make source-impedance``.
    * - 10
      - A 5 us decide run held at most 99 valid decisions.
      - minor
@@ -190,3 +191,165 @@ These rows follow the same form.
        fell from 3.67 mV to 0.11 mV at ff_hot.
      - Row ``unequal_sources`` (ff_hot, both window ends, inn at 1 kOhm) and the unequal-source
        records in the verification records.
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The landed design was built from a clean clone and its CI run passed. It was then read as a
+layout engineer, a circuit designer and a user placing the IP in a column array would read it,
+with single ngspice decks run in a copy. Every case below was run unless it says read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - qcc_pair's routing is not mirror-symmetric. transfer_d couples 0.179 fF to vout_n and
+       0.108 fF to vout_p, and the lower Min parts have their gate contacts on opposite sides.
+       The nominal offset of +0.18 mV at tt and 0.15 V is two unequal couplings cancelling.
+     - serious
+     - Per-half tracks mirrored about the axis with crossovers on it, Min's contacts on the
+       same side, every coupling from a switching line to a signal net reported per half.
+     - Not built yet: comes with qcc_pair redrawn for the column (``signoff/pending``, row
+       ``column_cell``).
+   * - 22
+     - Nothing checks the common centroid. The array row p n p n p n written n p n p p n keeps
+       four units a half, passes DRC and LVS, and moves the Cs centroids by 1.8 um.
+     - serious
+     - The centroid of each half's Cs, Cout and Min parts measured on the GDS as an own row,
+       and the swap planted as the layout fault.
+     - Not built yet: comes with qcc_pair redrawn for the column.
+   * - 23
+     - met3 covers 61.2 % of qcc_pair against the kit's 60 %, and no configuration runs the
+       density rules.
+     - serious
+     - density on every finished tile, met3 planes cut back to the units, fill kept off the
+       matched devices.
+     - Not built yet: comes with the blocks drawn for the column and the column cell.
+   * - 24
+     - The drawn core cannot be placed in a column array: no pitch, no pin on the boundary, no
+       LEF, and refgen is not drawn.
+     - serious
+     - The whole comparator drawn as one column cell at most 20 um wide, with lines edge to
+       edge, pins, boundary and LEF.
+     - Not built yet: ``signoff/pending`` rows ``sr_latch``, ``phase_drivers``, ``refgen`` and
+       ``column_cell``.
+   * - 25
+     - The release switch moves the input kick rather than removing it. At ff_hot and 0.15 V
+       inp jumps +25 mV at the soft-reset start and is still -1.1 mV off at its end, and the
+       trip shift reaches -1.27 mV with 100 kOhm against 1 kOhm. The README said the inputs
+       carry no kick.
+     - serious
+     - The trip shift against R and C on each input at every corner, and the kick on each
+       input, recorded. The limits go in the datasheet, and the README is corrected.
+     - ``make source-impedance`` and ``make input-kick``, the datasheet's section "Driving the
+       comparator".
+   * - 26
+     - A large input step spoils the next decision. Steps of 100 and 300 mV through 10 kOhm and
+       0.5 pF alternating with -1 mV decisions gave 10 or 11 of 20 at ss_cold and ff_hot.
+     - serious
+     - The sampling windows, the settling that an input needs and the decisions to discard
+       after a step are stated.
+     - ``make input-steps``, the datasheet's section "Driving the comparator".
+   * - 27
+     - Read: the first decision after reset or standby can be wrong while valid is high, and in
+       standby Min's gate floats on junction leakage. Standby had never run on transistors.
+     - serious
+     - valid held low for the first six decisions after reset and after standby, and own_input
+       held high in standby so that Min's gate sits on its own input.
+     - Row ``sequencer_bench``, whose testbench checks the discarded decisions and the standby
+       phases. ``make standby`` through 20 us of standby at every corner and both window ends.
+   * - 28
+     - Read: the model takes r from a held-vout run of the whole comparator with the gain
+       bench's inputs, so only the drain feedback is predicted.
+     - serious
+     - r from the decay of Cs in a block run of one half, the select-edge kick from a run
+       without signal.
+     - Not built yet: comes with the column cell, where the model's runs are rebuilt on the
+       flat extraction. Row ``model_gain`` holds the present fit.
+   * - 29
+     - The internal nets of phase_drivers carry no wire load, and rodqcc.spice still adds
+       schematic-era loads on nets that the extraction now holds.
+     - minor
+     - Every internal net of a schematic block loaded, and only the runs between blocks
+       estimated in rodqcc.spice.
+     - Rows ``power`` and ``energy_stretch``.
+   * - 30
+     - Read: a test asserted that the sequencer bench prints no failures and applied the planted
+       fault, which the sign-off rows and faults check already judge.
+     - minor
+     - Those assertions removed, the tests of missing and garbled inputs kept.
+     - tests/test_sequencer_run.py.
+   * - 31
+     - Read: the review table said the unequal-source run was not run, three documents gave
+       three values of chgtol, and 1.33 Cs/Cout with the datasheet's values gave 5.7 against
+       4.36 measured.
+     - minor
+     - One current statement each, the gain given with the fitted r and the drain feedback.
+     - The verification records' table of bench tolerances, the README and the datasheet.
+   * - 32
+     - The energy stretch goal is missed with no attempt recorded: 2.00 pJ at tt and 0.15 V,
+       where the drivers switch about 178 fF a decision against about 55 fF needed, and the
+       divider takes 0.38 pJ.
+     - serious
+     - Slimmer drivers with a skewed break-before-make, the divider tap at 79/80 of vdd at half
+       the current, up to three recorded attempts.
+     - Row ``energy_stretch`` and the energy attempts in the verification records.
+
+Review of the plan for the pins, the energy and the column cell
+---------------------------------------------------------------
+
+The plan for the next pieces of work was read against the landed files and the kit's decks,
+and these cases were worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The kit's density deck fails a cell with met3 or met4 above 60 %, and refgen's 6.4 pF is
+       about 95 % of its area in plate.
+     - serious
+     - Density judged on the finished cell and its array only, with about 6000 um2 planned
+       for the cell.
+     - Not built yet: comes with the column cell.
+   * - 34
+     - The whole cell extracts flat, so the noise estimate and the model fit, which look for a
+       qcc_pair subcircuit, cannot find Min.
+     - serious
+     - Min found by its connections in the flat cell through one shared netlist helper, and
+       the probed nets labelled in the top cell.
+     - Not built yet: comes with the column cell.
+   * - 35
+     - A select gap made by the sequencer needs a sixth phase line, and a gap of a whole tick
+       where out_reset falls takes the gain at ss_cold and 0.45 V from 3.97 to 3.5 or 3.0.
+     - serious
+     - Five phase pins kept. The break-before-make stays in phase_drivers, short and at the
+       edges of the amplify window, and each energy attempt records where its gap sits.
+     - Row ``gain`` in each recorded energy attempt.
+   * - 36
+     - The first rows chosen for the blocks still to be drawn could not fail on their own
+       errors and added CI time.
+     - serious
+     - Locks set to refgen gain, phase_drivers gain, sr_latch delay and the whole cell's delay,
+       each at ss_cold.
+     - The four locked configurations, listed as open until their blocks are drawn.
+   * - 37
+     - In a SAR mode with Min's gate held on its own input, the gain peaks near 1.8 only while
+       vr - vcm - abs(Vt) sits within about 40 mV of its best value, and a 100 mV threshold
+       shift over temperature cuts it about five times.
+     - serious
+     - A transistor study of the gain against vr - vcm and the soft-reset length at every
+       corner and both temperature ends before the mode is designed.
+     - ``make sar-study``, the SAR-mode study in the verification records and the design
+       notes.
