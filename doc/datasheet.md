@@ -95,14 +95,24 @@ valid, you must discard those six yourself.
 ## Standby
 
 While enable is low at the end of the reset tick, the sequencer holds tick 0: Cs stays at vr,
-Cout at ground, transfer, own_input and latch stay low, and out keeps its last decision. No
-phase switches, so apart from leakage only the refgen divider should draw current (3.5 to
-5.2 uA over the corners in the energy split below). enable is sampled at no
-other edge, so a decision in progress always completes with its strobe. After the edge that
-samples enable high, the first latch rises 6 ticks (37.5 ns) later and the first strobe follows
-one tick after that. vr rises to its unloaded level in standby, so you should discard the first
-six decisions after standby as after reset. Standby has been simulated on the real-number
-model only (`make sequencer-bench`), not on transistors.
+Cout at ground, transfer and latch stay low, and own_input rises from the second held tick on,
+so that Min's gate sits on its own input instead of floating. out keeps its last decision. No
+phase switches, so apart from leakage only the refgen divider draws current. enable is sampled
+at no other edge, so a decision in progress always completes with its strobe. After the edge
+that samples enable high, the first latch rises 6 ticks (37.5 ns) later. vr rises to its
+unloaded level in standby, and the sequencer holds valid low for the first six decisions after
+standby, as after reset.
+
+`make standby` runs the comparator with inp at 10 kOhm and inn at 1 kOhm (0.5 pF each) and
+alternating +1 mV and -1 mV inputs through twelve decisions after reset, 20 us of standby and
+twelve decisions after it, on the extracted core at every corner and both window ends
+(STANDBY_RUN).
+
+STANDBY_TABLE
+
+The first decision after reset or standby can be wrong, and every later one was right. vr is
+within 1 mV of its loaded level by the seventh decision, the first that valid marks. If you
+count decisions by latch rather than by valid, you must discard the first six yourself.
 
 ## Input common-mode window
 
