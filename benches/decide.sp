@@ -5,6 +5,7 @@
 .param vdd=1.8 vcm=0.3
 .param vstep=2m release=50n lead=6 tick=6.25n
 .param rsource_p=10k rsource_n=10k
+.param cline_p=0.5p cline_n=0.5p
 .param first_latch={release + 3.125n + 7*tick + lead*50n}
 .csparam lead={lead}
 
@@ -25,8 +26,8 @@ vsource_p source_p 0 pulse({vcm+vstep/2} {vcm-vstep/2} {first_latch+1n} 0.5n 0.5
 vsource_n source_n 0 pulse({vcm-vstep/2} {vcm+vstep/2} {first_latch+1n} 0.5n 0.5n {50n-0.5n} 100n)
 rsource_p source_p inp {rsource_p}
 rsource_n source_n inn {rsource_n}
-cline_p inp 0 0.5p
-cline_n inn 0 0.5p
+cline_p inp 0 {cline_p}
+cline_n inn 0 {cline_n}
 
 * comparator
 xdut vdd 0 inp inn cs_reset out_reset transfer own_input latch out out_b rodqcc

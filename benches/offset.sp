@@ -7,6 +7,7 @@
 .param release=50n lead=6 tick=6.25n
 .param searches=10 dithers=4
 .param rsource_p=10k rsource_n=10k
+.param cline_p=0.5p cline_n=0.5p
 .param first_tick={release + 3.125n + lead*50n}
 .csparam lead={lead}
 .csparam decisions={searches + dithers + 1}
@@ -31,8 +32,8 @@ bsource_p source_p 0 v = {vcm} + 0.5*v(diff)
 bsource_n source_n 0 v = {vcm} - 0.5*v(diff)
 rsource_p source_p inp {rsource_p}
 rsource_n source_n inn {rsource_n}
-cline_p inp 0 0.5p
-cline_n inn 0 0.5p
+cline_p inp 0 {cline_p}
+cline_n inn 0 {cline_n}
 
 * comparator
 xdut vdd 0 inp inn cs_reset out_reset transfer own_input latch out out_b rodqcc
