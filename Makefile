@@ -219,3 +219,19 @@ $(CONVERSION)/fit/spec/model/tt_vcm_0.15/model_params.txt: | build layout
 
 clean:
 	rm -rf build
+
+# the comparator at its pins, outside CI
+# Each target reruns its whole record in one command, so that the records follow
+# the phase drivers and refgen when they change.
+.PHONY: pins-records source-impedance input-kick input-steps ramp-reset phase-pins
+
+pins-records: source-impedance input-kick input-steps ramp-reset phase-pins
+
+# trip shift against the source on each input, the other at 1 kOhm and 0.5 pF
+source-impedance: build layout
+	signoff sim signoff/rodqcc.toml offset --corner tt,ss_cold,ff_hot --at vcm=0.15 --samples 0 \
+	  --at rsource_p=1k,3k,10k,30k,100k --at cline_p=0.1p,0.5p,2p --at rsource_n=1k \
+	  -j $(RECORD_CORES) --out $(RECORDS)/source_impedance/inp
+	signoff sim signoff/rodqcc.toml offset --corner tt,ss_cold,ff_hot --at vcm=0.15 --samples 0 \
+	  --at rsource_n=1k,3k,10k,30k,100k --at cline_n=0.1p,0.5p,2p --at rsource_p=1k \
+	  -j $(RECORD_CORES) --out $(RECORDS)/source_impedance/inn
