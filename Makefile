@@ -156,7 +156,7 @@ offset-spread: offset-spread-0.15 offset-spread-0.45 offset-nominal
 
 # offset without mismatch at both window ends
 offset-nominal: build layout
-	signoff sim signoff/rodqcc.toml offset --corner tt --at vcm=0.15,0.45 --samples 0 \
+	signoff sim signoff/rodqcc.toml offset --corner tt --at vcm=0.15,0.45 --samples 0 --at searches=13 \
 	  -j $(RECORD_CORES) --out $(RECORDS)/offset_nominal
 
 offset-spread-%: build layout
@@ -228,10 +228,14 @@ clean:
 pins-records: source-impedance input-kick input-steps ramp-reset phase-pins
 
 # trip shift against the source on each input, the other at 1 kOhm and 0.5 pF
+# The search runs three steps more than the offset row's, so that its last step
+# is 0.035 mV against the 0.5 mV that the record is read against.
+SOURCE_SEARCH := --corner tt,ss_cold,ff_hot --at vcm=0.15 --samples 0 --at searches=13
+
 source-impedance: build layout
-	signoff sim signoff/rodqcc.toml offset --corner tt,ss_cold,ff_hot --at vcm=0.15 --samples 0 \
-	  --at rsource_p=1k,3k,10k,30k,100k --at cline_p=0.1p,0.5p,2p --at rsource_n=1k \
+	signoff sim signoff/rodqcc.toml offset $(SOURCE_SEARCH) --at rsource_n=1k \
+	  --at rsource_p=1k,3k,10k,30k,100k --at cline_p=0.1p,0.5p,2p \
 	  -j $(RECORD_CORES) --out $(RECORDS)/source_impedance/inp
-	signoff sim signoff/rodqcc.toml offset --corner tt,ss_cold,ff_hot --at vcm=0.15 --samples 0 \
-	  --at rsource_n=1k,3k,10k,30k,100k --at cline_n=0.1p,0.5p,2p --at rsource_p=1k \
+	signoff sim signoff/rodqcc.toml offset $(SOURCE_SEARCH) --at rsource_p=1k \
+	  --at rsource_n=1k,3k,10k,30k,100k --at cline_n=0.1p,0.5p,2p \
 	  -j $(RECORD_CORES) --out $(RECORDS)/source_impedance/inn
