@@ -223,9 +223,13 @@ clean:
 # the comparator at its pins, outside CI
 # Each target reruns its whole record in one command, so that the records follow
 # the phase drivers and refgen when they change.
-.PHONY: pins-records source-impedance input-kick input-steps ramp-reset phase-pins
+.PHONY: pins-records source-impedance input-kick input-steps ramp-reset phase-pins phase-edges
 
-pins-records: source-impedance input-kick input-steps ramp-reset phase-pins
+pins-records: source-impedance input-kick input-steps ramp-reset phase-pins phase-edges
+
+$(RECORDS)/pins.toml: signoff/rodqcc.toml records/pins.toml
+	mkdir -p $(RECORDS)
+	cat $^ > $@
 
 # trip shift against the source on each input, the other at 1 kOhm and 0.5 pF
 # The search runs three steps more than the offset row's, so that its last step
@@ -239,3 +243,58 @@ source-impedance: build layout
 	signoff sim signoff/rodqcc.toml offset $(SOURCE_SEARCH) --at rsource_p=1k \
 	  --at rsource_n=1k,3k,10k,30k,100k --at cline_n=0.1p,0.5p,2p \
 	  -j $(RECORD_CORES) --out $(RECORDS)/source_impedance/inn
+	$(PYTHON) scripts/trip_shift.py --records $(RECORDS)/source_impedance
+
+# kick on each input into 10 kOhm and into 1 kOhm, and on inn against the pixel level
+input-kick: build layout $(RECORDS)/pins.toml
+	signoff sim $(RECORDS)/pins.toml input_kick --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  -j $(RECORD_CORES) --out $(RECORDS)/input_kick/source_10k
+	signoff sim $(RECORDS)/pins.toml input_kick --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  --at rsource_p=1k --at rsource_n=1k -j $(RECORD_CORES) --out $(RECORDS)/input_kick/source_1k
+	signoff sim $(RECORDS)/pins.toml input_kick --corner tt,ss_cold,ff_hot --at vcm=0.3 \
+	  --at pixel=-150m,-75m,0,75m,150m --at rsource_n=1k -j $(RECORD_CORES) --out $(RECORDS)/input_kick/pixel
+
+# large steps on each input, alternating with small decisions of the other sign
+input-steps: build layout $(RECORDS)/pins.toml
+	signoff sim $(RECORDS)/pins.toml input_steps --corner tt,ss_cold,ff_hot --at vcm=0.15 \
+	  --at vstep=30m,100m,300m --at side=1,-1 -j $(RECORD_CORES) --out $(RECORDS)/input_steps
+
+# inn back from the top of the ramp to its start, then held 1 mV under inp
+ramp-reset: build layout $(RECORDS)/pins.toml
+	signoff sim $(RECORDS)/pins.toml input_steps --corner tt,ss_cold,ff_hot --at vcm=0.15 \
+	  --at vstep=300m --at side=-1 --at low=20 --at rsource_n=10k,1k -j $(RECORD_CORES) \
+	  --out $(RECORDS)/ramp_reset
+
+# capacitance and edge of each phase pin on the buffer of the benches
+phase-pins: build layout $(RECORDS)/pins.toml
+	signoff sim $(RECORDS)/pins.toml phase_pins --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  -j $(RECORD_CORES) --out $(RECORDS)/phase_pins
+
+# gain and delay at ss_cold with every phase edge slowed by a line resistance
+# The gain and delay decks are copied with the phase lines put between the
+# sequencer's buffers and the pins. A slow edge can miss the delay row, so
+# signoff's exit code is not taken, and every figure is read from the runs.
+PHASE_EDGES := $(RECORDS)/phase_edges
+EDGE_RESISTANCES ?= 1,2k,5k,10k,20k
+
+$(PHASE_EDGES)/gain.sp $(PHASE_EDGES)/delay.sp: $(PHASE_EDGES)/%.sp: benches/%.sp records/phase_lines.inc
+	mkdir -p $(PHASE_EDGES)
+	sed -e 's/^xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch /xsequencer vdd_dig 0 cs_reset_buffer out_reset_buffer transfer_buffer own_input_buffer latch_buffer /' \
+	    -e '/^xsequencer /a .include $(CURDIR)/records/phase_lines.inc' \
+	    -e 's/^\.param vdd=1.8 vcm=0.3$$/&\n.param redge=1 cphase=0/' \
+	    -e 's#\.\./circuits/#$(CURDIR)/circuits/#' -e 's#^\.include \([a-z_]*\.inc\)#.include $(CURDIR)/benches/\1#' \
+	    $< > $@
+	grep -q '^xsequencer vdd_dig 0 cs_reset_buffer' $@ && grep -q '^\.param redge=1 cphase=0' $@
+
+$(PHASE_EDGES)/edges.toml: signoff/rodqcc.toml records/pins.toml
+	mkdir -p $(PHASE_EDGES)
+	sed -e 's#deck = "benches/\(gain\|delay\)\.sp"#deck = "$(PHASE_EDGES)/\1.sp"#' signoff/rodqcc.toml > $@
+	cat records/pins.toml >> $@
+
+phase-edges: build layout $(PHASE_EDGES)/gain.sp $(PHASE_EDGES)/delay.sp $(PHASE_EDGES)/edges.toml
+	signoff sim $(PHASE_EDGES)/edges.toml phase_pins --corner ss_cold --at vcm=0.45 --at cphase=100f \
+	  --at redge=$(EDGE_RESISTANCES) -j $(RECORD_CORES) --out $(PHASE_EDGES)/edges
+	-signoff sim $(PHASE_EDGES)/edges.toml delay --corner ss_cold --at vcm=0.15,0.45 --at cphase=100f \
+	  --at redge=$(EDGE_RESISTANCES) -j $(RECORD_CORES) --out $(PHASE_EDGES)/delay
+	-signoff sim $(PHASE_EDGES)/edges.toml gain --corner ss_cold --at vcm=0.45 --at cphase=100f \
+	  --at redge=$(EDGE_RESISTANCES) -j $(RECORD_CORES) --out $(PHASE_EDGES)/gain

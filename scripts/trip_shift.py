@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# trip shift against the source impedance
+
+import argparse
+import os
+import re
+import sys
+
+from datasheet_plots import CORNERS, RecordError, printed_value, si_value
+
+REFERENCE = (1e3, 0.5e-12)
+FOLDER = re.compile(r"(?P<corner>tt|ss_cold|ff_hot)_(?P<parameters>.+)")
+PARAMETER = re.compile(r"(cline_[pn]|rsource_[pn]|searches|vcm)_([^_]+)")
+
+
+# read the runs
+
+def parse_run(name):
+    """Corner and parameters of a run folder such as tt_cline_p_2p_rsource_p_1k_vcm_0.15."""
+    match = FOLDER.fullmatch(name)
+    if not match:
+        raise RecordError(f"{name}: not a run folder name")
+    pieces = PARAMETER.findall(match.group("parameters"))
+    if "_".join(f"{key}_{value}" for key, value in pieces) != match.group("parameters"):
+        raise RecordError(f"{name}: unknown parameters")
+    return match.group("corner"), dict(pieces)
+
+
+def read_sweep(folder, side):
+    """Trip point in mV for each corner and (R, C) on input side p or n."""
+    if not os.path.isdir(folder):
+        raise RecordError(f"{folder}: record not found")
+    sweep = {}
+    for name in sorted(os.listdir(folder)):
+        corner, parameters = parse_run(name)
+        try:
+            source = (si_value(parameters[f"rsource_{side}"]), si_value(parameters[f"cline_{side}"]))
+        except KeyError:
+            raise RecordError(f"{name}: rsource_{side} or cline_{side} not swept")
+        # A search that missed prints no offset, so the run counts as void.
+        sweep.setdefault(corner, {})[source] = printed_value(os.path.join(folder, name, "run.log"), "offset")
+    if not sweep:
+        raise RecordError(f"{folder}: no runs")
+    return sweep
+
+
+# shift against the reference source
+
+def shifts(sweep):
+    """{(R, C): {corner: shift in mV}} against the run at REFERENCE of the same corner."""
+    table = {}
+    for corner, points in sweep.items():
+        if REFERENCE not in points:
+            raise RecordError(f"{corner}: no run at 1 kOhm and 0.5 pF")
+        for source, trip in points.items():
+            table.setdefault(source, {})[corner] = trip - points[REFERENCE]
+    return table
+
+
+def worst(by_corner):
+    """(corner, shift) of the largest shift in size."""
+    corner = max(by_corner, key=lambda name: abs(by_corner[name]))
+    return corner, by_corner[corner]
+
+
+def largest_resistance(table, capacitance, limit):
+    """Largest R at this C below which every swept R keeps the shift under limit at every corner."""
+    allowed = None
+    for resistance in sorted(r for r, c in table if c == capacitance):
+        if abs(worst(table[(resistance, capacitance)])[1]) >= limit:
+            break
+        allowed = resistance
+    return allowed
+
+
+# report
+
+def format_table(table, corners):
+    lines = ["| R | C | " + " | ".join(corners) + " | Worst |",
+             "|---" * (len(corners) + 3) + "|"]
+    for resistance, capacitance in sorted(table, key=lambda source: (source[1], source[0])):
+        by_corner = table[(resistance, capacitance)]
+        missing = [corner for corner in corners if corner not in by_corner]
+        if missing:
+            raise RecordError(f"{resistance:g} Ohm, {capacitance:g} F: no run at {', '.join(missing)}")
+        cells = [f"{by_corner[corner]:+.2f}" for corner in corners]
+        corner, shift = worst(by_corner)
+        lines.append(f"| {resistance/1e3:g} kOhm | {capacitance*1e12:g} pF | " + " | ".join(cells)
+                     + f" | {shift:+.2f} ({corner}) |")
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--records", default="build/records/source_impedance")
+    parser.add_argument("--limit", type=float, default=0.5, help="mV")
+    options = parser.parse_args(arguments)
+
+    try:
+        for side, name in (("p", "inp"), ("n", "inn")):
+            print(f"== source on {name}, trip shift in mV")
+            table = shifts(read_sweep(os.path.join(options.records, name, "spec", "offset"), side))
+            corners = [corner for corner in CORNERS if any(corner in row for row in table.values())]
+            print(format_table(table, corners))
+            for capacitance in sorted({c for r, c in table}):
+                allowed = largest_resistance(table, capacitance, options.limit)
+                reach = "none" if allowed is None else f"up to {allowed/1e3:g} kOhm"
+                print(f"{name} at {capacitance*1e12:g} pF, shift under {options.limit:g} mV: {reach}")
+    except RecordError as error:
+        print(f"FAILED: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
