@@ -9,6 +9,7 @@ import sys
 from datasheet_plots import CORNERS, RecordError, printed_value, si_value
 
 REFERENCE = (1e3, 0.5e-12)
+MISSED = "search did not converge"
 FOLDER = re.compile(r"(?P<corner>tt|ss_cold|ff_hot)_(?P<parameters>.+)")
 PARAMETER = re.compile(r"(cline_[pn]|rsource_[pn]|searches|vcm)_([^_]+)")
 
@@ -26,6 +27,17 @@ def parse_run(name):
     return match.group("corner"), dict(pieces)
 
 
+def trip_point(log_path):
+    """The offset that a run printed, or None where its search missed the trip point."""
+    try:
+        return printed_value(log_path, "offset")
+    except RecordError:
+        with open(log_path) as log:
+            if MISSED in log.read():
+                return None
+        raise
+
+
 def read_sweep(folder, side):
     """Trip point in mV for each corner and (R, C) on input side p or n."""
     if not os.path.isdir(folder):
@@ -37,8 +49,7 @@ def read_sweep(folder, side):
             source = (si_value(parameters[f"rsource_{side}"]), si_value(parameters[f"cline_{side}"]))
         except KeyError:
             raise RecordError(f"{name}: rsource_{side} or cline_{side} not swept")
-        # A search that missed prints no offset, so the run counts as void.
-        sweep.setdefault(corner, {})[source] = printed_value(os.path.join(folder, name, "run.log"), "offset")
+        sweep.setdefault(corner, {})[source] = trip_point(os.path.join(folder, name, "run.log"))
     if not sweep:
         raise RecordError(f"{folder}: no runs")
     return sweep
@@ -47,18 +58,21 @@ def read_sweep(folder, side):
 # shift against the reference source
 
 def shifts(sweep):
-    """{(R, C): {corner: shift in mV}} against the run at REFERENCE of the same corner."""
+    """{(R, C): {corner: shift in mV}} against the run at REFERENCE of the same corner, None where missed."""
     table = {}
     for corner, points in sweep.items():
-        if REFERENCE not in points:
-            raise RecordError(f"{corner}: no run at 1 kOhm and 0.5 pF")
+        if points.get(REFERENCE) is None:
+            raise RecordError(f"{corner}: no trip point at 1 kOhm and 0.5 pF")
         for source, trip in points.items():
-            table.setdefault(source, {})[corner] = trip - points[REFERENCE]
+            table.setdefault(source, {})[corner] = None if trip is None else trip - points[REFERENCE]
     return table
 
 
 def worst(by_corner):
-    """(corner, shift) of the largest shift in size."""
+    """(corner, shift) of the largest shift in size, or of the first missed search."""
+    missed = [name for name in by_corner if by_corner[name] is None]
+    if missed:
+        return missed[0], None
     corner = max(by_corner, key=lambda name: abs(by_corner[name]))
     return corner, by_corner[corner]
 
@@ -67,13 +81,18 @@ def largest_resistance(table, capacitance, limit):
     """Largest R at this C below which every swept R keeps the shift under limit at every corner."""
     allowed = None
     for resistance in sorted(r for r, c in table if c == capacitance):
-        if abs(worst(table[(resistance, capacitance)])[1]) >= limit:
+        shift = worst(table[(resistance, capacitance)])[1]
+        if shift is None or abs(shift) >= limit:
             break
         allowed = resistance
     return allowed
 
 
 # report
+
+def shift_text(shift):
+    return "missed" if shift is None else f"{shift:+.2f}"
+
 
 def format_table(table, corners):
     lines = ["| R | C | " + " | ".join(corners) + " | Worst |",
@@ -83,10 +102,10 @@ def format_table(table, corners):
         missing = [corner for corner in corners if corner not in by_corner]
         if missing:
             raise RecordError(f"{resistance:g} Ohm, {capacitance:g} F: no run at {', '.join(missing)}")
-        cells = [f"{by_corner[corner]:+.2f}" for corner in corners]
+        cells = [shift_text(by_corner[corner]) for corner in corners]
         corner, shift = worst(by_corner)
         lines.append(f"| {resistance/1e3:g} kOhm | {capacitance*1e12:g} pF | " + " | ".join(cells)
-                     + f" | {shift:+.2f} ({corner}) |")
+                     + f" | {shift_text(shift)} ({corner}) |")
     return "\n".join(lines)
 
 

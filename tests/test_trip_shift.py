@@ -14,6 +14,7 @@ from datasheet_plots import RecordError  # noqa: E402
 
 SWEEP = os.path.join(CASES, "trip_shift", "inp", "spec", "offset")
 MISSED = os.path.join(CASES, "trip_shift_missed", "inp", "spec", "offset")
+GARBLED = os.path.join(CASES, "trip_shift_garbled", "inp", "spec", "offset")
 
 
 # run folders
@@ -55,9 +56,22 @@ def test_largest_resistance_under_the_limit():
 
 # missing or wrong inputs
 
-def test_missed_search_fails():
+def test_missed_search_reads_as_missed_and_over_any_limit():
+    table = trip_shift.shifts(trip_shift.read_sweep(MISSED, "p"))
+    assert table[(10e3, 0.5e-12)]["tt"] is None
+    assert trip_shift.worst(table[(10e3, 0.5e-12)]) == ("tt", None)
+    assert trip_shift.largest_resistance(table, 0.5e-12, 100.0) == 1e3
+    assert "| 10 kOhm | 0.5 pF | missed | missed (tt) |" in trip_shift.format_table(table, ["tt"])
+
+
+def test_log_without_offset_or_miss_fails():
     with pytest.raises(RecordError):
-        trip_shift.read_sweep(MISSED, "p")
+        trip_shift.read_sweep(GARBLED, "p")
+
+
+def test_missed_reference_fails():
+    with pytest.raises(RecordError):
+        trip_shift.shifts({"tt": {(1e3, 0.5e-12): None, (10e3, 0.5e-12): 0.3}})
 
 
 def test_other_side_not_swept_fails():
