@@ -258,6 +258,9 @@ input-kick: build layout $(RECORDS)/pins.toml
 input-steps: build layout $(RECORDS)/pins.toml
 	signoff sim $(RECORDS)/pins.toml input_steps --corner tt,ss_cold,ff_hot --at vcm=0.15 \
 	  --at vstep=30m,100m,300m --at side=1,-1 -j $(RECORD_CORES) --out $(RECORDS)/input_steps
+	signoff sim $(RECORDS)/pins.toml input_steps --corner tt,ss_cold,ff_hot --at vcm=0.15 \
+	  --at vstep=300m --at rsource_p=1k,3k --at rsource_n=1k,3k -j $(RECORD_CORES) \
+	  --out $(RECORDS)/input_steps_fast_sources
 
 # inn back from the top of the ramp to its start, then held 1 mV under inp
 ramp-reset: build layout $(RECORDS)/pins.toml
