@@ -562,3 +562,237 @@ plus 0.15 to 0.59 codes, near the half code that taking the first step above the
 residual, the error less the seed's mean, has an rms of 0.72 codes over all conversions, close
 to the noise (0.79 codes) and the quantization (0.29 codes) together. The spread of a pixel
 level over the seeds, 23 to 27 codes, is set by the offsets.
+
+## Driving the inputs
+
+These records show what the comparator asks of the sources on its inputs and of the lines that
+drive its phase pins. They run outside CI through the Makefile's pin targets (`make
+pins-records` runs them all), on the extracted core (qcc_pair and sa_latch from their layouts,
+sr_latch, phase_drivers and refgen from their schematics), without mismatch. The kick and the
+phase-pin figures depend on phase_drivers and refgen, so they must be rerun with the same
+targets whenever those blocks change. The figures are read from the lines that `signoff sim`
+prints for each run, and from build/records/source_impedance.md for the trip shifts.
+
+### Trip shift against the source impedance
+
+Run: `make source-impedance` at revision 29c07bd, which runs the offset bench at every corner
+and vcm 0.15 V with the source on one input swept over R and C and the other input at 1 kOhm and
+0.5 pF. The search runs 13 steps, to a last step of 0.035 mV, in place of the offset row's 10.
+The shift is the trip point less the trip point with both inputs at 1 kOhm and 0.5 pF at the
+same corner, and `python3 scripts/trip_shift.py` writes the tables (shifts in mV of inp - inn).
+
+A search that does not reach the trip point prints no offset, so a run with a missed search
+has no figure and shows as "missed". The offset bench was checked for this at vcm 1.7 V, where
+Min never conducts. It printed "search did not converge" and no offset.
+
+Source on inp:
+
+| R | C | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|
+| 1 kOhm | 0.1 pF | +0.06 | +0.01 | +0.08 | +0.08 (ff_hot) |
+| 3 kOhm | 0.1 pF | +0.41 | +0.07 | +0.73 | +0.73 (ff_hot) |
+| 10 kOhm | 0.1 pF | +0.80 | +0.04 | +1.56 | +1.56 (ff_hot) |
+| 30 kOhm | 0.1 pF | +0.06 | -0.99 | +1.20 | +1.20 (ff_hot) |
+| 100 kOhm | 0.1 pF | -3.00 | -3.68 | -2.18 | -3.68 (ss_cold) |
+| 1 kOhm | 0.5 pF | +0.00 | +0.00 | +0.00 | +0.00 (ff_hot) |
+| 3 kOhm | 0.5 pF | +0.06 | -0.04 | +0.19 | +0.19 (ff_hot) |
+| 10 kOhm | 0.5 pF | -0.24 | -0.41 | -0.05 | -0.41 (ss_cold) |
+| 30 kOhm | 0.5 pF | -0.88 | -0.93 | -0.80 | -0.93 (ss_cold) |
+| 100 kOhm | 0.5 pF | -1.56 | -1.46 | -1.58 | -1.58 (ff_hot) |
+| 1 kOhm | 2 pF | -0.12 | -0.04 | -0.18 | -0.18 (ff_hot) |
+| 3 kOhm | 2 pF | -0.20 | -0.13 | -0.25 | -0.25 (ff_hot) |
+| 10 kOhm | 2 pF | -0.39 | -0.28 | -0.43 | -0.43 (ff_hot) |
+| 30 kOhm | 2 pF | -0.52 | -0.37 | -0.60 | -0.60 (ff_hot) |
+| 100 kOhm | 2 pF | missed | -0.61 | -0.91 | missed (tt) |
+
+Source on inn:
+
+| R | C | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|
+| 1 kOhm | 0.1 pF | -0.05 | +0.00 | +0.00 | -0.05 (tt) |
+| 3 kOhm | 0.1 pF | -0.42 | -0.08 | -0.70 | -0.70 (ff_hot) |
+| 10 kOhm | 0.1 pF | -0.84 | -0.08 | -1.58 | -1.58 (ff_hot) |
+| 30 kOhm | 0.1 pF | -0.27 | +0.73 | -1.35 | -1.35 (ff_hot) |
+| 100 kOhm | 0.1 pF | +2.01 | +2.76 | +1.16 | +2.76 (ss_cold) |
+| 1 kOhm | 0.5 pF | +0.00 | +0.00 | +0.00 | +0.00 (ff_hot) |
+| 3 kOhm | 0.5 pF | -0.08 | +0.04 | -0.18 | -0.18 (ff_hot) |
+| 10 kOhm | 0.5 pF | +0.17 | +0.32 | -0.00 | +0.32 (ss_cold) |
+| 30 kOhm | 0.5 pF | +0.60 | +0.68 | +0.53 | +0.68 (ss_cold) |
+| 100 kOhm | 0.5 pF | missed | +0.71 | missed | missed (ff_hot) |
+| 1 kOhm | 2 pF | +0.13 | +0.04 | +0.19 | +0.19 (ff_hot) |
+| 3 kOhm | 2 pF | +0.20 | +0.14 | +0.25 | +0.25 (ff_hot) |
+| 10 kOhm | 2 pF | +0.31 | +0.22 | +0.42 | +0.42 (ff_hot) |
+| 30 kOhm | 2 pF | +0.28 | +0.17 | +0.38 | +0.38 (ff_hot) |
+| 100 kOhm | 2 pF | -0.02 | missed | +0.07 | missed (ss_cold) |
+
+The reference trip points, with both inputs at 1 kOhm and 0.5 pF, are +0.198 mV at tt,
++0.153 mV at ss_cold and +0.254 mV at ff_hot, the same in both sweeps. The shift stays under
+0.5 mV at every corner on either input with up to 1 kOhm at 0.1 pF and up to 10 kOhm at 0.5 pF
+and at 2 pF (30 kOhm at 2 pF on inn alone). The shift is not monotonic in R at 0.1 pF, because
+the kick there is large and the time constant (0.3 to 10 ns) falls inside the soft reset, so
+the error left at its end changes sign with the corner's edge timing. At 100 kOhm the time
+constant reaches 50 ns with 0.5 pF and 200 ns with 2 pF, one to four decision periods, so the
+line lags the search. Five of those runs missed the trip point, and the figures of the others
+at 100 kOhm include that lag.
+
+### Kick on the inputs
+
+Run: `make input-kick` at revision 4b34492, records/input_kick.sp, every corner and both window
+ends, with inp 2 mV above inn and both inputs through 10 kOhm, then through 1 kOhm, each with
+0.5 pF. Meters at the pins take the current that the comparator draws. The figures are taken
+over one decision after the lead-in, from the start of one soft reset to the start of the next.
+Each cell gives inp, then inn. The error is the pin less its source, in mV. The pushed charge
+is all the charge that leaves the pin in the decision, in fC, and it flows back within the same
+decision.
+
+| Corner | vcm | Source | Highest error | Lowest error | Error at the end of the soft reset | Error at the latch | Pushed charge |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 10 kOhm | +17.7, +17.8 | -4.7, -4.8 | -0.85, -0.87 | -0.050, -0.105 | 13.3, 13.7 |
+| tt | 0.45 V | 10 kOhm | +10.5, +10.1 | -4.0, -4.1 | -0.64, -0.65 | -0.050, -0.105 | 8.9, 9.1 |
+| ss_cold | 0.15 V | 10 kOhm | +10.3, +10.1 | -3.8, -4.0 | -0.60, -0.62 | -0.047, -0.095 | 8.7, 8.9 |
+| ss_cold | 0.45 V | 10 kOhm | +4.6, +4.3 | -3.0, -3.2 | -0.28, -0.30 | -0.043, -0.089 | 5.4, 5.5 |
+| ff_hot | 0.15 V | 10 kOhm | +25.6, +25.6 | -5.5, -5.6 | -1.11, -1.12 | -0.055, -0.115 | 18.2, 18.5 |
+| ff_hot | 0.45 V | 10 kOhm | +17.2, +16.9 | -4.8, -5.0 | -0.86, -0.86 | -0.054, -0.114 | 13.1, 13.3 |
+| tt | 0.15 V | 1 kOhm | +12.3, +12.2 | -3.3, -3.4 | -0.07, -0.07 | -0.003, -0.007 | 13.6, 13.9 |
+| tt | 0.45 V | 1 kOhm | +6.8, +6.6 | -2.9, -3.0 | -0.07, -0.07 | -0.003, -0.007 | 9.1, 9.2 |
+| ss_cold | 0.15 V | 1 kOhm | +6.7, +6.5 | -2.6, -2.7 | -0.07, -0.06 | -0.002, -0.007 | 8.9, 9.1 |
+| ss_cold | 0.45 V | 1 kOhm | +2.3, +2.2 | -2.3, -2.3 | -0.06, -0.06 | -0.002, -0.006 | 5.5, 5.6 |
+| ff_hot | 0.15 V | 1 kOhm | +18.5, +18.5 | -4.6, -4.8 | -0.08, -0.08 | -0.003, -0.008 | 18.4, 18.8 |
+| ff_hot | 0.45 V | 1 kOhm | +12.2, +11.9 | -3.5, -3.6 | -0.08, -0.08 | -0.003, -0.008 | 13.3, 13.5 |
+
+The highest error is the kick at the start of the soft reset, when cs_top falls and the release
+switch hands the gate's charge back to the other input. It is largest at ff_hot and vcm 0.15 V,
+where cs_top falls furthest. The pushed charge hardly depends on the source, so it is the
+comparator's own. Through 10 kOhm the error at the end of the soft reset is -0.28 to -1.12 mV,
+alike on both inputs, and through 1 kOhm it is -0.06 to -0.08 mV.
+
+### Charge between the inputs
+
+Run: the third command of `make input-kick`, at vcm 0.3 V with inn held there through 1 kOhm
+and inp at 0.15 V to 0.45 V through 10 kOhm, 0.5 pF each, every corner. The net charge is the
+charge into each pin over the whole decision, in fC, and the amplify charge is the charge into
+inn over ticks 3 to 6. The errors are those of inn, in mV.
+
+| Corner | inp - inn | Net charge into inp | Net charge into inn | Amplify charge into inn | Pushed charge of inn | inn error at the end of the soft reset | inn error at the latch |
+|---|---|---|---|---|---|---|---|
+| tt | -150 mV | -5.92 | +5.94 | +3.89 | 10.1 | -0.071 | -0.0021 |
+| tt | -75 mV | -3.03 | +3.06 | +2.46 | 10.2 | -0.071 | -0.0042 |
+| tt | 0 | -0.21 | +0.24 | +1.07 | 11.2 | -0.071 | -0.0073 |
+| tt | +75 mV | +2.55 | -2.52 | -0.25 | 14.1 | -0.071 | -0.0096 |
+| tt | +150 mV | +5.28 | -5.25 | -1.53 | 17.1 | -0.071 | -0.0106 |
+| ss_cold | -150 mV | -6.08 | +6.10 | +3.83 | 6.3 | -0.061 | -0.0004 |
+| ss_cold | -75 mV | -3.05 | +3.08 | +2.38 | 6.5 | -0.062 | -0.0032 |
+| ss_cold | 0 | -0.18 | +0.20 | +0.96 | 7.0 | -0.062 | -0.0065 |
+| ss_cold | +75 mV | +2.62 | -2.60 | -0.37 | 10.1 | -0.062 | -0.0090 |
+| ss_cold | +150 mV | +5.42 | -5.40 | -1.72 | 13.1 | -0.062 | -0.0019 |
+| ff_hot | -150 mV | -5.87 | +5.89 | +3.95 | 14.3 | -0.078 | -0.0031 |
+| ff_hot | -75 mV | -3.02 | +3.04 | +2.54 | 14.5 | -0.079 | -0.0055 |
+| ff_hot | 0 | -0.24 | +0.26 | +1.17 | 15.9 | -0.079 | -0.0084 |
+| ff_hot | +75 mV | +2.49 | -2.47 | -0.14 | 18.8 | -0.079 | -0.0105 |
+| ff_hot | +150 mV | +5.20 | -5.17 | -1.42 | 21.8 | -0.079 | -0.0112 |
+
+The net charge flows from the higher input to the lower one through the comparator, as through
+a switched capacitor. Between -150 mV and +150 mV it is 37.3 fC a volt a decision at tt, 38.3
+at ss_cold and 36.9 at ff_hot, which at 20 MS/s is a conductance of 0.74 to 0.77 uA/V (about
+1.3 MOhm) between inp and inn. With equal inputs about 0.2 fC a decision still flows from inn
+to inp. The errors of inn through 1 kOhm move by under 0.011 mV over the sweep.
+
+### Input steps
+
+Run: `make input-steps` at revision 04bbf6f (first command), records/input_steps.sp at every
+corner, through 10 kOhm and 0.5 pF on each input. One input (side 1 steps inp, side -1 steps
+inn) alternates between 0.15 V plus the step and 0.15 V less 1 mV, each level held for one
+decision and changed 1 ns after latch rises, while the other input holds 0.15 V. Every decision
+at the small level follows a step and has the sign that an unsettled step would spoil. The
+settling error is that of the stepped input in the first small decision, against its final
+level, in mV.
+
+| Corner | Stepped input | Step | Correct | Small decisions correct | Error at the start of the soft reset | Error at its end | Error at the latch |
+|---|---|---|---|---|---|---|---|
+| tt | inp | 30 mV | 20 of 20 | 10 of 10 | +3.3 | -0.57 | -0.048 |
+| tt | inp | 100 mV | 10 of 20 | 0 of 10 | +10.3 | +0.08 | -0.042 |
+| tt | inp | 300 mV | 10 of 20 | 0 of 10 | +30.1 | +1.88 | -0.026 |
+| tt | inn | 30 mV | 20 of 20 | 10 of 10 | +3.2 | -0.58 | -0.103 |
+| tt | inn | 100 mV | 10 of 20 | 0 of 10 | +10.2 | +0.06 | -0.097 |
+| tt | inn | 300 mV | 10 of 20 | 0 of 10 | +30.0 | +1.84 | -0.082 |
+| ss_cold | inp | 30 mV | 20 of 20 | 10 of 10 | +3.1 | -0.33 | -0.044 |
+| ss_cold | inp | 100 mV | 10 of 20 | 0 of 10 | +10.0 | +0.31 | -0.038 |
+| ss_cold | inp | 300 mV | 10 of 20 | 0 of 10 | +29.5 | +1.96 | -0.023 |
+| ss_cold | inn | 30 mV | 20 of 20 | 10 of 10 | +3.0 | -0.34 | -0.092 |
+| ss_cold | inn | 100 mV | 10 of 20 | 0 of 10 | +9.9 | +0.29 | -0.087 |
+| ss_cold | inn | 300 mV | 10 of 20 | 0 of 10 | +29.4 | +1.92 | -0.073 |
+| ff_hot | inp | 30 mV | 20 of 20 | 10 of 10 | +3.5 | -0.82 | -0.052 |
+| ff_hot | inp | 100 mV | 10 of 20 | 0 of 10 | +10.5 | -0.17 | -0.046 |
+| ff_hot | inp | 300 mV | 10 of 20 | 0 of 10 | +30.5 | +1.62 | -0.030 |
+| ff_hot | inn | 30 mV | 20 of 20 | 10 of 10 | +3.3 | -0.83 | -0.112 |
+| ff_hot | inn | 100 mV | 10 of 20 | 0 of 10 | +10.4 | -0.18 | -0.107 |
+| ff_hot | inn | 300 mV | 10 of 20 | 0 of 10 | +30.4 | +1.60 | -0.091 |
+
+With 30 mV steps every decision was correct at every corner, and with 100 mV and 300 mV steps
+every small decision was wrong, on either input. The error at the end of the soft reset does not
+order the cases (-0.83 mV with 30 mV steps, -0.17 mV with 100 mV steps at ff_hot), because the
+soft reset integrates the other input's level over its two ticks. The error at its start does:
+3.0 to 3.5 mV left every decision right and 9.9 to 10.5 mV spoiled every one.
+
+### Reset of the ramp
+
+Run: `make ramp-reset` at revision 04bbf6f, records/input_steps.sp with side -1 and low = 20.
+inn sits 300 mV above inp through the lead-in and one counted decision, as at the top of a ramp,
+then steps back 1 mV under inp and holds there for 19 decisions. inp holds 0.15 V through
+10 kOhm and 0.5 pF, and inn has 10 kOhm or 1 kOhm with 0.5 pF.
+
+| Corner | inn source | Correct of 20 | Wrong decisions after the step | Error of inn at the start of the first soft reset |
+|---|---|---|---|---|
+| tt | 10 kOhm | 19 | 1 | +30.04 mV |
+| tt | 1 kOhm | 20 | 0 | -0.04 mV |
+| ss_cold | 10 kOhm | 19 | 1 | +29.39 mV |
+| ss_cold | 1 kOhm | 20 | 0 | -0.04 mV |
+| ff_hot | 10 kOhm | 19 | 1 | +30.39 mV |
+| ff_hot | 1 kOhm | 20 | 0 | -0.04 mV |
+
+Through 10 kOhm only the first decision after the step was wrong, and through 1 kOhm none was.
+
+### Phase pins
+
+Run: `make phase-pins` at revision 4b34492, records/phase_pins.sp at every corner and both window
+ends. Each phase runs from its sky130_fd_sc_hd__buf_2 through a 0 V meter to its pin
+(records/phase_lines.inc, with no line resistance or capacitance). The capacitance is the
+charge that enters the pin in one decision, taken between the middles of two amplify phases so
+that every edge falls inside, divided by vdd. It includes the Miller charge of the first
+stage of phase_drivers. The edges are the 10 to 90 % rise and fall times at the pin, in ps.
+
+| Corner | vcm | cs_reset (fF) | out_reset (fF) | transfer (fF) | own_input (fF) | latch (fF) | cs_reset edges | latch edges |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 2.92 | 1.79 | 1.79 | 1.79 | 5.08 | 33, 29 | 49, 35 |
+| tt | 0.45 V | 2.92 | 1.79 | 1.79 | 1.79 | 5.08 | 33, 29 | 49, 35 |
+| ss_cold | 0.15 V | 2.91 | 1.81 | 1.81 | 1.81 | 4.98 | 47, 40 | 71, 48 |
+| ss_cold | 0.45 V | 2.92 | 1.81 | 1.81 | 1.81 | 4.98 | 47, 40 | 71, 48 |
+| ff_hot | 0.15 V | 2.95 | 1.81 | 1.81 | 1.81 | 5.19 | 31, 25 | 45, 31 |
+| ff_hot | 0.45 V | 2.95 | 1.81 | 1.81 | 1.81 | 5.19 | 31, 25 | 45, 31 |
+
+The input common mode does not move the capacitances. out_reset, transfer and own_input load
+their buffers alike, and their edges lie between those of cs_reset and latch.
+
+Run: `make phase-edges` at revision 04bbf6f. It copies the gain and delay decks into
+build/records/phase_edges/ with the phase lines of records/phase_lines.inc put between the
+sequencer's buffers and the pins, each line with 100 fF (cphase) at the pin and the same series
+resistance redge, and runs the phase-pin deck with the same lines for the edges. Every run is
+at ss_cold, where the gain and delay rows have the least margin. The edges are those of latch at
+vcm 0.45 V (the other pins' lie within 0.15 ns of them). The gain is at vcm 0.45 V, and the
+delay is the slowest of the four output edges over both window ends.
+
+| redge | Rise at the pins | Fall at the pins | Gain at 0.5 mV | Gain at 2 mV | Delay, latch to out |
+|---|---|---|---|---|---|
+| 1 Ohm | 1.31 ns | 0.41 ns | 4.10 | 3.92 | 1.79 ns |
+| 2 kOhm | 1.56 ns | 0.71 ns | 4.16 | 3.95 | 1.81 ns |
+| 5 kOhm | 2.05 ns | 1.36 ns | 4.35 | 4.01 | 1.86 ns |
+| 10 kOhm | 3.05 ns | 2.49 ns | 5.14 | 4.21 | 1.92 ns |
+| 20 kOhm | 5.28 ns | 4.78 ns | 10.11 | 4.78 | 2.14 ns |
+
+The buf_2 of the benches alone gives a 1.31 ns rise into 100 fF at ss_cold. Both rows hold over
+the whole sweep, with at least 3.92 V/V against 3 V/V and at most 2.14 ns against 3 ns. The
+delay grows by 0.35 ns from the fastest to the slowest edge. From a 2 ns edge on, the gain at
+0.5 mV rises well above that at 2 mV. The gain bench samples vout when latch crosses half of
+vdd, and latch_b's inverter in phase_drivers switches before a slow edge gets there, so the
+StrongARM has begun to regenerate at the sample. Above 2 ns the gain figure therefore overstates
+the preamp's gain, and the sweep shows only that no edge up to 5 ns breaks the phases.
