@@ -64,7 +64,7 @@ The sequencer, `rodqcc_sequencer`, has these ports:
 
 You drive inp from the pixel column and inn from the ramp buffer. Every testbench feeds each
 input through 10 kOhm with 0.5 pF of line capacitance, and the decisions stay correct with
-1 kOhm on inn and 10 kOhm on inp (Source impedance below).
+1 kOhm on inn and 10 kOhm on inp (Driving the comparator below).
 
 ## Phase timing
 
@@ -309,12 +309,168 @@ use a decision. A slower ramp was not run.
 When the supply is already up and only the sequencer leaves reset, six decisions (300 ns)
 suffice (verification records, section "Settling of vr after the release of reset").
 
-## Source impedance
+## Driving the comparator
 
-The trip point holds when inp and inn are driven through different source impedances, as a
-column line and a ramp buffer are. With inn at 1 kOhm and inp at 10 kOhm, the comparator made
-100 of 100 correct decisions of alternating +2 mV and -2 mV inputs at ff_hot and both window
-ends, on the extracted core (own row unequal_sources, CI run).
+You drive inp from the pixel column line, inn from a ramp buffer that every column shares, and
+the five phase pins from lines that the sequencer drives across the array. This section gives
+what rodqcc asks of those sources. The figures come from the extracted core without mismatch,
+through the records in the verification records, section "Driving the inputs", where each run
+is named with its command and revision.
+
+### When the inputs are sampled
+
+Each input drives Min's gate in one half during the soft reset and in the other half during
+the amplify phase, so each input is sampled in both windows.
+
+| Ticks | Phase | inp | inn |
+|---|---|---|---|
+| 0 | reset | not sampled | not sampled |
+| 1-2 | soft reset | sets Vcap,DC of the n half | sets Vcap,DC of the p half |
+| 3-6 | amplify | drives the p half | drives the n half |
+| 7 | latch | not sampled | not sampled |
+
+The soft reset integrates the level of the input on Min's gate over its two ticks, and the
+amplify phase does the same over its four. You must therefore hold both inputs steady from the
+start of tick 1 until latch rises, and change them in tick 7 or tick 0, best just after latch
+rises, as every testbench does (1 ns after the rise). A change made then has 11.5 ns to settle
+before tick 1 starts.
+
+### Settling after a step
+
+For decisions of +-1 mV, an input that steps must be within about 3 mV of its final level when
+tick 1 starts. The records step one input through 10 kOhm and 0.5 pF (a 5 ns time constant) and
+alternate each step with a decision of 1 mV of the sign that the step spoils, at every corner
+and vcm 0.15 V (`make input-steps`).
+
+| Step | Left at the start of tick 1 | Decisions after the step |
+|---|---|---|
+| 30 mV | 3.0 to 3.5 mV | all correct |
+| 100 mV | 9.9 to 10.5 mV | all wrong |
+| 300 mV | 29 to 31 mV | all wrong |
+STEPS_FAST_ROW
+
+The error left at the end of the soft reset does not predict the outcome, because the soft reset
+integrates the whole of its two ticks. A single-pole source with time constant tau leaves
+S*exp(-11.5 ns/tau) of a step S at the start of tick 1.
+
+After a step that cannot settle, you must discard the next decision. One decision is enough.
+When inn steps back by 300 mV from the top of its ramp to 1 mV under inp and stays there
+(`make ramp-reset`), only the first decision after the step was wrong through 10 kOhm, and none
+through 1 kOhm, at every corner. With a ramp that settles like 1 kOhm and 0.5 pF a column (see
+the ramp buffer below) you need not discard any decision at the start of a conversion.
+
+### Source impedance
+
+At the start of the soft reset cs_top falls, and Min's gate capacitance and the release switch
+kick both inputs up. The source must carry that charge away before the soft reset ends. What is
+left then becomes a trip shift when the two inputs' sources differ. The table gives the largest
+trip shift over the three corners at vcm 0.15 V, where the kick is largest, with the source
+named on one input and 1 kOhm and 0.5 pF on the other (`make source-impedance`). The shift is
+taken against both inputs at 1 kOhm and 0.5 pF, in mV of inp - inn.
+
+| Source R | inp, 0.1 pF | inp, 0.5 pF | inp, 2 pF | inn, 0.1 pF | inn, 0.5 pF | inn, 2 pF |
+|---|---|---|---|---|---|---|
+| 1 kOhm | +0.08 | 0 | -0.18 | -0.05 | 0 | +0.19 |
+| 3 kOhm | +0.73 | +0.19 | -0.25 | -0.70 | -0.18 | +0.25 |
+| 10 kOhm | +1.56 | -0.41 | -0.43 | -1.58 | +0.32 | +0.42 |
+| 30 kOhm | +1.20 | -0.93 | -0.60 | -1.35 | +0.68 | +0.38 |
+| 100 kOhm | -3.68 | -1.58 | no trip point | +2.76 | no trip point | no trip point |
+
+The shift stays under 0.5 mV at every corner when each input sees up to 10 kOhm with 0.5 pF to
+2 pF of line capacitance, or up to 1 kOhm with 0.1 pF. A lightly loaded line is the harder case,
+because the same charge kicks it further. At 100 kOhm the line's time constant reaches a
+decision period or more, so the input cannot follow the signal from one decision to the next,
+and the trip search found no trip point at some corners. Only vcm 0.15 V was run.
+
+The project's own row holds the decide testbench at 100 of 100 correct decisions of +-2 mV with
+inn at 1 kOhm and inp at 10 kOhm, at ff_hot and both window ends (CI run).
+
+### Kick on the inputs
+
+The kick is the comparator's own charge, so it hardly depends on the source. The table gives
+its peak on the line, the error left at the end of the soft reset, and the charge that leaves
+the pin in each decision and comes back within it, from `make input-kick` with inp 2 mV above
+inn and 0.5 pF on each line. inp and inn agree within 0.4 mV of peak and 0.02 mV of error, and
+the table gives the larger.
+
+| Corner | Source | Peak, vcm 0.15 V | Peak, vcm 0.45 V | Error at the end of the soft reset | Charge a decision |
+|---|---|---|---|---|---|
+| tt | 10 kOhm | +17.8 mV | +10.5 mV | -0.64 to -0.87 mV | 8.9 to 13.7 fC |
+| ss_cold | 10 kOhm | +10.3 mV | +4.6 mV | -0.28 to -0.62 mV | 5.4 to 8.9 fC |
+| ff_hot | 10 kOhm | +25.6 mV | +17.2 mV | -0.86 to -1.12 mV | 13.1 to 18.5 fC |
+| tt | 1 kOhm | +12.3 mV | +6.8 mV | -0.07 mV | 9.1 to 13.9 fC |
+| ss_cold | 1 kOhm | +6.7 mV | +2.3 mV | -0.06 to -0.07 mV | 5.5 to 9.1 fC |
+| ff_hot | 1 kOhm | +18.5 mV | +12.2 mV | -0.08 mV | 13.3 to 18.8 fC |
+
+The error on inp and inn is alike for equal sources, so it cancels as common mode. It does not
+cancel when the two sources differ, which is what the trip shift above measures.
+
+### Charge between the inputs
+
+Min's gate carries charge from one input to the other in every decision, as a switched
+capacitor does. A net charge of 37 to 38 fC a volt of inp - inn flows from the higher input to
+the lower one each decision, which at 20 MS/s is a conductance of 0.74 to 0.77 uA/V (about
+1.3 MOhm) between inp and inn at every corner (`make input-kick`, inp swept from 0.15 V to
+0.45 V with inn at 0.3 V). It vanishes at the trip point, so it does not move a column's own
+decision, but the pixel line must supply up to 0.23 uA when inp and inn are 0.3 V apart.
+
+### Ramp buffer
+
+The kicks of all columns reach the shared ramp line together. A buffer of output resistance
+R_b driving a ramp line of total capacitance C_L acts on each of N columns like a source of
+N*R_b with C_L/N of its own, so the tables above hold with those values. For 1000 columns,
+R_b = 1 Ohm with C_L = 500 pF matches 1 kOhm and 0.5 pF a column, and 10 Ohm matches 10 kOhm.
+In each decision the buffer takes back the kick charge of every column, up to N*18.8 fC (18.8 pC
+for 1000 columns at ff_hot), most of it at the start of the soft reset.
+
+The charge between the inputs also reaches the ramp. Column i drives a current of about
+0.77 uA/V times (inp_i - inn) into the ramp line, so the ramp moves by N*R_b*0.77 uA/V times the
+mean of inp - inn over the row. That shift is the same for every column of a row but follows
+the image, so it shows as a row offset that tracks the row's mean pixel level. To keep it under
+0.5 mV with a mean pixel 0.3 V from the ramp, N*R_b must stay under 2.2 kOhm.
+
+### Phase pins
+
+Each phase pin presents the gates of the first stage of phase_drivers. The capacitance is the
+charge that the pin draws from its buffer in one decision over vdd, Miller charge included
+(`make phase-pins`, every corner and both window ends).
+
+| Pin | Capacitance | Edge from sky130_fd_sc_hd__buf_2 at ss_cold, rise and fall |
+|---|---|---|
+| cs_reset | 2.91 to 2.95 fF | 47 ps, 40 ps |
+| out_reset | 1.79 to 1.81 fF | 39 ps, 37 ps |
+| transfer | 1.79 to 1.81 fF | 39 ps, 37 ps |
+| own_input | 1.79 to 1.81 fF | 39 ps, 37 ps |
+| latch | 4.98 to 5.19 fF | 71 ps, 48 ps |
+
+The phase drivers restore every edge, so the pins tolerate slow edges. With 100 fF on every pin
+and a series resistance that slows all five edges together (`make phase-edges`, ss_cold), the
+gain and delay rows still held with 10 to 90 % edges of 5.3 ns: the gain stayed at 3.92 V/V or
+more at vcm 0.45 V, and the delay grew from 1.79 ns at a 1.3 ns edge to 2.14 ns. Keep the
+edges at the pins at 2 ns or faster all the same. The delay grows with the latch edge, and above
+2 ns the gain testbench samples after the StrongARM has begun to decide, so the runs there show
+only that the phases still work.
+
+### Phase lines across the array
+
+Each phase line runs through every column, so its load is the pin capacitance plus the line's
+own wire in each column. For 20 um of met2, 0.3 um wide beside neighbours 0.3 um away, the
+kit's nominal extraction coefficients give about 5 fF and 8.3 Ohm a column. That is an estimate,
+because the column cell is not drawn yet.
+
+| Line | Load a column | Load of 64 columns |
+|---|---|---|
+| cs_reset | 8.0 fF | 0.51 pF |
+| out_reset, transfer, own_input | 6.8 fF | 0.44 pF |
+| latch | 10.2 fF | 0.65 pF |
+
+A segment of M columns adds about 0.9*M^2*8.3 Ohm*10.2 fF to the latch edge, 0.31 ns for 64
+columns and 1.25 ns for 128. The buf_2 of the testbenches gives a 1.3 ns rise into 100 fF at
+ss_cold, about ten columns' worth. A repeater every 64 columns with eight times that drive
+(sky130_fd_sc_hd__buf_16) should keep each edge near 1.6 ns, an estimate scaled from the buf_2
+run and not simulated. Repeat all five lines at the same columns with repeaters sized to each
+line's load. The five lines then keep their timing relative to each other, which phase_drivers
+relies on, because transfer falls and latch rises on the same clock edge.
 
 ## Layout
 

@@ -361,3 +361,27 @@ still follows the weak-inversion law with that slope voltage (62 mV), because 1/
 run rises linearly with time from 4 ns to 1 ns before the gate step, at a rate that gives
 Cs*n*UT = 16.6 fC.
 The model takes n from the device run at that bias.
+
+## Driving the inputs
+
+**Every small decision after a large step was wrong.** With 10 kOhm and 0.5 pF on each input,
+100 mV and 300 mV steps alternating with decisions of 1 mV of the other sign gave 10 of 20
+correct at every corner, and 30 mV steps gave 20 of 20 (`make input-steps`). The input changes
+1 ns after latch rises and has 11.5 ns before the soft reset starts, so a 5 ns source still
+leaves about a tenth of the step there, 10 mV of a 100 mV step. The soft reset integrates the
+other input's level over both of its ticks, so an error that has settled by the end of the
+soft reset still moves Vcap,DC. The circuit is unchanged. The datasheet states the settling
+needed at the start of tick 1 and asks you to discard the one decision after a step that
+cannot settle.
+
+**The trip search lost the trip point behind a slow line.** With 100 kOhm on one input and
+0.5 pF or 2 pF, the line's time constant is one to four decision periods, and the input lagged
+the offset bench's search so far that four of the twelve runs at 100 kOhm ended without a
+trip point. Such a run prints no offset. scripts/trip_shift.py shows it as missed and counts it
+over any limit, and fails on a run that printed neither an offset nor the miss.
+
+**Slow phase edges inflated the gain.** With every phase edge slowed to 3 ns and 5 ns at
+ss_cold, the gain bench read 5.14 and 10.11 at 0.5 mV against 4.21 and 4.78 at 2 mV. The bench
+samples vout when latch crosses half of vdd, and latch_b's inverter switches before a slow edge
+gets there, so the StrongARM has begun to regenerate at the sample. The edge sweep is read only
+as a check that the phases still work, and the datasheet asks for edges of 2 ns or faster.

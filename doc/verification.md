@@ -632,7 +632,7 @@ and at 2 pF (30 kOhm at 2 pF on inn alone). The shift is not monotonic in R at 0
 the kick there is large and the time constant (0.3 to 10 ns) falls inside the soft reset, so
 the error left at its end changes sign with the corner's edge timing. At 100 kOhm the time
 constant reaches 50 ns with 0.5 pF and 200 ns with 2 pF, one to four decision periods, so the
-line lags the search. Five of those runs missed the trip point, and the figures of the others
+line lags the search. Four of those twelve runs missed the trip point, and the figures of the others
 at 100 kOhm include that lag.
 
 ### Kick on the inputs
@@ -791,8 +791,10 @@ delay is the slowest of the four output edges over both window ends.
 
 The buf_2 of the benches alone gives a 1.31 ns rise into 100 fF at ss_cold. Both rows hold over
 the whole sweep, with at least 3.92 V/V against 3 V/V and at most 2.14 ns against 3 ns. The
-delay grows by 0.35 ns from the fastest to the slowest edge. From a 2 ns edge on, the gain at
-0.5 mV rises well above that at 2 mV. The gain bench samples vout when latch crosses half of
-vdd, and latch_b's inverter in phase_drivers switches before a slow edge gets there, so the
-StrongARM has begun to regenerate at the sample. Above 2 ns the gain figure therefore overstates
-the preamp's gain, and the sweep shows only that no edge up to 5 ns breaks the phases.
+delay grows by 0.35 ns from the fastest to the slowest edge. The gain at 0.5 mV lies 1.3 %
+above that at 2 mV with the bench's own drive (4.02 and 3.97 in the CI run), and 4.6 %, 8.5 %,
+22 % and 112 % above it at the edges of the sweep. The gain bench samples vout when latch crosses
+half of vdd, and latch_b's inverter in phase_drivers switches before a slow edge gets there, so
+the StrongARM has begun to regenerate at the sample. From about 2 ns on the gain figure
+therefore overstates the preamp's gain, and the sweep shows only that no edge up to 5 ns breaks
+the phases.
