@@ -313,9 +313,9 @@ suffice (verification records, section "Settling of vr after the release of rese
 
 You drive inp from the pixel column line, inn from a ramp buffer that every column shares, and
 the five phase pins from lines that the sequencer drives across the array. This section gives
-what rodqcc asks of those sources. The figures come from the extracted core without mismatch,
-through the records in the verification records, section "Driving the inputs", where each run
-is named with its command and revision.
+what rodqcc asks of those sources. The figures come from runs of the extracted core without
+mismatch, each recorded with its command and revision in the verification records, section
+"Driving the inputs".
 
 ### When the inputs are sampled
 
@@ -338,16 +338,17 @@ before tick 1 starts.
 ### Settling after a step
 
 For decisions of +-1 mV, an input that steps must be within about 3 mV of its final level when
-tick 1 starts. The records step one input through 10 kOhm and 0.5 pF (a 5 ns time constant) and
-alternate each step with a decision of 1 mV of the sign that the step spoils, at every corner
-and vcm 0.15 V (`make input-steps`).
+tick 1 starts. The records step inp or inn up from 0.15 V and alternate each step with a
+decision of 1 mV of the sign that the step spoils, at every corner (`make input-steps`). Through
+10 kOhm and 0.5 pF the time constant is 5 ns.
 
-| Step | Left at the start of tick 1 | Decisions after the step |
-|---|---|---|
-| 30 mV | 3.0 to 3.5 mV | all correct |
-| 100 mV | 9.9 to 10.5 mV | all wrong |
-| 300 mV | 29 to 31 mV | all wrong |
-STEPS_FAST_ROW
+| Step | Source | Left at the start of tick 1 | Decisions after the step |
+|---|---|---|---|
+| 30 mV | 10 kOhm, 0.5 pF | 3.0 to 3.5 mV | all correct |
+| 100 mV | 10 kOhm, 0.5 pF | 9.9 to 10.5 mV | all wrong |
+| 300 mV | 10 kOhm, 0.5 pF | 29 to 31 mV | all wrong |
+| 300 mV | 3 kOhm, 0.5 pF | 0.17 to 0.19 mV | all correct |
+| 300 mV | 1 kOhm, 0.5 pF | under 0.04 mV | all correct |
 
 The error left at the end of the soft reset does not predict the outcome, because the soft reset
 integrates the whole of its two ticks. A single-pole source with time constant tau leaves
@@ -376,7 +377,7 @@ taken against both inputs at 1 kOhm and 0.5 pF, in mV of inp - inn.
 | 30 kOhm | +1.20 | -0.93 | -0.60 | -1.35 | +0.68 | +0.38 |
 | 100 kOhm | -3.68 | -1.58 | no trip point | +2.76 | no trip point | no trip point |
 
-The shift stays under 0.5 mV at every corner when each input sees up to 10 kOhm with 0.5 pF to
+The shift stays under 0.5 mV at every corner when each input sees up to 10 kOhm with 0.5 pF or
 2 pF of line capacitance, or up to 1 kOhm with 0.1 pF. A lightly loaded line is the harder case,
 because the same charge kicks it further. At 100 kOhm the line's time constant reaches a
 decision period or more, so the input cannot follow the signal from one decision to the next,

@@ -734,6 +734,22 @@ order the cases (-0.83 mV with 30 mV steps, -0.17 mV with 100 mV steps at ff_hot
 soft reset integrates the other input's level over its two ticks. The error at its start does:
 3.0 to 3.5 mV left every decision right and 9.9 to 10.5 mV spoiled every one.
 
+Run: the second command of `make input-steps`, at revision d3a1fb8, with 300 mV steps on inp
+through 1 kOhm or 3 kOhm and 0.5 pF, and inn through 1 kOhm or 3 kOhm, at every corner. Errors
+are in mV.
+
+| Corner | inp source | Correct, every inn source | Error at the start of the soft reset | Error at its end | Error at the latch |
+|---|---|---|---|---|---|
+| tt | 1 kOhm | 20 of 20 | -0.037 | -0.075 | -0.0027 |
+| tt | 3 kOhm | 20 of 20 | +0.184 | -0.265 | -0.0080 |
+| ss_cold | 1 kOhm | 20 of 20 | -0.030 | -0.065 | -0.0024 |
+| ss_cold | 3 kOhm | 20 of 20 | +0.169 | -0.231 | -0.0078 |
+| ff_hot | 1 kOhm | 20 of 20 | -0.037 | -0.084 | -0.0032 |
+| ff_hot | 3 kOhm | 20 of 20 | +0.190 | -0.301 | -0.0084 |
+
+Every decision was correct through 1 kOhm and 3 kOhm whatever the source on inn. The errors
+are those with inn at 1 kOhm, and inn at 3 kOhm moved none of them by more than 0.001 mV.
+
 ### Reset of the ramp
 
 Run: `make ramp-reset` at revision 04bbf6f, records/input_steps.sp with side -1 and low = 20.
@@ -792,8 +808,8 @@ delay is the slowest of the four output edges over both window ends.
 The buf_2 of the benches alone gives a 1.31 ns rise into 100 fF at ss_cold. Both rows hold over
 the whole sweep, with at least 3.92 V/V against 3 V/V and at most 2.14 ns against 3 ns. The
 delay grows by 0.35 ns from the fastest to the slowest edge. The gain at 0.5 mV lies 1.3 %
-above that at 2 mV with the bench's own drive (4.02 and 3.97 in the CI run), and 4.6 %, 8.5 %,
-22 % and 112 % above it at the edges of the sweep. The gain bench samples vout when latch crosses
+above that at 2 mV with the bench's own drive (4.02 and 3.97 in the CI run), and 4.6 %, 5.3 %, 8.5 %,
+22 % and 112 % above it at the five edges of the sweep. The gain bench samples vout when latch crosses
 half of vdd, and latch_b's inverter in phase_drivers switches before a slow edge gets there, so
 the StrongARM has begun to regenerate at the sample. From about 2 ns on the gain figure
 therefore overstates the preamp's gain, and the sweep shows only that no edge up to 5 ns breaks
