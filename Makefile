@@ -243,7 +243,9 @@ source-impedance: build layout
 	signoff sim signoff/rodqcc.toml offset $(SOURCE_SEARCH) --at rsource_p=1k \
 	  --at rsource_n=1k,3k,10k,30k,100k --at cline_n=0.1p,0.5p,2p \
 	  -j $(RECORD_CORES) --out $(RECORDS)/source_impedance/inn
-	$(PYTHON) scripts/trip_shift.py --records $(RECORDS)/source_impedance
+	$(PYTHON) scripts/trip_shift.py --records $(RECORDS)/source_impedance > $(RECORDS)/source_impedance.md \
+	  || { cat $(RECORDS)/source_impedance.md; exit 1; }
+	cat $(RECORDS)/source_impedance.md
 
 # kick on each input into 10 kOhm and into 1 kOhm, and on inn against the pixel level
 input-kick: build layout $(RECORDS)/pins.toml

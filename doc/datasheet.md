@@ -362,8 +362,9 @@ the ramp buffer below) you need not discard any decision at the start of a conve
 
 ### Source impedance
 
-At the start of the soft reset cs_top falls, and Min's gate capacitance and the release switch
-kick both inputs up. The source must carry that charge away before the soft reset ends. What is
+At the start of the soft reset the release switch hands Min's gate, which rode up with cs_top in
+the reset tick, back to the other input, while cs_top falls. Both inputs are kicked up, and the
+source must carry that charge away before the soft reset ends. What is
 left then becomes a trip shift when the two inputs' sources differ. The table gives the largest
 trip shift over the three corners at vcm 0.15 V, where the kick is largest, with the source
 named on one input and 1 kOhm and 0.5 pF on the other (`make source-impedance`). The shift is
