@@ -389,7 +389,9 @@ inn at 1 kOhm and inp at 10 kOhm, at ff_hot and both window ends (CI run).
 
 ### Kick on the inputs
 
-The kick is the comparator's own charge, so it hardly depends on the source. The table gives
+The kick is the comparator's own charge, so it hardly depends on the source. It peaks within
+about a nanosecond of the start of the soft reset, and a smaller dip of 2 to 6 mV follows the
+start of the amplify phase, when the gates change over to their own inputs. The table gives
 its peak on the line, the error left at the end of the soft reset, and the charge that leaves
 the pin in each decision and comes back within it, from `make input-kick` with inp 2 mV above
 inn and 0.5 pF on each line. inp and inn agree within 0.4 mV of peak and 0.02 mV of error, and

@@ -628,12 +628,12 @@ Source on inn:
 The reference trip points, with both inputs at 1 kOhm and 0.5 pF, are +0.198 mV at tt,
 +0.153 mV at ss_cold and +0.254 mV at ff_hot, the same in both sweeps. The shift stays under
 0.5 mV at every corner on either input with up to 1 kOhm at 0.1 pF and up to 10 kOhm at 0.5 pF
-and at 2 pF (30 kOhm at 2 pF on inn alone). The shift is not monotonic in R at 0.1 pF, because
-the kick there is large and the time constant (0.3 to 10 ns) falls inside the soft reset, so
-the error left at its end changes sign with the corner's edge timing. At 100 kOhm the time
-constant reaches 50 ns with 0.5 pF and 200 ns with 2 pF, one to four decision periods, so the
-line lags the search. Four of those twelve runs missed the trip point, and the figures of the others
-at 100 kOhm include that lag.
+and at 2 pF (30 kOhm at 2 pF on inn alone). At 0.1 pF the shift is not monotonic in R, and at
+30 kOhm it changes sign between corners. There the time constant, 0.1 to 10 ns over the sweep,
+is comparable with the soft reset, so the shift depends on how far the kick has decayed when the
+soft reset ends. At 100 kOhm the time constant reaches 50 ns with 0.5 pF and 200 ns with 2 pF,
+one to four decision periods, so the line lags the search. Four of those twelve runs missed the
+trip point, and the figures of the others at 100 kOhm include that lag.
 
 ### Kick on the inputs
 
@@ -660,9 +660,12 @@ decision.
 | ff_hot | 0.15 V | 1 kOhm | +18.5, +18.5 | -4.6, -4.8 | -0.08, -0.08 | -0.003, -0.008 | 18.4, 18.8 |
 | ff_hot | 0.45 V | 1 kOhm | +12.2, +11.9 | -3.5, -3.6 | -0.08, -0.08 | -0.003, -0.008 | 13.3, 13.5 |
 
-The highest error is the kick at the start of the soft reset, when cs_top falls and the release
-switch hands the gate's charge back to the other input. It is largest at ff_hot and vcm 0.15 V,
-where cs_top falls furthest. The pushed charge hardly depends on the source, so it is the
+The highest error is the kick at the start of the soft reset, 0.4 to 1.2 ns after cs_reset
+falls, when the release switch hands the gate's charge back to the other input and cs_top
+falls. It is largest at ff_hot and vcm 0.15 V, where cs_top falls furthest. The lowest comes 0.3
+to 0.6 ns after out_reset falls, when the gates change over to their own inputs, and through
+10 kOhm it has decayed to -0.04 to -0.12 mV by the latch (the times are those that ngspice gives
+with each extreme in the logs of the 10 kOhm runs). The pushed charge hardly depends on the source, so it is the
 comparator's own. Through 10 kOhm the error at the end of the soft reset is -0.28 to -1.12 mV,
 alike on both inputs, and through 1 kOhm it is -0.06 to -0.08 mV.
 
