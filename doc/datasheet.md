@@ -471,8 +471,8 @@ because the column cell is not drawn yet.
 A segment of M columns adds about 0.9*M^2*8.3 Ohm*10.2 fF to the latch edge, 0.31 ns for 64
 columns and 1.25 ns for 128. The buf_2 of the testbenches gives a 1.3 ns rise into 100 fF at
 ss_cold, about ten columns' worth. A repeater every 64 columns with eight times that drive
-(sky130_fd_sc_hd__buf_16) should keep each edge near 1.6 ns, an estimate scaled from the buf_2
-run and not simulated. Repeat all five lines at the same columns with repeaters sized to each
+(sky130_fd_sc_hd__buf_16) should keep each edge near 1.4 ns, 1.1 ns from the repeater and
+0.3 ns from the wire. That figure is scaled from the buf_2 run and was not simulated. Repeat all five lines at the same columns with repeaters sized to each
 line's load. The five lines then keep their timing relative to each other, which phase_drivers
 relies on, because transfer falls and latch rises on the same clock edge.
 
