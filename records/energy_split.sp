@@ -70,6 +70,7 @@ cload_b out_b 0 20f
 
 .control
 save v(latch) v(vdd_preamp) v(out_reset) v(xdut.vr) v(xdut.xpreamp.cs_top_p) v(xdut.xpreamp.cs_top_n)
++ v(xdut.sel_own) v(xdut.sel_other) v(xdut.out_reset_d) v(xdut.transfer_d)
 + i(vdd_drivers) i(vdd_refgen) i(v.xdut.vmeter_vr) i(vdd_preamp) i(vdd_strongarm) i(vdd_output)
 run
 
@@ -101,6 +102,28 @@ let energy_total = energy_drivers + energy_refgen + energy_preamp + energy_stron
 let power_total = energy_total/period*1e-6
 print energy_drivers energy_refgen energy_preamp energy_strongarm energy_output energy_vr
 print energy_total power_total
+
+* select gap at both edges of the amplify window
+* Each select is taken as on above 0.4 V, the select switch's threshold with its source at
+* ground. A positive gap has both selects off, a negative one has both on. Cout is taken as
+* collecting once out_reset_d falls below the same level, and gate_floating is how long after
+* that sel_own comes on.
+let threshold = 0.4
+let window_rise = lead + 4
+meas tran window_end when v(latch)=$&half rise=$&window_rise
+let before_end = window_end - 2n
+meas tran own_off when v(xdut.sel_own)=$&threshold fall=1 td=$&before_end
+meas tran other_on when v(xdut.sel_other)=$&threshold rise=1 td=$&before_end
+meas tran transfer_off when v(xdut.transfer_d)=$&threshold fall=1 td=$&before_end
+let after_end = window_end + 2n
+meas tran other_off when v(xdut.sel_other)=$&threshold fall=1 td=$&after_end
+meas tran own_on when v(xdut.sel_own)=$&threshold rise=1 td=$&after_end
+meas tran cout_release when v(xdut.out_reset_d)=$&threshold fall=1 td=$&after_end
+let gap_start = (own_on - other_off)*1e12
+let gap_end = (other_on - own_off)*1e12
+let gate_floating = (own_on - cout_release)*1e12
+let other_after_transfer = (other_on - transfer_off)*1e12
+print gap_start gap_end gate_floating other_after_transfer
 
 * headroom of the reset level
 let headroom_reset = lead + 4
