@@ -26,40 +26,15 @@ XMoi1p own_b own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XMoi2n own_t own_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoi2p own_t own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
-* Cross-couple two NOR gates
-* Series PMOS are 4x the NMOS width to balance the NOR edges
-XMnoa1 own_x own_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMnoa2 own_x other_fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMpoa1 own_xs own_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-XMpoa2 own_x other_fb own_xs vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-XMnob1 other_x own_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMnob2 other_x own_fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMpob1 other_xs own_t vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-XMpob2 other_x own_fb other_xs vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-
-* Drive sel_own, taper 1 to 2 into 12 fF
-XMso1n own_m own_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMso1p own_m own_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMso2n sel_own own_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMso2p sel_own own_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-
-* Drive sel_other, taper 1 to 2 into 12 fF
-XMst1n other_m other_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMst1p other_m other_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMst2n sel_other other_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMst2p sel_other other_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-
-* Feed back the driven outputs
-* The feedback is taken at the loaded select lines and delayed by two inverters.
-* This lets the falling select reach 10% of vdd before the other NOR can switch.
-XMfa1n own_fm sel_own vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMfa1p own_fm sel_own vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMfa2n own_fb own_fm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMfa2p own_fb own_fm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMfb1n other_fm sel_other vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMfb1p other_fm sel_other vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMfb2n other_fb other_fm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMfb2p other_fb other_fm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* Drive the selects, rising slowly and falling fast
+* The break-before-make comes from the skew alone. Each PMOS at L = 0.3 rises several times
+* slower than its NMOS falls, so the falling select is below 0.4 V before the rising one
+* reaches it, even where own_t switches one stage after own_b at the start of the amplify
+* window. At the end of the window that stage widens the gap instead.
+XMson sel_own own_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMsop sel_own own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMstn sel_other own_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMstp sel_other own_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * Invert latch in a single stage
 * One stage keeps the delay short. The wide NMOS speeds the falling edge that
@@ -73,15 +48,5 @@ Cw_out_reset_m out_reset_m vss 2f
 Cw_transfer_m transfer_m vss 2f
 Cw_own_b own_b vss 2f
 Cw_own_t own_t vss 2f
-Cw_own_x own_x vss 2f
-Cw_own_xs own_xs vss 2f
-Cw_other_x other_x vss 2f
-Cw_other_xs other_xs vss 2f
-Cw_own_m own_m vss 2f
-Cw_other_m other_m vss 2f
-Cw_own_fm own_fm vss 2f
-Cw_own_fb own_fb vss 2f
-Cw_other_fm other_fm vss 2f
-Cw_other_fb other_fb vss 2f
 
 .ends phase_drivers
