@@ -107,8 +107,10 @@ print energy_total power_total
 * Each select is taken as on above 0.4 V, the select switch's threshold with its source at
 * ground. A positive gap has both selects off, a negative one has both on. Cout is taken as
 * collecting once out_reset_d falls below the same level, and gate_floating is how long after
-* that sel_own comes on.
+* that sel_own comes on. With the input at 0.45 V the switch conducts well only near 0.7 of
+* the supply, so gate_floating_full is taken there.
 let threshold = 0.4
+let conducting = 0.7*supply
 let window_rise = lead + 4
 meas tran window_end when v(latch)=$&half rise=$&window_rise
 let before_end = window_end - 2n
@@ -118,12 +120,14 @@ meas tran transfer_off when v(xdut.transfer_d)=$&threshold fall=1 td=$&before_en
 let after_end = window_end + 2n
 meas tran other_off when v(xdut.sel_other)=$&threshold fall=1 td=$&after_end
 meas tran own_on when v(xdut.sel_own)=$&threshold rise=1 td=$&after_end
+meas tran own_full when v(xdut.sel_own)=$&conducting rise=1 td=$&after_end
 meas tran cout_release when v(xdut.out_reset_d)=$&threshold fall=1 td=$&after_end
 let gap_start = (own_on - other_off)*1e12
 let gap_end = (other_on - own_off)*1e12
 let gate_floating = (own_on - cout_release)*1e12
+let gate_floating_full = (own_full - cout_release)*1e12
 let other_after_transfer = (other_on - transfer_off)*1e12
-print gap_start gap_end gate_floating other_after_transfer
+print gap_start gap_end gate_floating gate_floating_full other_after_transfer
 
 * headroom of the reset level
 let headroom_reset = lead + 4
