@@ -6,35 +6,37 @@
 XMcsn cs_reset_b cs_reset vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1
 XMcsp cs_reset_b cs_reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1
 
-* Buffer out_reset, taper 1 to 2
+* Buffer out_reset
+* Minimum stages, because the two switch gates and their wiring are under 8 fF
 XMor1n out_reset_m out_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMor1p out_reset_m out_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMor2n out_reset_d out_reset_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMor2p out_reset_d out_reset_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+XMor2n out_reset_d out_reset_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMor2p out_reset_d out_reset_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * Buffer transfer
 * Copy of the out_reset chain into the same load, so the two delays match
 XMtr1n transfer_m transfer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMtr1p transfer_m transfer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMtr2n transfer_d transfer_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMtr2p transfer_d transfer_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+XMtr2n transfer_d transfer_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMtr2p transfer_d transfer_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
-* Split own_input into both polarities
-* Minimum gates keep the input load at 1.6 fF
-XMoi1n own_b own_input vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* Invert own_input
+* The long NMOS delays the fall of own_b, and with it the rise of sel_own, so that sel_other
+* is below 0.4 V first at the start of the amplify window
+XMoi1n own_b own_input vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoi1p own_b own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMoi2n own_t own_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMoi2p own_t own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
-* Drive the selects, rising slowly and falling fast
-* The break-before-make comes from the skew alone. Each PMOS at L = 0.3 rises several times
-* slower than its NMOS falls, so the falling select is below 0.4 V before the rising one
-* reaches it, even where own_t switches one stage after own_b at the start of the amplify
-* window. At the end of the window that stage widens the gap instead.
-XMson sel_own own_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMsop sel_own own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMstn sel_other own_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMstp sel_other own_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* Drive sel_own
+* Two stages from own_input like out_reset_d, so that Min's gate reaches its own input as Cout
+* is released. Fast on both edges into about 18 fF.
+XMson sel_own own_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMsop sel_own own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+
+* Drive sel_other
+* One stage straight from own_input falls first at the start of the window. The weak long PMOS
+* rises slowly, so that sel_own, one stage later, is below 0.4 V first at its end.
+XMstn sel_other own_input vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMstp sel_other own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * Invert latch in a single stage
 * One stage keeps the delay short. The wide NMOS speeds the falling edge that
@@ -47,6 +49,5 @@ XMlap latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.6
 Cw_out_reset_m out_reset_m vss 2f
 Cw_transfer_m transfer_m vss 2f
 Cw_own_b own_b vss 2f
-Cw_own_t own_t vss 2f
 
 .ends phase_drivers
