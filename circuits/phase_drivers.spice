@@ -40,9 +40,10 @@ XMstp sel_other own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218
 
 * Invert latch in a single stage
 * One stage keeps the delay short. The wide NMOS speeds the falling edge that
-* fires the latch, and the pair stays under 5 fF on the input.
+* fires the latch. The PMOS only has to reset the latch within tick 0, so it is
+* kept narrow, which also takes junction load off that falling edge.
 XMlan latch_b latch vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-XMlap latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 nf=1
+XMlap latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * estimated wire loads
 * Each internal net is a few um of met1 and li between neighbouring gates.
