@@ -7,7 +7,7 @@ XMcsn cs_reset_b cs_reset vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.188
 XMcsp cs_reset_b cs_reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1
 
 * Buffer out_reset
-* Minimum stages, because the two switch gates and their wiring are under 8 fF
+* Minimum stages suffice for the two switch gates and about 10 fF of wiring
 XMor1n out_reset_m out_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMor1p out_reset_m out_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XMor2n out_reset_d out_reset_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -34,7 +34,8 @@ XMsop sel_own own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 
 * Drive sel_other
 * One stage straight from own_input falls first at the start of the window. The weak long PMOS
-* rises slowly, so that sel_own, one stage later, is below 0.4 V first at its end.
+* rises slowly, so that sel_own, one stage later, is below 0.4 V first at its end. With own_b's
+* inverter this puts about 5 fF on the own_input pin.
 XMstn sel_other own_input vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XMstp sel_other own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 

@@ -25,7 +25,7 @@ from a clock at eight times the decision rate.
 | sa_latch | StrongARM latch, loaded by the SR latch |
 | sr_latch | NAND set-reset latch with output drivers for out and out_b |
 | phase_drivers | buffers and non-overlapping select lines from the sequencer's phases |
-| refgen | reset level vr, a res_high_po divider at 0.975 vdd decoupled with cap_mim_m3_1 |
+| refgen | reset level vr, a res_high_po divider at 0.998 vdd decoupled with cap_mim_m3_1 |
 | rodqcc_sequencer | phase sequencer, shared by the column array, on its own supply |
 
 ## Operation
@@ -88,8 +88,8 @@ loaded level, so you must discard the first six decisions (verification records,
 
 While enable is low at the end of the reset tick, the sequencer holds tick 0: Cs stays at vr,
 Cout at ground, transfer, own_input and latch stay low, and out keeps its last decision. No
-phase switches, so apart from leakage only the refgen divider should draw current (3.5 to
-5.2 uA over the corners in the energy split below). enable is sampled at no
+phase switches, so apart from leakage only the refgen divider should draw current (0.22 to
+0.33 uA over the corners in the energy split below). enable is sampled at no
 other edge, so a decision in progress always completes with its strobe. After the edge that
 samples enable high, the first latch rises 6 ticks (37.5 ns) later and the first strobe follows
 one tick after that. vr rises to its unloaded level in standby, so you should discard the first
@@ -143,9 +143,9 @@ maximum figures are taken over the corners and the input common-mode points that
 | Delay, latch to valid output, 10 mV input | ss_cold, both window ends, no mismatch | | | 1.14 | ns | extracted core | make delay-step |
 | Delay, latch to valid output, 0.1 mV input | ss_cold, both window ends, no mismatch | | | 3.27 | ns | extracted core | make delay-step |
 | Input-referred noise, estimate | tt, both window ends | | 230 | | uV rms | extracted core | make noise-terms |
-| Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 23.9 | 40.0 | 54.3 | uW | extracted core | make energy-split, power bench |
-| Energy per decision | as above | 1.19 | 2.00 | 2.71 | pJ | extracted core | make energy-split, power bench |
-| refgen divider current | as above | 3.5 | 4.2 | 5.2 | uA | extracted core | make energy-split |
+| Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 16.2 | 29.7 | 40.0 | uW | extracted core | make energy-split, power bench |
+| Energy per decision | as above | 0.81 | 1.49 | 2.00 | pJ | extracted core | make energy-split, power bench |
+| refgen divider current | as above | 0.22 | 0.26 | 0.33 | uA | extracted core | make energy-split |
 | vr, loaded | every corner, vcm 0.15 V | 1.514 | 1.666 | 1.830 | V | extracted core | make vr-power-up |
 | vr within 1 mV of its level, after vdd reaches 90 % | 1 us vdd ramp, every corner, vcm 0.15 V | | 0.37 | 0.47 | us | extracted core | make vr-power-up |
 | Model gain against the transistors | every corner, both window ends, larger of the errors at 0.5 mV and 2 mV | 0.94 | 1.85 | 2.09 | % | model against extracted core | CI run |
@@ -242,27 +242,32 @@ nominal one, and those points are only a guide.
 
 `make energy-split` runs records/energy_split.sp, which wires the blocks as rodqcc does but
 feeds each from its own vdd source, and the power bench at the same points (every corner, both
-window ends, extracted core). Each supply current is averaged over the same eight whole
-decisions after the lead-in as in the power bench. A 0 V meter between refgen and vr takes the
-charge that the Cs resets draw from vr. refgen passes that charge on from its own supply, so
-the figure counts it with the preamp, and refgen keeps only its divider. Energies are in pJ a
-decision.
+window ends, extracted core, revision 4616266). Each supply current is averaged over the same
+eight whole decisions after the lead-in as in the power bench. A 0 V meter between refgen and
+vr takes the charge that the Cs resets draw from vr. refgen passes that charge on from its own
+supply, so the figure counts it with the preamp, and refgen keeps only its divider. Energies
+are in pJ a decision. The last row is the energy of one 10-bit single-slope conversion, 1024
+decisions at the energy of the power bench.
 
 | Block | tt, 0.15 V | tt, 0.45 V | ss_cold, 0.15 V | ss_cold, 0.45 V | ff_hot, 0.15 V | ff_hot, 0.45 V |
 |---|---|---|---|---|---|---|
-| refgen divider | 0.380 | 0.386 | 0.282 | 0.289 | 0.514 | 0.519 |
-| preamp, Cs resets through vr | 0.731 | 0.490 | 0.450 | 0.215 | 1.011 | 0.772 |
-| phase drivers | 0.578 | 0.576 | 0.458 | 0.456 | 0.755 | 0.753 |
-| StrongARM latch | 0.217 | 0.217 | 0.161 | 0.162 | 0.302 | 0.302 |
-| SR latch | 0.092 | 0.092 | 0.073 | 0.073 | 0.133 | 0.133 |
-| sum | 1.998 | 1.761 | 1.425 | 1.195 | 2.714 | 2.479 |
-| power bench, one vdd | 1.998 | 1.761 | 1.425 | 1.195 | 2.714 | 2.479 |
+| refgen divider | 0.023 | 0.024 | 0.018 | 0.019 | 0.032 | 0.032 |
+| preamp, Cs resets through vr | 0.765 | 0.524 | 0.484 | 0.247 | 1.046 | 0.808 |
+| phase drivers | 0.382 | 0.380 | 0.306 | 0.304 | 0.479 | 0.477 |
+| StrongARM latch | 0.217 | 0.217 | 0.161 | 0.161 | 0.302 | 0.302 |
+| SR latch | 0.098 | 0.098 | 0.079 | 0.079 | 0.141 | 0.141 |
+| sum | 1.486 | 1.243 | 1.047 | 0.810 | 2.000 | 1.760 |
+| power bench, one vdd | 1.486 | 1.243 | 1.047 | 0.810 | 2.000 | 1.760 |
+| 10-bit conversion, nJ | 1.52 | 1.27 | 1.07 | 0.83 | 2.05 | 1.80 |
 
 The sum matches the power bench to four digits at every point. The preamp's own vdd carries
-only leakage (under 0.1 nA at tt), because Min draws its charge from Cs. That charge, and so
-the energy of the preamp, is larger at the bottom of the window, where Vcap,DC is lower and each
-reset has more to restore. The stretch goal of 1.5 pJ a decision is met only at ss_cold, and is
-missed by 0.5 pJ at tt and vcm 0.15 V.
+only leakage, because Min draws its charge from Cs. That charge, and so the energy of the
+preamp, is larger at the bottom of the window, where Vcap,DC is lower and each reset has more to
+restore. The Cs resets take half of the energy at tt and vcm 0.15 V, and about a quarter goes to
+the phase drivers, most of it into the wiring of the phase lines in qcc_pair. The divider's
+bottom leg carries only 0.2 to 0.3 uA, because it sets nothing but the unloaded level of vr.
+The stretch goal of 1.5 pJ a decision is met at tt at both window ends (1.486 pJ at vcm 0.15 V)
+and at ss_cold, and missed at ff_hot.
 
 ### Single-slope transfer
 

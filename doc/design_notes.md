@@ -64,6 +64,18 @@ the real Cs resets (from Vcap,DC of about 0.96 V at vcm 0.15 V) vr sat at 1.60 V
 divider now has forty 10k units tapped at 0.975 vdd, which halves the Thevenin resistance and
 raises the unloaded level, for the same 4.4 uA.
 
+**Energy stretch missed with the divider at a quarter of its current.** With the slimmer phase
+drivers and 160 equal units tapped at 159/160 of vdd (1.1 uA), the power bench gave 1.553 pJ a
+decision at tt and vcm 0.15 V (revision 6287aa6), against the 1.5 pJ stretch goal. The drivers
+stop near 0.38 pJ, because the drawn qcc_pair puts about 16 fF of wiring on cs_reset_b and 8 to
+13 fF on each of the other phase lines, so the excess had to come from the divider. Its bottom
+leg only sets the unloaded level, and every uA in it costs 0.09 pJ a decision, while a higher
+tap adds under 0.02 pJ in the Cs resets for each 1 % of vdd. The bottom leg now carries
+0.28 uA (159 units of 40.7k, tap at 636/637 of vdd) with four units in parallel on top, which
+keeps the Thevenin resistance at 10.1k. That gives 1.486 pJ (revision 4616266) and raises the
+headroom at ss_cold and vcm 0.45 V from 0.160 V to 0.192 V. The narrow 0.35 um units keep the
+poly body at about 2300 um², less than the 3200 um² of the decoupling capacitors.
+
 ## StrongARM latch
 
 **Offset sigma of 11.9 mV.** The first cut had a 4 um tail, 4 um input pair and 2 um upper
@@ -86,6 +98,27 @@ the input pair is in saturation.
 **latch_b edge of 102 ps.** A single 1.0/2.0 um inverter was too slow on the falling edge that
 fires the latch. A 1.5/2.1 um inverter gives 71 ps at tt and 87 ps at ss_cold, with the input
 load still under 5 fF.
+
+**Selects nearly overlapping at ff_hot.** The cross-coupled NOR gates and their feedback
+inverters switched about 0.17 pJ a decision more than the select lines need, so they were replaced
+by a skewed inverter pair, each select driven from one polarity of own_input (own_b and own_t)
+by a fast NMOS and a weak PMOS. In a trial sizing with 0.84 um NMOS and 0.42/0.15 um PMOS
+(simulated in the energy split deck, not committed), the gap between the selects at 0.4 V at
+the start of the amplify window was 46 ps at tt, 134 ps at ss_cold and only 1.3 ps at ff_hot.
+own_t switches one stage after own_b, and that stage used up nearly all of the skew. The PMOS
+was lengthened to 0.3 um and the NMOS narrowed to 0.42 um, which gave 64 ps at ff_hot.
+
+**Gain lost to a slow sel_own.** With that pair (revision 4741ac3) the gain at ss_cold and vcm
+0.45 V fell from 3.93 to 3.82, although sel_own crossed 0.4 V within 0.42 ns of the Cout release.
+With the input at 0.45 V the select switch conducts only near 0.7 of the supply, and the weak
+PMOS took that much longer to get there, so Min's gate held the other input's level while Cout
+collected. sel_other is now driven in one stage straight from own_input, and sel_own two stages
+later by a fast 0.84/0.84 um inverter, which follows out_reset_d through the same number of
+stages. A long NMOS (0.42/0.3 um) in own_b's inverter delays the rise of sel_own for the gap at
+the start of the window, and a weak PMOS (0.42/0.5 um) in sel_other's driver makes the gap at
+its end. The gain came back to 4.17 (revision 6287aa6), and the gap is 42 to 127 ps at the start
+and 267 to 849 ps at the end over the corners. The own_input pin now carries about 5 fF of gate
+load instead of 1.6 fF, which the sequencer's buffers drive.
 
 ## Sequencer and benches
 

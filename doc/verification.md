@@ -12,9 +12,10 @@ Run: `signoff sim signoff/rodqcc.toml gain --corner ss_cold --at vcm=0.45`, sche
 | Reset level generator | vr at the end of a soft reset | Vcap,DC | Headroom | Gain at 0.5 mV | Gain at 2 mV |
 |---|---|---|---|---|---|
 | 20 units of 20 kOhm, tap 0.95 vdd | 1.497 V | 1.377 V | 0.120 V | 4.24 | 4.27 |
-| 40 units of 10 kOhm, tap 0.975 vdd (as built) | 1.547 V | 1.384 V | 0.164 V | 4.67 | 4.69 |
+| 40 units of 10 kOhm, tap 0.975 vdd | 1.547 V | 1.384 V | 0.164 V | 4.67 | 4.69 |
 
-The divider was changed to the second form for this run, as recorded in the design notes.
+The divider was changed to the second form for this run, as recorded in the design notes. It
+was changed again for energy (section "Energy per decision").
 
 ## Tolerances of the gain bench
 
@@ -562,3 +563,114 @@ plus 0.15 to 0.59 codes, near the half code that taking the first step above the
 residual, the error less the seed's mean, has an rms of 0.72 codes over all conversions, close
 to the noise (0.79 codes) and the quantization (0.29 codes) together. The spread of a pixel
 level over the seeds, 23 to 27 codes, is set by the offsets.
+
+## Energy per decision
+
+The stretch goal of the specification is 1.5 pJ a decision at 20 MS/s, at both window ends.
+The drawn core of revision ba79519 spent 2.011 pJ at tt and vcm 0.15 V. Three attempts were
+run, each committed first and then simulated at the revision in its column, with qcc_pair and
+sa_latch extracted and the other blocks schematic. Cs, Cout, Min and the soft-reset level were
+left as they were. The commands are:
+
+- energy: `signoff sim signoff/rodqcc.toml power --corner tt --at vcm=0.15,0.45`
+- gain: `signoff sim signoff/rodqcc.toml gain --corner ss_cold --at vcm=0.45`
+- noise: `signoff sim signoff/rodqcc.toml noise --corner tt --at vcm=0.15`
+- decisions: `signoff sim signoff/rodqcc.toml decide --corner ss_cold --at vcm=0.45` and
+  `--corner ff_hot --at vcm=0.15`, each of which also runs the own row with inn at 1 kOhm
+- split and select timing: `signoff sim build/records/energy_split.toml energy_split --corner
+  tt,ss_cold,ff_hot --at vcm=0.15`, with build/records/energy_split.toml made as `make
+  energy-split` makes it
+
+The energy split deck times both selects at 0.4 V, the threshold of the NMOS select switch with
+its source at ground. The gap is the time from the falling select crossing 0.4 V to the rising
+one crossing it, so a positive gap has both switches off and a negative one would have both on.
+The start of the amplify window is where sel_other falls, sel_own rises and out_reset_d releases
+Cout. Its end is where latch rises and sel_own falls. The table also gives how long after the
+Cout release (out_reset_d below 0.4 V) sel_own crosses 0.4 V and 0.7 of the supply, because with
+the input at 0.45 V the switch conducts well only near the second level. Timing figures are
+given for tt, ss_cold and ff_hot in that order, at vcm 0.15 V.
+
+| | Before | Attempt 1 | Attempt 2 | Attempt 3 (kept) |
+|---|---|---|---|---|
+| Revision | ba79519 | 4741ac3 | 6287aa6 | 4616266 |
+| Selects | cross-coupled NOR gates with feedback inverters | skewed inverter pair on own_b and own_t, PMOS 0.42/0.3 um | sel_other in one stage from own_input with a weak 0.42/0.5 um PMOS, sel_own two stages later, own_b's NMOS 0.42/0.3 um | as attempt 2, latch_b pull-up 1.0 um |
+| Other phase buffers | out_reset and transfer tapered 1 to 2 | as before | second stages at minimum | as attempt 2 |
+| Divider | 40 units of 10k, 39/40 of vdd | 80 units of 10k, 79/80 | 160 units of 10k, 159/160 | 4 units of 40.7k in parallel over 159, 636/637 |
+| Energy at tt, vcm 0.15 V and 0.45 V | 2.011 pJ, not run | 1.671, 1.431 pJ | 1.553, 1.312 pJ | 1.486, 1.243 pJ |
+| Phase drivers and divider at tt, vcm 0.15 V | 0.585, 0.380 pJ | 0.416, 0.190 pJ | 0.384, 0.095 pJ | 0.382, 0.023 pJ |
+| Gap at the start of the window | 240, 399, 166 ps | 142, 310, 64 ps | 68, 127, 42 ps | 68, 127, 42 ps |
+| Gap at the end of the window | 242, 401, 168 ps | 241, 471, 138 ps | 437, 849, 267 ps | 437, 849, 267 ps |
+| sel_own at 0.4 V after the Cout release | 435, 663, 323 ps | 230, 415, 141 ps | -40, -63, -31 ps | -40, -63, -31 ps |
+| sel_own at 0.7 of the supply after the Cout release | not measured | not measured | 67, 95, 55 ps | 67, 95, 55 ps |
+| Gain at ss_cold, vcm 0.45 V, 0.5 mV and 2 mV | 3.983, 3.927 | 3.871, 3.819 | 4.221, 4.171 | 4.244, 4.193 |
+| Headroom vr - Vcap,DC in that run | 0.160 V | 0.176 V | 0.186 V | 0.192 V |
+| Noise estimate at tt, vcm 0.15 V | 230 uV (README) | 232.5 uV | 228.3 uV | 228.4 uV |
+| Correct decisions, ss_cold 0.45 V and ff_hot 0.15 V, both source cases | 100 (README) | 100 in all four | 100 in all four | 100 in all four |
+
+Before the change, the energy at vcm 0.15 V is the power bench on revision ba79519, and the
+energy split deck of revision 9d27e21, which only adds the timing measures, gave 2.0109 pJ on
+the same circuits, with the split and the timing in the table. The gain was run on ba79519. The
+noise and the decisions are those of the CI run of db312db in the README, and the energy at vcm
+0.45 V was not run on ba79519. The README's gain of 3.97 V/V also comes from db312db, before
+the wire loads inside the schematic blocks were added.
+
+Attempt 1 lost 0.11 V/V of gain, because its weak PMOS brought sel_own up to conduction late at
+vcm 0.45 V, as the design notes record. Attempt 2 brought the gain back above its value before
+the change, and missed the goal by 0.053 pJ. Attempt 3 meets it at both window ends, with the gain,
+the noise and the decisions at least as good as before. In every attempt both gaps are positive at
+every corner, so the selects are never both on. The gap at the start of the window lies at the
+Cout release and is 42 to 127 ps long, and sel_own crosses 0.4 V up to 63 ps before the release,
+so Min's gate is on its own input while Cout collects. The gap at the end of the window follows
+the latch edge, after the gain has been sampled.
+
+### Kept design
+
+Runs on revision 4616266, extracted qcc_pair and sa_latch, the other blocks schematic.
+
+`signoff sim signoff/rodqcc.toml gain --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45`:
+
+| Corner | vcm | Gain at 0.5 mV | Gain at 2 mV | Headroom vr - Vcap,DC |
+|---|---|---|---|---|
+| tt | 0.15 V | 4.427 | 4.374 | 0.734 V |
+| tt | 0.45 V | 4.414 | 4.358 | 0.472 V |
+| ss_cold | 0.15 V | 4.542 | 4.488 | 0.446 V |
+| ss_cold | 0.45 V | 4.244 | 4.193 | 0.192 V |
+| ff_hot | 0.15 V | 4.294 | 4.243 | 1.057 V |
+| ff_hot | 0.45 V | 4.313 | 4.258 | 0.791 V |
+
+`signoff sim signoff/rodqcc.toml delay --corner ss_cold --at vcm=0.15,0.45` gave a worst edge of
+1.514 ns at vcm 0.15 V and 1.523 ns at 0.45 V (1.52 ns in the README). `signoff sim
+signoff/rodqcc.toml decide --corner tt --at vcm=0.15,0.45` counted 100 of 100 at both window
+ends, with 10 kOhm on both inputs and with inn at 1 kOhm.
+
+`make energy-split RECORD_CORES=2` ran the energy split deck and the power bench at every corner
+and both window ends. The split by block is in the datasheet (section "Energy per decision"),
+and doc/energy_split.png was drawn from these runs by `python3 scripts/datasheet_plots.py
+--records build/records --out doc energy`. The energy at tt is 1.486 pJ at vcm 0.15 V and
+1.243 pJ at 0.45 V. The select timing of the same runs changes by under 2 ps with the window
+end:
+
+| Corner | vcm | Gap at the start | Gap at the end | sel_own at 0.4 V after the Cout release | sel_own at 0.7 of the supply after it |
+|---|---|---|---|---|---|
+| tt | 0.15 V | 68 ps | 437 ps | -40 ps | 67 ps |
+| tt | 0.45 V | 68 ps | 438 ps | -40 ps | 65 ps |
+| ss_cold | 0.15 V | 127 ps | 849 ps | -63 ps | 95 ps |
+| ss_cold | 0.45 V | 127 ps | 850 ps | -63 ps | 93 ps |
+| ff_hot | 0.15 V | 42 ps | 267 ps | -31 ps | 55 ps |
+| ff_hot | 0.45 V | 43 ps | 267 ps | -31 ps | 54 ps |
+
+The higher tap starts vr further above its loaded level after the release of reset, so the
+settling of section "Settling of vr after the release of reset" was run again
+(`signoff sim build/records/vr_settling.toml vr_settling --corner tt,ss_cold,ff_hot --at
+vcm=0.15,0.45 -j 2`, with build/records/vr_settling.toml made as `make vr-settling` makes it).
+Decision 6, the first that a bench measures, is still within 1 mV of the loaded level
+everywhere, with less room than before at tt and vcm 0.15 V (0.75 mV against 0.44 mV).
+
+| Corner | vcm | Loaded vr | Decision 0 | Decision 3 | Decision 5 | Decision 6 | Decision 8 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 1.7026 V | +91.7 mV | +7.81 mV | +1.60 mV | +0.75 mV | +0.19 mV |
+| tt | 0.45 V | 1.7325 V | +61.8 mV | +5.26 mV | +1.08 mV | +0.50 mV | +0.13 mV |
+| ss_cold | 0.15 V | 1.5463 V | +23.0 mV | +2.95 mV | +0.80 mV | +0.43 mV | +0.14 mV |
+| ss_cold | 0.45 V | 1.5812 V | -10.2 mV | -1.18 mV | -0.27 mV | -0.12 mV | -0.02 mV |
+| ff_hot | 0.15 V | 1.8688 V | +108 mV | +5.38 mV | +0.81 mV | +0.34 mV | +0.08 mV |
+| ff_hot | 0.45 V | 1.8935 V | +82.9 mV | +4.13 mV | +0.62 mV | +0.26 mV | +0.06 mV |
