@@ -68,13 +68,14 @@ raises the unloaded level, for the same 4.4 uA.
 drivers and 160 equal units tapped at 159/160 of vdd (1.1 uA), the power bench gave 1.553 pJ a
 decision at tt and vcm 0.15 V (revision 6287aa6), against the 1.5 pJ stretch goal. The drivers
 stop near 0.38 pJ, because the drawn qcc_pair puts about 16 fF of wiring on cs_reset_b and 8 to
-13 fF on each of the other phase lines, so the excess had to come from the divider. Its bottom
+13 fF on each of the other phase lines, so the rest had to come from the divider. Its bottom
 leg only sets the unloaded level, and every uA in it costs 0.09 pJ a decision, while a higher
 tap adds under 0.02 pJ in the Cs resets for each 1 % of vdd. The bottom leg now carries
 0.28 uA (159 units of 40.7k, tap at 636/637 of vdd) with four units in parallel on top, which
 keeps the Thevenin resistance at 10.1k. That gives 1.486 pJ (revision 4616266) and raises the
 headroom at ss_cold and vcm 0.45 V from 0.160 V to 0.192 V. The narrow 0.35 um units keep the
-poly body at about 2300 um², less than the 3200 um² of the decoupling capacitors.
+poly body at about 2300 um², less than the 3200 um² of the decoupling capacitors. The area with
+its spacing will be known once refgen is drawn.
 
 ## StrongARM latch
 
@@ -110,9 +111,9 @@ was lengthened to 0.3 um and the NMOS narrowed to 0.42 um, which gave 64 ps at f
 
 **Gain lost to a slow sel_own.** With that pair (revision 4741ac3) the gain at ss_cold and vcm
 0.45 V fell from 3.93 to 3.82, although sel_own crossed 0.4 V within 0.42 ns of the Cout release.
-With the input at 0.45 V the select switch conducts only near 0.7 of the supply, and the weak
-PMOS took that much longer to get there, so Min's gate held the other input's level while Cout
-collected. sel_other is now driven in one stage straight from own_input, and sel_own two stages
+With the input at 0.45 V the select switch conducts only near 0.7 of the supply. That level was
+not timed in this run, but the weak PMOS reaches it late, so Min's gate held the other input's
+level while Cout collected. The faster sel_own below restored the gain. sel_other is now driven in one stage straight from own_input, and sel_own two stages
 later by a fast 0.84/0.84 um inverter, which follows out_reset_d through the same number of
 stages. A long NMOS (0.42/0.3 um) in own_b's inverter delays the rise of sel_own for the gap at
 the start of the window, and a weak PMOS (0.42/0.5 um) in sel_other's driver makes the gap at

@@ -604,23 +604,24 @@ given for tt, ss_cold and ff_hot in that order, at vcm 0.15 V.
 | sel_own at 0.7 of the supply after the Cout release | not measured | not measured | 67, 95, 55 ps | 67, 95, 55 ps |
 | Gain at ss_cold, vcm 0.45 V, 0.5 mV and 2 mV | 3.983, 3.927 | 3.871, 3.819 | 4.221, 4.171 | 4.244, 4.193 |
 | Headroom vr - Vcap,DC in that run | 0.160 V | 0.176 V | 0.186 V | 0.192 V |
-| Noise estimate at tt, vcm 0.15 V | 230 uV (README) | 232.5 uV | 228.3 uV | 228.4 uV |
-| Correct decisions, ss_cold 0.45 V and ff_hot 0.15 V, both source cases | 100 (README) | 100 in all four | 100 in all four | 100 in all four |
+| Noise estimate at tt, vcm 0.15 V | 230 uV (project overview) | 232.5 uV | 228.3 uV | 228.4 uV |
+| Correct decisions, ss_cold 0.45 V and ff_hot 0.15 V, both source cases | 100 (project overview) | 100 in all four | 100 in all four | 100 in all four |
 
 Before the change, the energy at vcm 0.15 V is the power bench on revision ba79519, and the
 energy split deck of revision 9d27e21, which only adds the timing measures, gave 2.0109 pJ on
 the same circuits, with the split and the timing in the table. The gain was run on ba79519. The
-noise and the decisions are those of the CI run of db312db in the README, and the energy at vcm
-0.45 V was not run on ba79519. The README's gain of 3.97 V/V also comes from db312db, before
-the wire loads inside the schematic blocks were added.
+noise and the decisions are those of the CI run of db312db in the project overview, and the
+energy at vcm 0.45 V was not run on ba79519. The overview's gain of 3.97 V/V also comes from
+db312db, before the wire loads inside the schematic blocks were added.
 
 Attempt 1 lost 0.11 V/V of gain, because its weak PMOS brought sel_own up to conduction late at
 vcm 0.45 V, as the design notes record. Attempt 2 brought the gain back above its value before
 the change, and missed the goal by 0.053 pJ. Attempt 3 meets it at both window ends, with the gain,
 the noise and the decisions at least as good as before. In every attempt both gaps are positive at
 every corner, so the selects are never both on. The gap at the start of the window lies at the
-Cout release and is 42 to 127 ps long, and sel_own crosses 0.4 V up to 63 ps before the release,
-so Min's gate is on its own input while Cout collects. The gap at the end of the window follows
+Cout release and is 42 to 127 ps long. sel_own crosses 0.4 V up to 63 ps before the release and
+0.7 of the supply at most 95 ps after it, so Min's gate reaches its own input as Cout starts to
+collect. The gap at the end of the window follows
 the latch edge, after the gain has been sampled.
 
 ### Kept design
@@ -639,16 +640,16 @@ Runs on revision 4616266, extracted qcc_pair and sa_latch, the other blocks sche
 | ff_hot | 0.45 V | 4.313 | 4.258 | 0.791 V |
 
 `signoff sim signoff/rodqcc.toml delay --corner ss_cold --at vcm=0.15,0.45` gave a worst edge of
-1.514 ns at vcm 0.15 V and 1.523 ns at 0.45 V (1.52 ns in the README). `signoff sim
+1.514 ns at vcm 0.15 V and 1.523 ns at 0.45 V (1.52 ns in the project overview). `signoff sim
 signoff/rodqcc.toml decide --corner tt --at vcm=0.15,0.45` counted 100 of 100 at both window
 ends, with 10 kOhm on both inputs and with inn at 1 kOhm.
 
 `make energy-split RECORD_CORES=2` ran the energy split deck and the power bench at every corner
 and both window ends. The split by block is in the datasheet (section "Energy per decision"),
-and doc/energy_split.png was drawn from these runs by `python3 scripts/datasheet_plots.py
---records build/records --out doc energy`. The energy at tt is 1.486 pJ at vcm 0.15 V and
-1.243 pJ at 0.45 V. The select timing of the same runs changes by under 2 ps with the window
-end:
+and its figure was drawn from these runs by `python3 scripts/datasheet_plots.py --records
+build/records --out doc energy`. The energy at tt is 1.486 pJ at vcm 0.15 V and
+1.243 pJ at 0.45 V. The select timing of the same runs changes by at most 2 ps with the
+window end:
 
 | Corner | vcm | Gap at the start | Gap at the end | sel_own at 0.4 V after the Cout release | sel_own at 0.7 of the supply after it |
 |---|---|---|---|---|---|
