@@ -109,9 +109,9 @@ there.
 
 | Input common mode | 0.15 V | 0.25 V | 0.35 V | 0.45 V |
 |---|---|---|---|---|
-| Headroom vr - Vcap,DC, ss_cold | 0.413 V | 0.327 V | 0.242 V | 0.160 V |
-| Headroom vr - Vcap,DC, tt | 0.697 V | 0.610 V | 0.522 V | 0.434 V |
-| Gain at +-0.5 mV, ss_cold | 4.44 | 4.39 | 4.30 | 4.02 |
+| Headroom vr - Vcap,DC, ss_cold | 0.446 V | 0.360 V | 0.275 V | 0.192 V |
+| Headroom vr - Vcap,DC, tt | 0.734 V | 0.647 V | 0.559 V | 0.472 V |
+| Gain at +-0.5 mV, ss_cold | 4.54 | 4.51 | 4.42 | 4.24 |
 
 ## Electrical characteristics
 
@@ -129,14 +129,14 @@ maximum figures are taken over the corners and the input common-mode points that
 | Input common-mode window | every row below | 0.15 | | 0.45 | V | | |
 | Decision rate | clk at 160 MHz | | 20 | | MS/s | | every run |
 | Correct decisions, alternating +2 mV and -2 mV | 100 decisions, every corner, both window ends | 100 | | | of 100 | extracted core | CI run |
-| Preamp gain, +-0.5 mV input | every corner, vcm 0.15, 0.25, 0.35, 0.45 V | 4.02 | 4.36 | 4.44 | V/V | extracted core | make gain-vcm |
-| Preamp gain, +-2 mV input | as above | 3.97 | 4.31 | 4.39 | V/V | extracted core | make gain-vcm |
-| Preamp output common mode | as above | 0.226 | 0.272 | 0.299 | V | extracted core | make gain-vcm |
-| Headroom vr - Vcap,DC | as above | 0.160 | 0.697 | 1.018 | V | extracted core | make gain-vcm |
+| Preamp gain, +-0.5 mV input | every corner, vcm 0.15, 0.25, 0.35, 0.45 V | 4.24 | 4.43 | 4.54 | V/V | extracted core | make gain-vcm |
+| Preamp gain, +-2 mV input | as above | 4.19 | 4.37 | 4.49 | V/V | extracted core | make gain-vcm |
+| Preamp output common mode | as above | 0.231 | 0.273 | 0.301 | V | extracted core | make gain-vcm |
+| Headroom vr - Vcap,DC | as above | 0.192 | 0.734 | 1.057 | V | extracted core | make gain-vcm |
 | Offset sigma, untrimmed | tt, 30 mismatch samples, vcm 0.15 V | | 2.00 | | mV | extracted core | make offset-spread |
 | Offset sigma, untrimmed | tt, 30 mismatch samples, vcm 0.45 V | | 2.00 | | mV | extracted core | make offset-spread |
 | Offset, mean of the samples | tt, 30 samples, vcm 0.15 V and 0.45 V | | 0.90, 0.94 | | mV | extracted core | make offset-spread |
-| Offset without mismatch | tt, vcm 0.15 V and 0.45 V | | 0.18, 0.15 | | mV | extracted core | make offset-nominal |
+| Offset without mismatch | tt, vcm 0.15 V and 0.45 V | | 0.014, 0.014 | | mV | extracted core | make offset-nominal |
 | Offset, largest sample | tt, 30 samples, both window ends | | | 5.00 | mV | extracted core | make offset-spread |
 | Trip-point shift with ripple on vdd | 30 mV peak-to-peak, 1 ns edges, 5 MHz, every corner, both window ends, no mismatch | | | 0.038 | mV | extracted core | CI run |
 | Delay, latch to valid output, 1 mV input | ss_cold, both window ends, no mismatch | | | 1.52 | ns | extracted core | make delay-step |
@@ -146,8 +146,8 @@ maximum figures are taken over the corners and the input common-mode points that
 | Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 16.2 | 29.7 | 40.0 | uW | extracted core | make energy-split, power bench |
 | Energy per decision | as above | 0.81 | 1.49 | 2.00 | pJ | extracted core | make energy-split, power bench |
 | refgen divider current | as above | 0.22 | 0.26 | 0.33 | uA | extracted core | make energy-split |
-| vr, loaded | every corner, vcm 0.15 V | 1.514 | 1.666 | 1.830 | V | extracted core | make vr-power-up |
-| vr within 1 mV of its level, after vdd reaches 90 % | 1 us vdd ramp, every corner, vcm 0.15 V | | 0.37 | 0.47 | us | extracted core | make vr-power-up |
+| vr, loaded | every corner, vcm 0.15 V | 1.546 | 1.703 | 1.869 | V | extracted core | make vr-power-up |
+| vr within 1 mV of its level, after vdd reaches 90 % | 1 us vdd ramp, every corner, vcm 0.15 V | | 0.42 | 0.52 | us | extracted core | make vr-power-up |
 | Model gain against the transistors | every corner, both window ends, larger of the errors at 0.5 mV and 2 mV | 0.94 | 1.85 | 2.09 | % | model against extracted core | CI run |
 | Conversion residual, rms about each comparator's mean | 10-bit ramp over 0.15 to 0.45 V, 8 comparators, 33 pixel levels | | 0.72 | | codes | model | make conversion |
 
@@ -163,6 +163,12 @@ The runs are of two kinds. The CI run is one whole `bash .ci/run` on a clean clo
 db312db (`signoff run` on each configuration), whose worst figures are listed in the Results
 section of the project overview. The record runs are the make targets named in the table, each a `signoff sim` of the
 benches in signoff/rodqcc.toml or records/ on the drawn core, which write under build/records/.
+
+The phase drivers and refgen were last changed for energy in revision 4616266 (verification
+records, section "Energy per decision"). The rows of `make gain-vcm`, `make offset-nominal`,
+`make energy-split` and `make vr-power-up` were run on that revision. The CI run and the other
+records, with the offset spread and the delay curves below, come from the design before that
+change.
 
 ## Noise
 
@@ -196,9 +202,9 @@ build/records/. Each names its run at its foot.
 ![Preamp gain against input common mode](gain_vcm.png)
 
 `make gain-vcm` runs the gain bench at the three corners and at 0.15, 0.25, 0.35 and 0.45 V,
-extracted core. The gain at +-2 mV lies 1.2 to 1.4 % below the gain at +-0.5 mV. The gain
+extracted core. The gain at +-2 mV lies 1.2 to 1.3 % below the gain at +-0.5 mV. The gain
 falls towards the top of the window only at ss_cold, where the headroom of vr over Vcap,DC
-shrinks to 0.16 V.
+shrinks to 0.19 V.
 
 ### Offset spread
 
@@ -216,8 +222,10 @@ slope is the sigma.
 | 0.45 V | 30 | 0.94 mV | 2.00 mV | -4.46 mV | 4.67 mV |
 
 The sigma is the sample standard deviation (n - 1) and matches the figure that signoff prints
-for the offset row (1.999 and 1.996 mV). Without mismatch the offset is 0.18 mV at vcm 0.15 V
-and 0.15 mV at 0.45 V (`make offset-nominal`, dotted lines). The mean of the samples lies about
+for the offset row (1.999 and 1.996 mV). Without mismatch the offset of that design was 0.18 mV
+at vcm 0.15 V and 0.15 mV at 0.45 V (dotted lines). With the present phase drivers it is
+0.014 mV at both window ends (`make offset-nominal`), within the 0.16 mV step at which the
+search ends. The mean of the samples lies about
 2 standard errors above that, and 30 samples cannot show whether the mismatch itself shifts
 the mean. The offset of each sample barely depends on the input common mode: between the two
 window ends it moves by 0.04 mV on average and by at most 0.46 mV.
@@ -301,14 +309,14 @@ run.
 
 | Corner | Loaded vr | Headroom vr - Vcap,DC | vdd at 90 % | vr within 1 mV | After vdd at 90 % |
 |---|---|---|---|---|---|
-| tt | 1.666 V | 0.698 V | 0.90 us | 1.27 us | 0.37 us |
-| ss_cold | 1.514 V | 0.413 V | 0.90 us | 1.37 us | 0.47 us |
-| ff_hot | 1.830 V | 1.019 V | 0.90 us | 1.22 us | 0.32 us |
+| tt | 1.703 V | 0.734 V | 0.90 us | 1.32 us | 0.42 us |
+| ss_cold | 1.546 V | 0.446 V | 0.90 us | 1.42 us | 0.52 us |
+| ff_hot | 1.869 V | 1.058 V | 0.90 us | 1.27 us | 0.37 us |
 
 The headroom is taken at a soft reset near 2.4 us, and agrees with the gain bench at the same
 corners within 1 mV.
 
-With a 1 us ramp you must therefore allow 0.5 us after vdd reaches 90 % of its value before you
+With a 1 us ramp you must therefore allow 0.6 us after vdd reaches 90 % of its value before you
 use a decision. A slower ramp was not run.
 
 When the supply is already up and only the sequencer leaves reset, six decisions (300 ns)

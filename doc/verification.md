@@ -642,7 +642,11 @@ Runs on revision 4616266, extracted qcc_pair and sa_latch, the other blocks sche
 `signoff sim signoff/rodqcc.toml delay --corner ss_cold --at vcm=0.15,0.45` gave a worst edge of
 1.514 ns at vcm 0.15 V and 1.523 ns at 0.45 V (1.52 ns in the project overview). `signoff sim
 signoff/rodqcc.toml decide --corner tt --at vcm=0.15,0.45` counted 100 of 100 at both window
-ends, with 10 kOhm on both inputs and with inn at 1 kOhm.
+ends, with 10 kOhm on both inputs and with inn at 1 kOhm. Two more rows were run at the points
+where the project overview has their worst figures: `signoff sim signoff/rodqcc.toml model
+--corner ss_cold --at vcm=0.15` gave a model gain error of 0.61 % (2.09 % in the overview), and
+`signoff sim signoff/rodqcc.toml ripple --corner ff_hot --at vcm=0.15` a trip-point shift of
+0.036 mV (0.038 mV).
 
 `make energy-split RECORD_CORES=2` ran the energy split deck and the power bench at every corner
 and both window ends. The split by block is in the datasheet (section "Energy per decision"),
@@ -675,3 +679,13 @@ everywhere, with less room than before at tt and vcm 0.15 V (0.75 mV against 0.4
 | ss_cold | 0.45 V | 1.5812 V | -10.2 mV | -1.18 mV | -0.27 mV | -0.12 mV | -0.02 mV |
 | ff_hot | 0.15 V | 1.8688 V | +108 mV | +5.38 mV | +0.81 mV | +0.34 mV | +0.08 mV |
 | ff_hot | 0.45 V | 1.8935 V | +82.9 mV | +4.13 mV | +0.62 mV | +0.26 mV | +0.06 mV |
+
+`make gain-vcm RECORD_CORES=2`, `make offset-nominal RECORD_CORES=2` and `make vr-power-up
+RECORD_CORES=2` were run on the same revision for the datasheet, whose curves of gain against
+input common mode and of vr at power-up were redrawn from them with `python3
+scripts/datasheet_plots.py --records build/records --out doc gain power_up`. The gain runs at
+the window ends repeat the table above. Without mismatch the offset at tt is 0.014 mV at both
+window ends (0.18 and 0.15 mV before), within the 0.16 mV step at which the offset search ends.
+After a 1 us supply ramp, vr now needs 0.42, 0.52 and 0.37 us from vdd at 90 % to come within
+1 mV of its loaded level at tt, ss_cold and ff_hot (0.37, 0.47 and 0.32 us before), because it
+has further to fall from its higher unloaded level.
