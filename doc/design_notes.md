@@ -74,8 +74,13 @@ tap adds under 0.02 pJ in the Cs resets for each 1 % of vdd. The bottom leg now 
 0.28 uA (159 units of 40.7k, tap at 636/637 of vdd) with four units in parallel on top, which
 keeps the Thevenin resistance at 10.1k. That gives 1.486 pJ (revision 4616266) and raises the
 headroom at ss_cold and vcm 0.45 V from 0.160 V to 0.192 V. The narrow 0.35 um units keep the
-poly body at about 2300 um², less than the 3200 um² of the decoupling capacitors. The area with
-its spacing will be known once refgen is drawn.
+poly body at about 2300 um², less than the 3200 um² of the decoupling capacitors, but the
+kit's generator places 0.35 um res_high_po fingers at a pitch of 0.78 um (ten 39.9 um fingers
+drawn by `magic::gencell` with snake on are 7.82 um wide). At that pitch the 163 units fill
+about 5100 um², so in a 20 um column refgen would stand about 290 um tall, where its capacitors
+alone need about 160 um. If the column cell cannot take that height, the divider of revision
+6287aa6 (160 units of 0.35 by 9.25 um, about 1200 um² at that pitch) fits under the
+capacitors for 0.07 pJ a decision more, which misses the stretch goal.
 
 ## StrongARM latch
 
