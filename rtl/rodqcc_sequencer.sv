@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module rodqcc_sequencer #(
-    parameter int SETTLING_DECISIONS = 6
+    parameter int SETTLING_DECISIONS = 7
 ) (
     input  logic clk,
     input  logic rst_n,

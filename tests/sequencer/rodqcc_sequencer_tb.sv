@@ -14,7 +14,7 @@ module rodqcc_sequencer_tb;
     localparam int PIXEL_CODE = 11;
     localparam int RAMP_DECISIONS = 16;
     localparam int REPORTED = 10;
-    localparam int SETTLING = 6;
+    localparam int SETTLING = 7;
 
     // Phases of each tick: cs_reset out_reset transfer own_input latch
     // A reset tick held in standby also selects the own input, so the gate is tied.

@@ -124,9 +124,9 @@ single-slope conversion run on it.
 rtl/rodqcc_sequencer.sv makes the five phases from the clock with a three-bit tick counter,
 and adds a standby enable and a registered valid strobe for the column counter. In standby it
 holds the reset tick with own_input high, so Min's gate sits on its own input and does not
-float. The strobe stays low for the first six decisions after reset and after standby, while vr
-and the Cs history settle (`make standby` shows the first decision after either wrong with inp
-at 10 kOhm and inn at 1 kOhm, and vr within 1 mV of its level from the seventh). Its testbench
+float. The strobe stays low for the first seven decisions after reset and after standby, while
+vr and the Cs history settle (`make standby` shows the first decision after either wrong with inp
+at 10 kOhm and inn at 1 kOhm, and vr within 1 mV of its loaded level from the eighth). Its testbench
 around the model (tests/sequencer/) checks the tick table cycle by cycle, standby entry and exit,
 the strobe against the model's decisions, the discarded decisions and a short conversion, and a
 reset test in Icarus counts the outputs that are unknown after reset. flow/run.sh takes it through the stock
@@ -195,7 +195,7 @@ supply. doc/sequencer.md gives its timing.
 | rst_n | input | asynchronous reset, active low |
 | enable | input | runs decisions while high, parks the phases in standby while low (sampled at the end of the reset tick) |
 | cs_reset, out_reset, transfer, own_input, latch | output | registered phases |
-| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision, low for the first six decisions after reset and after standby |
+| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision, low for the first seven decisions after reset and after standby |
 
 ## Files
 
@@ -231,8 +231,12 @@ use `signoff sim signoff/rodqcc.toml BENCH --corner tt --at vcm=0.15`.
 
 The records in doc/verification.md that CI does not repeat have make targets of their own:
 `make vr-settling`, `make crossings`, `make unequal-sources`, `make ripple-mismatch`,
-`make ripple-sweep`, `make tolerance`, `make tolerance-decisions`, `make model-fault` and
-`make conversion`. The datasheet's records come from `make datasheet-records`, and `make plots`
-and `make plot-transfer` draw its curves from them. Each writes its runs under build/records/,
-build/tolerance/ or build/model_fault/. `make sequencer-bench` and `make sequencer-flow` run the
-sequencer's testbench and flow on their own.
+`make ripple-sweep`, `make ripple-ramp`, `make standby`, `make tolerance`,
+`make tolerance-decisions`, `make model-fault` and `make conversion`. The records behind the
+datasheet's section on driving the comparator come from `make pins-records` (or one at a time,
+`make source-impedance`, `make input-kick`, `make input-steps`, `make ramp-reset`,
+`make phase-pins` and `make phase-edges`), the SAR-mode study from `make sar-study`, and the
+offset trace from `make offset-trace`. The datasheet's curves come from
+`make datasheet-records`, and `make plots` and `make plot-transfer` draw them. Each writes its
+runs under build/records/, build/tolerance/ or build/model_fault/. `make sequencer-bench` and
+`make sequencer-flow` run the sequencer's testbench and flow on their own.

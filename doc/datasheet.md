@@ -66,7 +66,7 @@ The sequencer, `rodqcc_sequencer`, has these ports:
 | rst_n | input | asynchronous reset, active low |
 | enable | input | runs decisions while high and parks the phases in standby while low, sampled at the end of the reset tick |
 | cs_reset, out_reset, transfer, own_input, latch | output | registered phases, one set for the column array |
-| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision, low for the first six decisions after reset and after standby |
+| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision, low for the first seven decisions after reset and after standby |
 
 You drive inp from the pixel column and inn from the ramp buffer. Every testbench feeds each
 input through 10 kOhm with 0.5 pF of line capacitance, and the decisions stay correct with
@@ -87,8 +87,8 @@ tick are:
 out is valid from 3 ns after latch rises until the next latch rise. The sequencer's valid
 strobe is high for the tick after each latch tick, so you can sample out and valid together on
 the rising clock edge that ends the strobe, 12.5 ns after the latch rise. After the sequencer
-leaves reset, vr needs six decisions to come within 1 mV of its loaded level, so the sequencer
-holds valid low for the first six decisions (verification records, sections "Settling of vr
+leaves reset, vr needs six decisions to come within 1 mV of its loaded level, and after standby
+it needs seven, so the sequencer holds valid low for the first seven decisions after either (verification records, sections "Settling of vr
 after the release of reset" and "Standby"). If you count decisions by latch rather than by
 valid, you must discard those six yourself.
 
@@ -101,7 +101,7 @@ phase switches, so apart from leakage only the refgen divider draws current (0.2
 over the corners in the energy split below). enable is sampled
 at no other edge, so a decision in progress always completes with its strobe. After the edge
 that samples enable high, the first latch rises 6 ticks (37.5 ns) later. vr rises to its
-unloaded level in standby, and the sequencer holds valid low for the first six decisions after
+unloaded level in standby, and the sequencer holds valid low for the first seven decisions after
 standby, as after reset.
 
 `make standby` runs the comparator with inp at 10 kOhm and inn at 1 kOhm (0.5 pF each) and
@@ -112,8 +112,8 @@ twelve decisions after it, on the extracted core at every corner and both window
 STANDBY_TABLE
 
 The first decision after reset or standby can be wrong, and every later one was right. vr is
-within 1 mV of its loaded level by the seventh decision, the first that valid marks. If you
-count decisions by latch rather than by valid, you must discard the first six yourself.
+within 1 mV of its loaded level by the eighth decision, the first that valid marks. If you
+count decisions by latch rather than by valid, you must discard the first seven yourself.
 
 ## Input common-mode window
 

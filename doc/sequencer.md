@@ -12,7 +12,7 @@ sky130_fd_sc_hd. Every output comes straight from a flip-flop with an asynchrono
 | rst_n | input | asynchronous reset, active low |
 | enable | input | runs decisions while high and parks the phases in standby while low, synchronous to clk |
 | cs_reset, out_reset, transfer, own_input, latch | output | phases of the comparator, active high |
-| valid | output | one-tick strobe that marks a new decision on out, held low for the first six decisions after reset and after standby |
+| valid | output | one-tick strobe that marks a new decision on out, held low for the first seven decisions after reset and after standby |
 
 ## Decisions
 
@@ -34,10 +34,10 @@ latch output delayed by one register, so it is high for exactly the tick after e
 You should sample out and valid together on the rising edge that ends the strobe, 12.5 ns after
 the latch rise and 37.5 ns before the next one.
 
-The first six decisions after reset and after standby carry no strobe. vr starts them from its
-unloaded level and settles over about six decisions, and the first decision after either can
+The first seven decisions after reset and after standby carry no strobe. vr starts them from its
+unloaded level and settles over about seven decisions, and the first decision after either can
 be wrong when inp and inn have unequal source impedances. A three-bit counter, loaded with
-SETTLING_DECISIONS (6) by reset and by every held reset tick, counts the latch ticks down, and
+SETTLING_DECISIONS (7) by reset and by every held reset tick, counts the latch ticks down, and
 valid follows latch only once it reads zero.
 
 ## Standby
@@ -60,14 +60,14 @@ stretched reset tick and starts the soft reset.
 | enable falls in ticks 1 to 7 | the decision completes, and the next tick 0 is held |
 | enable high at the end of a held tick 0 | E: soft reset (tick 1) starts |
 | first latch rise after standby | E + 6 ticks (37.5 ns) |
-| first latch rise after standby whose decision is strobed | E + 6 ticks + 6 decisions (337.5 ns) |
-| first valid strobe after standby | E + 7 ticks + 6 decisions (343.75 ns), for one tick |
+| first latch rise after standby whose decision is strobed | E + 6 ticks + 7 decisions (387.5 ns) |
+| first valid strobe after standby | E + 7 ticks + 7 decisions (393.75 ns), for one tick |
 
 enable must meet the clock edge like any synchronous input. The flow constrains it, and rst_n,
 with an input delay of 2.0 ns after the clock.
 
 Note that no Cs draws charge from vr in standby, so vr rises to its unloaded level, as it does
-during reset, and the strobe is held for the six decisions in which it settles. `make standby`
+during reset, and the strobe is held for the seven decisions in which it settles. `make standby`
 runs the transistor benches through 20 us of standby at every corner and both window ends (see
 the verification records). The transistor benches run the sequencer in d_cosim through
 rtl/rodqcc_sequencer_cosim.sv, whose input vector carries clk, rst_n and enable and whose
@@ -88,7 +88,7 @@ model of the comparator at its nominal parameters and counts failures of these c
 | tick table | the phases and valid against a reference tick in the middle of every tick |
 | standby | entry in the amplify phase and in the reset tick, 40 and 24 held ticks with own_input high, exit, and enable pulses outside the reset tick that must be ignored |
 | strobe | valid rises at least 3 ns after latch, out does not change while valid is high, out equals the sign of inp - inn at every strobe, one strobe per decision that is not discarded |
-| discarded decisions | no strobe for the six decisions after reset and after each standby, and a strobe for the seventh, 18 discarded in all |
+| discarded decisions | no strobe for the seven decisions after reset and after each standby, and a strobe for the eighth, 21 discarded in all |
 | conversion | a 4 mV-a-decision ramp on inn against a pixel level on inp, counted in the testbench until out falls, must give code 11 |
 
 The reset test (tests/sequencer/rodqcc_sequencer_reset_tb.sv) holds rst_n low from power-up with
