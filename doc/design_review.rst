@@ -260,7 +260,7 @@ with single ngspice decks run in a copy. Every case below was run unless it says
      - Read: the first decision after reset or standby can be wrong while valid is high, and in
        standby Min's gate floats on junction leakage. Standby had never run on transistors.
      - serious
-     - valid held low for the first six decisions after reset and after standby, and own_input
+     - valid held low for the first seven decisions after reset and after standby, and own_input
        held high in standby so that Min's gate sits on its own input.
      - Row ``sequencer_bench``, whose testbench checks the discarded decisions and the standby
        phases. ``make standby`` through 20 us of standby at every corner and both window ends.

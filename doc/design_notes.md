@@ -342,6 +342,17 @@ so the flow bench gave no figure in the CI run of revision 9f2675b. flow/run.sh 
 calling make's flags, and under the same `make -j 3 -k` it routes the sequencer with no violation
 in 139 s on two cores.
 
+**The first decision after reset and standby was wrong while valid was high.** With inp at
+10 kOhm and inn at 1 kOhm, the first decision after reset was wrong at tt and ff_hot, and the
+first after 20 us of standby at every point but ss_cold and vcm 0.45 V (`make standby`,
+revision c2b0635, strobe held for no decision then). vr starts those decisions from its unloaded
+level, up to 108 mV above its loaded one, and in the plain reset tick Min's gate floats, so in a
+long standby it would drift on junction leakage. The sequencer now raises own_input in every
+held reset tick, which ties the gate to its own input, and holds valid low for the decisions in
+which vr settles. Six held decisions were enough after reset, but at revision a009474, with the
+divider tapped at 636/637 of vdd, vr after standby at ss_cold and vcm 0.15 V was still 1.15 mV
+off at the seventh decision, so the strobe is held for seven.
+
 ## Datasheet records
 
 **The power-up record voided its own curve.** The vr_power_up deck printed vr every 20 ns from
