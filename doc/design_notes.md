@@ -344,8 +344,9 @@ in 139 s on two cores.
 
 **The first decision after reset and standby was wrong while valid was high.** With inp at
 10 kOhm and inn at 1 kOhm, the first decision after reset was wrong at tt and ff_hot, and the
-first after 20 us of standby at every point but ss_cold and vcm 0.45 V (`make standby`,
-revision c2b0635, strobe held for no decision then). vr starts those decisions from its unloaded
+first after 20 us of standby at every point but ss_cold and vcm 0.45 V (`make standby` on
+revision c2b0635, whose sequencer already held the strobe, while the sequencer before it
+strobed every decision). vr starts those decisions from its unloaded
 level, up to 108 mV above its loaded one, and in the plain reset tick Min's gate floats, so in a
 long standby it would drift on junction leakage. The sequencer now raises own_input in every
 held reset tick, which ties the gate to its own input, and holds valid low for the decisions in
