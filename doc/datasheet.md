@@ -107,12 +107,20 @@ standby, as after reset.
 `make standby` runs the comparator with inp at 10 kOhm and inn at 1 kOhm (0.5 pF each) and
 alternating +1 mV and -1 mV inputs through twelve decisions after reset, 20 us of standby and
 twelve decisions after it, on the extracted core at every corner and both window ends
-(STANDBY_RUN).
+(revision a009474).
 
-STANDBY_TABLE
+| Corner | vcm | vr in standby | Loaded vr | First decision after reset | First decision after standby | vr at the 7th and 8th decision after standby |
+|---|---|---|---|---|---|---|
+| tt | 0.15 V | 1.797 V | 1.703 V | wrong | wrong | +0.73, +0.33 mV |
+| tt | 0.45 V | 1.797 V | 1.733 V | wrong | wrong | +0.50, +0.23 mV |
+| ss_cold | 0.15 V | 1.617 V | 1.546 V | right | wrong | +1.15, +0.59 mV |
+| ss_cold | 0.45 V | 1.617 V | 1.581 V | right | right | +0.57, +0.29 mV |
+| ff_hot | 0.15 V | 1.977 V | 1.869 V | wrong | wrong | +0.35, +0.16 mV |
+| ff_hot | 0.45 V | 1.977 V | 1.894 V | wrong | wrong | +0.26, +0.12 mV |
 
 The first decision after reset or standby can be wrong, and every later one was right. vr is
-within 1 mV of its loaded level by the eighth decision, the first that valid marks. If you
+within 1 mV of its loaded level by the eighth decision, the first that valid marks, and sel_own
+stayed at vdd through standby at every point. If you
 count decisions by latch rather than by valid, you must discard the first seven yourself.
 
 ## Input common-mode window

@@ -127,6 +127,53 @@ starts at its unloaded level, which is 0.1 V high at ff_hot and vcm 0.15 V, and 
 time constant of about one decision. At ss_cold and vcm 0.45 V it starts low, because Vcap,DC
 there lies close to vr and the first resets draw little.
 
+## Standby
+
+Run: `make standby` on revision a009474 (records/standby.sp through `signoff sim`, every corner
+and both window ends), extracted qcc_pair and sa_latch, the other blocks schematic, no mismatch.
+inp is fed through 10 kOhm and inn through 1 kOhm, 0.5 pF each, with alternating +1 mV and
+-1 mV inputs. The sequencer leaves reset at 50 ns and runs twelve decisions, enable falls in the
+amplify phase of the twelfth, the next reset tick is held for 20 us, and twelve decisions follow.
+The deck reads each decision, its strobe, and vr at the end of its soft reset against vr at the
+last decision before standby.
+
+| Corner | vcm | vr in standby | Loaded vr | First decision after reset | First decision after standby | vr at the 7th and 8th decision after standby |
+|---|---|---|---|---|---|---|
+| tt | 0.15 V | 1.797 V | 1.703 V | wrong | wrong | +0.73, +0.33 mV |
+| tt | 0.45 V | 1.797 V | 1.733 V | wrong | wrong | +0.50, +0.23 mV |
+| ss_cold | 0.15 V | 1.617 V | 1.546 V | right | wrong | +1.15, +0.59 mV |
+| ss_cold | 0.45 V | 1.617 V | 1.581 V | right | right | +0.57, +0.29 mV |
+| ff_hot | 0.15 V | 1.977 V | 1.869 V | wrong | wrong | +0.35, +0.16 mV |
+| ff_hot | 0.45 V | 1.977 V | 1.894 V | wrong | wrong | +0.26, +0.12 mV |
+
+Every decision after the first after reset and the first after standby was right, in all six
+runs. sel_own sat at vdd in the middle of standby at every point, so Min's gate was on its own
+input. At this revision the sequencer held the strobe for six decisions, and vr at the seventh
+decision after standby was 1.15 mV off at ss_cold and vcm 0.15 V. The hold was raised to seven
+decisions from this run, and with it every strobed decision after reset and standby has vr
+within 1 mV.
+
+## Supply ripple by a slow input ramp
+
+The ripple row's bench finds the trip point by a tracking search, without ripple and then for
+each of the four positions of a decision in the ripple period. The specification names a slow
+input ramp. `make ripple-ramp` (records/ripple_ramp.sp, revision a009474) runs that method once,
+at ff_hot and vcm 0.15 V, where the CI run of db312db had the largest shift. Two comparators
+share the sequencer and the inputs, one on a quiet vdd and one on vdd with the ripple of the
+bench. The difference rises linearly by 1 mV over 100 decisions (0.01 mV a decision, so each
+ripple state recurs every 0.04 mV), and the trip point is the mean of the differences at the
+first decision that reads inp above inn and the one before it. Extracted qcc_pair and sa_latch,
+no mismatch.
+
+| Method | Trip point without ripple | With ripple | Shift |
+|---|---|---|---|
+| slow ramp | 0.074 mV | 0.064 mV | 0.010 mV, one ramp step |
+| tracking search (ripple bench, revision 4616266) | | | 0.036 mV |
+
+The ramp's shift is one ramp step, the method's resolution, so it agrees with the search's
+0.036 mV within what a ramp of 100 decisions can resolve. Both lie far under the 1 mV of the
+specification.
+
 ## Crossings of the ranges
 
 Runs: `make crossings`, which adds the four corners below (records/crossing_corners.toml) to
