@@ -170,9 +170,9 @@ no mismatch.
 | slow ramp | 0.074 mV | 0.064 mV | 0.010 mV, one ramp step |
 | tracking search (ripple bench, revision 4616266) | | | 0.036 mV |
 
-The ramp's shift is one ramp step, the method's resolution, so it agrees with the search's
-0.036 mV within what a ramp of 100 decisions can resolve. Both lie far under the 1 mV of the
-specification.
+The ramp's shift is one ramp step, the method's resolution. The ramp finds the ripple state
+that trips first, while the search reports the largest shift of any state, so the two methods
+measure different things near zero, and both lie far under the 1 mV of the specification.
 
 ## Crossings of the ranges
 
