@@ -481,11 +481,15 @@ charge that the pin draws from its buffer in one decision over vdd, Miller charg
 
 | Pin | Capacitance | Edge from sky130_fd_sc_hd__buf_2 at ss_cold, rise and fall |
 |---|---|---|
-| cs_reset | 2.91 to 2.95 fF | 47 ps, 40 ps |
-| out_reset | 1.79 to 1.81 fF | 39 ps, 37 ps |
-| transfer | 1.79 to 1.81 fF | 39 ps, 37 ps |
-| own_input | 1.79 to 1.81 fF | 39 ps, 37 ps |
-| latch | 4.98 to 5.19 fF | 71 ps, 48 ps |
+| cs_reset | 2.87 to 2.91 fF | 47 ps, 40 ps |
+| out_reset | 1.78 to 1.81 fF | 39 ps, 37 ps |
+| transfer | 1.78 to 1.81 fF | 39 ps, 37 ps |
+| own_input | 5.07 to 5.30 fF | 66 ps, 46 ps |
+| latch | 3.76 to 3.80 fF | 59 ps, 42 ps |
+
+These figures are from revision a009474. own_input now drives sel_other in one stage and the
+latch_b pull-up is narrower than in the drivers of the phase-edge runs below, which ran at
+revision 04bbf6f.
 
 The phase drivers restore every edge, so the pins tolerate slow edges. With 100 fF on every pin
 and a series resistance that slows all five edges together (`make phase-edges`, ss_cold), the
@@ -504,12 +508,13 @@ because the column cell is not drawn yet.
 
 | Line | Load a column | Load of 64 columns |
 |---|---|---|
-| cs_reset | 8.0 fF | 0.51 pF |
-| out_reset, transfer, own_input | 6.8 fF | 0.44 pF |
-| latch | 10.2 fF | 0.65 pF |
+| cs_reset | 7.9 fF | 0.51 pF |
+| out_reset, transfer | 6.8 fF | 0.44 pF |
+| own_input | 10.3 fF | 0.66 pF |
+| latch | 8.8 fF | 0.56 pF |
 
-A segment of M columns adds about 0.9*M^2*8.3 Ohm*10.2 fF to the latch edge, 0.31 ns for 64
-columns and 1.25 ns for 128. The buf_2 of the testbenches gives a 1.3 ns rise into 100 fF at
+A segment of M columns adds about 0.9*M^2*8.3 Ohm*10.3 fF to the slowest line's edge, 0.32 ns
+for 64 columns and 1.26 ns for 128. The buf_2 of the testbenches gives a 1.3 ns rise into 100 fF at
 ss_cold, about ten columns' worth. A repeater every 64 columns with eight times that drive
 (sky130_fd_sc_hd__buf_16) should keep each edge near 1.4 ns, 1.1 ns from the repeater and
 0.3 ns from the wire. That figure is scaled from the buf_2 run and was not simulated. Repeat all five lines at the same columns with repeaters sized to each

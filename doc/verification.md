@@ -853,6 +853,21 @@ stage of phase_drivers. The edges are the 10 to 90 % rise and fall times at the 
 The input common mode does not move the capacitances. out_reset, transfer and own_input load
 their buffers alike, and their edges lie between those of cs_reset and latch.
 
+The same target was run again at revision a009474, after the phase drivers were slimmed for
+energy (section "Energy per decision"). own_input now drives sel_other in one stage, and the
+latch_b pull-up is narrower.
+
+| Corner | vcm | cs_reset (fF) | out_reset (fF) | transfer (fF) | own_input (fF) | latch (fF) | own_input edges | latch edges |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 2.87 | 1.78 | 1.78 | 5.18 | 3.76 | 46, 34 | 41, 31 |
+| tt | 0.45 V | 2.87 | 1.78 | 1.78 | 5.18 | 3.76 | 46, 34 | 41, 31 |
+| ss_cold | 0.15 V | 2.87 | 1.81 | 1.81 | 5.07 | 3.76 | 66, 46 | 59, 42 |
+| ss_cold | 0.45 V | 2.87 | 1.81 | 1.81 | 5.07 | 3.76 | 66, 46 | 59, 42 |
+| ff_hot | 0.15 V | 2.91 | 1.81 | 1.81 | 5.30 | 3.80 | 42, 30 | 37, 27 |
+| ff_hot | 0.45 V | 2.91 | 1.81 | 1.81 | 5.30 | 3.80 | 42, 30 | 37, 27 |
+
+The edge sweep below was not run again.
+
 Run: `make phase-edges` at revision 04bbf6f. It copies the gain and delay decks into
 build/records/phase_edges/ with the phase lines of records/phase_lines.inc put between the
 sequencer's buffers and the pins, each line with 100 fF (cphase) at the pin and the same series
