@@ -432,28 +432,30 @@ inn at 1 kOhm and inp at 10 kOhm, at ff_hot and both window ends (CI run).
 The kick is the comparator's own charge, so it hardly depends on the source. It peaks within
 about a nanosecond of the start of the soft reset, and a smaller dip of 2 to 6 mV follows the
 start of the amplify phase, when the gates change over to their own inputs. The table gives
-its peak on the line, the error left at the end of the soft reset, and the charge that leaves
-the pin in each decision and comes back within it, from `make input-kick` with inp 2 mV above
-inn and 0.5 pF on each line. inp and inn agree within 0.4 mV of peak and 0.02 mV of error, and
-the table gives the larger.
+its peak on the line, the error on the line when the out_reset pin falls, and the charge that
+leaves the pin in each decision and comes back within it, from `make input-kick` (revision
+a009474) with inp 2 mV above inn and 0.5 pF on each line. inp and inn agree within 0.4 mV of
+peak and 0.06 mV of error, and the table gives the larger.
 
-| Corner | Source | Peak, vcm 0.15 V | Peak, vcm 0.45 V | Error at the end of the soft reset | Charge a decision |
+| Corner | Source | Peak, vcm 0.15 V | Peak, vcm 0.45 V | Error when out_reset falls | Charge a decision |
 |---|---|---|---|---|---|
-| tt | 10 kOhm | +17.8 mV | +10.5 mV | -0.64 to -0.87 mV | 8.9 to 13.7 fC |
-| ss_cold | 10 kOhm | +10.3 mV | +4.6 mV | -0.28 to -0.62 mV | 5.4 to 8.9 fC |
-| ff_hot | 10 kOhm | +25.6 mV | +17.2 mV | -0.86 to -1.12 mV | 13.1 to 18.5 fC |
-| tt | 1 kOhm | +12.3 mV | +6.8 mV | -0.07 mV | 9.1 to 13.9 fC |
-| ss_cold | 1 kOhm | +6.7 mV | +2.3 mV | -0.06 to -0.07 mV | 5.5 to 9.1 fC |
-| ff_hot | 1 kOhm | +18.5 mV | +12.2 mV | -0.08 mV | 13.3 to 18.8 fC |
+| tt | 10 kOhm | +20.1 mV | +11.7 mV | -0.93 to -1.21 mV | 9.7 to 14.8 fC |
+| ss_cold | 10 kOhm | +11.9 mV | +5.4 mV | -1.01 to -1.45 mV | 6.0 to 9.8 fC |
+| ff_hot | 10 kOhm | +27.9 mV | +18.7 mV | -0.96 to -1.27 mV | 14.0 to 19.4 fC |
+| tt | 1 kOhm | +13.9 mV | +7.8 mV | -0.32 to -0.34 mV | 9.8 to 15.0 fC |
+| ss_cold | 1 kOhm | +7.9 mV | +2.8 mV | -0.70 to -0.82 mV | 6.1 to 10.0 fC |
+| ff_hot | 1 kOhm | +20.2 mV | +13.4 mV | -0.15 mV | 14.2 to 19.7 fC |
 
-The error on inp and inn is alike for equal sources, so it cancels as common mode. It does not
-cancel when the two sources differ, which is what the trip shift above measures.
+When out_reset falls at the pin, sel_other is already falling, so the error there holds part of
+that edge's charge on its way out as well as what is left of the kick. The error on inp and inn
+is alike for equal sources, so it cancels as common mode. It does not cancel when the two
+sources differ, which is what the trip shift above measures.
 
 ### Charge between the inputs
 
 Min's gate carries charge from one input to the other in every decision, as a switched
-capacitor does. A net charge of 37 to 38 fC a volt of inp - inn flows from the higher input to
-the lower one each decision, which at 20 MS/s is a conductance of 0.74 to 0.77 uA/V (about
+capacitor does. A net charge of 37 to 39 fC a volt of inp - inn flows from the higher input to
+the lower one each decision, which at 20 MS/s is a conductance of 0.74 to 0.78 uA/V (about
 1.3 MOhm) between inp and inn at every corner (`make input-kick`, inp swept from 0.15 V to
 0.45 V with inn at 0.3 V). It vanishes at the trip point, so it does not move a column's own
 decision, but the pixel line must supply up to 0.23 uA when inp and inn are 0.3 V apart.
@@ -464,14 +466,14 @@ The kicks of all columns reach the shared ramp line together. A buffer of output
 R_b driving a ramp line of total capacitance C_L acts on each of N columns like a source of
 N*R_b with C_L/N of its own, so the tables above hold with those values. For 1000 columns,
 R_b = 1 Ohm with C_L = 500 pF matches 1 kOhm and 0.5 pF a column, and 10 Ohm matches 10 kOhm.
-In each decision the buffer takes back the kick charge of every column, up to N*18.8 fC (18.8 pC
+In each decision the buffer takes back the kick charge of every column, up to N*19.7 fC (19.7 pC
 for 1000 columns at ff_hot), most of it at the start of the soft reset.
 
 The charge between the inputs also reaches the ramp. Column i drives a current of about
-0.77 uA/V times (inp_i - inn) into the ramp line, so the ramp moves by N*R_b*0.77 uA/V times the
+0.78 uA/V times (inp_i - inn) into the ramp line, so the ramp moves by N*R_b*0.78 uA/V times the
 mean of inp - inn over the row. That shift is the same for every column of a row but follows
 the image, so it shows as a row offset that tracks the row's mean pixel level. To keep it under
-0.5 mV with a mean pixel 0.3 V from the ramp, N*R_b must stay under 2.2 kOhm.
+0.5 mV with a mean pixel 0.3 V from the ramp, N*R_b must stay under 2.1 kOhm.
 
 ### Phase pins
 

@@ -730,6 +730,31 @@ with each extreme in the logs of the 10 kOhm runs). The pushed charge hardly dep
 comparator's own. Through 10 kOhm the error at the end of the soft reset is -0.28 to -1.12 mV,
 alike on both inputs, and through 1 kOhm it is -0.06 to -0.08 mV.
 
+The same target was run again at revision a009474, with the slimmed phase drivers and the
+divider tapped at 636/637 of vdd (section "Energy per decision").
+
+| Corner | vcm | Source | Highest error | Lowest error | Error at the end of the soft reset | Error at the latch | Pushed charge |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 10 kOhm | +19.9, +20.1 | -3.8, -3.9 | -1.18, -1.21 | -0.052, -0.107 | 14.3, 14.8 |
+| tt | 0.45 V | 10 kOhm | +11.7, +11.3 | -3.2, -3.4 | -0.93, -0.95 | -0.051, -0.106 | 9.5, 9.7 |
+| ss_cold | 0.15 V | 10 kOhm | +11.9, +11.9 | -3.1, -3.2 | -1.39, -1.45 | -0.046, -0.095 | 9.5, 9.8 |
+| ss_cold | 0.45 V | 10 kOhm | +5.4, +5.1 | -2.6, -2.7 | -1.01, -1.06 | -0.043, -0.090 | 5.8, 6.0 |
+| ff_hot | 0.15 V | 10 kOhm | +27.8, +27.9 | -4.5, -4.6 | -1.25, -1.27 | -0.064, -0.125 | 19.1, 19.4 |
+| ff_hot | 0.45 V | 10 kOhm | +18.7, +18.5 | -3.9, -4.0 | -0.96, -0.97 | -0.063, -0.124 | 13.7, 14.0 |
+| tt | 0.15 V | 1 kOhm | +13.9, +13.9 | -3.5, -3.8 | -0.33, -0.34 | -0.003, -0.008 | 14.6, 15.0 |
+| tt | 0.45 V | 1 kOhm | +7.8, +7.5 | -2.6, -2.7 | -0.32, -0.33 | -0.003, -0.008 | 9.7, 9.8 |
+| ss_cold | 0.15 V | 1 kOhm | +7.9, +7.8 | -2.4, -2.5 | -0.79, -0.82 | +0.000, -0.004 | 9.7, 10.0 |
+| ss_cold | 0.45 V | 1 kOhm | +2.8, +2.8 | -2.2, -2.3 | -0.70, -0.73 | -0.000, -0.004 | 6.0, 6.1 |
+| ff_hot | 0.15 V | 1 kOhm | +20.2, +20.2 | -5.2, -5.5 | -0.15, -0.15 | -0.012, -0.018 | 19.3, 19.7 |
+| ff_hot | 0.45 V | 1 kOhm | +13.4, +13.2 | -3.0, -3.2 | -0.15, -0.15 | -0.012, -0.018 | 13.9, 14.2 |
+
+The higher reset level lets cs_top fall further, so the peak and the pushed charge grew by
+about a tenth. The error at the end of the soft reset is read where out_reset crosses vdd/2 at
+the pin. In the slimmed drivers sel_other follows own_input through one stage, so it is already
+falling there, and through 1 kOhm the error of -0.15 to -0.82 mV is the charge of that edge on
+its way out, not charge left from the soft reset. The trip shifts of the section before were
+run again on the same revision.
+
 ### Charge between the inputs
 
 Run: the third command of `make input-kick`, at vcm 0.3 V with inn held there through 1 kOhm
@@ -760,6 +785,10 @@ a switched capacitor. Between -150 mV and +150 mV it is 37.3 fC a volt a decisio
 at ss_cold and 36.9 at ff_hot, which at 20 MS/s is a conductance of 0.74 to 0.77 uA/V (about
 1.3 MOhm) between inp and inn. With equal inputs about 0.2 fC a decision still flows from inn
 to inp. The errors of inn through 1 kOhm move by under 0.011 mV over the sweep.
+
+At revision a009474 the same sweep gave 37.6 fC a volt at tt, 38.9 at ss_cold and 37.2 at
+ff_hot (0.74 to 0.78 uA/V), from net charges into inp of -5.95 to +5.33 fC at tt, -6.14 to
++5.53 fC at ss_cold and -5.91 to +5.24 fC at ff_hot.
 
 ### Input steps
 
