@@ -102,7 +102,7 @@ datasheet's section "Driving the comparator" gives the limits on the source impe
 and the input steps.
 
 out is 1 when inp is above inn. With 1 mV between the inputs it is valid from 3 ns after latch
-rises until the next latch rise, and a smaller difference takes longer (3.27 ns at 0.1 mV at
+rises until the next latch rise, and a smaller difference takes longer (2.17 ns at 0.1 mV at
 ss_cold, datasheet). The input common-mode window is 0.15 V to 0.45 V.
 
 ## Model

@@ -167,8 +167,8 @@ maximum figures are taken over the corners and the input common-mode points that
 | Offset, largest sample | tt, 30 samples, both window ends | | | 5.00 | mV | extracted core | make offset-spread |
 | Trip-point shift with ripple on vdd | 30 mV peak-to-peak, 1 ns edges, 5 MHz, every corner, both window ends, no mismatch | | | 0.038 | mV | extracted core | CI run |
 | Delay, latch to valid output, 1 mV input | ss_cold, both window ends, no mismatch | | | 1.52 | ns | extracted core | make delay-step |
-| Delay, latch to valid output, 10 mV input | ss_cold, both window ends, no mismatch | | | 1.14 | ns | extracted core | make delay-step |
-| Delay, latch to valid output, 0.1 mV input | ss_cold, both window ends, no mismatch | | | 3.27 | ns | extracted core | make delay-step |
+| Delay, latch to valid output, 10 mV input | ss_cold, both window ends, no mismatch | | | 1.17 | ns | extracted core | make delay-step |
+| Delay, latch to valid output, 0.1 mV input | ss_cold, both window ends, no mismatch | | | 2.17 | ns | extracted core | make delay-step |
 | Input-referred noise, estimate | tt, both window ends | | 230 | | uV rms | extracted core | make noise-terms |
 | Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 16.2 | 29.7 | 40.0 | uW | extracted core | make energy-split, power bench |
 | Energy per decision | as above | 0.81 | 1.49 | 2.00 | pJ | extracted core | make energy-split, power bench |
@@ -262,14 +262,14 @@ window ends it moves by 0.04 mV on average and by at most 0.46 mV.
 ![Decision delay against input difference at ss_cold](delay_step.png)
 
 `make delay-step` runs the delay bench at ss_cold with an input difference of 0.1, 0.3, 1, 3 and
-10 mV at both window ends, extracted core, without mismatch. Each point is the slowest of the
-four output edges that the bench times (out and out_b, rising and falling). The delay grows
-from 1.14 ns at 10 mV to 1.52 ns at 1 mV and 1.90 ns at 0.3 mV. At 0.1 mV it reaches 2.42 ns at
-vcm 0.45 V and 3.27 ns at vcm 0.15 V, past the 3 ns that the specification asks for at 1 mV.
-Note that out is therefore valid 3 ns after latch rises only for input differences of 0.3 mV
-or more at the slow corner. The 0.1 mV points lie below the offset without mismatch (0.15 to
-0.18 mV at tt, Offset spread), so the difference that the latch resolves there is not the
-nominal one, and those points are only a guide.
+10 mV at both window ends, extracted core, without mismatch (revision a009474). Each point is
+the slowest of the four output edges that the bench times (out and out_b, rising and falling).
+The delay grows from 1.17 ns at 10 mV to 1.52 ns at 1 mV and 1.83 ns at 0.3 mV, and reaches
+2.14 ns at vcm 0.15 V and 2.17 ns at 0.45 V at 0.1 mV, so out is valid 3 ns after latch rises
+down to 0.1 mV at the slow corner. The offset without mismatch of this revision is 0.014 mV
+(energy records), well under the smallest step. Before the phase drivers were slimmed it was
+0.15 to 0.18 mV, and the 0.1 mV points then took up to 3.27 ns, because the latch resolved less
+than the nominal difference.
 
 ### Energy per decision
 
