@@ -219,3 +219,68 @@ $(CONVERSION)/fit/spec/model/tt_vcm_0.15/model_params.txt: | build layout
 
 clean:
 	rm -rf build
+
+# SAR-mode study and offset trace, outside CI
+TRACE := $(RECORDS)/offset_trace
+TRACE_CORES ?= 2
+
+.PHONY: offset-trace offset-trace-before offset-trace-after offset-trace-samples
+
+offset-trace: offset-trace-before offset-trace-after
+
+# study pairs with a threshold shift on one device of the p half
+# The half is renamed, because the deck brings its own qcc_half with rodqcc.
+# Each device gets a series gate source of its own threshold sigma (the kit's
+# mismatch term for its size), switched on when the bench parameter device names
+# it. The pair before the release switch has sel_other straight onto Min's gate.
+# The aligned pair is the same with the release switch left in place but tied to
+# vss, so that every device of the column takes the same mismatch draw as in the
+# pair as built.
+$(TRACE)/circuits_%/qcc_pair.spice: circuits/qcc_half.spice circuits/qcc_pair.spice
+	mkdir -p $(dir $@)
+	{ case $* in \
+	    before) sed -e '/^XMrelease /d' -e 's/^XMsel_other gate_other /XMsel_other gate /' circuits/qcc_half.spice;; \
+	    aligned) sed -e 's/^XMrelease [^ ]* [^ ]* [^ ]* [^ ]* /XMrelease vss vss vss vss /' \
+	      -e 's/^XMsel_other gate_other /XMsel_other gate /' circuits/qcc_half.spice;; \
+	    *) cat circuits/qcc_half.spice;; \
+	  esac \
+	  | sed -e 's/^\(\.subckt\|\.ends\) qcc_half\( .*\)\{0,1\}$$/\1 qcc_half_shifted\2/' -e 's/^\.subckt .*/& side=0/' \
+	    -e 's/^XM\(sel_own\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==1)*55.4m}\nXM\1 \2 \3_\1 /' \
+	    -e 's/^XM\(sel_other\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==2)*55.4m}\nXM\1 \2 \3_\1 /' \
+	    -e 's/^XM\(release\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==3)*55.4m}\nXM\1 \2 \3_\1 /' \
+	    -e 's/^XM\(cs_reset\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==4)*15.1m}\nXM\1 \2 \3_\1 /' \
+	    -e 's/^XM\(in_a\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==5)*5.86m}\nXM\1 \2 \3_\1 /' \
+	    -e 's/^XM\(in_b\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==6)*5.86m}\nXM\1 \2 \3_\1 /' \
+	    -e 's/^XM\(transfer\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==7)*55.4m}\nXM\1 \2 \3_\1 /' \
+	    -e 's/^XM\(out_reset\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==8)*55.4m}\nXM\1 \2 \3_\1 /'; \
+	  sed -e '/^\.include/d' -e 's/ qcc_half$$/ qcc_half_shifted/' -e 's/^Xhalf_p .*/& side=1/' circuits/qcc_pair.spice; } > $@.tmp
+	mv $@.tmp $@
+
+# offset bench with the device parameter
+$(TRACE)/offset.sp: benches/offset.sp
+	mkdir -p $(dir $@)
+	sed -e 's/^\.param rsource_p=.*/&\n.param device=0\n.csparam device={device}/' \
+	    -e 's#\.\./circuits/#$(CURDIR)/circuits/#' -e 's#^\.include \([a-z_]*\.inc\)#.include $(CURDIR)/benches/\1#' \
+	    benches/offset.sp > $@
+
+$(TRACE)/%.toml: signoff/rodqcc.toml $(TRACE)/offset.sp
+	mkdir -p $(dir $@)
+	sed -e 's#^layout = "build/layout/qcc_pair.gds"#schematic = "$(TRACE)/circuits_$*/qcc_pair.spice"#' \
+	    -e 's#^deck = "benches/offset.sp"#deck = "$(TRACE)/offset.sp"#' signoff/rodqcc.toml > $@
+
+# device 0 is the pair without a shift, device 3 the release switch
+offset-trace-before: build layout $(TRACE)/before.toml $(TRACE)/circuits_before/qcc_pair.spice
+	signoff sim $(TRACE)/before.toml offset --corner tt --at vcm=0.15 --at device=0,1,2,4,5,6,7,8 --samples 0 \
+	  -j 2 --out $(TRACE)/before
+
+offset-trace-after: build layout $(TRACE)/after.toml $(TRACE)/circuits_after/qcc_pair.spice
+	signoff sim $(TRACE)/after.toml offset --corner tt --at vcm=0.15 --at device=0,1,2,3,4,5,6,7,8 --samples 0 \
+	  -j 2 --out $(TRACE)/after
+
+# offset of the 30 mismatch samples on the three pairs
+offset-trace-samples: build layout $(TRACE)/before.toml $(TRACE)/circuits_before/qcc_pair.spice \
+  $(TRACE)/aligned.toml $(TRACE)/circuits_aligned/qcc_pair.spice $(TRACE)/after.toml $(TRACE)/circuits_after/qcc_pair.spice
+	for pair in after aligned before; do \
+	  signoff sim $(TRACE)/$$pair.toml offset --corner tt --at vcm=0.15 --at device=0 --samples 30 \
+	    -j $(TRACE_CORES) --out $(TRACE)/samples_$$pair || exit 1; \
+	done
