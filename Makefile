@@ -225,6 +225,7 @@ TRACE := $(RECORDS)/offset_trace
 TRACE_CORES ?= 2
 
 .PHONY: offset-trace offset-trace-before offset-trace-after offset-trace-samples
+.PHONY: sar-gain sar-gain-short sar-gain-top sar-offset sar-swap-charge
 
 offset-trace: offset-trace-before offset-trace-after
 
@@ -284,3 +285,39 @@ offset-trace-samples: build layout $(TRACE)/before.toml $(TRACE)/circuits_before
 	  signoff sim $(TRACE)/$$pair.toml offset --corner tt --at vcm=0.15 --at device=0 --samples 30 \
 	    -j $(TRACE_CORES) --out $(TRACE)/samples_$$pair || exit 1; \
 	done
+
+# SAR-mode study benches with the temperature ends at the typical process
+SAR := $(RECORDS)/sar
+SAR_CORES ?= 2
+SAR_SWEEP := --at vr_first=0.6 --at vr_step=0.025 --at levels=25
+SAR_SOFT ?= 3.125n
+SAR_VR ?= 0.875
+
+$(SAR)/study.toml: signoff/rodqcc.toml records/sar_study.toml
+	mkdir -p $(dir $@)
+	cat signoff/rodqcc.toml records/sar_study.toml > $@
+
+# gain against vr - vcm and the soft-reset length at the bottom of the window
+sar-gain: build layout $(SAR)/study.toml
+	signoff sim $(SAR)/study.toml sar_gain --corner tt,ss_cold,ff_hot,tt_cold,tt_hot --at vcm=0.15 \
+	  --at soft=12.5n,6.25n,3.125n $(SAR_SWEEP) -j $(SAR_CORES) --out $(SAR)/gain_0.15
+
+# gain at a quarter tick of soft reset, at the typical corner
+sar-gain-short: build layout $(SAR)/study.toml
+	signoff sim $(SAR)/study.toml sar_gain --corner tt --at vcm=0.15,0.45 \
+	  --at soft=1.5625n $(SAR_SWEEP) -j $(SAR_CORES) --out $(SAR)/gain_short
+
+# gain at the top of the window, at the chosen soft reset
+sar-gain-top: build layout $(SAR)/study.toml
+	signoff sim $(SAR)/study.toml sar_gain --corner tt,ss_cold,ff_hot --at vcm=0.45 \
+	  --at soft=$(SAR_SOFT) $(SAR_SWEEP) -j $(SAR_CORES) --out $(SAR)/gain_0.45
+
+# offset of the 30 mismatch samples at the best point of the gain sweep
+sar-offset: build layout $(SAR)/study.toml
+	signoff sim $(SAR)/study.toml sar_offset --corner tt --at vcm=0.15 --at soft=$(SAR_SOFT) \
+	  --at vr_minus_vcm=$(SAR_VR) --samples 30 -j $(SAR_CORES) --out $(SAR)/offset
+
+# charge that the gate swap of today's mode moves between floating 1 pF inputs
+sar-swap-charge: build layout $(SAR)/study.toml
+	signoff sim $(SAR)/study.toml sar_swap_charge --corner tt --at vcm=0.15,0.45 -j $(SAR_CORES) \
+	  --out $(SAR)/swap_charge

@@ -77,6 +77,7 @@ while j lt levels
     let side = side + 1
   end
   let gain_level = (swing[0] - swing[1])/(seen[0] - seen[1])
+  let output_common_mode = (out_p + out_n)/2
 
   * reset error and source-gate voltage of Min at the end of the soft reset
   let fall = 2*j + 2
@@ -90,6 +91,7 @@ while j lt levels
   let soft_end_vsg = cs_soft_level - in_soft
   let vr_minus_vcm = vr_first + j*vr_step
   echo level $&j vr_minus_vcm $&vr_minus_vcm gain $&gain_level reset_error $&reset_error soft_end_vsg $&soft_end_vsg
++ output_common_mode $&output_common_mode
   if gain_level gt best_gain
     let best_gain = gain_level
     let best_vr_minus_vcm = vr_minus_vcm
