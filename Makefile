@@ -270,12 +270,13 @@ $(TRACE)/%.toml: signoff/rodqcc.toml $(TRACE)/offset.sp
 	    -e 's#^deck = "benches/offset.sp"#deck = "$(TRACE)/offset.sp"#' signoff/rodqcc.toml > $@
 
 # device 0 is the pair without a shift, device 3 the release switch
+# Four more search steps take the last step from 0.16 mV to 0.02 mV.
 offset-trace-before: build layout $(TRACE)/before.toml $(TRACE)/circuits_before/qcc_pair.spice
-	signoff sim $(TRACE)/before.toml offset --corner tt --at vcm=0.15 --at device=0,1,2,4,5,6,7,8 --samples 0 \
+	signoff sim $(TRACE)/before.toml offset --corner tt --at vcm=0.15 --at device=0,1,2,4,5,6,7,8 --at searches=14 --samples 0 \
 	  -j 2 --out $(TRACE)/before
 
 offset-trace-after: build layout $(TRACE)/after.toml $(TRACE)/circuits_after/qcc_pair.spice
-	signoff sim $(TRACE)/after.toml offset --corner tt --at vcm=0.15 --at device=0,1,2,3,4,5,6,7,8 --samples 0 \
+	signoff sim $(TRACE)/after.toml offset --corner tt --at vcm=0.15 --at device=0,1,2,3,4,5,6,7,8 --at searches=14 --samples 0 \
 	  -j 2 --out $(TRACE)/after
 
 # offset of the 30 mismatch samples on the three pairs
@@ -291,7 +292,7 @@ SAR := $(RECORDS)/sar
 SAR_CORES ?= 2
 SAR_SWEEP := --at vr_first=0.6 --at vr_step=0.025 --at levels=25
 SAR_SOFT ?= 3.125n
-SAR_VR ?= 0.875
+SAR_VR ?= 0.925
 
 $(SAR)/study.toml: signoff/rodqcc.toml records/sar_study.toml
 	mkdir -p $(dir $@)
