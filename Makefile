@@ -273,11 +273,11 @@ $(TRACE)/%.toml: signoff/rodqcc.toml $(TRACE)/offset.sp
 # Four more search steps take the last step from 0.16 mV to 0.02 mV.
 offset-trace-before: build layout $(TRACE)/before.toml $(TRACE)/circuits_before/qcc_pair.spice
 	signoff sim $(TRACE)/before.toml offset --corner tt --at vcm=0.15 --at device=0,1,2,4,5,6,7,8 --at searches=14 --samples 0 \
-	  -j 2 --out $(TRACE)/before
+	  -j $(TRACE_CORES) --out $(TRACE)/before
 
 offset-trace-after: build layout $(TRACE)/after.toml $(TRACE)/circuits_after/qcc_pair.spice
 	signoff sim $(TRACE)/after.toml offset --corner tt --at vcm=0.15 --at device=0,1,2,3,4,5,6,7,8 --at searches=14 --samples 0 \
-	  -j 2 --out $(TRACE)/after
+	  -j $(TRACE_CORES) --out $(TRACE)/after
 
 # offset of the 30 mismatch samples on the three pairs
 offset-trace-samples: build layout $(TRACE)/before.toml $(TRACE)/circuits_before/qcc_pair.spice \
