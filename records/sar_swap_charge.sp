@@ -48,9 +48,10 @@ while k lt decisions
   meas tran latch_time when v(latch)=$&half rise=$&rise
   meas tran in_p find v(inp) at=$&latch_time
   meas tran in_n find v(inn) at=$&latch_time
-  let difference[k] = in_p - in_n
+  let this_difference = in_p - in_n
+  let difference[k] = this_difference
   let common_mode = (in_p + in_n)/2
-  echo decision $&k difference $&difference[k] common_mode $&common_mode
+  echo decision $&k difference $&this_difference common_mode $&common_mode
   let k = k + 1
 end
 
