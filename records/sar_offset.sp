@@ -9,7 +9,7 @@
 .param vdd=1.8 vcm=0.3
 .param soft=12.5n start=10n tick=6.25n lead=1
 .param vr_minus_vcm=0.9
-.param searches=10 dithers=4
+.param searches=12 dithers=4 first_step=48m
 .param first_tick={start + lead*50n}
 .csparam lead={lead}
 .csparam decisions={searches + dithers + 1}
@@ -24,9 +24,11 @@ xphases vdd_dig 0 cs_reset out_reset transfer own_input latch sar_phases start={
 vvr vr 0 {vcm + vr_minus_vcm}
 
 * input difference
-* The search of the offset bench, with its 16 mV first step and 0.16 mV last step.
+* The search of the offset bench, started at 48 mV so that it reaches about 60 mV on
+* either side, and ending at 0.17 mV. Min's threshold no longer cancels, and a 16 mV start
+* could not reach some samples.
 xtracker out cs_reset diff 0 trip_tracker level={vdd} first={first_tick + 50n} period=50n
-+ searches={searches} dithers={dithers} first_step=16m ratio=0.6 tick={tick}
++ searches={searches} dithers={dithers} first_step={first_step} ratio=0.6 tick={tick}
 
 * inputs
 * 1 kOhm lines, as in the SAR-mode gain study.

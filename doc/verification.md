@@ -562,3 +562,109 @@ plus 0.15 to 0.59 codes, near the half code that taking the first step above the
 residual, the error less the seed's mean, has an rms of 0.72 codes over all conversions, close
 to the noise (0.79 codes) and the quantization (0.29 codes) together. The spread of a pixel
 level over the seeds, 23 to 27 codes, is set by the offsets.
+
+## SAR-mode study
+
+In SAR mode the preamp would front the comparator of a SAR ADC, whose inputs are the floating
+top plates of a capacitor DAC. Min's gate then stays on its own input in every tick, so the gate
+swap no longer drains the plates, and Min's threshold no longer cancels. The study decks in
+records/ run the drawn column in that mode. records/sar_column.inc holds the column of
+circuits/rodqcc.spice without refgen, so that the bench sets vr, and the SAR-mode phases, which
+are pulse sources with 100 ps edges into kit buffers (sky130_fd_sc_hd__buf_2), as from the
+sequencer. own_input is high throughout. The reset tick and the latch tick keep their places in
+the 50 ns decision, and the soft reset lasts `soft` from the end of the reset tick, so the amplify
+phase takes the rest (25 ns after a soft reset of two ticks, 34.4 ns after 3.125 ns). A soft
+reset shorter than a tick stands for a study clock of 320 MHz. The inputs are fed through
+1 kOhm and 0.5 pF, so that they have settled before the soft reset, as a DAC top plate has.
+Every run below uses the extracted qcc_pair and sa_latch of `make layout` and the other blocks'
+schematics, through signoff/rodqcc.toml with the study benches and two study corners at the
+typical process, 1.8 V and -20 C (tt_cold) and 85 C (tt_hot), from records/sar_study.toml.
+
+### Gain against the reset level and the soft-reset length
+
+Run: `make sar-gain` on revision ddea2a3. records/sar_gain.sp steps vr from 0.6 V to 1.2 V
+above vcm in 25 mV steps, two decisions a level (+1 mV and -1 mV), after one decision of lead-in.
+The gain of a level is (vout_n - vout_p) over (inp - inn) between its two decisions, read at the
+latch rise, as in the gain bench. The table gives the best level of each run, the range of
+levels within 80 % of its gain, the gain at the level that is best at tt for the same soft reset
+(0.850 V, 0.875 V and 0.950 V), and, at the best level, how far cs_top stays below vr at the end
+of the reset tick, Min's source-gate voltage at the end of the soft reset, and the output common
+mode at the latch rise. vcm is 0.15 V.
+
+| Corner | Soft reset | Best gain | At vr - vcm | Within 80 % | Gain at the tt best | Cs below vr after reset | Min's Vsg at the end of the soft reset | Output common mode |
+|---|---|---|---|---|---|---|---|---|
+SARTABLE015
+
+At today's reset level (vr about 1.52 V above vcm at tt) the SAR-mode gain is 0.04 (12.5 ns of
+soft reset, tt, from the same run with the sweep taken to 1.6 V, which was not committed), because
+Min then ends the soft reset deep in weak inversion, where the charge that it still draws no longer
+depends on its gate. The gain peaks where the soft reset ends near Min's threshold. The steps of
+the gain near the peak (2.01, 1.98, 2.18, 2.25 from 0.875 V to 0.950 V at tt and 3.125 ns) repeat
+in every run at tt and come from the reset, which leaves Cs 50 to 106 mV short of vr at these
+levels. The pfet reset switch, with its well on vdd, barely conducts at a vr near 1 V, and below
+about 0.75 V above vcm at tt it no longer resets Cs at all (the first levels of each sweep).
+
+### Gain at the top of the window
+
+Run: `make sar-gain-top` on revision 3de8b65, soft reset 3.125 ns, vcm 0.45 V, same sweep.
+
+| Corner | Best gain | At vr - vcm | Within 80 % | Cs below vr after reset | Output common mode |
+|---|---|---|---|---|---|
+SARTABLE045
+
+### Offset
+
+Run: `make sar-offset` on revision 3de8b65, 30 mismatch samples at tt and vcm 0.15 V, soft reset
+3.125 ns, vr 0.925 V above vcm (the middle of the 80 % range at tt). records/sar_offset.sp runs the
+search of the offset bench (ten steps from 16 mV, four decisions of dither) on the SAR-mode
+column.
+
+SAROFFSET
+
+### Charge moved by the gate swap
+
+Run: `make sar-swap-charge` on revision cc0c3ad, today's mode (sequencer through
+benches/sequencer_drive.inc, refgen, the whole column), tt. records/sar_swap_charge.sp leaves
+both inputs floating on 1 pF each, starting 10 mV apart about vcm, and reads the difference at
+each of 16 latch rises. The decay is the mean fraction of the difference left a decision, from
+the second decision to the last. The charge a decision is 1 pF x (1 - decay)/2 times the
+difference, given here per volt as a capacitance.
+
+SWAPTABLE
+
+## Offset trace
+
+The offset row gave 1.23 mV before the release switch (drawn core, 30 samples at tt, vcm
+0.15 V) and 2.00 mV after it. The runs below trace that rise on study pairs that the make targets
+write from circuits/qcc_half.spice into build/records/offset_trace/: the pair as built (after),
+the pair before the switch, with sel_other straight onto Min's gate (before), and the pair before
+the switch with both release switches left in place but tied to vss (aligned). The aligned pair
+has the circuit of the before pair and the device order of the pair as built. Each study pair is a
+schematic with a 0 V series gate source on every device of its p half, and sa_latch is the
+extracted cell. The other blocks are schematics, and the bench is the offset bench of the row.
+
+### Weights
+
+Run: `make offset-trace` on revision 5cc3e29, tt, vcm 0.15 V, no mismatch, search taken to
+a last step of 0.02 mV. Each run sets one gate source to that device's threshold sigma from the
+kit's mismatch term (3.356 mV um over the root of the gate area for nfet_01v8, times the model's
+size factors, and 5.856 mV um for pfet_01v8). The table gives the offset less that of the same
+pair without a shift.
+
+WEIGHTTABLE
+
+### Samples
+
+Run: `make offset-trace-samples` on revision f39f1ae, 30 mismatch samples of each pair at tt and
+vcm 0.15 V, the offset bench as in the row (last step 0.16 mV).
+
+| Pair | Sigma | Mean | Largest sample |
+|---|---|---|---|
+| after (as built) | 1.80 mV | +0.87 mV | +4.10 mV (sample 5) |
+| aligned (no release switch, draws of the pair as built) | 1.84 mV | +0.91 mV | +4.10 mV (sample 5) |
+| before (no release switch, draws of the old order) | 1.23 mV | +0.08 mV | -2.43 mV (sample 16) |
+
+The after and aligned pairs take the same threshold draw for every device and differ only in the
+release switch. Their 30 offsets differ by 0.09 mV rms and 0.22 mV at most, at the resolution
+of the search. The aligned and before pairs are the same circuit with different draws, and their
+sigmas differ as much as the row's did between the two revisions.
