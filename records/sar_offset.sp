@@ -13,7 +13,7 @@
 .param first_tick={start + lead*50n}
 .csparam lead={lead}
 .csparam decisions={searches + dithers + 1}
-.param last_latch={first_tick + 7*tick + (searches + dithers)*50n}
+.param last_latch={first_tick + 7*tick + (2*(searches + dithers) + 1)*50n}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -24,10 +24,11 @@ xphases vdd_dig 0 cs_reset out_reset transfer own_input latch sar_phases start={
 vvr vr 0 {vcm + vr_minus_vcm}
 
 * input difference
-* The search of the offset bench, started at 48 mV so that it reaches about 60 mV on
-* either side, and ending at 0.17 mV. Min's threshold no longer cancels, and a 16 mV start
-* could not reach some samples.
-xtracker out cs_reset diff 0 trip_tracker level={vdd} first={first_tick + 50n} period=50n
+* The search of the offset bench, started at 48 mV and ending at 0.17 mV, because Min's
+* threshold no longer cancels. Each level is held for two decisions, and the tracker
+* follows the second. Cs is not fully reset at this vr, so a decision remembers the
+* input of the one before, and a search that moved on every decision lost its way.
+xtracker out cs_reset diff 0 trip_tracker level={vdd} first={first_tick + 100n} period=100n
 + searches={searches} dithers={dithers} first_step={first_step} ratio=0.6 tick={tick}
 
 * inputs
@@ -52,13 +53,13 @@ cload_b out_b 0 20f
 save v(out) v(latch) v(vdd) v(diff)
 run
 
-* read each decision and the difference it saw
+* read the second decision at each level and the difference it saw
 let half = mean(v(vdd))/2
 let decided = vector(decisions)
 let seen = vector(decisions)
 let k = 0
 while k lt decisions
-  let rise = lead + k + 1
+  let rise = lead + 2*k + 2
   meas tran latch_time when v(latch)=$&half rise=$&rise
   let sample_time = latch_time + 5e-9
   meas tran out_level find v(out) at=$&sample_time
