@@ -56,21 +56,23 @@ still wrong at tt and 0.15 V and at ff_hot with inp at 10 kOhm and inn at 1 kOhm
 later one is right. A lead-in of six decisions after an early reset release leaves that decision
 out, and with it those three runs count 100 of 100.
 
-**Offset rise with the release switch.** The offset row rose from 1.23 mV to 2.00 mV (30
-samples at tt, vcm 0.15 V, drawn core) when the release switch came in, but the two figures do not
-come from the same mismatch. The kit draws each device's threshold in the order in which ngspice
+**Offset rise with the release switch.** The offset row rose from 1.23 mV to 2.00 mV (30 samples
+at tt, vcm 0.15 V, drawn core) when the release switch came in, but the two figures do not come
+from the same mismatch. The kit draws each device's threshold in the order in which ngspice
 expands the netlist, and the pair comes before the latch in that order. With two more devices in
 the pair, every device after them took another draw, so the 30 samples of the two revisions are
-different columns. A study pair with the release switches left in place but tied to vss takes the
-draws of the pair as built and has the circuit of the pair before the switch. Its 30 offsets lie
-within 0.22 mV of those of the pair as built (0.09 mV rms), while its sigma of 1.84 mV stands
-against 1.23 mV for the same circuit with the draws of the old order (`make
+different columns. A study pair with the release switches left in place but tied to vss takes
+the draws of the pair as built and has the circuit of the pair before the switch. Its 30 offsets
+lie within 0.22 mV of those of the pair as built (0.09 mV rms), while its sigma of 1.84 mV
+stands against 1.23 mV for the same circuit with the draws of the old order (`make
 offset-trace-samples`, schematic pair, extracted latch, verification records). A threshold shift
-of one sigma on each device of the pair moves the offset by WEIGHTSUMMARY (`make offset-trace`),
-so the pair adds little to the row either way, and the sigma is set by the latch and by which
-draws the 30 samples happen to hold. The release switch is kept, and nothing needs mending.
-Two sets of 30 draws of one circuit differ here by half, so a change to a block is compared on
-aligned draws (a dummy device in place of each removed one), not on two runs of the row.
+of one sigma on each device of the pair moves the offset by at most 0.20 mV before the switch
+and 0.16 mV after it (the transfer switch), and by 0.007 mV for the release switch itself (`make
+offset-trace`), so the pair adds little to the row either way, and the sigma is set by the latch
+and by which draws the 30 samples happen to hold. The release switch is kept, and nothing needs
+mending. Two sets of 30 draws of one circuit differ here by half, so a change to a block is
+compared on aligned draws (a dummy device in place of each removed one), not on two runs of the
+row.
 
 ## Reset level
 
@@ -386,39 +388,69 @@ so in SAR mode own_input stays high and Min's gate stays on its own input. Figur
 section come from the SAR-mode study in the verification records (extracted qcc_pair and
 sa_latch, vr from the bench, soft reset set by pulse phases through kit buffers).
 
-**Gate swap drains floating inputs.** With both inputs floating on 1 pF, today's mode takes
-SWAPDECAY of their difference away every decision at tt, the same as a capacitor of SWAPCAP moved
-from one input to the other each decision, or a resistor of SWAPRES between them at 20 MS/s. A
-SAR conversion of ten or more decisions would lose a tenth of a millivolt from a difference of a
-few millivolts, so the swap cannot stay in SAR mode.
+**Gate swap drains floating inputs.** With both inputs floating on 1 pF and 10 mV apart, today's
+mode took 3.3 % of the difference away in the first decision at tt, and the difference then
+decayed by 7.1 % a decision toward about 5.5 mV. The decay is that of a 35 fF capacitor carried
+from one input to the other every decision, close to the gate capacitance of both halves' Min (2
+um² each), or a resistor of about 1.4 MOhm between the plates at 20 MS/s. Over ten decisions the
+difference fell to three quarters, so the swap cannot stay in SAR mode.
 
 **No gain at today's reset level.** Without the swap the amplify step depends on the input only
 while Min is still leaving strong inversion. Deep in weak inversion its source follows its gate,
 and it draws the same charge from Cs for any input. With vr at today's level the soft reset ends
 there. The recorded sweep stops at 1.2 V above vcm, short of today's level (about 1.5 V at tt),
-and already gives a gain of only 0.04 to 0.28 at tt there. The gain peaks where the soft reset ends near Min's threshold, with vr about 0.9 V above vcm at tt.
+and already gives a gain of only 0.04 to 0.28 at tt there. The gain peaks where the soft reset
+ends near Min's threshold, with vr about 0.9 V above vcm at tt.
 
-**Cs is not reset at a low vr.** At those levels the pfet reset switch, whose well is on vdd, has
-little overdrive, and Cs ends the reset tick 50 to 106 mV below vr at the best level of each run.
-Below about 0.75 V above vcm at tt it no longer resets Cs at all. A SAR mode needs a reset switch
-that passes about 1 V within the reset tick, such as a transmission gate, and its gain was
-measured here with this shortfall.
+**Cs is not reset at a low vr.** At those levels the pfet reset switch, whose well is on vdd,
+has little overdrive, and Cs ends the reset tick 50 to 106 mV below vr at the best level of each
+run. Below about 0.75 V above vcm at tt it no longer resets Cs at all. A SAR mode needs a reset
+switch that passes about 1 V within the reset tick, such as a transmission gate, and its gain
+was measured here with this shortfall.
 
 **Soft-reset length.** Half a tick of soft reset (3.125 ns, a study clock of 320 MHz) gives the
 most gain of the three lengths at every corner, with a best gain of 2.02 to 2.47 against 1.55 to
 1.78 at one tick and 0.99 to 1.06 at today's two ticks (vcm 0.15 V). The shorter soft reset
-leaves more charge for Cout, and the output common mode at the latch rise rises from about
-0.1 V to 0.33 V to 0.39 V, above the 0.25 V of today's mode. The latch was not checked at that
-common mode.
+leaves more charge for Cout, and the output common mode at the latch rise rises from about 0.1 V
+to 0.33 V to 0.39 V, above the 0.25 V of today's mode. The latch was not checked at that common
+mode.
 
 **Reset level.** The best vr - vcm follows Min's threshold. With 3.125 ns of soft reset it is
-0.775 V at ff_hot, 0.950 V at tt and 1.075 V at ss_cold, and 1.025 V at -20 C and 0.825 V at
-85 C at the typical process. The gain stays within 80 % of its best over only 75 to 125 mV of vr.
-A level that is best at tt leaves a gain of 0.56 at ff_hot, 1.50 at ss_cold and 1.15 at 85 C.
-VCMTRACK A shorter soft reset moved the best level by only 0.1 V at tt (0.850 V at 12.5 ns, 0.950 V
-at 3.125 ns), a third of its spread over the corners, so a calibrated soft-reset length cannot
-follow the threshold. vr must be made as vcm plus the source-gate voltage of a replica of Min
-(its well on its source, gate at the input common mode, biased at the current that Min carries
-at the end of the soft reset), and held within about 50 mV of the best level.
+0.775 V at ff_hot, 0.950 V at tt and 1.075 V at ss_cold, and 1.025 V at -20 C and 0.825 V at 85
+C at the typical process. The gain stays within 80 % of its best over only 75 to 125 mV of vr. A
+level that is best at tt leaves a gain of 0.56 at ff_hot, 1.50 at ss_cold and 1.15 at 85 C. At
+vcm 0.45 V the best level lies 50 mV lower above vcm at tt and ss_cold, but Min's source-gate
+voltage at the end of the soft reset is the same at both window ends (0.838 V and 0.834 V at
+tt). The difference is the reset shortfall, 64 mV at 0.15 V against 10 mV at 0.45 V, so with a
+full reset vr must follow vcm one for one. A shorter soft reset moved the best level by only 0.1
+V at tt (0.850 V at 12.5 ns, 0.950 V at 3.125 ns), a third of its spread over the corners, so a
+calibrated soft-reset length cannot follow the threshold. vr must be made as vcm plus the
+source-gate voltage of a replica of Min (its well on its source, gate at the input common mode,
+biased at the current that Min carries at the end of the soft reset), and held within about 50
+mV of the best level.
 
-**Offset and trim.** SAROFFSETNOTE
+**Offset and trim.** At the best point at tt (3.125 ns, vr 0.925 V above vcm) the offset sigma
+in SAR mode is 13.1 mV over the 30 samples, from -25.1 mV to +22.7 mV, against 2.00 mV in
+today's mode. Min's threshold alone gives 5.9 mV on the difference of the halves, because
+without the swap it reaches the input one for one. The rest was not traced by device. The reset
+switch's threshold (15.1 mV sigma) sets how far Cs falls short of vr, and is the likely next
+term. A start-up calibration would have to cancel 4 sigma, about 53 mV either way. A trim step
+of 0.25 mV leaves a residue of at most 0.13 mV, under the 230 uV rms of the comparator's noise
+estimate, so the trim needs about 420 steps (nine bits) a column. A trim of one half's reset
+level acts as an input offset of the same size, because the amplify step depends on vr less the
+gate voltage, but only once Cs reaches vr in the reset tick. With a full reset and only Min's
+threshold left, the range would shrink to about 24 mV either way (eight bits), which was not
+simulated.
+
+**The SAR-mode offset search lost its way.** The first SAR-mode offset runs used the search of
+the offset bench, which moves on every decision. From a 16 mV first step, samples 7, 8 and 11 of
+the first twelve ended without a trip point, and from a 48 mV step, samples 5, 8 and 9. The
+incomplete reset makes a decision remember the input of the one before. In sample 5 a decision
+at -19.3 mV read high just after one at -48 mV, while every later decision from -36.6 mV to
+-10.3 mV read low, and the shrinking steps could not climb back. The search now holds each level
+for two decisions and follows the second, and every sample reaches its trip point.
+
+**A voided swap-charge run.** The first swap-charge deck echoed each decision's difference as
+`$&difference[k]`, which ngspice does not expand, and the errors voided both runs after they had
+printed a decay of 0.9758 (vcm 0.15 V) and 0.9754 (0.45 V) a decision. The deck now echoes a
+scalar copy.

@@ -572,19 +572,19 @@ records/ run the drawn column in that mode. records/sar_column.inc holds the col
 circuits/rodqcc.spice without refgen, so that the bench sets vr, and the SAR-mode phases, which
 are pulse sources with 100 ps edges into kit buffers (sky130_fd_sc_hd__buf_2), as from the
 sequencer. own_input is high throughout. The reset tick and the latch tick keep their places in
-the 50 ns decision, and the soft reset lasts `soft` from the end of the reset tick, so the amplify
-phase takes the rest (25 ns after a soft reset of two ticks, 34.4 ns after 3.125 ns). A soft
-reset shorter than a tick stands for a study clock of 320 MHz. The inputs are fed through
-1 kOhm and 0.5 pF, so that they have settled before the soft reset, as a DAC top plate has.
-Every run below uses the extracted qcc_pair and sa_latch of `make layout` and the other blocks'
+the 50 ns decision, and the soft reset lasts `soft` from the end of the reset tick, so the
+amplify phase takes the rest (25 ns after a soft reset of two ticks, 34.4 ns after 3.125 ns). A
+soft reset shorter than a tick stands for a study clock of 320 MHz. The inputs are fed through 1
+kOhm and 0.5 pF, so that they have settled before the soft reset, as a DAC top plate has. Every
+run below uses the extracted qcc_pair and sa_latch of `make layout` and the other blocks'
 schematics, through signoff/rodqcc.toml with the study benches and two study corners at the
 typical process, 1.8 V and -20 C (tt_cold) and 85 C (tt_hot), from records/sar_study.toml.
 
 ### Gain against the reset level and the soft-reset length
 
-Run: `make sar-gain` on revision ddea2a3. records/sar_gain.sp steps vr from 0.6 V to 1.2 V
-above vcm in 25 mV steps, two decisions a level (+1 mV and -1 mV), after one decision of lead-in.
-The gain of a level is (vout_n - vout_p) over (inp - inn) between its two decisions, read at the
+Run: `make sar-gain` on revision ddea2a3. records/sar_gain.sp steps vr from 0.6 V to 1.2 V above
+vcm in 25 mV steps, two decisions a level (+1 mV and -1 mV), after one decision of lead-in. The
+gain of a level is (vout_n - vout_p) over (inp - inn) between its two decisions, read at the
 latch rise, as in the gain bench. The table gives the best level of each run, the range of
 levels within 80 % of its gain, the gain at the level that is best at tt for the same soft reset
 (0.850 V, 0.875 V and 0.950 V), and, at the best level, how far cs_top stays below vr at the end
@@ -593,65 +593,130 @@ mode at the latch rise. vcm is 0.15 V.
 
 | Corner | Soft reset | Best gain | At vr - vcm | Within 80 % | Gain at the tt best | Cs below vr after reset | Min's Vsg at the end of the soft reset | Output common mode |
 |---|---|---|---|---|---|---|---|---|
-SARTABLE015
+| tt | 12.5 ns | 1.03 | 0.850 V | 0.825 to 0.900 V | 1.03 | 81 mV | 0.741 V | 0.111 V |
+| tt | 6.25 ns | 1.58 | 0.875 V | 0.825 to 0.950 V | 1.58 | 76 mV | 0.772 V | 0.193 V |
+| tt | 3.125 ns | 2.25 | 0.950 V | 0.850 to 0.975 V | 2.25 | 64 mV | 0.838 V | 0.388 V |
+| ss_cold | 12.5 ns | 1.04 | 0.975 V | 0.950 to 1.025 V | 0.06 | 67 mV | 0.884 V | 0.100 V |
+| ss_cold | 6.25 ns | 1.60 | 1.000 V | 0.975 to 1.075 V | 0.15 | 64 mV | 0.912 V | 0.176 V |
+| ss_cold | 3.125 ns | 2.31 | 1.075 V | 0.975 to 1.100 V | 1.50 | 59 mV | 0.969 V | 0.351 V |
+| ff_hot | 12.5 ns | 1.00 | 0.700 V | 0.650 to 0.775 V | 0.40 | 83 mV | 0.580 V | 0.129 V |
+| ff_hot | 6.25 ns | 1.60 | 0.750 V | 0.675 to 0.800 V | 0.64 | 74 mV | 0.630 V | 0.260 V |
+| ff_hot | 3.125 ns | 2.25 | 0.775 V | 0.700 to 0.800 V | 0.56 | 68 mV | 0.666 V | 0.378 V |
+| tt_cold | 12.5 ns | 0.99 | 0.925 V | 0.900 to 0.975 V | 0.31 | 63 mV | 0.842 V | 0.088 V |
+| tt_cold | 6.25 ns | 1.55 | 0.950 V | 0.925 to 0.975 V | 0.72 | 58 mV | 0.872 V | 0.160 V |
+| tt_cold | 3.125 ns | 2.02 | 1.025 V | 0.925 to 1.050 V | 1.96 | 50 mV | 0.930 V | 0.328 V |
+| tt_hot | 12.5 ns | 1.06 | 0.750 V | 0.700 to 0.850 V | 0.87 | 106 mV | 0.612 V | 0.123 V |
+| tt_hot | 6.25 ns | 1.78 | 0.825 V | 0.750 to 0.850 V | 1.32 | 92 mV | 0.680 V | 0.297 V |
+| tt_hot | 3.125 ns | 2.47 | 0.825 V | 0.775 to 0.875 V | 1.15 | 90 mV | 0.698 V | 0.366 V |
 
-At today's reset level (vr about 1.52 V above vcm at tt) the SAR-mode gain is 0.04 (12.5 ns of
-soft reset, tt, from the same run with the sweep taken to 1.6 V, which was not committed), because
-Min then ends the soft reset deep in weak inversion, where the charge that it still draws no longer
+Toward today's reset level (vr about 1.52 V above vcm at tt, beyond the sweep) the gain falls
+away. At 1.2 V above vcm it is 0.04, 0.11 and 0.28 at tt for the three soft resets, because Min
+then ends the soft reset deep in weak inversion, where the charge that it still draws no longer
 depends on its gate. The gain peaks where the soft reset ends near Min's threshold. The steps of
-the gain near the peak (2.01, 1.98, 2.18, 2.25 from 0.875 V to 0.950 V at tt and 3.125 ns) repeat
-in every run at tt and come from the reset, which leaves Cs 50 to 106 mV short of vr at these
-levels. The pfet reset switch, with its well on vdd, barely conducts at a vr near 1 V, and below
-about 0.75 V above vcm at tt it no longer resets Cs at all (the first levels of each sweep).
+the gain near the peak (2.01, 1.98, 2.18, 2.25 from 0.875 V to 0.950 V at tt and 3.125 ns)
+repeat in every run at tt. They most likely come from the reset, which leaves Cs 50 to 106 mV
+short of vr at these levels and so carries part of each decision into the next, but this study
+did not separate them. The pfet reset switch, with its well on vdd, barely conducts at a vr near 1 V, and
+below about 0.75 V above vcm at tt it no longer resets Cs at all (the first levels of each
+sweep).
 
 ### Gain at the top of the window
 
-Run: `make sar-gain-top` on revision 3de8b65, soft reset 3.125 ns, vcm 0.45 V, same sweep.
+Run: `make sar-gain-top` on revision 9d60fcb, soft reset 3.125 ns, vcm 0.45 V, same sweep.
 
-| Corner | Best gain | At vr - vcm | Within 80 % | Cs below vr after reset | Output common mode |
-|---|---|---|---|---|---|
-SARTABLE045
+| Corner | Best gain | At vr - vcm | Within 80 % | Gain at the tt best of vcm 0.15 V (0.950 V) | Cs below vr after reset | Min's Vsg at the end of the soft reset | Output common mode |
+|---|---|---|---|---|---|---|---|
+| tt | 1.98 | 0.900 V | 0.775 to 0.925 V | 1.39 | 10 mV | 0.834 V | 0.397 V |
+| ss_cold | 1.97 | 1.025 V | 0.900 to 1.050 V | 1.73 | 12 mV | 0.961 V | 0.343 V |
+| ff_hot | 2.00 | 0.725 V | 0.600 to 0.750 V | 0.45 | 9 mV | 0.665 V | 0.396 V |
 
 ### Offset
 
-Run: `make sar-offset` on revision 3de8b65, 30 mismatch samples at tt and vcm 0.15 V, soft reset
-3.125 ns, vr 0.925 V above vcm (the middle of the 80 % range at tt). records/sar_offset.sp runs the
-search of the offset bench (ten steps from 16 mV, four decisions of dither) on the SAR-mode
-column.
+Run: `make sar-offset` on revision 9d60fcb, 30 mismatch samples at tt and vcm 0.15 V, soft reset
+3.125 ns, vr 0.925 V above vcm (the middle of the 80 % range at tt). records/sar_offset.sp runs
+the search of the offset bench on the SAR-mode column, from a 48 mV first step to a 0.17 mV last
+step with four levels of dither, and holds each level for two decisions (see the design notes).
 
-SAROFFSET
+| Figure | SAR mode | Today's mode (offset row of the README) |
+|---|---|---|
+| Offset sigma | 13.1 mV | 2.00 mV |
+| Mean | +1.84 mV | |
+| Smallest and largest sample | -25.1 mV, +22.7 mV | |
+| Without mismatch | +1.31 mV | |
+
+Every sample reached its trip point. The run without mismatch is `signoff sim
+build/records/sar/study.toml sar_offset --corner tt --at vcm=0.15 --at soft=3.125n --at
+vr_minus_vcm=0.925`, run on the working copy just before it was committed unchanged as 9d60fcb.
+The 2.00 mV of today's mode is the offset row of the README, with its own bench. Which devices
+make up the 13.1 mV was not traced.
 
 ### Charge moved by the gate swap
 
-Run: `make sar-swap-charge` on revision cc0c3ad, today's mode (sequencer through
+Run: `make sar-swap-charge` on revision 9d60fcb, today's mode (sequencer through
 benches/sequencer_drive.inc, refgen, the whole column), tt. records/sar_swap_charge.sp leaves
 both inputs floating on 1 pF each, starting 10 mV apart about vcm, and reads the difference at
-each of 16 latch rises. The decay is the mean fraction of the difference left a decision, from
-the second decision to the last. The charge a decision is 1 pF x (1 - decay)/2 times the
-difference, given here per volt as a capacitance.
+each of 16 latch rises.
 
-SWAPTABLE
+| Latch rise | Difference at vcm 0.15 V | Difference at vcm 0.45 V |
+|---|---|---|
+| 1 | 10.335 mV | 10.489 mV |
+| 2 | 9.991 mV | 10.134 mV |
+| 3 | 9.671 mV | 9.806 mV |
+| 4 | 9.373 mV | 9.502 mV |
+| 6 | 8.839 mV | 8.955 mV |
+| 8 | 8.378 mV | 8.483 mV |
+| 10 | 7.980 mV | 8.075 mV |
+| 12 | 7.638 mV | 7.722 mV |
+| 14 | 7.342 mV | 7.418 mV |
+| 16 | 7.087 mV | 7.154 mV |
+
+The difference falls by 0.344 mV (0.15 V) and 0.355 mV (0.45 V) in the first decision, 3.3 % and
+3.4 %, but each later fall is 0.929 of the one before, at both window ends. The falls therefore
+fit a decay of 7.1 % a decision toward a difference of 5.5 mV, not toward zero. The 7.1 % is the
+same as a capacitor of 35 fF carried from one input to the other every decision, since each
+half's gate carries the difference once a decision. The 5.5 mV balance means a push of about
+0.39 mV a decision the other way, whose source this run does not show (every decision of the run
+had the same sign). The deck's own summary, a constant decay of 0.976 from the second reading to
+the last (12 fF), does not fit this shape and is not used. The common mode fell by 10.7 mV (0.15
+V) and 5.5 mV (0.45 V) before the first latch rise, from the first Cs resets, and by under 0.04
+mV over the 15 decisions after it.
 
 ## Offset trace
 
-The offset row gave 1.23 mV before the release switch (drawn core, 30 samples at tt, vcm
-0.15 V) and 2.00 mV after it. The runs below trace that rise on study pairs that the make targets
-write from circuits/qcc_half.spice into build/records/offset_trace/: the pair as built (after),
-the pair before the switch, with sel_other straight onto Min's gate (before), and the pair before
+The offset row gave 1.23 mV before the release switch (drawn core, 30 samples at tt, vcm 0.15 V)
+and 2.00 mV after it. The runs below trace that rise on study pairs that the make targets write
+from circuits/qcc_half.spice into build/records/offset_trace/: the pair as built (after), the
+pair before the switch, with sel_other straight onto Min's gate (before), and the pair before
 the switch with both release switches left in place but tied to vss (aligned). The aligned pair
-has the circuit of the before pair and the device order of the pair as built. Each study pair is a
-schematic with a 0 V series gate source on every device of its p half, and sa_latch is the
+has the circuit of the before pair and the device order of the pair as built. Each study pair is
+a schematic with a 0 V series gate source on every device of its p half, and sa_latch is the
 extracted cell. The other blocks are schematics, and the bench is the offset bench of the row.
 
 ### Weights
 
-Run: `make offset-trace` on revision 5cc3e29, tt, vcm 0.15 V, no mismatch, search taken to
-a last step of 0.02 mV. Each run sets one gate source to that device's threshold sigma from the
+Run: `make offset-trace` on revision 5cc3e29, tt, vcm 0.15 V, no mismatch, search taken to a
+last step of 0.02 mV. Each run sets one gate source to that device's threshold sigma from the
 kit's mismatch term (3.356 mV um over the root of the gate area for nfet_01v8, times the model's
 size factors, and 5.856 mV um for pfet_01v8). The table gives the offset less that of the same
 pair without a shift.
 
-WEIGHTTABLE
+| Device (p half) | Size (W/L) | Threshold sigma | Shift before | Shift after |
+|---|---|---|---|---|
+| none | | | 0 (+0.131 mV) | 0 (+0.131 mV) |
+| XMsel_own | nfet 0.42/0.15 | 55.4 mV | -0.000 mV | -0.000 mV |
+| XMsel_other | nfet 0.42/0.15 | 55.4 mV | +0.028 mV | +0.018 mV |
+| XMrelease | nfet 0.42/0.15 | 55.4 mV | not in the pair | +0.007 mV |
+| XMcs_reset | pfet 1/0.15 | 15.1 mV | +0.007 mV | -0.000 mV |
+| XMin_a | pfet 4/0.25 | 5.86 mV | +0.007 mV | +0.000 mV |
+| XMin_b | pfet 4/0.25 | 5.86 mV | +0.007 mV | +0.000 mV |
+| XMtransfer | nfet 0.42/0.15 | 55.4 mV | -0.201 mV | -0.163 mV |
+| XMout_reset | nfet 0.42/0.15 | 55.4 mV | -0.071 mV | -0.071 mV |
+
+Shifts under 0.02 mV are at the resolution of the search. Taken over both halves, the pair's
+devices add 0.31 mV of sigma before the switch and 0.25 mV after it, as the root of the sum of
+squares. The release switch itself adds 0.01 mV. A shift of 5.86 mV on one part of Min moves
+that half's Vcap,DC by 2.8 mV and the offset by nothing, because Min's threshold cancels in
+today's mode.
 
 ### Samples
 
@@ -665,6 +730,6 @@ vcm 0.15 V, the offset bench as in the row (last step 0.16 mV).
 | before (no release switch, draws of the old order) | 1.23 mV | +0.08 mV | -2.43 mV (sample 16) |
 
 The after and aligned pairs take the same threshold draw for every device and differ only in the
-release switch. Their 30 offsets differ by 0.09 mV rms and 0.22 mV at most, at the resolution
-of the search. The aligned and before pairs are the same circuit with different draws, and their
+release switch. Their 30 offsets differ by 0.09 mV rms and 0.22 mV at most, at the resolution of
+the search. The aligned and before pairs are the same circuit with different draws, and their
 sigmas differ as much as the row's did between the two revisions.
