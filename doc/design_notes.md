@@ -60,19 +60,20 @@ out, and with it those three runs count 100 of 100.
 at tt, vcm 0.15 V, drawn core) when the release switch came in, but the two figures do not come
 from the same mismatch. The kit draws each device's threshold in the order in which ngspice
 expands the netlist, and the pair comes before the latch in that order. With two more devices in
-the pair, every device after them took another draw, so the 30 samples of the two revisions are
-different columns. A study pair with the release switches left in place but tied to vss takes
-the draws of the pair as built and has the circuit of the pair before the switch. Its 30 offsets
-lie within 0.22 mV of those of the pair as built (0.09 mV rms), while its sigma of 1.84 mV
-stands against 1.23 mV for the same circuit with the draws of the old order (`make
-offset-trace-samples`, schematic pair, extracted latch, verification records). A threshold shift
-of one sigma on each device of the pair moves the offset by at most 0.20 mV before the switch
-and 0.16 mV after it (the transfer switch), and by 0.007 mV for the release switch itself (`make
-offset-trace`), so the pair adds little to the row either way, and the sigma is set by the latch
-and by which draws the 30 samples happen to hold. The release switch is kept, and nothing needs
-mending. Two sets of 30 draws of one circuit differ here by half, so a change to a block is
-compared on aligned draws (a dummy device in place of each removed one), not on two runs of the
-row.
+the pair, every device after them took another draw (and the extracted pair lists its own
+devices in a new order too), so the 30 samples of the two revisions are different columns. A
+study pair with the release switches left in place but tied to vss takes the draws of the pair
+as built and has the circuit of the pair before the switch. Its 30 offsets lie within 0.22 mV of
+those of the pair as built (0.09 mV rms), while its sigma of 1.84 mV stands against 1.23 mV for
+the same circuit with the draws of the old order (`make offset-trace-samples`, schematic pair,
+extracted latch, verification records). A threshold shift of one sigma on each device of the
+pair moves the offset by at most 0.20 mV before the switch and 0.16 mV after it (the transfer
+switch), and by 0.007 mV for the release switch itself (`make offset-trace`), so the pair adds
+little to the row either way (0.31 mV and 0.25 mV over both halves). The sigma is set by the
+devices outside the pair, the latch first among them, and by which draws the 30 samples happen
+to hold. The release switch is kept, and nothing needs mending. Two sets of 30 draws of one
+circuit differ here by half, so a change to a block is compared on aligned draws (a dummy device
+in place of each removed one), not on two runs of the row.
 
 ## Reset level
 
@@ -408,12 +409,14 @@ run. Below about 0.75 V above vcm at tt it no longer resets Cs at all. A SAR mod
 switch that passes about 1 V within the reset tick, such as a transmission gate, and its gain
 was measured here with this shortfall.
 
-**Soft-reset length.** Half a tick of soft reset (3.125 ns, a study clock of 320 MHz) gives the
-most gain of the three lengths at every corner, with a best gain of 2.02 to 2.47 against 1.55 to
-1.78 at one tick and 0.99 to 1.06 at today's two ticks (vcm 0.15 V). The shorter soft reset
-leaves more charge for Cout, and the output common mode at the latch rise rises from about 0.1 V
-to 0.33 V to 0.39 V, above the 0.25 V of today's mode. The latch was not checked at that common
-mode.
+**Soft-reset length.** Half a tick of soft reset (3.125 ns, a study clock of 320 MHz) is the
+length to use. It gives the most gain of the three lengths run at every corner, with a best gain
+of 2.02 to 2.47 at vcm 0.15 V and 1.97 to 2.00 at 0.45 V, against 1.55 to 1.78 at one tick and
+0.99 to 1.06 at today's two ticks (vcm 0.15 V). A quarter tick raised the gain at tt to 2.88 and
+2.55, but narrowed the range of vr within 80 % of the best to 75 mV. A shorter soft reset leaves
+more charge for Cout, and the output common mode at the latch rise rises from about 0.1 V at two
+ticks to 0.33 V to 0.40 V at half a tick and 0.45 V at a quarter, above the 0.25 V of today's
+mode. The latch was not checked at that common mode.
 
 **Reset level.** The best vr - vcm follows Min's threshold. With 3.125 ns of soft reset it is
 0.775 V at ff_hot, 0.950 V at tt and 1.075 V at ss_cold, and 1.025 V at -20 C and 0.825 V at 85

@@ -616,9 +616,23 @@ depends on its gate. The gain peaks where the soft reset ends near Min's thresho
 the gain near the peak (2.01, 1.98, 2.18, 2.25 from 0.875 V to 0.950 V at tt and 3.125 ns)
 repeat in every run at tt. They most likely come from the reset, which leaves Cs 50 to 106 mV
 short of vr at these levels and so carries part of each decision into the next, but this study
-did not separate them. The pfet reset switch, with its well on vdd, barely conducts at a vr near 1 V, and
-below about 0.75 V above vcm at tt it no longer resets Cs at all (the first levels of each
-sweep).
+did not separate them. The pfet reset switch, with its well on vdd, barely conducts at a vr near
+1 V, and below about 0.75 V above vcm at tt it no longer resets Cs at all (the first levels of
+each sweep).
+
+### A quarter tick of soft reset
+
+Run: `make sar-gain-short` on revision 9d60fcb, tt, soft reset 1.5625 ns (a study clock of 640
+MHz), same sweep.
+
+| vcm | Best gain | At vr - vcm | Within 80 % | Cs below vr after reset | Min's Vsg at the end of the soft reset | Output common mode |
+|---|---|---|---|---|---|---|
+| 0.15 V | 2.88 | 0.950 V | 0.900 to 0.975 V | 63 mV | 0.852 V | 0.444 V |
+| 0.45 V | 2.55 | 0.900 V | 0.875 to 0.950 V | 10 mV | 0.848 V | 0.452 V |
+
+The gain rises again from half a tick (2.25 and 1.98 at tt), but the range within 80 % of the
+best narrows to 75 mV, and the output common mode passes 0.44 V. The other corners were not run
+at this length.
 
 ### Gain at the top of the window
 
