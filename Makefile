@@ -225,7 +225,7 @@ TRACE := $(RECORDS)/offset_trace
 TRACE_CORES ?= 2
 
 .PHONY: offset-trace offset-trace-before offset-trace-after offset-trace-samples
-.PHONY: sar-gain sar-gain-short sar-gain-top sar-offset sar-swap-charge
+.PHONY: sar-gain sar-gain-short sar-gain-top sar-offset sar-offset-weights sar-swap-charge
 
 offset-trace: offset-trace-before offset-trace-after
 
@@ -317,6 +317,21 @@ sar-gain-top: build layout $(SAR)/study.toml
 sar-offset: build layout $(SAR)/study.toml
 	signoff sim $(SAR)/study.toml sar_offset --corner tt --at vcm=0.15 --at soft=$(SAR_SOFT) \
 	  --at vr_minus_vcm=$(SAR_VR) --samples 30 -j $(SAR_CORES) --out $(SAR)/offset
+
+# threshold weights in SAR mode on the study pair as built, as in the offset trace
+$(SAR)/offset_shifted.sp: records/sar_offset.sp
+	mkdir -p $(dir $@)
+	sed -e 's/^\.param vr_minus_vcm=.*/&\n.param device=0\n.csparam device={device}/' \
+	    -e 's#\.\./circuits/#$(CURDIR)/circuits/#' -e 's#\.\./benches/#$(CURDIR)/benches/#' \
+	    -e 's#^\.include sar_column\.inc#.include $(CURDIR)/records/sar_column.inc#' records/sar_offset.sp > $@
+
+$(SAR)/shifted.toml: $(SAR)/study.toml $(SAR)/offset_shifted.sp
+	sed -e 's#^layout = "build/layout/qcc_pair.gds"#schematic = "$(TRACE)/circuits_after/qcc_pair.spice"#' \
+	    -e 's#^deck = "records/sar_offset.sp"#deck = "$(SAR)/offset_shifted.sp"#' $(SAR)/study.toml > $@
+
+sar-offset-weights: build layout $(SAR)/shifted.toml $(TRACE)/circuits_after/qcc_pair.spice
+	signoff sim $(SAR)/shifted.toml sar_offset --corner tt --at vcm=0.15 --at soft=$(SAR_SOFT) \
+	  --at vr_minus_vcm=$(SAR_VR) --at device=0,1,2,3,4,5,6,7,8 --samples 0 -j $(SAR_CORES) --out $(SAR)/offset_weights
 
 # charge that the gate swap of today's mode moves between floating 1 pF inputs
 sar-swap-charge: build layout $(SAR)/study.toml

@@ -392,8 +392,8 @@ sa_latch, vr from the bench, soft reset set by pulse phases through kit buffers)
 **Gate swap drains floating inputs.** With both inputs floating on 1 pF and 10 mV apart, today's
 mode took 3.3 % of the difference away in the first decision at tt, and the difference then
 decayed by 7.1 % a decision toward about 5.5 mV. The decay is that of a 35 fF capacitor carried
-from one input to the other every decision, close to the gate capacitance of both halves' Min (2
-um² each), or a resistor of about 1.4 MOhm between the plates at 20 MS/s. Over ten decisions the
+from one input to the other every decision, close to the gate capacitance of both halves' Min (about 17 fF each
+for 2 um² of gate, an estimate from the oxide alone), or a resistor of about 1.4 MOhm between the plates at 20 MS/s. Over ten decisions the
 difference fell to three quarters, so the swap cannot stay in SAR mode.
 
 **No gain at today's reset level.** Without the swap the amplify step depends on the input only
@@ -420,17 +420,18 @@ mode. The latch was not checked at that common mode.
 
 **Reset level.** The best vr - vcm follows Min's threshold. With 3.125 ns of soft reset it is
 0.775 V at ff_hot, 0.950 V at tt and 1.075 V at ss_cold, and 1.025 V at -20 C and 0.825 V at 85
-C at the typical process. The gain stays within 80 % of its best over only 75 to 125 mV of vr. A
-level that is best at tt leaves a gain of 0.56 at ff_hot, 1.50 at ss_cold and 1.15 at 85 C. At
-vcm 0.45 V the best level lies 50 mV lower above vcm at tt and ss_cold, but Min's source-gate
-voltage at the end of the soft reset is the same at both window ends (0.838 V and 0.834 V at
-tt). The difference is the reset shortfall, 64 mV at 0.15 V against 10 mV at 0.45 V, so with a
-full reset vr must follow vcm one for one. A shorter soft reset moved the best level by only 0.1
-V at tt (0.850 V at 12.5 ns, 0.950 V at 3.125 ns), a third of its spread over the corners, so a
-calibrated soft-reset length cannot follow the threshold. vr must be made as vcm plus the
-source-gate voltage of a replica of Min (its well on its source, gate at the input common mode,
-biased at the current that Min carries at the end of the soft reset), and held within about 50
-mV of the best level.
+C at the typical process. The gain stays within 80 % of its best over only 100 to 125 mV of vr,
+and Min's source-gate voltage at the end of the soft reset at the best level spans 0.666 V to
+0.969 V over the corners, as the level does. A level that is best at tt leaves a gain of 0.56 at
+ff_hot, 1.50 at ss_cold and 1.15 at 85 C. At vcm 0.45 V the best level lies 50 mV lower above
+vcm at all three corners, but Min's source-gate voltage at the end of the soft reset is the same
+at both window ends (0.838 V and 0.834 V at tt). The difference is the reset shortfall, 64 mV at
+0.15 V against 10 mV at 0.45 V, so with a full reset vr must follow vcm one for one. A shorter
+soft reset moved the best level by only 0.1 V at tt (0.850 V at 12.5 ns, 0.950 V at 3.125 ns), a
+third of its spread over the corners, so a calibrated soft-reset length cannot follow the
+threshold. vr must be made as vcm plus the source-gate voltage of a replica of Min (its well on
+its source, gate at the input common mode, biased at the current that Min carries at the end of
+the soft reset), and held within about 50 mV of the best level.
 
 **Offset and trim.** At the best point at tt (3.125 ns, vr 0.925 V above vcm) the offset sigma
 in SAR mode is 13.1 mV over the 30 samples, from -25.1 mV to +22.7 mV, against 2.00 mV in
