@@ -392,9 +392,10 @@ sa_latch, vr from the bench, soft reset set by pulse phases through kit buffers)
 **Gate swap drains floating inputs.** With both inputs floating on 1 pF and 10 mV apart, today's
 mode took 3.3 % of the difference away in the first decision at tt, and the difference then
 decayed by 7.1 % a decision toward about 5.5 mV. The decay is that of a 35 fF capacitor carried
-from one input to the other every decision, close to the gate capacitance of both halves' Min (about 17 fF each
-for 2 um² of gate, an estimate from the oxide alone), or a resistor of about 1.4 MOhm between the plates at 20 MS/s. Over ten decisions the
-difference fell to three quarters, so the swap cannot stay in SAR mode.
+from one input to the other every decision, close to the gate capacitance of both halves' Min
+(about 17 fF each for 2 um² of gate, an estimate from the oxide alone), or a resistor of about
+1.4 MOhm between the plates at 20 MS/s. Over ten decisions the difference fell to three
+quarters, so the swap cannot stay in SAR mode.
 
 **No gain at today's reset level.** Without the swap the amplify step depends on the input only
 while Min is still leaving strong inversion. Deep in weak inversion its source follows its gate,
@@ -435,16 +436,17 @@ the soft reset), and held within about 50 mV of the best level.
 
 **Offset and trim.** At the best point at tt (3.125 ns, vr 0.925 V above vcm) the offset sigma
 in SAR mode is 13.1 mV over the 30 samples, from -25.1 mV to +22.7 mV, against 2.00 mV in
-today's mode. Min's threshold alone gives 5.9 mV on the difference of the halves, because
-without the swap it reaches the input one for one. The rest was not traced by device. The reset
-switch's threshold (15.1 mV sigma) sets how far Cs falls short of vr, and is the likely next
-term. A start-up calibration would have to cancel 4 sigma, about 53 mV either way. A trim step
-of 0.25 mV leaves a residue of at most 0.13 mV, under the 230 uV rms of the comparator's noise
-estimate, so the trim needs about 420 steps (nine bits) a column. A trim of one half's reset
-level acts as an input offset of the same size, because the amplify step depends on vr less the
-gate voltage, but only once Cs reaches vr in the reset tick. With a full reset and only Min's
-threshold left, the range would shrink to about 24 mV either way (eight bits), which was not
-simulated.
+today's mode. Without the swap, Min's threshold reaches the input one for one, 5.9 mV over both
+halves. The larger part comes from the reset switch. Because Cs falls short of vr at this level,
+its threshold (15.1 mV sigma) sets where Cs starts, and one sigma on one half moves the offset
+by 10.5 mV (`make sar-offset-weights`, 14.9 mV over both halves). A start-up calibration would
+have to cancel 4 sigma, about 53 mV either way. A trim step of 0.25 mV leaves a residue of at
+most 0.13 mV, under the 230 uV rms of the comparator's noise estimate, so the trim needs about
+420 steps (nine bits) a column. With a reset switch that reaches vr (see above) Min's threshold
+is left, and the range shrinks to about 24 mV either way, or about 190 steps (eight bits), which
+was not simulated with such a switch. A trim of one half's reset level acts as an input offset
+of the same size, because the amplify step depends on vr less the gate voltage, but only once Cs
+reaches vr in the reset tick.
 
 **The SAR-mode offset search lost its way.** The first SAR-mode offset runs used the search of
 the offset bench, which moves on every decision. From a 16 mV first step, samples 7, 8 and 11 of

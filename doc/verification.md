@@ -664,6 +664,30 @@ vr_minus_vcm=0.925`, run on the working copy just before it was committed unchan
 The 2.00 mV of today's mode is the offset row of the README, with its own bench. Which devices
 make up the 13.1 mV was not traced.
 
+### Threshold weights in SAR mode
+
+Run: `make sar-offset-weights` on revision afbef9c, tt, vcm 0.15 V, soft reset 3.125 ns, vr
+0.925 V above vcm, no mismatch. The pair is the study pair as built of the offset trace
+(schematic, a series gate source of one threshold sigma on one device of the p half), and the
+bench is a copy of records/sar_offset.sp with the device parameter. The table gives the offset
+less that of the same pair without a shift (+0.660 mV).
+
+| Device (p half) | Threshold sigma | Shift of the offset |
+|---|---|---|
+| XMsel_own | 55.4 mV | +0.06 mV |
+| XMsel_other | 55.4 mV | -0.11 mV |
+| XMrelease | 55.4 mV | +0.06 mV |
+| XMcs_reset | 15.1 mV | -10.51 mV |
+| XMin_a | 5.86 mV | -2.97 mV |
+| XMin_b | 5.86 mV | -2.97 mV |
+| XMtransfer | 55.4 mV | -0.41 mV |
+| XMout_reset | 55.4 mV | -0.18 mV |
+
+Over both halves the reset switches give 14.9 mV of sigma and Min's four parts 5.9 mV, as the
+root of the sum of squares, and the other devices 0.7 mV. Together, 16.0 mV stands against the
+13.1 mV of the 30 samples. A one-sigma shift of the reset switch is far from small here, so the
+weight is not linear, and the 30 samples carry their own spread.
+
 ### Charge moved by the gate swap
 
 Run: `make sar-swap-charge` on revision 9d60fcb, today's mode (sequencer through
