@@ -576,9 +576,10 @@ the 50 ns decision, and the soft reset lasts `soft` from the end of the reset ti
 amplify phase takes the rest (25 ns after a soft reset of two ticks, 34.4 ns after 3.125 ns). A
 soft reset shorter than a tick stands for a study clock of 320 MHz. The inputs are fed through 1
 kOhm and 0.5 pF, so that they have settled before the soft reset, as a DAC top plate has. Every
-run below uses the extracted qcc_pair and sa_latch of `make layout` and the other blocks'
-schematics, through signoff/rodqcc.toml with the study benches and two study corners at the
-typical process, 1.8 V and -20 C (tt_cold) and 85 C (tt_hot), from records/sar_study.toml.
+run below except the threshold weights uses the extracted qcc_pair and sa_latch of `make layout`
+and the other blocks' schematics, through signoff/rodqcc.toml with the study benches and two
+study corners at the typical process, 1.8 V and -20 C (tt_cold) and 85 C (tt_hot), from
+records/sar_study.toml.
 
 ### Gain against the reset level and the soft-reset length
 
