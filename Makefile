@@ -324,7 +324,7 @@ TRACE := $(RECORDS)/offset_trace
 TRACE_CORES ?= 2
 
 .PHONY: offset-trace offset-trace-before offset-trace-after offset-trace-samples
-.PHONY: sar-gain sar-gain-short sar-gain-top sar-offset sar-offset-weights sar-swap-charge
+.PHONY: sar-gain sar-gain-short sar-gain-top sar-offset sar-offset-weights sar-swap-charge sar-study
 
 offset-trace: offset-trace-before offset-trace-after
 
@@ -392,6 +392,9 @@ SAR_CORES ?= 2
 SAR_SWEEP := --at vr_first=0.6 --at vr_step=0.025 --at levels=25
 SAR_SOFT ?= 3.125n
 SAR_VR ?= 0.925
+
+# every record of the study
+sar-study: sar-gain sar-gain-short sar-gain-top sar-offset sar-offset-weights sar-swap-charge
 
 $(SAR)/study.toml: signoff/rodqcc.toml records/sar_study.toml
 	mkdir -p $(dir $@)
