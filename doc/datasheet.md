@@ -407,22 +407,23 @@ the reset tick, back to the other input, while cs_top falls. Both inputs are kic
 source must carry that charge away before the soft reset ends. What is
 left then becomes a trip shift when the two inputs' sources differ. The table gives the largest
 trip shift over the three corners at vcm 0.15 V, where the kick is largest, with the source
-named on one input and 1 kOhm and 0.5 pF on the other (`make source-impedance`). The shift is
-taken against both inputs at 1 kOhm and 0.5 pF, in mV of inp - inn.
+named on one input and 1 kOhm and 0.5 pF on the other (`make source-impedance`, revision
+a009474). The shift is taken against both inputs at 1 kOhm and 0.5 pF, in mV of inp - inn.
 
 | Source R | inp, 0.1 pF | inp, 0.5 pF | inp, 2 pF | inn, 0.1 pF | inn, 0.5 pF | inn, 2 pF |
 |---|---|---|---|---|---|---|
-| 1 kOhm | +0.08 | 0 | -0.18 | -0.05 | 0 | +0.19 |
-| 3 kOhm | +0.73 | +0.19 | -0.25 | -0.70 | -0.18 | +0.25 |
-| 10 kOhm | +1.56 | -0.41 | -0.43 | -1.58 | +0.32 | +0.42 |
-| 30 kOhm | +1.20 | -0.93 | -0.60 | -1.35 | +0.68 | +0.38 |
-| 100 kOhm | -3.68 | -1.58 | no trip point | +2.76 | no trip point | no trip point |
+| 1 kOhm | +0.04 | 0 | -0.23 | -0.08 | 0 | +0.22 |
+| 3 kOhm | +0.81 | +0.23 | -0.30 | -0.88 | -0.24 | +0.24 |
+| 10 kOhm | +1.90 | -0.31 | -0.50 | -2.00 | +0.26 | +0.39 |
+| 30 kOhm | +1.77 | -0.89 | -0.69 | -2.03 | +0.66 | +0.39 |
+| 100 kOhm | -3.19 | no trip point at tt | no trip point at tt and ff_hot | +2.28 | +0.71 | no trip point at ss_cold |
 
-The shift stays under 0.5 mV at every corner when each input sees up to 10 kOhm with 0.5 pF or
-2 pF of line capacitance, or up to 1 kOhm with 0.1 pF. A lightly loaded line is the harder case,
-because the same charge kicks it further. At 100 kOhm the line's time constant reaches a
-decision period or more, so the input cannot follow the signal from one decision to the next,
-and the trip search found no trip point at some corners. Only vcm 0.15 V was run.
+The shift stays under 0.5 mV at every corner when each input sees up to 10 kOhm with 0.5 pF of
+line capacitance, up to 3 kOhm with 2 pF, or up to 1 kOhm with 0.1 pF. At 10 kOhm with 2 pF it
+reaches 0.50 mV at ff_hot. A lightly loaded line is the harder case, because the same charge
+kicks it further. At 100 kOhm the line's time constant reaches a decision period or more, so the
+input cannot follow the signal from one decision to the next, and the trip search found no trip
+point at some corners. Only vcm 0.15 V was run.
 
 The project's own row holds the decide testbench at 100 of 100 correct decisions of +-2 mV with
 inn at 1 kOhm and inp at 10 kOhm, at ff_hot and both window ends (CI run).

@@ -696,6 +696,55 @@ soft reset ends. At 100 kOhm the time constant reaches 50 ns with 0.5 pF and 200
 one to four decision periods, so the line lags the search. Four of those twelve runs missed the
 trip point, and the figures of the others at 100 kOhm include that lag.
 
+The same target was run again at revision a009474, after the phase drivers were slimmed and the
+divider tap raised for energy (section "Energy per decision"), which lets cs_top fall further
+in the soft reset.
+
+Source on inp:
+
+| R | C | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|
+| 1 kOhm | 0.1 pF | +0.04 | +0.04 | +0.02 | +0.04 (ss_cold) |
+| 3 kOhm | 0.1 pF | +0.56 | +0.22 | +0.81 | +0.81 (ff_hot) |
+| 10 kOhm | 0.1 pF | +1.21 | +0.33 | +1.90 | +1.90 (ff_hot) |
+| 30 kOhm | 0.1 pF | +0.70 | -0.49 | +1.77 | +1.77 (ff_hot) |
+| 100 kOhm | 0.1 pF | -2.30 | -3.19 | -1.48 | -3.19 (ss_cold) |
+| 1 kOhm | 0.5 pF | +0.00 | +0.00 | +0.00 | +0.00 (ff_hot) |
+| 3 kOhm | 0.5 pF | +0.10 | +0.00 | +0.23 | +0.23 (ff_hot) |
+| 10 kOhm | 0.5 pF | -0.16 | -0.31 | +0.00 | -0.31 (ss_cold) |
+| 30 kOhm | 0.5 pF | -0.83 | -0.89 | -0.74 | -0.89 (ss_cold) |
+| 100 kOhm | 0.5 pF | missed | -1.45 | -1.57 | missed (tt) |
+| 1 kOhm | 2 pF | -0.19 | -0.06 | -0.23 | -0.23 (ff_hot) |
+| 3 kOhm | 2 pF | -0.27 | -0.14 | -0.30 | -0.30 (ff_hot) |
+| 10 kOhm | 2 pF | -0.45 | -0.30 | -0.50 | -0.50 (ff_hot) |
+| 30 kOhm | 2 pF | -0.61 | -0.41 | -0.69 | -0.69 (ff_hot) |
+| 100 kOhm | 2 pF | missed | -0.69 | missed | missed (ff_hot) |
+
+Source on inn:
+
+| R | C | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|
+| 1 kOhm | 0.1 pF | -0.08 | -0.03 | -0.04 | -0.08 (tt) |
+| 3 kOhm | 0.1 pF | -0.63 | -0.20 | -0.88 | -0.88 (ff_hot) |
+| 10 kOhm | 0.1 pF | -1.32 | -0.35 | -2.00 | -2.00 (ff_hot) |
+| 30 kOhm | 0.1 pF | -1.00 | +0.26 | -2.03 | -2.03 (ff_hot) |
+| 100 kOhm | 0.1 pF | +1.23 | +2.28 | +0.39 | +2.28 (ss_cold) |
+| 1 kOhm | 0.5 pF | +0.00 | +0.00 | +0.00 | +0.00 (ff_hot) |
+| 3 kOhm | 0.5 pF | -0.16 | +0.00 | -0.24 | -0.24 (ff_hot) |
+| 10 kOhm | 0.5 pF | +0.04 | +0.26 | -0.16 | +0.26 (ss_cold) |
+| 30 kOhm | 0.5 pF | +0.52 | +0.66 | +0.39 | +0.66 (ss_cold) |
+| 100 kOhm | 0.5 pF | +0.64 | +0.71 | +0.60 | +0.71 (ss_cold) |
+| 1 kOhm | 2 pF | +0.14 | +0.08 | +0.22 | +0.22 (ff_hot) |
+| 3 kOhm | 2 pF | +0.22 | +0.15 | +0.24 | +0.24 (ff_hot) |
+| 10 kOhm | 2 pF | +0.33 | +0.26 | +0.39 | +0.39 (ff_hot) |
+| 30 kOhm | 2 pF | +0.32 | +0.25 | +0.39 | +0.39 (ff_hot) |
+| 100 kOhm | 2 pF | +0.02 | missed | +0.06 | missed (ss_cold) |
+
+The reference trip points are +0.117 mV at tt, +0.081 mV at ss_cold and +0.152 mV at ff_hot.
+The shift stays under 0.5 mV at every corner on either input with up to 1 kOhm at 0.1 pF, up to
+10 kOhm at 0.5 pF and up to 3 kOhm at 2 pF. At 10 kOhm and 2 pF on inp it reaches 0.50 mV at
+ff_hot, against 0.43 mV before, and at 10 kOhm and 0.1 pF the worst grew from 1.58 to 2.00 mV.
+
 ### Kick on the inputs
 
 Run: `make input-kick` at revision 4b34492, records/input_kick.sp, every corner and both window
