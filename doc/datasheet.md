@@ -379,7 +379,7 @@ before tick 1 starts.
 
 For decisions of +-1 mV, an input that steps must be within about 3 mV of its final level when
 tick 1 starts. The records step inp or inn up from 0.15 V and alternate each step with a
-decision of 1 mV of the sign that the step spoils, at every corner (`make input-steps`). Through
+decision of 1 mV of the sign that the step spoils, at every corner (`make input-steps`, revision 04bbf6f, before the phase drivers were slimmed). Through
 10 kOhm and 0.5 pF the time constant is 5 ns.
 
 | Step | Source | Left at the start of tick 1 | Decisions after the step |
@@ -396,7 +396,7 @@ S*exp(-11.5 ns/tau) of a step S at the start of tick 1.
 
 After a step that cannot settle, you must discard the next decision. One decision is enough.
 When inn steps back by 300 mV from the top of its ramp to 1 mV under inp and stays there
-(`make ramp-reset`), only the first decision after the step was wrong through 10 kOhm, and none
+(`make ramp-reset`, revision 04bbf6f), only the first decision after the step was wrong through 10 kOhm, and none
 through 1 kOhm, at every corner. With a ramp that settles like 1 kOhm and 0.5 pF a column (see
 the ramp buffer below) you need not discard any decision at the start of a conversion.
 
@@ -495,7 +495,7 @@ latch_b pull-up is narrower than in the drivers of the phase-edge runs below, wh
 revision 04bbf6f.
 
 The phase drivers restore every edge, so the pins tolerate slow edges. With 100 fF on every pin
-and a series resistance that slows all five edges together (`make phase-edges`, ss_cold), the
+and a series resistance that slows all five edges together (`make phase-edges`, ss_cold, revision 04bbf6f), the
 gain and delay rows still held with 10 to 90 % edges of 5.3 ns: the gain stayed at 3.92 V/V or
 more at vcm 0.45 V, and the delay grew from 1.79 ns at a 1.3 ns edge to 2.14 ns. Keep the
 edges at the pins at 2 ns or faster all the same. The delay grows with the latch edge, and above
