@@ -154,27 +154,23 @@ The extracted capacitance of each symmetric net pair, and its difference, is in
 doc/verification.md. The drawn load on vout and on Min's drain costs 10 to 18 % of the gain
 against the schematic.
 
-## Source impedance
+## Driving the comparator
 
-The trip point holds when inp and inn are driven through different source impedances, as a
-column line and a ramp buffer are. At the start of the soft reset the fall of cs_top kicks the
-input on Min's gate, and a slow source would still be settling when Vcap,DC is set. The release
-switch hands that kick back (see How it works). The table gives the trip shift against the
-source impedance on inp, with inn at 10 kOhm and 0.5 pF on each, at ff_hot and vcm 0.15 V, the
-worst point. It comes from `signoff sim signoff/rodqcc.toml offset --corner ff_hot --at
-vcm=0.15 --at rsource_p=R --samples 0` on the schematic with the benches before the lead-in,
-before and after the release switch.
-
-| Source on inp | Trip shift without the release switch | Trip shift as built |
-|---|---|---|
-| 10 kOhm | 0 | 0 |
-| 5 kOhm | -1.42 mV | not run |
-| 2 kOhm | -3.10 mV | not run |
-| 1 kOhm | -3.67 mV | -0.08 mV |
-
-With inn at 1 kOhm and inp at 10 kOhm the shift has the other sign (+3.63 mV before, +0.03 mV
-as built). The project's own row unequal_sources holds the decide bench at 100 of 100 with inn
-at 1 kOhm at ff_hot and both window ends, on the extracted core.
+Min's gate charge moves to the inputs at every phase edge. At the start of the soft reset each
+input jumps by up to 28 mV through 10 kOhm and 0.5 pF (ff_hot, vcm 0.15 V), and the source must
+carry that charge away before the soft reset ends. What is left becomes a trip shift when inp
+and inn have different sources. With the other input at 1 kOhm and 0.5 pF, the shift stays
+under 0.5 mV at every corner for sources up to 10 kOhm with 0.5 pF, 3 kOhm with 2 pF, or 1 kOhm
+with 0.1 pF (`make source-impedance`). Each input is sampled from the start of tick 1 until latch
+rises, so it must settle within 11.5 ns of a change made just after latch rises. A step of 30 mV
+through 10 kOhm and 0.5 pF does, and the decision after a step of 100 mV or more through that
+source is wrong, so you should discard it (`make input-steps`, `make ramp-reset`). The gate also
+carries charge between the inputs, about 38 fC per volt of inp - inn a decision (1.3 MOhm at
+20 MS/s), which a ramp buffer shared by N columns turns into a row offset unless N times its
+output resistance stays under 2.1 kOhm. The datasheet's section "Driving the comparator" gives
+these limits in full, with the phase-pin loads and the buffering of the phase lines across an
+array. The project's own row unequal_sources holds the decide bench at 100 of 100 with inn at
+1 kOhm and inp at 10 kOhm at ff_hot and both window ends, on the extracted core.
 
 ## Ports
 
