@@ -546,7 +546,11 @@ build/layout/CELL.gds doc/CELL_layout.png`.
 
 These parts of the IP have no run behind them yet, so this datasheet gives no figure for them:
 
-- standby on transistors (it has been simulated on the model only);
 - offset and noise at ss_cold and ff_hot, which were run at tt only;
 - the delay at tt and ff_hot, which was run at ss_cold only;
-- supply ramps slower than 1 us at power-up.
+- supply ramps slower than 1 us at power-up;
+- the trip shift against the source impedance at vcm 0.45 V, which was run at 0.15 V only;
+- input steps, the ramp reset and slow phase edges on the slimmed phase drivers, which were run
+  on the drivers before them (revision 04bbf6f);
+- phase lines and repeaters across an array, which are estimated from the kit's wire
+  coefficients and not simulated.
