@@ -57,6 +57,8 @@ def test_tagged_rows_with_wrong_width_fail():
 def test_run_folder_names():
     assert plots.parse_point("ss_cold_vcm_0.15_vstep_0.1m") == ("ss_cold", {"vcm": "0.15", "vstep": "0.1m"}, None)
     assert plots.parse_point("tt_vcm_0.45_sample_12") == ("tt", {"vcm": "0.45"}, 12)
+    assert plots.parse_point("tt_searches_13.0_vcm_0.15") == ("tt", {"searches": "13.0", "vcm": "0.15"}, None)
+    assert plots.parse_point("ss_cold_searches_13.0_vcm_0.45") == ("ss_cold", {"searches": "13.0", "vcm": "0.45"}, None)
 
 
 def test_garbled_run_folder_name_fails():

@@ -160,16 +160,16 @@ maximum figures are taken over the corners and the input common-mode points that
 | Preamp gain, +-2 mV input | as above | 4.19 | 4.37 | 4.49 | V/V | extracted core | make gain-vcm |
 | Preamp output common mode | as above | 0.231 | 0.273 | 0.301 | V | extracted core | make gain-vcm |
 | Headroom vr - Vcap,DC | as above | 0.192 | 0.734 | 1.057 | V | extracted core | make gain-vcm |
-| Offset sigma, untrimmed | tt, 30 mismatch samples, vcm 0.15 V | | 2.00 | | mV | extracted core | make offset-spread |
-| Offset sigma, untrimmed | tt, 30 mismatch samples, vcm 0.45 V | | 2.00 | | mV | extracted core | make offset-spread |
-| Offset, mean of the samples | tt, 30 samples, vcm 0.15 V and 0.45 V | | 0.90, 0.94 | | mV | extracted core | make offset-spread |
-| Offset without mismatch | tt, vcm 0.15 V and 0.45 V | | 0.014, 0.014 | | mV | extracted core | make offset-nominal |
-| Offset, largest sample | tt, 30 samples, both window ends | | | 5.00 | mV | extracted core | make offset-spread |
+| Offset sigma, untrimmed | tt, 30 mismatch samples, vcm 0.15 V | | 1.70 | | mV | extracted core | make offset-spread |
+| Offset sigma, untrimmed | tt, 30 mismatch samples, vcm 0.45 V | | 1.70 | | mV | extracted core | make offset-spread |
+| Offset, mean of the samples | tt, 30 samples, vcm 0.15 V and 0.45 V | | -0.10, -0.09 | | mV | extracted core | make offset-spread |
+| Offset without mismatch | tt, vcm 0.15 V and 0.45 V | | 0.004, 0.039 | | mV | extracted core | make offset-nominal |
+| Offset, largest sample | tt, 30 samples, both window ends | | | 3.94 | mV | extracted core | make offset-spread |
 | Trip-point shift with ripple on vdd | 30 mV peak-to-peak, 1 ns edges, 5 MHz, every corner, both window ends, no mismatch | | | 0.038 | mV | extracted core | CI run |
 | Delay, latch to valid output, 1 mV input | ss_cold, both window ends, no mismatch | | | 1.52 | ns | extracted core | make delay-step |
 | Delay, latch to valid output, 10 mV input | ss_cold, both window ends, no mismatch | | | 1.17 | ns | extracted core | make delay-step |
 | Delay, latch to valid output, 0.1 mV input | ss_cold, both window ends, no mismatch | | | 2.17 | ns | extracted core | make delay-step |
-| Input-referred noise, estimate | tt, both window ends | | 230 | | uV rms | extracted core | make noise-terms |
+| Input-referred noise, estimate | tt, both window ends | | 228 | | uV rms | extracted core | make noise-terms |
 | Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 16.2 | 29.7 | 40.0 | uW | extracted core | make energy-split, power bench |
 | Energy per decision | as above | 0.81 | 1.49 | 2.00 | pJ | extracted core | make energy-split, power bench |
 | refgen divider current | as above | 0.22 | 0.26 | 0.33 | uA | extracted core | make energy-split |
@@ -204,19 +204,19 @@ devices are silent in transient. It adds four terms in root-sum-square: the kT/C
 reset on Cs, the kT/C of the Cout reset referred through the gain, Min's channel noise from
 .noise at the bias of the amplify phase integrated over the 25 ns amplify window, and the
 StrongARM latch's .noise at its input divided by the preamp gain. The figures below come from
-`make noise-terms` (the noise bench at tt) on the extracted core.
+`make noise-terms` (the noise bench at tt) on the extracted core, revision a009474.
 
 | Term | vcm 0.15 V | vcm 0.45 V |
 |---|---|---|
-| soft reset on Cs, kT/C | 91.4 uV | 92.0 uV |
-| Cout reset, kT/C over the gain | 78.7 uV | 79.1 uV |
-| Min channel noise over the amplify window | 164.1 uV | 162.9 uV |
-| latch noise over the gain | 107.2 uV | 107.4 uV |
-| total, root-sum-square | 230.2 uV rms | 229.8 uV rms |
+| soft reset on Cs, kT/C | 92.0 uV | 92.5 uV |
+| Cout reset, kT/C over the gain | 77.6 uV | 78.0 uV |
+| Min channel noise over the amplify window | 162.1 uV | 160.7 uV |
+| latch noise over the gain | 106.7 uV | 107.0 uV |
+| total, root-sum-square | 228.4 uV rms | 227.9 uV rms |
 
 The same runs give the values that the terms rest on: Cs of 302 fF and Cout of 70 fF as
-simulated, a slope factor of 2.44 for Min in the soft reset, a gain of 4.37 at 0.5 mV, and
-468 uV rms at the latch input over its 122 ps regeneration window. Min's channel noise is the
+simulated, a slope factor of 2.47 for Min in the soft reset, a gain of 4.43 at 0.5 mV, and
+473 uV rms at the latch input over its 119 ps regeneration window. Min's channel noise is the
 largest term at both window ends.
 
 ## Typical curves
@@ -238,24 +238,26 @@ shrinks to 0.19 V.
 ![Offset of the 30 mismatch samples](offset_spread.png)
 
 `make offset-spread` runs the offset bench on the 30 fixed-seed mismatch samples at tt and both
-window ends, and once without mismatch, on the extracted core. The bench searches the trip
-point in one run and prints the input difference at which out changes. The samples are drawn
-against the normal quantile of their rank, so a normal spread lies on a straight line whose
-slope is the sigma.
+window ends, and once without mismatch, on the extracted core (revision a009474). The bench
+searches the trip point in one run and prints the input difference at which out changes. The
+samples are drawn against the normal quantile of their rank, so a normal spread lies on a
+straight line whose slope is the sigma.
 
 | vcm | Samples | Mean | Sigma | Smallest | Largest |
 |---|---|---|---|---|---|
-| 0.15 V | 30 | 0.90 mV | 2.00 mV | -4.18 mV | 5.00 mV |
-| 0.45 V | 30 | 0.94 mV | 2.00 mV | -4.46 mV | 4.67 mV |
+| 0.15 V | 30 | -0.10 mV | 1.70 mV | -3.94 mV | 3.23 mV |
+| 0.45 V | 30 | -0.09 mV | 1.70 mV | -3.94 mV | 3.31 mV |
 
 The sigma is the sample standard deviation (n - 1) and matches the figure that signoff prints
-for the offset row (1.999 and 1.996 mV). Without mismatch the offset of that design was 0.18 mV
-at vcm 0.15 V and 0.15 mV at 0.45 V (dotted lines). With the present phase drivers it is
-0.014 mV at both window ends (`make offset-nominal`), within the 0.16 mV step at which the
-search ends. The mean of the samples lies about
-2 standard errors above that, and 30 samples cannot show whether the mismatch itself shifts
-the mean. The offset of each sample barely depends on the input common mode: between the two
-window ends it moves by 0.04 mV on average and by at most 0.46 mV.
+for the offset row (1.703 and 1.699 mV). Without mismatch the offset is 0.004 mV at vcm 0.15 V
+and 0.039 mV at 0.45 V (`make offset-nominal`, dotted lines). The sigma was 2.00 mV before the
+phase drivers were slimmed and 1.23 mV before the release switch came in. The kit draws each
+device's mismatch in the order in which the netlist is expanded, and phase_drivers comes first
+in rodqcc, so each of those changes gave the pair and the latch a new set of draws. The offset
+trace in the verification records shows that the release switch itself adds about 0.01 mV,
+and that its revision's samples differ from those of the same circuit with the old draw order
+as much as the sigma moved. 30 samples give the sigma to about 13 %. The offset of each sample
+barely depends on the input common mode.
 
 ### Delay against input difference
 
