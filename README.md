@@ -203,9 +203,9 @@ supply. doc/sequencer.md gives its timing.
 | flow/ | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
 | layout/ | Magic scripts that draw the drawn blocks from the kit's device generators (`make layout`) |
 | benches/ | ngspice decks, one a figure of the specification, and the noise estimate's decks |
-| scripts/ | the noise estimate, the model fit, the conversion record, the datasheet's plots, the layout picture, the wiring capacitance of symmetric net pairs and the run-time table |
+| scripts/ | the noise estimate, the model fit, the conversion record, the trip-shift table of the source-impedance record, the datasheet's plots, the layout picture, the wiring capacitance of symmetric net pairs and the run-time table |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| records/ | the extra corners and benches of the records that CI does not repeat |
+| records/ | the decks, extra corners and bench entries of the records that CI does not repeat: standby, the slow-ramp ripple check, the inputs and phase pins, the energy split, power-up, the SAR-mode study and the offset trace |
 | tests/ | unit tests of the project's own measurement code, the sequencer's testbench and reset test, test cases, and the planted faults |
 | doc/ | datasheet, sequencer guide, design review, design notes, verification records, run times and the datasheet's pictures |
 
