@@ -113,29 +113,26 @@ because it fails as installed.
 
 ## Results
 
-The figures below come from `signoff sim signoff/rodqcc.toml sequencer flow --corner tt`, and the
-fault's from the same command on a copy with tests/faults/valid_with_latch.patch applied. The
-flow ran on two cores of a machine that was shared with other simulations.
+The figures below come from the sequencer and flow benches of the CI run of revision 310d7ac
+(`signoff run signoff/rodqcc.toml` in a whole `bash .ci/run`), and the fault's from the faults
+check of the same run, which applies tests/faults/valid_with_latch.patch to a copy.
 
 | Figure | Limit | Value |
 |---|---|---|
 | testbench failures | 0 | 0 |
 | outputs unknown after reset | 0 | 0 |
-| testbench failures with valid_with_latch | more than 0 | 147 |
+| testbench failures with valid_with_latch | more than 0 | 102 |
 | routing, antenna and DRC violations | 0 | 0 |
-| setup slack, slow corner | at least 0 | 1.516 ns |
-| hold slack, slow corner | at least 0 | 0.255 ns |
+| setup slack, slow corner | at least 0 | 1.949 ns |
+| hold slack, slow corner | at least 0 | 0.327 ns |
 | setup slack, fast corner | at least 0 | 3.388 ns |
-| hold slack, fast corner | at least 0 | 0.161 ns |
-| cells | | 9 flip-flops, 12 logic gates, 4 clock buffers, 10 repair buffers |
-| wall time of flow/run.sh | | 217 s and 383 s on two cores, 182 s in the CI run of revision bc7425e |
+| hold slack, fast corner | at least 0 | 0.129 ns |
+| cells after synthesis | | 12 flip-flops, 490 um² |
+| wall time of flow/run.sh | | 113 s in the CI run |
 
-The worst setup path at the slow corner runs from enable to the transfer register. It starts
-2.0 ns after the clock and passes the delay cells that the flow placed on enable and rst_n to
-meet their hold and removal checks at the slow corner, where the inputs may change 0.1 ns after
-the clock. The worst hold path at the fast corner runs from the latch register to the valid
-register.
+The settling counter adds three flip-flops to the nine of the sequencer without it. The worst
+hold path at the fast corner runs to the valid register.
 
-The transistor benches are not affected by the new ports. The decide bench at tt and vcm 0.15 V
-(`signoff sim signoff/rodqcc.toml decide --corner tt --at vcm=0.15`), run on the schematic with
-the new sequencer in d_cosim, counted 100 of 100 decisions, and 100 with inn fed through 1 kOhm.
+The transistor benches run the sequencer in d_cosim with enable high, so the counter and the
+standby phases do not change their figures. `make standby` runs the sequencer through standby
+on transistors (verification records, section "Standby").

@@ -1018,8 +1018,8 @@ given for tt, ss_cold and ff_hot in that order, at vcm 0.15 V.
 Before the change, the energy at vcm 0.15 V is the power bench on revision ba79519, and the
 energy split deck of revision 9d27e21, which only adds the timing measures, gave 2.0109 pJ on
 the same circuits, with the split and the timing in the table. The gain was run on ba79519. The
-noise and the decisions are those of the CI run of db312db in the project overview, and the
-energy at vcm 0.45 V was not run on ba79519. The overview's gain of 3.97 V/V also comes from
+noise and the decisions are those of the CI run of db312db, as the project overview gave them then, and the
+energy at vcm 0.45 V was not run on ba79519. That gain of 3.97 V/V also came from
 db312db, before the wire loads inside the schematic blocks were added.
 
 Attempt 1 lost 0.11 V/V of gain, because its weak PMOS brought sel_own up to conduction late at
