@@ -131,7 +131,8 @@ check of the same run, which applies tests/faults/valid_with_latch.patch to a co
 | wall time of flow/run.sh | | 113 s in the CI run |
 
 The settling counter adds three flip-flops to the nine of the sequencer without it. The worst
-hold path at the fast corner runs to the valid register.
+setup path at the slow corner ends at the latch output port, and the worst hold path at the fast
+corner runs from enable to the settling counter (build/flow/timing.log).
 
 The transistor benches run the sequencer in d_cosim with enable high, so the counter and the
 standby phases do not change their figures. `make standby` runs the sequencer through standby
