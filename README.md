@@ -227,7 +227,12 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the list of o
     make          # build the sequencer and the layouts, and run the decide bench at tt
     make test     # build, run the unit tests and every sign-off configuration, print signoff/pending
 
-`make test` is what CI runs (`bash .ci/run`). To run one bench at one corner while you work,
+`make` compiles the sequencer, draws the two layouts and runs the decide bench at tt in four runs
+(both window ends, with 10 kOhm on both inputs and with inn at 1 kOhm). It prints one line of
+figures a run (the count of correct decisions and the headroom of vr over Vcap,DC), then the
+rows it judges, each "met on the schematic" at 100 of 100, and "Not a sign-off" with the folder
+of the runs. On an idle machine of 8 cores it took 107 s at revision 310d7ac (`signoff sim`
+runs the four decks side by side). `make test` is what CI runs (`bash .ci/run`). To run one bench at one corner while you work,
 use `signoff sim signoff/rodqcc.toml BENCH --corner tt --at vcm=0.15`.
 
 The records in doc/verification.md that CI does not repeat have make targets of their own:
