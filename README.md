@@ -231,9 +231,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the list of o
 (both window ends, with 10 kOhm on both inputs and with inn at 1 kOhm). It prints one line of
 figures a run (the count of correct decisions and the headroom of vr over Vcap,DC), then the
 rows it judges, each "met on the schematic" at 100 of 100, and "Not a sign-off" with the folder
-of the runs. On an idle machine of 8 cores it took 107 s at revision 310d7ac (`signoff sim`
-runs the four decks side by side). `make test` is what CI runs (`bash .ci/run`). To run one bench at one corner while you work,
-use `signoff sim signoff/rodqcc.toml BENCH --corner tt --at vcm=0.15`.
+of the runs. On an idle machine of 8 cores it took 107 s in a fresh clone of revision 32c9b2a.
+`make test` is what CI runs (`bash .ci/run`). To run one bench at one corner while you work, use
+`signoff sim signoff/rodqcc.toml BENCH --corner tt --at vcm=0.15`.
 
 The records in doc/verification.md that CI does not repeat have make targets of their own:
 `make vr-settling`, `make crossings`, `make unequal-sources`, `make ripple-mismatch`,
