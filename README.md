@@ -164,18 +164,19 @@ against the schematic.
 Min's gate charge moves to the inputs at every phase edge. At the start of the soft reset each
 input jumps by up to 28 mV through 10 kOhm and 0.5 pF (ff_hot, vcm 0.15 V), and the source must
 carry that charge away before the soft reset ends. What is left becomes a trip shift when inp
-and inn have different sources. With the other input at 1 kOhm and 0.5 pF, the shift stays
-under 0.5 mV at every corner for sources up to 10 kOhm with 0.5 pF, 3 kOhm with 2 pF, or 1 kOhm
-with 0.1 pF (`make source-impedance`). Each input is sampled from the start of tick 1 until latch
-rises, so it must settle within 11.5 ns of a change made just after latch rises. A step of 30 mV
-through 10 kOhm and 0.5 pF does, and the decision after a step of 100 mV or more through that
-source is wrong, so you should discard it (`make input-steps`, `make ramp-reset`). The gate also
-carries charge between the inputs, about 38 fC per volt of inp - inn a decision (1.3 MOhm at
-20 MS/s), which a ramp buffer shared by N columns turns into a row offset unless N times its
-output resistance stays under 2.1 kOhm. The datasheet's section "Driving the comparator" gives
-these limits in full, with the phase-pin loads and the buffering of the phase lines across an
-array. The project's own row unequal_sources holds the decide bench at 100 of 100 with inn at
-1 kOhm and inp at 10 kOhm at ff_hot and both window ends, on the extracted core.
+and inn have different sources. With the other input at 1 kOhm and 0.5 pF, the shift stays under
+0.5 mV at every corner for sources up to 10 kOhm with 0.5 pF, 3 kOhm with 2 pF, or 1 kOhm with
+0.1 pF (`make source-impedance`, revision a009474, extracted core). Each input is sampled from
+the start of tick 1 until latch rises, so it must settle within 11.5 ns of a change made just
+after latch rises. A step of 30 mV through 10 kOhm and 0.5 pF does, and the decision after a
+step of 100 mV or more through that source is wrong, so you should discard it (`make input-
+steps` and `make ramp-reset`, revision 04bbf6f). The gate also carries charge between the
+inputs, about 38 fC per volt of inp - inn a decision (1.3 MOhm at 20 MS/s), which a ramp buffer
+shared by N columns turns into a row offset unless N times its output resistance stays under 2.1
+kOhm. The datasheet's section "Driving the comparator" gives these limits in full, with the
+phase-pin loads and the buffering of the phase lines across an array. The project's own row
+unequal_sources holds the decide bench at 100 of 100 with inn at 1 kOhm and inp at 10 kOhm at
+ff_hot and both window ends, on the extracted core.
 
 ## Ports
 
