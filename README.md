@@ -169,8 +169,8 @@ and inn have different sources. With the other input at 1 kOhm and 0.5 pF, the s
 0.1 pF (`make source-impedance`, revision a009474, extracted core). Each input is sampled from
 the start of tick 1 until latch rises, so it must settle within 11.5 ns of a change made just
 after latch rises. A step of 30 mV through 10 kOhm and 0.5 pF does, and the decision after a
-step of 100 mV or more through that source is wrong, so you should discard it (`make input-
-steps` and `make ramp-reset`, revision 04bbf6f). The gate also carries charge between the
+step of 100 mV or more through that source is wrong, so you should discard it (`make
+input-steps` and `make ramp-reset`, revision 04bbf6f). The gate also carries charge between the
 inputs, about 38 fC per volt of inp - inn a decision (1.3 MOhm at 20 MS/s), which a ramp buffer
 shared by N columns turns into a row offset unless N times its output resistance stays under 2.1
 kOhm. The datasheet's section "Driving the comparator" gives these limits in full, with the
