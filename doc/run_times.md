@@ -38,9 +38,9 @@ machine, within the 30-minute aim. The rodqcc configuration sets the length. Its
 (eight runs, two of them for the own row unequal_sources), its offset row (60 runs) and its
 ripple bench take most of its time.
 
-The run of revision dca7f23, which changes only documents against 310d7ac, took 12.0 minutes
-(15:52:33 to 16:04:31) and 100.3 run minutes with nothing else on the machine, and gave the same
-figures.
+The run of revision dca7f23, which adds to 310d7ac a fix of the offset plot script with its
+test, the redrawn curves and documents, took 12.0 minutes (15:52:33 to 16:04:31) and 100.3 run
+minutes with nothing else on the machine, and gave the same figures.
 
 The same benches took 246 run minutes and 28.9 minutes in all in the CI run of revision db312db,
 on the machine of an earlier session with nothing else running. The base power bench alone,
