@@ -21,8 +21,9 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", 0.15: "tab:blue", 0.45: "tab:orange"}
 DECISION_PERIOD = 50e-9
 TRANSFER_HEADER = ["pixel_v", "seed", "code"]
-POINT = re.compile(r"(?P<corner>[a-z]+(?:_[a-z]+)*)(?:_searches_(?P<searches>[^_]+))?_vcm_(?P<vcm>[^_]+)"
-                   r"(?:_vstep_(?P<vstep>[^_]+))?(?:_sample_(?P<sample>\d+))?")
+PARAMETERS = r"cline_[pn]|rsource_[pn]|searches|vcm|vstep"
+POINT = re.compile(rf"(?P<corner>[a-z]+(?:_[a-z]+)*?)_(?P<parameters>(?:{PARAMETERS})_.+?)(?:_sample_(?P<sample>\d+))?")
+PARAMETER = re.compile(rf"({PARAMETERS})_([^_]+)")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -83,9 +84,11 @@ def parse_point(folder_name):
     match = POINT.fullmatch(folder_name)
     if not match:
         raise RecordError(f"{folder_name}: not a run folder name")
-    parameters = {name: match.group(name) for name in ("searches", "vcm", "vstep") if match.group(name) is not None}
+    pieces = PARAMETER.findall(match.group("parameters"))
+    if "_".join(f"{key}_{value}" for key, value in pieces) != match.group("parameters"):
+        raise RecordError(f"{folder_name}: unknown parameters")
     sample = int(match.group("sample")) if match.group("sample") else None
-    return match.group("corner"), parameters, sample
+    return match.group("corner"), dict(pieces), sample
 
 
 def si_value(text):

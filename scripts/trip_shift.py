@@ -3,28 +3,22 @@
 
 import argparse
 import os
-import re
 import sys
 
-from datasheet_plots import CORNERS, RecordError, printed_value, si_value
+from datasheet_plots import CORNERS, RecordError, parse_point, printed_value, si_value
 
 REFERENCE = (1e3, 0.5e-12)
 MISSED = "search did not converge"
-FOLDER = re.compile(r"(?P<corner>tt|ss_cold|ff_hot)_(?P<parameters>.+)")
-PARAMETER = re.compile(r"(cline_[pn]|rsource_[pn]|searches|vcm)_([^_]+)")
 
 
 # read the runs
 
-def parse_run(name):
+def run_point(name):
     """Corner and parameters of a run folder such as tt_cline_p_2p_rsource_p_1k_vcm_0.15."""
-    match = FOLDER.fullmatch(name)
-    if not match:
-        raise RecordError(f"{name}: not a run folder name")
-    pieces = PARAMETER.findall(match.group("parameters"))
-    if "_".join(f"{key}_{value}" for key, value in pieces) != match.group("parameters"):
-        raise RecordError(f"{name}: unknown parameters")
-    return match.group("corner"), dict(pieces)
+    corner, parameters, _ = parse_point(name)
+    if corner not in CORNERS:
+        raise RecordError(f"{name}: corner {corner} is not one of {', '.join(CORNERS)}")
+    return corner, parameters
 
 
 def trip_point(log_path):
@@ -44,7 +38,7 @@ def read_sweep(folder, side):
         raise RecordError(f"{folder}: record not found")
     sweep = {}
     for name in sorted(os.listdir(folder)):
-        corner, parameters = parse_run(name)
+        corner, parameters = run_point(name)
         try:
             source = (si_value(parameters[f"rsource_{side}"]), si_value(parameters[f"cline_{side}"]))
         except KeyError:

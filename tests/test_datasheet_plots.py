@@ -64,6 +64,8 @@ def test_run_folder_names():
 def test_garbled_run_folder_name_fails():
     with pytest.raises(plots.RecordError):
         plots.parse_point("tt_0.45")
+    with pytest.raises(plots.RecordError):
+        plots.parse_point("tt_cline_p_2p_ripple_tick_3_vcm_0.15")
 
 
 def test_scale_suffixes():

@@ -20,16 +20,16 @@ GARBLED = os.path.join(CASES, "trip_shift_garbled", "inp", "spec", "offset")
 # run folders
 
 def test_run_folder_name():
-    corner, parameters = trip_shift.parse_run("ss_cold_cline_n_2p_rsource_n_30k_rsource_p_1k_vcm_0.15")
+    corner, parameters = trip_shift.run_point("ss_cold_cline_n_2p_rsource_n_30k_rsource_p_1k_vcm_0.15")
     assert corner == "ss_cold"
     assert parameters == {"cline_n": "2p", "rsource_n": "30k", "rsource_p": "1k", "vcm": "0.15"}
 
 
 def test_garbled_folder_name_fails():
     with pytest.raises(RecordError):
-        trip_shift.parse_run("tt_cline_p_2p_ripple_tick_3_vcm_0.15")
+        trip_shift.run_point("tt_cline_p_2p_ripple_tick_3_vcm_0.15")
     with pytest.raises(RecordError):
-        trip_shift.parse_run("slow_vcm_0.15")
+        trip_shift.run_point("slow_vcm_0.15")
 
 
 # shifts
