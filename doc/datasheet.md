@@ -130,7 +130,7 @@ figure of the electrical characteristics holds across that window. The top of th
 set by the headroom of the reset level over the soft-reset level (vr - Vcap,DC), which
 shrinks as the input common mode rises. It is smallest at the slow corner.
 
-The table gives that headroom and the gain at the slow corner, from `make gain-vcm` on the
+The table gives that headroom and the gain at the slow corner, from `make gain-vcm` (revision 4616266) on the
 extracted core. No run covers an input common mode outside the window, so no figure is given
 there.
 
