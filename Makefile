@@ -113,7 +113,7 @@ vr-settling: build layout
 	mkdir -p $(RECORDS)
 	cat signoff/rodqcc.toml records/vr_settling.toml > $(RECORDS)/vr_settling.toml
 	signoff sim $(RECORDS)/vr_settling.toml vr_settling --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
-	  --out $(RECORDS)/vr_settling
+	  -j $(RECORD_CORES) --out $(RECORDS)/vr_settling
 
 # shortest bench of each drawn block at the crossings of the ranges, outside CI
 crossings: build layout
@@ -171,14 +171,36 @@ delay-step: build layout
 	-signoff sim signoff/rodqcc.toml delay --corner ss_cold --at vcm=0.15,0.45 --at vstep=0.1m,0.3m,1m,3m,10m \
 	  -j $(RECORD_CORES) --out $(RECORDS)/delay_step
 
-# supply current of each block, and the power bench at the same points, every corner
+# supply current of each block, the charge of the phase pins, and the power bench at the
+# same points, every corner
 # The power bench also prints the energy of the stretch row, which is missed, so
 # the exit code is not taken here either.
-energy-split: build layout
+energy-split: build layout build/circuits/rodqcc_split.spice
 	mkdir -p $(RECORDS)
 	cat signoff/rodqcc.toml records/energy_split.toml > $(RECORDS)/energy_split.toml
 	-signoff sim $(RECORDS)/energy_split.toml energy_split power --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
 	  -j $(RECORD_CORES) --out $(RECORDS)/energy_split
+
+# top level with a supply for each block and a meter on vr, for the energy split
+# Every block instance must have left the shared vdd, so that a block added to rodqcc
+# stops the record rather than hiding in another block's supply.
+build/circuits/rodqcc_split.spice: circuits/rodqcc.spice
+	mkdir -p $(dir $@)
+	sed -e 's#^\.include #.include $(CURDIR)/circuits/#' \
+	    -e 's/^\.subckt rodqcc vdd vss /.subckt rodqcc_split vdd_drivers vdd_refgen vdd_preamp vdd_strongarm vdd_output vss /' \
+	    -e 's/^\.ends rodqcc$$/.ends rodqcc_split/' \
+	    -e 's/^Xdrivers vdd /Xdrivers vdd_drivers /' \
+	    -e 's/^Xrefgen vdd vss vr refgen$$/Xrefgen vdd_refgen vss vr_refgen refgen\nvmeter_vr vr_refgen vr 0/' \
+	    -e 's/^Xpreamp vdd /Xpreamp vdd_preamp /' \
+	    -e 's/^Xlatch vdd /Xlatch vdd_strongarm /' \
+	    -e 's/^Xoutput vdd /Xoutput vdd_output /' \
+	    $< > $@.tmp
+	for supply in drivers refgen preamp strongarm output; do \
+	  grep -q "^X[a-z]* vdd_$$supply " $@.tmp || { echo "$@: no block on vdd_$$supply"; exit 1; }; \
+	done
+	grep -q '^vmeter_vr vr_refgen vr 0$$' $@.tmp
+	! sed -n '/^\.subckt rodqcc_split/,/^\.ends/p' $@.tmp | grep -v '^\*' | grep -w vdd
+	mv $@.tmp $@
 
 # vr from a supply ramp that starts at 0 V
 vr-power-up: build layout

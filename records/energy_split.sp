@@ -1,42 +1,14 @@
 * rodqcc energy split bench
-.include ../circuits/qcc_pair.spice
-.include ../circuits/sa_latch.spice
-.include ../circuits/sr_latch.spice
-.include ../circuits/phase_drivers.spice
-.include ../circuits/refgen.spice
+.include ../build/circuits/rodqcc_split.spice
 .include ../benches/sequencer_drive.inc
 
 * comparator with a supply for each block
-* The blocks and the estimated wire loads are those of circuits/rodqcc.spice, and
-* must follow it (the plot script fails when the blocks no longer add up to the power
-* bench). Only the supplies are split, and a 0 V meter between refgen and
-* vr takes the charge that the Cs resets draw, which refgen passes on from its own
-* supply.
-.subckt rodqcc_split vdd_drivers vdd_refgen vdd_preamp vdd_strongarm vdd_output vss inp inn
-+ cs_reset out_reset transfer own_input latch out out_b
-Xdrivers vdd_drivers vss cs_reset out_reset transfer own_input latch
-+ cs_reset_b out_reset_d transfer_d sel_own sel_other latch_b phase_drivers
-Xrefgen vdd_refgen vss vr_refgen refgen
-vmeter_vr vr_refgen vr 0
-Xpreamp vdd_preamp vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other
-+ vout_p vout_n qcc_pair
-Xlatch vdd_strongarm vss vout_p vout_n latch_b set_b reset_b sa_latch
-Xoutput vdd_output vss set_b reset_b out out_b sr_latch
-Cw_vr vr vss 2f
-Cw_cs_reset_b cs_reset_b vss 2f
-Cw_out_reset_d out_reset_d vss 2f
-Cw_transfer_d transfer_d vss 2f
-Cw_sel_own sel_own vss 2f
-Cw_sel_other sel_other vss 2f
-Cw_latch_b latch_b vss 2f
-Cw_set_b set_b vss 2f
-Cw_reset_b reset_b vss 2f
-Cw_vout_p vout_p vss 3f
-Cw_vout_n vout_n vss 3f
-.ends rodqcc_split
+* rodqcc_split is circuits/rodqcc.spice with each block on a supply of its own and a 0 V meter
+* between refgen and vr, written by make energy-split. The meter takes the charge that the Cs
+* resets draw, which refgen passes on from its own supply.
 
 .param vdd=1.8 vcm=0.3
-.param vstep=2m release=50n lead=6 tick=6.25n
+.param vstep=2m redge=1 cphase=0 release=50n lead=6 tick=6.25n
 .param first_latch={release + 3.125n + 7*tick + lead*50n}
 .csparam lead={lead}
 
@@ -49,7 +21,10 @@ vdd_output vdd_output 0 {vdd}
 vdd_dig vdd_dig 0 {vdd}
 
 * phases
-xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive release_time={release}
+* Each phase runs from its buffer through a 0 V meter to its pin, as in the phase-pin record.
+xsequencer vdd_dig 0 cs_reset_buffer out_reset_buffer transfer_buffer own_input_buffer latch_buffer
++ sequencer_drive release_time={release}
+.include phase_lines.inc
 
 * inputs
 vsource_p source_p 0 pulse({vcm+vstep/2} {vcm-vstep/2} {first_latch+1n} 0.5n 0.5n {50n-0.5n} 100n)
@@ -72,6 +47,7 @@ cload_b out_b 0 20f
 save v(latch) v(vdd_preamp) v(out_reset) v(xdut.vr) v(xdut.xpreamp.cs_top_p) v(xdut.xpreamp.cs_top_n)
 + v(xdut.sel_own) v(xdut.sel_other) v(xdut.out_reset_d) v(xdut.transfer_d)
 + i(vdd_drivers) i(vdd_refgen) i(v.xdut.vmeter_vr) i(vdd_preamp) i(vdd_strongarm) i(vdd_output)
++ i(vline_cs_reset) i(vline_out_reset) i(vline_transfer) i(vline_own_input) i(vline_latch)
 run
 
 * average each supply over the eight decisions of the power bench
@@ -102,6 +78,22 @@ let energy_total = energy_drivers + energy_refgen + energy_preamp + energy_stron
 let power_total = energy_total/period*1e-6
 print energy_drivers energy_refgen energy_preamp energy_strongarm energy_output energy_vr
 print energy_total power_total
+
+* charge that the pins draw from the sequencer's buffers
+* Only the charge that enters a pin is counted, as in the phase-pin record, because that is
+* what its buffer takes from the sequencer's supply. The specification's figure leaves the
+* sequencer out, so the energy a column causes adds the pins to it.
+let energy_pins = 0
+foreach pin cs_reset out_reset transfer own_input latch
+  let current = i(vline_$pin)
+  let entering = current*(current gt 0)
+  meas tran charge_$pin integ entering from=$&start to=$&stop
+  let c_$pin = charge_$pin/decisions/supply*1e15
+  let energy_pins = energy_pins + charge_$pin*supply/decisions*1e12
+  print c_$pin
+end
+let energy_column = energy_total + energy_pins
+print energy_pins energy_column
 
 * select gap at both edges of the amplify window
 * Each select is taken as on above 0.4 V, the select switch's threshold with its source at

@@ -17,6 +17,7 @@ BLOCKS = [
     ("energy_strongarm", "StrongARM latch"),
     ("energy_output", "SR latch"),
 ]
+PINS = "energy_pins"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", 0.15: "tab:blue", 0.45: "tab:orange"}
 DECISION_PERIOD = 50e-9
@@ -201,6 +202,15 @@ def check_split_sum(point, energies, bench_energy, tolerance=0.005):
     return total
 
 
+def column_energy(bench_energy, pin_energy):
+    """Energy a column causes: the power bench's figure and the charge its phase pins draw from the sequencer."""
+    if not bench_energy > 0:
+        raise RecordError(f"power bench energy {bench_energy} is not positive")
+    if not (math.isfinite(pin_energy) and pin_energy > 0):
+        raise RecordError(f"phase pin energy {pin_energy} is not a positive number")
+    return bench_energy + pin_energy
+
+
 def read_transfer(path):
     """Rows of pixel voltage, seed and code from the model's conversion record."""
     if not os.path.isfile(path):
@@ -367,22 +377,27 @@ def plot_energy(records, out):
     power_runs = bench_runs(records, "energy_split", "power")
     kind = record_kind(runs + power_runs)
     split = {}
+    pins = {}
     for corner, parameters, _, run in runs:
         log = os.path.join(run, "run.log")
         energies = {name: printed_value(log, name) for name, _ in BLOCKS}
         energy_total(energies)
         split[(corner, si_value(parameters["vcm"]))] = energies
+        pins[(corner, si_value(parameters["vcm"]))] = printed_value(log, PINS)
     bench = {}
     for corner, parameters, _, run in power_runs:
         bench[(corner, si_value(parameters["vcm"]))] = printed_value(os.path.join(run, "run.log"), "energy")
     if set(bench) != set(split):
         raise RecordError("energy_split: the power bench ran at other points")
     points = sorted(split, key=lambda point: (CORNERS.index(point[0]), point[1]))
+    column = {}
     for point in points:
         check_split_sum(point, split[point], bench[point])
+        column[point] = column_energy(bench[point], pins[point])
         parts = ", ".join(f"{name[7:]} {split[point][name]:.3f}" for name, _ in BLOCKS)
         print(f"  energy {point[0]} vcm {point[1]} V: {parts}, sum {energy_total(split[point]):.4f} pJ, "
-              f"power bench {bench[point]:.4f} pJ")
+              f"power bench {bench[point]:.4f} pJ, phase pins {pins[point]:.4f} pJ, "
+              f"column {column[point]:.4f} pJ")
 
     pyplot, figure, axes = new_figure()
     positions = list(range(len(points)))
@@ -391,21 +406,24 @@ def plot_energy(records, out):
         heights = [split[point][name] for point in points]
         axes.bar(positions, heights, 0.6, bottom=base, color=colour, label=label)
         base = [low + height for low, height in zip(base, heights)]
+    axes.bar(positions, [pins[point] for point in points], 0.6, bottom=base, color="white", edgecolor="0.3",
+             hatch="////", label="phase pins, from the sequencer's buffers")
     axes.hlines([bench[point] for point in points], [position - 0.38 for position in positions],
                 [position + 0.38 for position in positions], colors="k", linewidth=2,
                 label="power bench, whole supply")
     for position, point in zip(positions, points):
-        axes.annotate(f"{bench[point]:.2f}", (position, bench[point]), textcoords="offset points",
-                      xytext=(0, 3), ha="center", fontsize=7)
+        axes.annotate(f"{bench[point]:.2f}\n{column[point]:.2f}", (position, column[point]),
+                      textcoords="offset points", xytext=(0, 3), ha="center", fontsize=7)
+    axes.axhline(1.5, color="0.3", linestyle=":", linewidth=1, label="stretch goal, 1.5 pJ")
     axes.set_xticks(positions, [f"{corner}\n{vcm} V" for corner, vcm in points], fontsize=8)
     axes.set_xlim(-0.7, len(points) + 2.6)
     axes.set_ylabel("energy per decision (pJ)")
-    axes.set_ylim(0, max(bench.values()) * 1.15)
+    axes.set_ylim(0, max(column.values()) * 1.2)
     axes.set_title("Energy per decision by block at 20 MS/s")
     axes.legend(fontsize=7, loc="upper right")
     save(pyplot, figure, f"make energy-split (energy_split and power benches), {kind}",
          os.path.join(out, "energy_split.png"))
-    return split, bench
+    return split, bench, pins
 
 
 def plot_power_up(records, out):

@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import sys
 
 import pytest
@@ -13,6 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import datasheet_plots as plots  # noqa: E402
 
 RUN_LOG = os.path.join(CASES, "run_small.log")
+ENERGY_RECORDS = os.path.join(CASES, "energy_records")
 
 
 # printed figures
@@ -148,6 +150,54 @@ def test_energy_total():
     del energies["energy_output"]
     with pytest.raises(plots.RecordError):
         plots.energy_total(energies)
+
+
+def test_column_energy_adds_the_pins():
+    assert plots.column_energy(1.62, 0.05) == pytest.approx(1.67)
+    assert plots.column_energy(1.0, 0.5) == pytest.approx(1.5)
+
+
+def test_column_energy_rejects_bad_input():
+    for pins in (-0.05, 0.0, float("nan")):
+        with pytest.raises(plots.RecordError):
+            plots.column_energy(1.62, pins)
+    with pytest.raises(plots.RecordError):
+        plots.column_energy(0.0, 0.05)
+
+
+def test_energy_record_gives_the_pins(tmp_path):
+    split, bench, pins = plots.plot_energy(ENERGY_RECORDS, str(tmp_path))
+    point = ("tt", 0.15)
+    assert plots.energy_total(split[point]) == pytest.approx(1.5)
+    assert bench[point] == pytest.approx(1.5)
+    assert pins[point] == pytest.approx(0.05)
+    assert (tmp_path / "energy_split.png").stat().st_size > 5000
+
+
+def energy_log(records):
+    return os.path.join(records, "energy_split", "spec", "energy_split", "tt_vcm_0.15", "run.log")
+
+
+def test_energy_record_without_the_pins_fails(tmp_path):
+    records = str(tmp_path / "records")
+    shutil.copytree(ENERGY_RECORDS, records)
+    with open(energy_log(records)) as log:
+        lines = [line for line in log if not line.startswith("energy_pins")]
+    with open(energy_log(records), "w") as log:
+        log.writelines(lines)
+    with pytest.raises(plots.RecordError):
+        plots.plot_energy(records, str(tmp_path))
+
+
+def test_energy_record_with_negative_pins_fails(tmp_path):
+    records = str(tmp_path / "records")
+    shutil.copytree(ENERGY_RECORDS, records)
+    with open(energy_log(records)) as log:
+        text = log.read().replace("energy_pins = 5.000000e-02", "energy_pins = -5.000000e-02")
+    with open(energy_log(records), "w") as log:
+        log.write(text)
+    with pytest.raises(plots.RecordError):
+        plots.plot_energy(records, str(tmp_path))
 
 
 # transfer curve
