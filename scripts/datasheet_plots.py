@@ -407,20 +407,20 @@ def plot_energy(records, out):
         axes.bar(positions, heights, 0.6, bottom=base, color=colour, label=label)
         base = [low + height for low, height in zip(base, heights)]
     axes.bar(positions, [pins[point] for point in points], 0.6, bottom=base, color="white", edgecolor="0.3",
-             hatch="////", label="phase pins, from the sequencer's buffers")
+             hatch="////", label="phase pins, from the sequencer (upper figure)")
     axes.hlines([bench[point] for point in points], [position - 0.38 for position in positions],
                 [position + 0.38 for position in positions], colors="k", linewidth=2,
-                label="power bench, whole supply")
+                label="power bench, one supply (lower figure)")
     for position, point in zip(positions, points):
-        axes.annotate(f"{bench[point]:.2f}\n{column[point]:.2f}", (position, column[point]),
+        axes.annotate(f"{column[point]:.2f}\n{bench[point]:.2f}", (position, column[point]),
                       textcoords="offset points", xytext=(0, 3), ha="center", fontsize=7)
     axes.axhline(1.5, color="0.3", linestyle=":", linewidth=1, label="stretch goal, 1.5 pJ")
     axes.set_xticks(positions, [f"{corner}\n{vcm} V" for corner, vcm in points], fontsize=8)
-    axes.set_xlim(-0.7, len(points) + 2.6)
+    axes.set_xlim(-0.6, len(points) - 0.4)
     axes.set_ylabel("energy per decision (pJ)")
-    axes.set_ylim(0, max(column.values()) * 1.2)
+    axes.set_ylim(0, max(column.values()) * 1.6)
     axes.set_title("Energy per decision by block at 20 MS/s")
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=7, loc="upper center", ncol=2)
     save(pyplot, figure, f"make energy-split (energy_split and power benches), {kind}",
          os.path.join(out, "energy_split.png"))
     return split, bench, pins
