@@ -170,9 +170,10 @@ maximum figures are taken over the corners and the input common-mode points that
 | Delay, latch to valid output, 10 mV input | ss_cold, both window ends, no mismatch | | | 1.17 | ns | extracted core | make delay-step |
 | Delay, latch to valid output, 0.1 mV input | ss_cold, both window ends, no mismatch | | | 2.17 | ns | extracted core | make delay-step |
 | Input-referred noise, estimate | tt, both window ends | | 228 | | uV rms | extracted core | make noise-terms |
-| Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 16.2 | 29.7 | 40.0 | uW | extracted core | make energy-split, power bench |
-| Energy per decision | as above | 0.81 | 1.49 | 2.00 | pJ | extracted core | make energy-split, power bench |
-| refgen divider current | as above | 0.22 | 0.26 | 0.33 | uA | extracted core | make energy-split |
+| Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 18.3 | 32.4 | 43.4 | uW | extracted core | make energy-split, power bench |
+| Energy per decision | as above | 0.91 | 1.62 | 2.17 | pJ | extracted core | make energy-split, power bench |
+| Energy a column causes, phase pins included | as above | 0.95 | 1.67 | 2.23 | pJ | extracted core | make energy-split |
+| refgen divider current | as above | 0.88 | 1.05 | 1.29 | uA | extracted core | make energy-split |
 | vr, loaded | every corner, vcm 0.15 V | 1.546 | 1.703 | 1.869 | V | extracted core | make vr-power-up |
 | vr within 1 mV of its level, after vdd reaches 90 % | 1 us vdd ramp, every corner, vcm 0.15 V | | 0.42 | 0.52 | us | extracted core | make vr-power-up |
 | Model gain against the transistors | every corner, both window ends, larger of the errors at 0.5 mV and 2 mV | 0.24 | 0.69 | 0.69 | % | model against extracted core | CI run |
@@ -192,11 +193,16 @@ section of the project overview. The record runs are the make targets named in t
 a `signoff sim` of the benches in signoff/rodqcc.toml or records/ on the drawn core, which write
 under build/records/.
 
-The phase drivers and refgen were last changed for energy in revision 4616266 (verification
-records, section "Energy per decision"). The rows of `make gain-vcm`, `make energy-split` and
-`make vr-power-up` were run on that revision, and those of `make offset-spread`, `make
-offset-nominal`, `make delay-step` and `make noise-terms` on revision a009474, which has the same
-circuits. The conversion residual comes from the model fitted to the design before that change.
+The phase drivers were last changed for energy in revision 4616266 (verification records,
+section "Energy per decision"). The rows of `make energy-split` were run on revision 6941e8e,
+after refgen's divider went back to 159/160 of vdd and each run between blocks took 5 fF in place
+of 2 or 3 fF. The rows of `make gain-vcm` and `make vr-power-up` were run on revision 4616266,
+and those of `make offset-spread`, `make offset-nominal`, `make delay-step` and `make
+noise-terms` on revision a009474, which has the circuits of 4616266. They have not been run on
+the new divider and wire loads yet. Single runs on revision 6941e8e give a gain of 4.11 V/V at
+0.5 mV and 4.06 V/V at 2 mV at ss_cold and vcm 0.45 V, a worst delay of 1.56 ns at 1 mV, and a
+loaded vr of 1.695 V at tt and vcm 0.15 V (verification records, section "Counted whole"). The
+conversion residual comes from the model fitted to the design before revision 4616266.
 
 ## Noise
 
@@ -278,34 +284,46 @@ than the nominal difference.
 
 ![Energy per decision by block](energy_split.png)
 
-`make energy-split` runs records/energy_split.sp, which wires the blocks as rodqcc does but
-feeds each from its own vdd source, and the power bench at the same points (every corner, both
-window ends, extracted core, revision 4616266). Each supply current is averaged over the same
-eight whole decisions after the lead-in as in the power bench. A 0 V meter between refgen and
-vr takes the charge that the Cs resets draw from vr. refgen passes that charge on from its own
-supply, so the figure counts it with the preamp, and refgen keeps only its divider. Energies
-are in pJ a decision. The last row is the energy of one 10-bit single-slope conversion, 1024
-decisions at the energy of the power bench.
+`make energy-split` runs records/energy_split.sp and the power bench at the same points (every
+corner, both window ends, extracted core, revision 6941e8e). The split deck takes the top level
+of circuits/rodqcc.spice with its own vdd source for each block. Each supply current is averaged
+over the same eight whole decisions after the lead-in as in the power bench. A 0 V meter between
+refgen and vr takes the charge that the Cs resets draw from vr. refgen passes that charge on
+from its own supply, so the figure counts it with the preamp, and refgen keeps only its divider.
+Each phase runs from the sequencer's buffer through a 0 V meter to its pin, and the charge that
+enters the five pins, times vdd, is the energy that the comparator draws from the sequencer.
+
+The specification's figure is that of the power bench, which leaves out the sequencer shared by
+the columns. The energy a column causes adds its phase pins, because every column you add
+loads the sequencer's buffers with them. Energies are in pJ a decision. The last row is the
+energy of one 10-bit single-slope conversion, 1024 decisions at the energy of the power bench.
 
 | Block | tt, 0.15 V | tt, 0.45 V | ss_cold, 0.15 V | ss_cold, 0.45 V | ff_hot, 0.15 V | ff_hot, 0.45 V |
 |---|---|---|---|---|---|---|
-| refgen divider | 0.023 | 0.024 | 0.018 | 0.019 | 0.032 | 0.032 |
-| preamp, Cs resets through vr | 0.765 | 0.524 | 0.484 | 0.247 | 1.046 | 0.808 |
-| phase drivers | 0.382 | 0.380 | 0.306 | 0.304 | 0.479 | 0.477 |
-| StrongARM latch | 0.217 | 0.217 | 0.161 | 0.161 | 0.302 | 0.302 |
+| refgen divider | 0.095 | 0.097 | 0.072 | 0.074 | 0.127 | 0.128 |
+| preamp, Cs resets through vr | 0.758 | 0.517 | 0.477 | 0.241 | 1.038 | 0.801 |
+| phase drivers | 0.441 | 0.439 | 0.354 | 0.352 | 0.551 | 0.549 |
+| StrongARM latch | 0.227 | 0.227 | 0.169 | 0.170 | 0.314 | 0.314 |
 | SR latch | 0.098 | 0.098 | 0.079 | 0.079 | 0.141 | 0.141 |
-| sum | 1.486 | 1.243 | 1.047 | 0.810 | 2.000 | 1.760 |
-| power bench, one vdd | 1.486 | 1.243 | 1.047 | 0.810 | 2.000 | 1.760 |
-| 10-bit conversion, nJ | 1.52 | 1.27 | 1.07 | 0.83 | 2.05 | 1.80 |
+| sum | 1.619 | 1.378 | 1.150 | 0.915 | 2.171 | 1.932 |
+| power bench, one vdd (specification's figure) | 1.619 | 1.378 | 1.150 | 0.915 | 2.171 | 1.932 |
+| phase pins, from the sequencer's buffers | 0.050 | 0.050 | 0.040 | 0.040 | 0.061 | 0.061 |
+| energy a column causes | 1.669 | 1.428 | 1.190 | 0.955 | 2.232 | 1.993 |
+| 10-bit conversion, nJ | 1.66 | 1.41 | 1.18 | 0.94 | 2.22 | 1.98 |
 
 The sum matches the power bench to four digits at every point. The preamp's own vdd carries
 only leakage, because Min draws its charge from Cs. That charge, and so the energy of the
 preamp, is larger at the bottom of the window, where Vcap,DC is lower and each reset has more to
-restore. The Cs resets take half of the energy at tt and vcm 0.15 V, and about a quarter goes to
-the phase drivers, most of it into the wiring of the phase lines in qcc_pair. The divider's
-bottom leg carries only 0.2 to 0.3 uA, because it sets nothing but the unloaded level of vr.
-The stretch goal of 1.5 pJ a decision is met at tt at both window ends (1.486 pJ at vcm 0.15 V)
-and at ss_cold, and missed at ff_hot.
+restore. The Cs resets take 47 % of the energy at tt and vcm 0.15 V, and 27 % goes to the phase
+drivers, most of it into the wiring of the phase lines in qcc_pair and between the blocks. Each
+run between blocks carries 5 fF until the column cell is drawn, the kit's figure for 20 um of
+met2 beside its neighbours. The divider draws 0.9 to 1.3 uA, because its bottom leg must fit
+under refgen's decoupling capacitors (design notes, section "Reset level"). Together the five
+pins present about 15 fF to the sequencer's buffers (section "Phase pins").
+
+The stretch goal of 1.5 pJ a decision is missed at tt, where the specification's figure is
+1.619 pJ at vcm 0.15 V and 1.378 pJ at 0.45 V, and a column causes 1.669 pJ at vcm 0.15 V. It
+is met at ss_cold and missed at ff_hot.
 
 ### Single-slope transfer
 

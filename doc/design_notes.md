@@ -101,6 +101,25 @@ alone need about 160 um. If the column cell cannot take that height, the divider
 6287aa6 (160 units of 0.35 by 9.25 um, about 1200 um² at that pitch) fits under the
 capacitors for 0.07 pJ a decision more, which misses the stretch goal.
 
+**Divider too tall for the column.** At the narrowest width the area of res_high_po follows its
+resistance, so no way of drawing the 6.5 MOhm bottom leg of 636/637 brings it under the
+capacitors. The divider is back at 159/160 of vdd with a 1.6 MOhm bottom leg, written as one 0.35 by 9.25 um
+device on top and four 0.35 by 405.2 um devices below (revision 70620e7). The kit's model gives
+each device one head of about 0.72 kOhm, so four long devices carry 155 heads fewer than 159
+units, and their drawn length is 10 % more to make up for it. Heads and body follow the resistor
+corners and temperature together, which holds the tap within 0.02 mV of 159/160 at every corner.
+The divider then covers about 1270 um² at the generator's finger pitch, under the 3200 um² of
+the decoupling capacitors. It costs 0.064 pJ a decision at tt and vcm 0.15 V (1.550 pJ against
+1.486 pJ), and the headroom at ss_cold and vcm 0.45 V falls from 0.192 V to 0.186 V.
+
+**Stretch goal met on an estimate that left part of the energy out.** The energy stretch row
+looked met at 1.486 pJ while each run between blocks carried 2 fF and the five phase pins drew
+their charge from a supply that no figure counted. With 5 fF on each run, the nominal figure of
+Magic's sky130A.tech for 20 um of met2 beside neighbours, the power bench gives 1.619 pJ at tt
+and vcm 0.15 V (revision cbd1cd4), and the pins add 0.050 pJ more (revision 6941e8e). The energy
+split now meters the pins and states the energy a column causes beside the specification's
+figure, and the stretch row is listed among the open items.
+
 ## StrongARM latch
 
 **Offset sigma of 11.9 mV.** The first cut had a 4 um tail, 4 um input pair and 2 um upper

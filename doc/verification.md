@@ -1098,6 +1098,101 @@ After a 1 us supply ramp, vr now needs 0.42, 0.52 and 0.37 us from vdd at 90 % t
 1 mV of its loaded level at tt, ss_cold and ff_hot (0.37, 0.47 and 0.32 us before), because it
 has further to fall from its higher unloaded level.
 
+### Counted whole
+
+The specification's figure is the power bench's, which feeds the comparator from one vdd and
+leaves out the sequencer that the columns share. A column also causes the charge that its five
+phase pins draw from the sequencer's buffers, and the energy split now meters that charge. Two
+changes to the circuit came first. The divider went back to 159/160 of vdd, with one 0.35 by
+9.25 um device on top and four 0.35 by 405.2 um devices below (revision 70620e7), because the
+bottom leg of 636/637 would not fit under refgen's capacitors (design notes, section "Reset
+level"). Each run between blocks then took 5 fF in place of 2 fF, or 3 fF on vout_p and
+vout_n (revision cbd1cd4).
+
+The 5 fF stand for 20 um of met2, 0.3 um wide, with a neighbour 0.3 um away on each side. The
+nominal coefficients of Magic's sky130A.tech give 0.11 fF of area capacitance (17.5 aF/um²),
+1.53 fF of fringe (37.76 aF/um along each edge) and 3.33 fF of sidewall to the neighbours
+(50 aF/um over the spacing plus 0.3 um). Magic's own extraction of three such runs side by side
+(`extract all` and `ext2spice cthresh 0` on a scratch cell, extraction style ngspice()) gives
+3.56 fF on the middle run, because a near neighbour shields part of the fringe. The estimate
+therefore leans high until the cell is drawn.
+
+These rows were run on the revision of each column, with qcc_pair and sa_latch extracted and the
+other blocks schematic. The energy is `signoff sim signoff/rodqcc.toml power --corner tt --at
+vcm=0.15,0.45`, and the gain and headroom are `signoff sim signoff/rodqcc.toml gain --corner
+ss_cold --at vcm=0.45`.
+
+| | Before | Divider at 159/160 | Divider and 5 fF runs |
+|---|---|---|---|
+| Revision | 4616266 | 70620e7 | cbd1cd4 |
+| Energy at tt, vcm 0.15 V and 0.45 V | 1.486, 1.243 pJ | 1.550, 1.309 pJ | 1.619, 1.378 pJ |
+| Gain at ss_cold, vcm 0.45 V, 0.5 mV and 2 mV | 4.244, 4.193 | 4.220, 4.170 | 4.106, 4.059 |
+| Headroom vr - Vcap,DC in that run | 0.192 V | 0.186 V | 0.186 V |
+
+The divider adds 0.064 pJ at tt and vcm 0.15 V, and the heavier runs 0.069 pJ, most of it in the
+phase drivers. The gain falls by 0.11 V/V, because vout carries 2 fF more, and still has 1.06 V/V
+of margin.
+
+`make energy-split RECORD_CORES=2` ran the energy split deck and the power bench at every corner
+and both window ends on revision 6941e8e, which has the circuits of cbd1cd4. The target writes
+build/circuits/rodqcc_split.spice from circuits/rodqcc.spice, with a vdd for each block and a
+0 V meter between refgen and vr, and stops if any block is left on the shared vdd. The deck runs
+each phase from its sky130_fd_sc_hd__buf_2 through a 0 V meter to its pin, as the phase-pin
+record does. The charge that enters the pins over the eight measured decisions, times vdd and
+divided by eight, is the energy of the pins. The blocks add up to the power bench to four digits
+at every point. Energies are in pJ a decision.
+
+| Corner | vcm | Power bench | Phase pins | A column with its pins | Pin charge over vdd |
+|---|---|---|---|---|---|
+| tt | 0.15 V | 1.619 | 0.050 | 1.669 | 15.3 fF |
+| tt | 0.45 V | 1.378 | 0.050 | 1.428 | 15.3 fF |
+| ss_cold | 0.15 V | 1.150 | 0.040 | 1.190 | 15.2 fF |
+| ss_cold | 0.45 V | 0.915 | 0.040 | 0.955 | 15.2 fF |
+| ff_hot | 0.15 V | 2.171 | 0.061 | 2.232 | 15.6 fF |
+| ff_hot | 0.45 V | 1.932 | 0.061 | 1.993 | 15.6 fF |
+
+The charge of each pin agrees with the phase-pin record of revision a009474 within 0.06 fF. The
+specification's figure misses the stretch goal at tt and vcm 0.15 V by 0.119 pJ and meets it at
+0.45 V, and a column causes 1.669 pJ at tt and vcm 0.15 V. The stretch row is listed again among
+the open items with 1.62 pJ. The split by block is in the datasheet (section "Energy per
+decision"), whose figure was redrawn from these runs with `python3 scripts/datasheet_plots.py
+--records build/records --out doc energy` at revision 48b8d3f.
+
+The select timing of the same runs moved with the heavier select lines. The gap at the start of
+the window is now 39 ps at ff_hot (42 ps before), and sel_own reaches 0.7 of the supply up to
+111 ps after the Cout release at ss_cold (95 ps before).
+
+| Corner | vcm | Gap at the start | Gap at the end | sel_own at 0.4 V after the Cout release | sel_own at 0.7 of the supply after it |
+|---|---|---|---|---|---|
+| tt | 0.15 V | 65 ps | 479 ps | -55 ps | 73 ps |
+| tt | 0.45 V | 66 ps | 480 ps | -55 ps | 71 ps |
+| ss_cold | 0.15 V | 129 ps | 938 ps | -79 ps | 111 ps |
+| ss_cold | 0.45 V | 130 ps | 939 ps | -79 ps | 108 ps |
+| ff_hot | 0.15 V | 39 ps | 290 ps | -45 ps | 58 ps |
+| ff_hot | 0.45 V | 39 ps | 290 ps | -45 ps | 57 ps |
+
+On the same revision, `signoff sim signoff/rodqcc.toml delay --corner ss_cold --at
+vcm=0.15,0.45` gave a worst edge of 1.551 ns at vcm 0.15 V and 1.564 ns at 0.45 V (1.514 and
+1.523 ns before). `signoff sim signoff/rodqcc.toml decide` at ss_cold and vcm 0.45 V, and at
+ff_hot and vcm 0.15 V, counted 100 of 100 with 10 kOhm on both inputs and with inn at 1 kOhm.
+
+The lower tap starts vr closer to its loaded level after the release of reset. `make
+vr-settling RECORD_CORES=2` on revision 6941e8e puts decision 6, the first that a bench
+measures, within 0.60 mV of the loaded level everywhere (0.75 mV with the divider at 636/637).
+
+| Corner | vcm | Loaded vr | Decision 0 | Decision 3 | Decision 5 | Decision 6 | Decision 8 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 1.6954 V | +88.6 mV | +7.28 mV | +1.38 mV | +0.60 mV | +0.11 mV |
+| tt | 0.45 V | 1.7252 V | +58.8 mV | +4.82 mV | +0.91 mV | +0.40 mV | +0.07 mV |
+| ss_cold | 0.15 V | 1.5399 V | +22.2 mV | +2.70 mV | +0.66 mV | +0.33 mV | +0.08 mV |
+| ss_cold | 0.45 V | 1.5747 V | -10.8 mV | -1.31 mV | -0.33 mV | -0.16 mV | -0.04 mV |
+| ff_hot | 0.15 V | 1.8607 V | +106 mV | +5.03 mV | +0.66 mV | +0.24 mV | +0.03 mV |
+| ff_hot | 0.45 V | 1.8854 V | +81.8 mV | +3.86 mV | +0.50 mV | +0.18 mV | +0.02 mV |
+
+`make gain-vcm`, `make vr-power-up`, `make standby` and the records of the datasheet's section
+"Driving the comparator" were not run again on these circuits. Their figures are those of the
+revisions that they name.
+
 ## SAR-mode study
 
 In SAR mode the preamp would front the comparator of a SAR ADC, whose inputs are the floating
