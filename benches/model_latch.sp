@@ -36,8 +36,8 @@ xdrivers vdd 0 0 0 0 0 latch cs_reset_b out_reset_d transfer_d sel_own sel_other
 xlatch vdd 0 vout_p vout_n latch_b set_b reset_b sa_latch
 xoutput vdd 0 set_b reset_b out out_b sr_latch
 cw_latch_b latch_b 0 5f
-cw_set_b set_b 0 2f
-cw_reset_b reset_b 0 2f
+cw_set_b set_b 0 5f
+cw_reset_b reset_b 0 5f
 cload out 0 20f
 cload_b out_b 0 20f
 

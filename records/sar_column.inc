@@ -10,17 +10,17 @@ Xpreamp vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other
 + vout_p vout_n qcc_pair
 Xlatch vdd vss vout_p vout_n latch_b set_b reset_b sa_latch
 Xoutput vdd vss set_b reset_b out out_b sr_latch
-Cw_vr vr vss 2f
-Cw_cs_reset_b cs_reset_b vss 2f
-Cw_out_reset_d out_reset_d vss 2f
-Cw_transfer_d transfer_d vss 2f
-Cw_sel_own sel_own vss 2f
-Cw_sel_other sel_other vss 2f
-Cw_latch_b latch_b vss 2f
-Cw_set_b set_b vss 2f
-Cw_reset_b reset_b vss 2f
-Cw_vout_p vout_p vss 3f
-Cw_vout_n vout_n vss 3f
+Cw_vr vr vss 5f
+Cw_cs_reset_b cs_reset_b vss 5f
+Cw_out_reset_d out_reset_d vss 5f
+Cw_transfer_d transfer_d vss 5f
+Cw_sel_own sel_own vss 5f
+Cw_sel_other sel_other vss 5f
+Cw_latch_b latch_b vss 5f
+Cw_set_b set_b vss 5f
+Cw_reset_b reset_b vss 5f
+Cw_vout_p vout_p vss 5f
+Cw_vout_n vout_n vss 5f
 .ends sar_column
 
 * phases of SAR mode
