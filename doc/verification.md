@@ -1175,6 +1175,10 @@ On the same revision, `signoff sim signoff/rodqcc.toml delay --corner ss_cold --
 vcm=0.15,0.45` gave a worst edge of 1.551 ns at vcm 0.15 V and 1.564 ns at 0.45 V (1.514 and
 1.523 ns before). `signoff sim signoff/rodqcc.toml decide` at ss_cold and vcm 0.45 V, and at
 ff_hot and vcm 0.15 V, counted 100 of 100 with 10 kOhm on both inputs and with inn at 1 kOhm.
+Revision 86b2989 gives the model's latch bench and the SAR-mode column the same 5 fF runs. On it,
+`signoff sim signoff/rodqcc.toml model --corner ss_cold --at vcm=0.15` gave a model gain error
+of 0.63 % (0.61 % before), and `signoff sim signoff/rodqcc.toml noise --corner tt --at
+vcm=0.15` a noise estimate of 229.5 uV (228.4 uV before).
 
 The lower tap starts vr closer to its loaded level after the release of reset. `make
 vr-settling RECORD_CORES=2` on revision 6941e8e puts decision 6, the first that a bench
