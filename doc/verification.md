@@ -1130,7 +1130,7 @@ ss_cold --at vcm=0.45`.
 | Headroom vr - Vcap,DC in that run | 0.192 V | 0.186 V | 0.186 V |
 
 The divider adds 0.064 pJ at tt and vcm 0.15 V, and the heavier runs 0.069 pJ, most of it in the
-phase drivers. The gain falls by 0.11 V/V, because vout carries 2 fF more, and still has 1.06 V/V
+phase drivers. The gain falls by 0.11 V/V, mostly because vout carries 2 fF more, and keeps 1.06 V/V
 of margin.
 
 `make energy-split RECORD_CORES=2` ran the energy split deck and the power bench at every corner
@@ -1151,7 +1151,7 @@ at every point. Energies are in pJ a decision.
 | ff_hot | 0.15 V | 2.171 | 0.061 | 2.232 | 15.6 fF |
 | ff_hot | 0.45 V | 1.932 | 0.061 | 1.993 | 15.6 fF |
 
-The charge of each pin agrees with the phase-pin record of revision a009474 within 0.06 fF. The
+The charge of each pin over vdd agrees with the phase-pin record of revision a009474 within 0.06 fF. The
 specification's figure misses the stretch goal at tt and vcm 0.15 V by 0.119 pJ and meets it at
 0.45 V, and a column causes 1.669 pJ at tt and vcm 0.15 V. The stretch row is listed again among
 the open items with 1.62 pJ. The split by block is in the datasheet (section "Energy per
