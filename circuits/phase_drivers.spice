@@ -21,23 +21,35 @@ XMtr2n transfer_d transfer_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 XMtr2p transfer_d transfer_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * Invert own_input
-* The long NMOS delays the fall of own_b, and with it the rise of sel_own, so that sel_other
-* is below 0.4 V first at the start of the amplify window
-XMoi1n own_b own_input vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMoi1n own_b own_input vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoi1p own_b own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
+* Delay own_input for the gaps
+* own_c follows own_input and own_d follows own_b, each with a slow fall. A long NMOS held on by
+* vdd starves each pull-down, so the delay costs no gate load on a switching net. own_c's
+* sets the gap at the end of the amplify window, own_d's the gap at its start.
+XMoc_n own_c own_b own_c_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMoc_r own_c_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMoc_p own_c own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMod_n own_d own_c own_d_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMod_r own_d_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMod_p own_d own_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
 * Drive sel_own
-* Two stages from own_input like out_reset_d, so that Min's gate reaches its own input as Cout
-* is released. Fast on both edges into about 18 fF.
-XMson sel_own own_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMsop sel_own own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* A NOR of own_b and own_d falls with own_b and rises only after own_d, so sel_own leaves
+* at once at the end of the window and arrives after the gap at its start.
+XMso_n1 sel_own own_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMso_n2 sel_own own_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMso_p1 sel_own_m own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMso_p2 sel_own own_d sel_own_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * Drive sel_other
-* One stage straight from own_input falls first at the start of the window. The weak long PMOS
-* rises slowly, so that sel_own, one stage later, is below 0.4 V first at its end. With own_b's
-* inverter this puts about 5 fF on the own_input pin.
-XMstn sel_other own_input vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMstp sel_other own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* The same NOR on own_input and own_c, so sel_other leaves at once at the start of the window
+* and arrives after the gap at its end.
+XMst_n1 sel_other own_input vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMst_n2 sel_other own_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMst_p1 sel_other_m own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMst_p2 sel_other own_c sel_other_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * Invert latch in a single stage
 * One stage keeps the delay short. The wide NMOS speeds the falling edge that
@@ -51,5 +63,11 @@ XMlap latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29
 Cw_out_reset_m out_reset_m vss 2f
 Cw_transfer_m transfer_m vss 2f
 Cw_own_b own_b vss 2f
+Cw_own_c own_c vss 1f
+Cw_own_d own_d vss 1f
+Cw_own_c_s own_c_s vss 0.5f
+Cw_own_d_s own_d_s vss 0.5f
+Cw_sel_own_m sel_own_m vss 0.5f
+Cw_sel_other_m sel_other_m vss 0.5f
 
 .ends phase_drivers

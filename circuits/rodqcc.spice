@@ -5,7 +5,7 @@
 .include phase_drivers.spice
 .include refgen.spice
 
-.subckt rodqcc vdd vss inp inn cs_reset out_reset transfer own_input latch out out_b
+.subckt rodqcc vdd vss inp inn vpre cs_reset out_reset transfer own_input latch out out_b
 
 * phase drivers
 Xdrivers vdd vss cs_reset out_reset transfer own_input latch
@@ -16,7 +16,7 @@ Xrefgen vdd vss vr refgen
 
 * preamp
 Xpreamp vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other
-+ vout_p vout_n qcc_pair
++ vout_p vout_n vpre qcc_pair
 
 * decision
 Xlatch vdd vss vout_p vout_n latch_b set_b reset_b sa_latch
