@@ -9,6 +9,8 @@ set switch_w 0.42
 set switch_l 0.15
 set reset_w 1
 set reset_l 0.15
+set precharge_w 1.5
+set comp_w 1.6
 
 # floorplan
 # Both halves mirror about x = 0, the p half on the left. The MIM units sit in two rows
@@ -18,7 +20,6 @@ set cs_pitch 7.3
 set cout_pitch [expr {max($cs_pitch, $cout_w + 2.16)}]
 set track_pitch 0.7
 set track_clearance 1.4
-set channel [expr {2 * $track_clearance + 22 * $track_pitch}]
 set drop_offset 1.0
 set quad_x 1.8
 set quad_y 3.735
@@ -96,7 +97,8 @@ proc place {device name x y flip args} {
 # shields the vout, drain, cs_top and input tracks, so that vr and the phases reach both halves
 # alike. vout and drain sit low, next to the switches. Stubs land on the lowest vss track.
 set tracks {vss vout_p vss vout_n vss drain vss cs_top_p vss cs_top_n vss gate vdd vr vss inp inn
-    vss sel_own sel_other cs_reset_b transfer_d out_reset_d}
+    vpre vss sel_own sel_other precharge precharge_m cs_reset_b transfer_d out_reset_d}
+set channel [expr {2 * $track_clearance + ([llength $tracks] - 1) * $track_pitch}]
 set shields {}
 foreach net $tracks index [lsearch -all $tracks *] {
     if {$net eq "vss"} {
@@ -235,34 +237,43 @@ foreach half {p n} {
 
 # place and wire the switches
 # Each half has a row of switches beside the quad; terminals leave on met1 and rise on met2
-# stubs to the tracks. The columns list the outer terminal, inner terminal, gate and body.
+# stubs to the tracks. The columns list the outer terminal, inner terminal, gate and body, and
+# the width. The devices past cs_reset stand outside the MIM array, clear of its end stubs.
+# The precharge NOR is split across the halves: each side holds the NMOS and the
+# PMOS of one input, sel_own on the p side and sel_other on the n side (nor_in), with the PMOS
+# in series through precharge_m.
 set switches {
-    transfer    nfet 6.8  {vout drain transfer_d vss}
-    out_reset   nfet 10.0 {vss vout out_reset_d vss}
-    sel_own     nfet 13.2 {own gate sel_own vss}
-    sel_other   nfet 16.4 {other gate_other sel_other vss}
-    cs_reset    pfet 19.6 {vr cs_top cs_reset_b vdd}
+    transfer    nfet 6.8  {vout drain transfer_d vss}         switch_w
+    out_reset   nfet 10.0 {vss vout out_reset_d vss}          switch_w
+    sel_own     nfet 13.2 {own gate sel_own vss}              switch_w
+    sel_other   nfet 16.4 {other gate_other sel_other vss}    switch_w
+    cs_reset    pfet 19.6 {vr cs_top cs_reset_b vdd}          reset_w
+    precharge   nfet 24.4 {vpre gate precharge vss}           precharge_w
+    comp        nfet 27.6 {vout vout gate vss}                comp_w
+    nor_n       nfet 30.8 {vss precharge nor_in vss}          switch_w
+    nor_p       pfet 34.0 {nor_top nor_bottom nor_in vdd}     reset_w
 }
 foreach half {p n} {
     set side [expr {$half eq "p" ? -1 : 1}]
     set own [expr {$half eq "p" ? "inp" : "inn"}]
     set other [expr {$half eq "p" ? "inn" : "inp"}]
-    foreach {name type offset nets} $switches {
+    foreach {name type offset nets width_name} $switches {
         set x [expr {$side * $offset}]
         set y $device_y
+        set w [set $width_name]
         # The generator centres the device with its gate contact, so the diffusion sits low.
         if {$type eq "nfet"} {
-            place sky130_fd_pr__nfet_01v8 x${name}_$half $x $y 0 w $switch_w l $switch_l nf 1 \
+            place sky130_fd_pr__nfet_01v8 x${name}_$half $x $y 0 w $w l $switch_l nf 1 \
                 guard 1 topc 1 botc 0
             set strip_y -0.155
-            set gate_y 0.375
-            set ring_y -0.84
+            set gate_y [expr {$strip_y + $w / 2.0 + 0.32}]
+            set ring_y [expr {$strip_y - $w / 2.0 - 0.475}]
         } else {
-            place sky130_fd_pr__pfet_01v8 x${name}_$half $x $y 0 w $reset_w l $reset_l nf 1 \
+            place sky130_fd_pr__pfet_01v8 x${name}_$half $x $y 0 w $w l $reset_l nf 1 \
                 guard 1 topc 1 botc 0
             set strip_y -0.18
-            set gate_y 0.685
-            set ring_y -1.155
+            set gate_y [expr {$strip_y + $w / 2.0 + 0.365}]
+            set ring_y [expr {$strip_y - $w / 2.0 - 0.475}]
         }
         set resolved {}
         foreach net $nets {
@@ -270,6 +281,9 @@ foreach half {p n} {
                 vout - cs_top { set net ${net}_$half }
                 own { set net $own }
                 other { set net $other }
+                nor_in { set net [expr {$half eq "p" ? "sel_own" : "sel_other"}] }
+                nor_top { set net [expr {$half eq "p" ? "vdd" : "precharge_m"}] }
+                nor_bottom { set net [expr {$half eq "p" ? "precharge_m" : "precharge"}] }
             }
             lappend resolved $net
         }
@@ -359,7 +373,7 @@ foreach net [lsort -unique $tracks] {
 }
 
 # label the ports
-foreach net {vout_p vdd vout_n vr cs_reset_b transfer_d out_reset_d sel_own sel_other inp inn} {
+foreach net {vout_p vdd vout_n vr cs_reset_b transfer_d out_reset_d sel_own sel_other inp inn vpre} {
     set x [lindex $taps($net) 0]
     box values $x $track($net) $x $track($net)
     label $net c metal3
