@@ -11,7 +11,7 @@ XMsel_other gate_other sel_other in_other vss sky130_fd_pr__nfet_01v8 w=0.42 l=0
 * Between the inputs the gate is set to vpre, a copy of the ramp, so that the gate's charge
 * from the pixel goes to vpre and not into the ramp. 1.5 um settles the gate within about 40 ps
 * of the 230 ps shortest gap. vpre lies with the inputs, so Min runs on as in the window.
-XMprecharge gate precharge vpre vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XMprecharge gate precharge vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * gate release during the Cs reset
 * The gate floats while cs_reset_b is low and rides up with cs_top. At the start of the soft

@@ -9,7 +9,7 @@ set switch_w 0.42
 set switch_l 0.15
 set reset_w 1
 set reset_l 0.15
-set precharge_w 1.5
+set precharge_w 1
 set comp_w 1.6
 
 # floorplan
@@ -95,9 +95,10 @@ proc place {device name x y flip args} {
 # assign the channel tracks on met3
 # The tracks keep 1.2 um from the bottom plates and 1.34 um from the MIM top plates. vss
 # shields the vout, drain, cs_top and input tracks, so that vr and the phases reach both halves
-# alike. vout and drain sit low, next to the switches. Stubs land on the lowest vss track.
+# alike. vout and drain sit low, next to the switches. Stubs land on the lowest vss track. The
+# top vss and vdd_top tracks serve the precharge row above the others.
 set tracks {vss vout_p vss vout_n vss drain vss cs_top_p vss cs_top_n vss gate vdd vr vss inp inn
-    vpre vss sel_own sel_other precharge precharge_m cs_reset_b transfer_d out_reset_d}
+    vpre vss sel_own sel_other cs_reset_b transfer_d out_reset_d vss vdd_top vss vss}
 set channel [expr {2 * $track_clearance + ([llength $tracks] - 1) * $track_pitch}]
 set shields {}
 foreach net $tracks index [lsearch -all $tracks *] {
@@ -108,6 +109,7 @@ foreach net $tracks index [lsearch -all $tracks *] {
     }
 }
 set track(vss) [lindex $shields 0]
+set track(vss_top) [expr {$track_clearance + [lsearch $tracks vdd_top] * $track_pitch - $track_pitch}]
 
 # Run a met2 stub from a device terminal up or down to a track and drop a via2 there.
 proc stub {x y net} {
@@ -238,20 +240,14 @@ foreach half {p n} {
 # place and wire the switches
 # Each half has a row of switches beside the quad; terminals leave on met1 and rise on met2
 # stubs to the tracks. The columns list the outer terminal, inner terminal, gate and body, and
-# the width. The devices past cs_reset stand outside the MIM array, clear of its end stubs.
-# The precharge NOR is split across the halves: each side holds the NMOS and the
-# PMOS of one input, sel_own on the p side and sel_other on the n side (nor_in), with the PMOS
-# in series through precharge_m.
+# the width. comp stands outside the MIM array, clear of its end stubs.
 set switches {
     transfer    nfet 6.8  {vout drain transfer_d vss}         switch_w
     out_reset   nfet 10.0 {vss vout out_reset_d vss}          switch_w
     sel_own     nfet 13.2 {own gate sel_own vss}              switch_w
     sel_other   nfet 16.4 {other gate_other sel_other vss}    switch_w
     cs_reset    pfet 19.6 {vr cs_top cs_reset_b vdd}          reset_w
-    precharge   nfet 24.4 {vpre gate precharge vss}           precharge_w
-    comp        nfet 27.6 {vout vout gate vss}                comp_w
-    nor_n       nfet 30.8 {vss precharge nor_in vss}          switch_w
-    nor_p       pfet 34.0 {nor_top nor_bottom nor_in vdd}     reset_w
+    comp        nfet 24.4 {vout vout gate vss}                comp_w
 }
 foreach half {p n} {
     set side [expr {$half eq "p" ? -1 : 1}]
@@ -281,9 +277,6 @@ foreach half {p n} {
                 vout - cs_top { set net ${net}_$half }
                 own { set net $own }
                 other { set net $other }
-                nor_in { set net [expr {$half eq "p" ? "sel_own" : "sel_other"}] }
-                nor_top { set net [expr {$half eq "p" ? "vdd" : "precharge_m"}] }
-                nor_bottom { set net [expr {$half eq "p" ? "precharge_m" : "precharge"}] }
             }
             lappend resolved $net
         }
@@ -315,6 +308,105 @@ foreach half {p n} {
         stub $ring_x [expr {$y + $ring_y}] $body_net
         lappend taps($body_net) $ring_x
     }
+}
+
+# place and wire the precharge row
+# The precharge NOR and the gate switches sit in a row of their own above the tracks, near the
+# axis, so that the pulse, twice a decision, drives only a few um of met1. The NOR is split
+# across the halves: each side holds the NMOS and the PMOS of one input, sel_own on the p side
+# and sel_other on the n side, with the PMOS in series through precharge_m. Each terminal names
+# its net and the x of its stub. Stubs go down to a track, or up to the precharge or
+# precharge_m bus on met1 above the row, and clear the stubs of the switch row below.
+set upper_y [expr {$track(vdd_top) + 0.1}]
+set bus_y(precharge) [expr {$channel - 0.9}]
+set bus_y(precharge_m) [expr {$bus_y(precharge) + 0.45}]
+proc bus_link {x y net} {
+    global bus_y
+    via1_at $x $y
+    vwire metal2 $x $y $bus_y($net) 0.3
+    via1_at $x $bus_y($net)
+    lappend ::bus_taps($net) $x
+}
+proc upper_terminal {net x y} {
+    if {$net eq "precharge" || $net eq "precharge_m"} {
+        bus_link $x $y $net
+    } elseif {$net eq "vss"} {
+        stub $x $y vss_top
+        lappend ::taps(vss) $x
+    } else {
+        stub $x $y $net
+        lappend ::taps($net) $x
+    }
+}
+set upper {
+    nor_n       nfet 1.9 switch_w    {precharge 0.6 vss 3.2 nor_in}
+    nor_p       pfet 5.1 reset_w     {nor_a 3.8 nor_b 6.4 nor_in}
+    precharge   nfet 8.6 precharge_w {gate 7.3 vpre 9.5 precharge}
+}
+foreach half {p n} {
+    set side [expr {$half eq "p" ? -1 : 1}]
+    foreach {name type offset width_name terminals} $upper {
+        set x [expr {$side * $offset}]
+        set y $upper_y
+        set w [set $width_name]
+        if {$type eq "nfet"} {
+            place sky130_fd_pr__nfet_01v8 x${name}_$half $x $y 0 w $w l $switch_l nf 1 \
+                guard 1 topc 1 botc 0
+            set strip_y -0.155
+            set gate_y [expr {$strip_y + $w / 2.0 + 0.32}]
+            set ring_y [expr {$strip_y - $w / 2.0 - 0.475}]
+            set body vss_top
+        } else {
+            place sky130_fd_pr__pfet_01v8 x${name}_$half $x $y 0 w $w l $reset_l nf 1 \
+                guard 1 topc 1 botc 0
+            set strip_y -0.18
+            set gate_y [expr {$strip_y + $w / 2.0 + 0.365}]
+            set ring_y [expr {$strip_y - $w / 2.0 - 0.475}]
+            set body vdd_top
+        }
+        lassign $terminals inner_net inner_x outer_net outer_x gate_net
+        set resolved {}
+        foreach net [list $inner_net $outer_net $gate_net] {
+            switch $net {
+                nor_in { set net [expr {$half eq "p" ? "sel_own" : "sel_other"}] }
+                nor_a { set net [expr {$half eq "p" ? "precharge_m" : "precharge"}] }
+                nor_b { set net [expr {$half eq "p" ? "vdd_top" : "precharge_m"}] }
+            }
+            lappend resolved $net
+        }
+        lassign $resolved inner_net outer_net gate_net
+
+        # source and drain leave sideways on met1 to their stubs
+        set exit_y [expr {$y + $strip_y}]
+        set inner_x [expr {$side * $inner_x}]
+        set outer_x [expr {$side * $outer_x}]
+        hwire metal1 $exit_y [expr {$x - $side * 0.22}] $inner_x 0.3
+        hwire metal1 $exit_y [expr {$x + $side * 0.22}] $outer_x 0.3
+        upper_terminal $inner_net $inner_x $exit_y
+        upper_terminal $outer_net $outer_x $exit_y
+
+        # gate from its top contact, body from the guard ring
+        upper_terminal $gate_net $x [expr {$y + $gate_y}]
+        set ring_x [expr {$x - $side * 0.5}]
+        ring_tap $ring_x [expr {$y + $ring_y}]
+        stub $ring_x [expr {$y + $ring_y}] $body
+        lappend taps([expr {$body eq "vss_top" ? "vss" : $body}]) $ring_x
+    }
+}
+
+# draw the precharge buses
+foreach net {precharge precharge_m} {
+    hwire metal1 $bus_y($net) [expr {[lowest $bus_taps($net)] - 0.16}] [expr {[highest $bus_taps($net)] + 0.16}] 0.3
+}
+
+# join vdd_top to vdd
+# One stub a side, between the cs_reset switch's gate and outer stubs.
+foreach x {-20.25 20.25} {
+    via2_at $x $track(vdd)
+    vwire metal2 $x $track(vdd) $track(vdd_top) 0.3
+    via2_at $x $track(vdd_top)
+    lappend taps(vdd) $x
+    lappend taps(vdd_top) $x
 }
 
 # place and wire the release switches
