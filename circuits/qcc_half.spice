@@ -11,7 +11,7 @@ XMsel_other gate_other sel_other in_other vss sky130_fd_pr__nfet_01v8 w=0.42 l=0
 * Between the inputs the gate is set to vpre, a copy of the ramp, so that the gate's charge
 * from the pixel goes to vpre and not into the ramp. 1.5 um settles the gate within about 40 ps
 * of the 230 ps shortest gap. vpre lies with the inputs, so Min runs on as in the window.
-XMprecharge gate precharge vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMprecharge gate precharge vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * gate release during the Cs reset
 * The gate floats while cs_reset_b is low and rides up with cs_top. At the start of the soft
@@ -31,13 +31,6 @@ XMcs_reset cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 * Two parts of 4 um, each in a well of its own, so that the halves' parts form a common-centroid quad.
 XMin_a drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMin_b drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-
-* source-term compensation
-* As cs_top falls, the gate's charge to it (Cg) changes by Cg*dV while vout rises by about
-* (Cs/Cout)*dV. The overlap of this NMOS, which never forms a channel with its gate at the
-* inputs, tops up the gate-to-vout coupling to about Cg*Cout/Cs, so that the two cancel
-* and an input's source gives no charge that follows the other input.
-XMcomp vout gate vout vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1
 
 * transfer and output reset
 XMtransfer vout transfer_d drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1

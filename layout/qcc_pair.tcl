@@ -9,8 +9,8 @@ set switch_w 0.42
 set switch_l 0.15
 set reset_w 1
 set reset_l 0.15
-set precharge_w 1
-set comp_w 1.6
+set precharge_w 0.42
+set nor_w 0.84
 
 # floorplan
 # Both halves mirror about x = 0, the p half on the left. The MIM units sit in two rows
@@ -240,14 +240,13 @@ foreach half {p n} {
 # place and wire the switches
 # Each half has a row of switches beside the quad; terminals leave on met1 and rise on met2
 # stubs to the tracks. The columns list the outer terminal, inner terminal, gate and body, and
-# the width. comp stands outside the MIM array, clear of its end stubs.
+# the width.
 set switches {
     transfer    nfet 6.8  {vout drain transfer_d vss}         switch_w
     out_reset   nfet 10.0 {vss vout out_reset_d vss}          switch_w
     sel_own     nfet 13.2 {own gate sel_own vss}              switch_w
     sel_other   nfet 16.4 {other gate_other sel_other vss}    switch_w
     cs_reset    pfet 19.6 {vr cs_top cs_reset_b vdd}          reset_w
-    comp        nfet 24.4 {vout vout gate vss}                comp_w
 }
 foreach half {p n} {
     set side [expr {$half eq "p" ? -1 : 1}]
@@ -316,7 +315,8 @@ foreach half {p n} {
 # across the halves: each side holds the NMOS and the PMOS of one input, sel_own on the p side
 # and sel_other on the n side, with the PMOS in series through precharge_m. Each terminal names
 # its net and the x of its stub. Stubs go down to a track, or up to the precharge or
-# precharge_m bus on met1 above the row, and clear the stubs of the switch row below.
+# precharge_m bus on met1 above the row, and clear the stubs of the switch row below and the
+# quad's joins.
 set upper_y [expr {$track(vdd_top) + 0.1}]
 set bus_y(precharge) [expr {$channel - 0.9}]
 set bus_y(precharge_m) [expr {$bus_y(precharge) + 0.45}]
@@ -339,13 +339,16 @@ proc upper_terminal {net x y} {
     }
 }
 set upper {
-    nor_n       nfet 1.9 switch_w    {precharge 0.6 vss 3.2 nor_in}
-    nor_p       pfet 5.1 reset_w     {nor_a 3.8 nor_b 6.4 nor_in}
-    precharge   nfet 8.6 precharge_w {gate 7.3 vpre 9.5 precharge}
+    nor_n       p nfet 1.9  switch_w    {precharge 0.6 vss 3.2 sel_own}             0.5
+    nor_n       n nfet 1.9  switch_w    {precharge 0.6 vss 3.2 sel_other}           0.5
+    nor_p       p pfet 5.1  nor_w       {precharge_m 3.8 vdd_top 6.4 sel_own}       0.5
+    nor_p       n pfet 5.1  nor_w       {precharge 3.8 precharge_m 6.4 sel_other}   0.5
+    precharge   p nfet 8.4  precharge_w {gate 7.4 vpre 9.4 precharge}               0.5
+    precharge   n nfet 8.4  precharge_w {gate 7.4 vpre 9.4 precharge}               0.5
 }
-foreach half {p n} {
+foreach {name half type offset width_name terminals ring_offset} $upper {
     set side [expr {$half eq "p" ? -1 : 1}]
-    foreach {name type offset width_name terminals} $upper {
+    if 1 {
         set x [expr {$side * $offset}]
         set y $upper_y
         set w [set $width_name]
@@ -365,16 +368,6 @@ foreach half {p n} {
             set body vdd_top
         }
         lassign $terminals inner_net inner_x outer_net outer_x gate_net
-        set resolved {}
-        foreach net [list $inner_net $outer_net $gate_net] {
-            switch $net {
-                nor_in { set net [expr {$half eq "p" ? "sel_own" : "sel_other"}] }
-                nor_a { set net [expr {$half eq "p" ? "precharge_m" : "precharge"}] }
-                nor_b { set net [expr {$half eq "p" ? "vdd_top" : "precharge_m"}] }
-            }
-            lappend resolved $net
-        }
-        lassign $resolved inner_net outer_net gate_net
 
         # source and drain leave sideways on met1 to their stubs
         set exit_y [expr {$y + $strip_y}]
@@ -387,7 +380,7 @@ foreach half {p n} {
 
         # gate from its top contact, body from the guard ring
         upper_terminal $gate_net $x [expr {$y + $gate_y}]
-        set ring_x [expr {$x - $side * 0.5}]
+        set ring_x [expr {$x - $side * $ring_offset}]
         ring_tap $ring_x [expr {$y + $ring_y}]
         stub $ring_x [expr {$y + $ring_y}] $body
         lappend taps([expr {$body eq "vss_top" ? "vss" : $body}]) $ring_x
