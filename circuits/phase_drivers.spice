@@ -21,35 +21,29 @@ XMtr2n transfer_d transfer_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 XMtr2p transfer_d transfer_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * Invert own_input
-XMoi1n own_b own_input vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* A long NMOS held on by vdd starves the pull-down, so that own_b falls late and sel_own arrives
+* after the gap at the start of the amplify window. The delay costs no gate load on a switching net.
+XMoi1n own_b own_input own_b_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMoi1r own_b_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoi1p own_b own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
-* Delay own_input for the gaps
-* own_c follows own_input and own_d follows own_b, each with a slow fall. A long NMOS held on by
-* vdd starves each pull-down, so the delay costs no gate load on a switching net. own_c's
-* sets the gap at the end of the amplify window, own_d's the gap at its start.
+* Drive sel_own
+XMson sel_own own_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMsop sel_own own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+
+* Delay own_input for the gap at the end of the window
+* own_c follows own_input and falls late through a starved pull-down like own_b's.
 XMoc_n own_c own_b own_c_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoc_r own_c_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoc_p own_c own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMod_n own_d own_c own_d_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMod_r own_d_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMod_p own_d own_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-
-* Drive sel_own
-* A NOR of own_b and own_d falls with own_b and rises only after own_d, so sel_own leaves
-* at once at the end of the window and arrives after the gap at its start.
-XMso_n1 sel_own own_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMso_n2 sel_own own_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMso_p1 sel_own_m own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMso_p2 sel_own own_d sel_own_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * Drive sel_other
-* The same NOR on own_input and own_c, so sel_other leaves at once at the start of the window
-* and arrives after the gap at its end.
+* A NOR of own_input and own_c leaves at once at the start of the window and arrives only
+* after own_c at its end.
 XMst_n1 sel_other own_input vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XMst_n2 sel_other own_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMst_p1 sel_other_m own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMst_p2 sel_other own_c sel_other_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMst_p1 sel_other_m own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMst_p2 sel_other own_c sel_other_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * Invert latch in a single stage
 * One stage keeps the delay short. The wide NMOS speeds the falling edge that
@@ -63,11 +57,9 @@ XMlap latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29
 Cw_out_reset_m out_reset_m vss 2f
 Cw_transfer_m transfer_m vss 2f
 Cw_own_b own_b vss 2f
+Cw_own_b_s own_b_s vss 0.5f
 Cw_own_c own_c vss 1f
-Cw_own_d own_d vss 1f
 Cw_own_c_s own_c_s vss 0.5f
-Cw_own_d_s own_d_s vss 0.5f
-Cw_sel_own_m sel_own_m vss 0.5f
 Cw_sel_other_m sel_other_m vss 0.5f
 
 .ends phase_drivers

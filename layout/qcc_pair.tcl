@@ -96,13 +96,16 @@ proc place {device name x y flip args} {
 # The tracks keep 1.2 um from the bottom plates and 1.34 um from the MIM top plates. vss
 # shields the vout, drain, cs_top and input tracks, so that vr and the phases reach both halves
 # alike. vout and drain sit low, next to the switches. Stubs land on the lowest vss track. The
-# top vss and vdd_top tracks serve the precharge row above the others.
+# top vss and vdd_top tracks serve the precharge row above the others. The phase tracks keep an
+# empty slot (-) between them, because their coupling to each other is energy every decision.
 set tracks {vss vout_p vss vout_n vss drain vss cs_top_p vss cs_top_n vss gate vdd vr vss inp inn
-    vpre vss sel_own sel_other cs_reset_b transfer_d out_reset_d vss vdd_top vss vss}
-set channel [expr {2 * $track_clearance + ([llength $tracks] - 1) * $track_pitch}]
+    vpre vss sel_own - sel_other - cs_reset_b - transfer_d - out_reset_d - vss vdd_top}
+set channel [expr {2 * $track_clearance + ([llength $tracks] + 1) * $track_pitch}]
 set shields {}
 foreach net $tracks index [lsearch -all $tracks *] {
-    if {$net eq "vss"} {
+    if {$net eq "-"} {
+        continue
+    } elseif {$net eq "vss"} {
         lappend shields [expr {$track_clearance + $index * $track_pitch}]
     } else {
         set track($net) [expr {$track_clearance + $index * $track_pitch}]
@@ -342,7 +345,7 @@ set upper {
     nor_n       p nfet 1.9  switch_w    {precharge 0.6 vss 3.2 sel_own}             0.5
     nor_n       n nfet 1.9  switch_w    {precharge 0.6 vss 3.2 sel_other}           0.5
     nor_p       p pfet 5.1  nor_w       {precharge_m 3.8 vdd_top 6.4 sel_own}       0.5
-    nor_p       n pfet 5.1  nor_w       {precharge 3.8 precharge_m 6.4 sel_other}   0.5
+    nor_p       n pfet 5.1  nor_w       {precharge_m 3.8 precharge 6.4 sel_other}   0.5
     precharge   p nfet 8.4  precharge_w {gate 7.4 vpre 9.4 precharge}               0.5
     precharge   n nfet 8.4  precharge_w {gate 7.4 vpre 9.4 precharge}               0.5
 }
@@ -440,7 +443,7 @@ foreach half {p n} {
 
 # draw the tracks
 # gate and drain carry the p half on the left and the n half on the right.
-foreach net [lsort -unique $tracks] {
+foreach net [lsort -unique [lsearch -all -inline -not $tracks -]] {
     set xs $taps($net)
     if {$net eq "gate" || $net eq "drain"} {
         set left {}
