@@ -28,8 +28,13 @@ cline_n inn 0 {cline_n}
 vpin_p inp pin_p 0
 vpin_n inn pin_n 0
 
+* ramp copy
+* vpre follows inn's source through a line of its own, as a second ramp buffer drives it.
+rcopy source_n copy {rsource_n}
+ccopy copy 0 {cline_n}
+
 * comparator
-xdut vdd 0 pin_p pin_n cs_reset out_reset transfer own_input latch out out_b rodqcc
+xdut vdd 0 pin_p pin_n copy cs_reset out_reset transfer own_input latch out out_b rodqcc
 cload out 0 20f
 cload_b out_b 0 20f
 

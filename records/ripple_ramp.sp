@@ -35,7 +35,10 @@ rquiet_p source_p inp_quiet 10k
 rquiet_n source_n inn_quiet 10k
 cquiet_p inp_quiet 0 0.5p
 cquiet_n inn_quiet 0 0.5p
-xquiet vdd 0 inp_quiet inn_quiet cs_reset out_reset transfer own_input latch out_quiet out_b_quiet rodqcc
+* Each vpre follows inn's source through a line of its own, as a second ramp buffer drives it.
+rquiet_copy source_n copy_quiet 10k
+cquiet_copy copy_quiet 0 0.5p
+xquiet vdd 0 inp_quiet inn_quiet copy_quiet cs_reset out_reset transfer own_input latch out_quiet out_b_quiet rodqcc
 cquiet_out out_quiet 0 20f
 cquiet_out_b out_b_quiet 0 20f
 
@@ -44,7 +47,9 @@ rripple_p source_p inp_ripple 10k
 rripple_n source_n inn_ripple 10k
 cripple_p inp_ripple 0 0.5p
 cripple_n inn_ripple 0 0.5p
-xripple vdd_ripple 0 inp_ripple inn_ripple cs_reset out_reset transfer own_input latch out_ripple out_b_ripple rodqcc
+rripple_copy source_n copy_ripple 10k
+cripple_copy copy_ripple 0 0.5p
+xripple vdd_ripple 0 inp_ripple inn_ripple copy_ripple cs_reset out_reset transfer own_input latch out_ripple out_b_ripple rodqcc
 cripple_out out_ripple 0 20f
 cripple_out_b out_b_ripple 0 20f
 

@@ -26,8 +26,16 @@ rleak_p inp 0 1T
 rleak_n inn 0 1T
 .ic v(inp)={vcm + start_difference/2} v(inn)={vcm - start_difference/2}
 
+* common-mode copy
+* vpre takes vcm through a line of its own, as in the SAR-mode study. In today's mode the
+* gates are precharged to it in the select gaps, so part of the charge that a gate carries
+* from one input goes to vpre rather than to the other input.
+vcopy common 0 {vcm}
+rcopy common copy 1k
+ccopy copy 0 0.5p
+
 * comparator
-xdut vdd 0 inp inn cs_reset out_reset transfer own_input latch out out_b rodqcc
+xdut vdd 0 inp inn copy cs_reset out_reset transfer own_input latch out out_b rodqcc
 cload out 0 20f
 cload_b out_b 0 20f
 

@@ -24,8 +24,13 @@ rsource_n source_n inn 10k
 cline_p inp 0 0.5p
 cline_n inn 0 0.5p
 
+* ramp copy
+* vpre follows inn's source through a line of its own, as a second ramp buffer drives it.
+rcopy source_n copy 10k
+ccopy copy 0 0.5p
+
 * comparator
-xdut vdd 0 inp inn cs_reset out_reset transfer own_input latch out out_b rodqcc
+xdut vdd 0 inp inn copy cs_reset out_reset transfer own_input latch out out_b rodqcc
 cload out 0 20f
 cload_b out_b 0 20f
 
