@@ -3,11 +3,11 @@
 * column with vr from the bench
 * The blocks and the estimated wire loads are those of circuits/rodqcc.spice, with
 * refgen left out so that the bench sets the reset level.
-.subckt sar_column vdd vss inp inn vr cs_reset out_reset transfer own_input latch out out_b
+.subckt sar_column vdd vss inp inn vpre vr cs_reset out_reset transfer own_input latch out out_b
 Xdrivers vdd vss cs_reset out_reset transfer own_input latch
 + cs_reset_b out_reset_d transfer_d sel_own sel_other latch_b phase_drivers
 Xpreamp vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other
-+ vout_p vout_n qcc_pair
++ vout_p vout_n vpre qcc_pair
 Xlatch vdd vss vout_p vout_n latch_b set_b reset_b sa_latch
 Xoutput vdd vss set_b reset_b out out_b sr_latch
 Cw_vr vr vss 5f

@@ -40,8 +40,15 @@ rsource_n source_n inn 1k
 cline_p inp 0 0.5p
 cline_n inn 0 0.5p
 
+* common-mode copy
+* own_input stays high in SAR mode, so sel_own never falls and Min's gates are never
+* precharged. vpre only has to sit inside the window, and takes vcm through a line of its own.
+vcopy common 0 {vcm}
+rcopy common copy 1k
+ccopy copy 0 0.5p
+
 * comparator
-xdut vdd 0 inp inn vr cs_reset out_reset transfer own_input latch out out_b sar_column
+xdut vdd 0 inp inn copy vr cs_reset out_reset transfer own_input latch out out_b sar_column
 cload out 0 20f
 cload_b out_b 0 20f
 
