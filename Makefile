@@ -351,7 +351,8 @@ TRACE_CORES ?= 2
 offset-trace: offset-trace-before offset-trace-after
 
 # study pairs with a threshold shift on one device of the p half
-# The half is renamed, because the deck brings its own qcc_half with rodqcc.
+# The half is renamed, because the deck brings its own qcc_half with rodqcc. Its
+# header is joined onto one line first, so that side=0 follows the last port.
 # Each device gets a series gate source of its own threshold sigma (the kit's
 # mismatch term for its size), switched on when the bench parameter device names
 # it. The pair before the release switch has sel_other straight onto Min's gate.
@@ -366,6 +367,7 @@ $(TRACE)/circuits_%/qcc_pair.spice: circuits/qcc_half.spice circuits/qcc_pair.sp
 	      -e 's/^XMsel_other gate_other /XMsel_other gate /' circuits/qcc_half.spice;; \
 	    *) cat circuits/qcc_half.spice;; \
 	  esac \
+	  | sed -e ':a' -e '$$!N' -e 's/\n+ */ /' -e 'ta' -e 'P;D' \
 	  | sed -e 's/^\(\.subckt\|\.ends\) qcc_half\( .*\)\{0,1\}$$/\1 qcc_half_shifted\2/' -e 's/^\.subckt .*/& side=0/' \
 	    -e 's/^XM\(sel_own\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==1)*55.4m}\nXM\1 \2 \3_\1 /' \
 	    -e 's/^XM\(sel_other\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==2)*55.4m}\nXM\1 \2 \3_\1 /' \
@@ -376,6 +378,8 @@ $(TRACE)/circuits_%/qcc_pair.spice: circuits/qcc_half.spice circuits/qcc_pair.sp
 	    -e 's/^XM\(transfer\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==7)*55.4m}\nXM\1 \2 \3_\1 /' \
 	    -e 's/^XM\(out_reset\) \([^ ]*\) \([^ ]*\) /Vshift_\1 \3_\1 \3 {side*(device==8)*55.4m}\nXM\1 \2 \3_\1 /'; \
 	  sed -e '/^\.include/d' -e 's/ qcc_half$$/ qcc_half_shifted/' -e 's/^Xhalf_p .*/& side=1/' circuits/qcc_pair.spice; } > $@.tmp
+	grep -q '^\.subckt qcc_half_shifted .* side=0$$' $@.tmp
+	grep -q '^Xhalf_p .* qcc_half_shifted side=1$$' $@.tmp
 	mv $@.tmp $@
 
 # offset bench with the device parameter
