@@ -33,6 +33,11 @@ rsource_n drive_n inn 10k
 cline_p inp 0 0.5p
 cline_n inn 0 0.5p
 
+* ramp copy
+* vpre follows inn's source through a line of its own, as a second ramp buffer drives it.
+rcopy drive_n copy 10k
+ccopy copy 0 0.5p
+
 * held levels
 * The first two measured decisions hold vout at level_a and the last two at level_b.
 * The level changes in the latch tick, while out_reset_d grounds the outputs.
@@ -41,7 +46,7 @@ vlevel level 0 pwl(0 {level_a} {first_latch + 52n} {level_a} {first_latch + 53n}
 * comparator with its preamp outputs held
 * Each output follows the level once out_reset_d is below a fifth of vdd, where the
 * reset switch is off, and is at ground while the switch conducts.
-xdut vdd 0 inp inn cs_reset out_reset transfer own_input latch out out_b
+xdut vdd 0 inp inn copy cs_reset out_reset transfer own_input latch out out_b
 + vout_p vout_n out_reset_d rodqcc_held
 cload out 0 20f
 cload_b out_b 0 20f

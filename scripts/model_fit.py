@@ -222,13 +222,18 @@ def write_spice_settings(folder):
 
 def held_top_level():
     """rodqcc with the preamp outputs and out_reset_d brought out as ports."""
-    text = estimate.top_level_subcircuit()
-    header, separator, rest = text.partition("\n")
-    if not header.lower().startswith(".subckt rodqcc "):
+    lines = estimate.top_level_subcircuit().split("\n")
+    if not lines[0].lower().startswith(".subckt rodqcc "):
         raise NgspiceError("unexpected rodqcc header line")
-    header = header.replace(".subckt rodqcc ", ".subckt rodqcc_held ", 1) + " vout_p vout_n out_reset_d"
-    rest = re.sub(r"^\.ends rodqcc\b", ".ends rodqcc_held", rest, flags=re.M | re.I)
-    return header + separator + rest
+    lines[0] = lines[0].replace(".subckt rodqcc ", ".subckt rodqcc_held ", 1)
+
+    # append the ports to the header's last line
+    last = 0
+    while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+        last += 1
+    lines[last] += " vout_p vout_n out_reset_d"
+    text = "\n".join(lines)
+    return re.sub(r"^\.ends rodqcc\b", ".ends rodqcc_held", text, flags=re.M | re.I)
 
 
 def sequencer_drive():

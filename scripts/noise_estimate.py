@@ -216,7 +216,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 PREAMP = "qcc_pair"
 PREAMP_PORTS = ("vdd", "vss", "inp", "inn", "vr", "cs_reset_b", "out_reset_d", "transfer_d",
-                "sel_own", "sel_other", "vout_p", "vout_n")
+                "sel_own", "sel_other", "vout_p", "vout_n", "vpre")
 
 
 def netlist_lines(text):
@@ -319,9 +319,9 @@ def find_input_devices(netlist_text):
     subcircuits = parse_subcircuits(netlist_text)
     if PREAMP not in subcircuits:
         raise NgspiceError(f"no subcircuit {PREAMP} in the netlist")
-    ports = dict(zip(PREAMP_PORTS, subcircuits[PREAMP][0]))
-    if len(ports) != len(PREAMP_PORTS):
+    if len(subcircuits[PREAMP][0]) != len(PREAMP_PORTS):
         raise NgspiceError(f"{PREAMP} has {len(subcircuits[PREAMP][0])} ports, not {len(PREAMP_PORTS)}")
+    ports = dict(zip(PREAMP_PORTS, subcircuits[PREAMP][0]))
     devices = flatten(subcircuits, PREAMP)
 
     groups = {}

@@ -256,6 +256,39 @@ def test_nominal_file_holds_every_parameter():
     assert set(read_nominal()) == set(fit.MODEL_PARAMETERS)
 
 
+# held top level
+
+def test_held_top_level_brings_out_three_ports():
+    ports = fit.estimate.parse_subcircuits(fit.estimate.top_level_subcircuit())["rodqcc"][0]
+    held = fit.estimate.parse_subcircuits(fit.held_top_level())["rodqcc_held"][0]
+    assert "vpre" in ports
+    assert held == ports + ["vout_p", "vout_n", "out_reset_d"]
+
+
+def test_held_ports_follow_a_continued_header(monkeypatch):
+    top = ".subckt rodqcc vdd vss inp inn\n+ vpre out\nXa vdd vss a\n.ends rodqcc\n"
+    monkeypatch.setattr(fit.estimate, "top_level_subcircuit", lambda: top)
+    held = fit.estimate.parse_subcircuits(fit.held_top_level())["rodqcc_held"][0]
+    assert held == ["vdd", "vss", "inp", "inn", "vpre", "out", "vout_p", "vout_n", "out_reset_d"]
+
+
+def test_held_deck_wires_every_port():
+    held = fit.estimate.parse_subcircuits(fit.held_top_level())["rodqcc_held"][0]
+    deck = fit.estimate.read(os.path.join(ROOT, "benches", "model_held.sp"))
+    lines = [line.split() for line in fit.estimate.netlist_lines(deck)]
+    instance = next(fields for fields in lines if fields[0].lower() == "xdut")
+    nodes = instance[1:-1]
+    assert instance[-1] == "rodqcc_held"
+    assert len(nodes) == len(held)
+    assert nodes[held.index("vpre")] == "copy"
+
+
+def test_held_top_level_without_rodqcc_fails(monkeypatch):
+    monkeypatch.setattr(fit.estimate, "top_level_subcircuit", lambda: ".subckt other a b\n.ends other\n")
+    with pytest.raises(fit.NgspiceError):
+        fit.held_top_level()
+
+
 # latch timing
 
 def latch_waves(delays, inverted=False):

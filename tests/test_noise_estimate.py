@@ -6,10 +6,12 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import noise_estimate as estimate  # noqa: E402
 
+CASES = os.path.join(ROOT, "tests", "cases")
 WINDOW = 25e-9
 WHITE = 1e-24
 
@@ -182,36 +184,8 @@ def test_clean_log_passes():
 
 # deck filling
 
-SCHEMATIC = """.subckt qcc_half vdd vss in_own in_other vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout cs_top
-XMsel_own gate sel_own in_own vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMsel_other gate sel_other in_other vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMcs_reset cs_top cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XMin_a drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16
-+ pd=8.58 ps=8.58 nf=1
-XMin_b drain gate cs_top cs_top sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMtransfer vout transfer_d drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-.ends qcc_half
-
-* pair
-.subckt qcc_pair vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_p vout_n
-Xhalf_p vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_p cs_top_p qcc_half
-Xhalf_n vdd vss inn inp vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_n cs_top_n qcc_half
-.ends qcc_pair
-"""
-
-# Flat and renumbered as an extraction writes it, the n half first, one finger
-# with drain and source exchanged, and widths in the kit's scaled form.
-EXTRACTED = """.subckt qcc_pair vdd vss inp inn vr cs_reset_b out_reset_d transfer_d sel_own sel_other vout_p vout_n
-X0 xhalf_n_gate sel_own inn vss sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X1 xhalf_n_drain xhalf_n_gate cs_top_n cs_top_n sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
-X2 cs_top_n xhalf_n_gate xhalf_n_drain cs_top_n sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
-X3 xhalf_p_drain xhalf_p_gate cs_top_p cs_top_p sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
-X4 xhalf_p_drain xhalf_p_gate cs_top_p cs_top_p sky130_fd_pr__pfet_01v8 w=4e+06u l=250000u
-X5 inp sel_own xhalf_p_gate vss sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X6 cs_top_p cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
-X7 cs_top_n cs_reset_b vr vdd sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
-.ends
-"""
+SCHEMATIC = estimate.read(os.path.join(CASES, "qcc_pair_schematic.spice"))
+EXTRACTED = estimate.read(os.path.join(CASES, "qcc_pair_extracted.spice"))
 
 
 def test_min_found_in_schematic():
@@ -253,6 +227,13 @@ def test_probes_name_each_finger():
     assert probes["gm"] == "@m.xmin0.msky130_fd_pr__pfet_01v8[gm] + @m.xmin1.msky130_fd_pr__pfet_01v8[gm]"
 
 
+def test_precharge_devices_are_not_taken_for_min():
+    halves = estimate.find_input_devices(SCHEMATIC)
+    paths = [path for side in ("p", "n") for path, _ in halves[side]["fingers"]]
+    assert paths == ["xhalf_p.xmin_a", "xhalf_p.xmin_b", "xhalf_n.xmin_a", "xhalf_n.xmin_b"]
+    assert halves["n"]["gate"] == "xhalf_n.gate"
+
+
 @pytest.mark.parametrize("netlist", [
     SCHEMATIC.replace("XMin_a drain gate cs_top cs_top", "XMin_a drain gate cs_top vdd")
              .replace("XMin_b drain gate cs_top cs_top", "XMin_b drain gate cs_top vdd"),
@@ -261,6 +242,8 @@ def test_probes_name_each_finger():
     SCHEMATIC.replace("XMsel_own gate sel_own in_own", "XMsel_own gate sel_other in_own"),
     EXTRACTED.replace("X2 cs_top_n xhalf_n_gate", "X2 cs_top_n xhalf_p_gate"),
     EXTRACTED.replace(".ends", ""),
+    SCHEMATIC.replace("vout_p vout_n\n+ vpre\n", "vout_p vout_n\n"),
+    EXTRACTED.replace(" vout_p vout_n vpre\n", " vout_p vout_n\n"),
     "garbled text\n",
     "",
 ])
@@ -284,3 +267,26 @@ def test_unfilled_field_raises():
     assert estimate.fill("v1 a 0 @LEVEL@", level=0.3) == "v1 a 0 0.3"
     with pytest.raises(ValueError):
         estimate.fill("v1 a 0 @LEVEL@ @OTHER@", level=0.3)
+
+
+# project netlists
+
+def instance_nodes(path, name):
+    """Nodes of one instance line of a deck, continuations joined."""
+    for line in estimate.netlist_lines(estimate.read(path)):
+        fields = line.split()
+        if fields[0].lower() == name:
+            return [field for field in fields[1:-1] if "=" not in field]
+    raise AssertionError(f"no instance {name} in {path}")
+
+
+def test_preamp_ports_follow_the_schematic():
+    subcircuits = estimate.parse_subcircuits(estimate.read(os.path.join(ROOT, "circuits", "qcc_pair.spice")))
+    assert tuple(subcircuits["qcc_pair"][0]) == estimate.PREAMP_PORTS
+
+
+def test_transient_deck_wires_every_port_of_the_top_level():
+    ports = estimate.parse_subcircuits(estimate.top_level_subcircuit())["rodqcc"][0]
+    nodes = instance_nodes(os.path.join(ROOT, "benches", "noise_transient.sp"), "xdut")
+    assert len(nodes) == len(ports)
+    assert nodes[ports.index("vpre")] == "copy"
