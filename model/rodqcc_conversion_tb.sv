@@ -19,6 +19,7 @@ module rodqcc_conversion_tb;
     real source_time_constant = 5.0;
     real inp;
     real inn;
+    real vpre;
     real pixel;
     real ramp;
     integer pixels = 8;
@@ -37,6 +38,7 @@ module rodqcc_conversion_tb;
         .vdd   (vdd),
         .inp   (inp),
         .inn   (inn),
+        .vpre  (vpre),
         .latch (latch),
         .out   (out),
         .out_b (out_b)
@@ -65,22 +67,26 @@ module rodqcc_conversion_tb;
         ramp = ramp_low;
         inp = pixel;
         inn = ramp;
+        vpre = ramp;
     end
 
     function automatic real pixel_level(input integer index);
         return pixel_low + (pixel_high - pixel_low) * index / (pixels - 1);
     endfunction
 
-    // drive the column line and the ramp through the source time constant
+    // drive the column line, the ramp and its copy through the source time constant
     // A line within SETTLED of its source is set to it, which ends its events.
     always begin
         #(SOURCE_STEP);
         inp = pixel + (inp - pixel) * $exp(-SOURCE_STEP / source_time_constant);
         inn = ramp + (inn - ramp) * $exp(-SOURCE_STEP / source_time_constant);
+        vpre = ramp + (vpre - ramp) * $exp(-SOURCE_STEP / source_time_constant);
         if ((inp - pixel) < SETTLED && (pixel - inp) < SETTLED)
             inp = pixel;
         if ((inn - ramp) < SETTLED && (ramp - inn) < SETTLED)
             inn = ramp;
+        if ((vpre - ramp) < SETTLED && (ramp - vpre) < SETTLED)
+            vpre = ramp;
     end
 
     // count decisions until the ramp passes the pixel

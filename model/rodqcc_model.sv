@@ -7,6 +7,8 @@ module rodqcc_model (
     input  real  vss,
     input  real  inp,
     input  real  inn,
+    // vpre sets the gates only between the selects, so it does not move the model's decision.
+    input  real  vpre,
     input  logic cs_reset,
     input  logic out_reset,
     input  logic transfer,

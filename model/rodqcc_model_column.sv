@@ -9,6 +9,7 @@ module rodqcc_model_column #(
     input  real  vdd,
     input  real  inp,
     input  real  inn,
+    input  real  vpre,
     output logic latch,
     output logic out,
     output logic out_b
@@ -40,6 +41,7 @@ module rodqcc_model_column #(
         .vss       (vss),
         .inp       (inp),
         .inn       (inn),
+        .vpre      (vpre),
         .cs_reset  (cs_reset),
         .out_reset (out_reset),
         .transfer  (transfer),

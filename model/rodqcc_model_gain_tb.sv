@@ -14,6 +14,7 @@ module rodqcc_model_gain_tb;
     real source_time_constant = 5.0;
     real inp;
     real inn;
+    real vpre;
     real source_p;
     real source_n;
     real differences [0:DECISIONS-1];
@@ -33,6 +34,7 @@ module rodqcc_model_gain_tb;
         .vdd   (vdd),
         .inp   (inp),
         .inn   (inn),
+        .vpre  (vpre),
         .latch (latch),
         .out   (out),
         .out_b (out_b)
@@ -41,7 +43,8 @@ module rodqcc_model_gain_tb;
     // feed the inputs through the source time constant
     // The inputs follow their sources as through 10 kOhm and 0.5 pF, updated every
     // SOURCE_STEP, so that a level set after a latch has settled as far as in the deck.
-    // A time constant of zero sets them at once.
+    // A time constant of zero sets them at once. vpre follows inn's source on a line of
+    // its own, as in the decks.
     initial begin
         differences[0] = 0.5e-3;
         differences[1] = -0.5e-3;
@@ -60,14 +63,17 @@ module rodqcc_model_gain_tb;
         set_sources(differences[0]);
         inp = source_p;
         inn = source_n;
+        vpre = source_n;
         forever begin
             #(SOURCE_STEP);
             if (source_time_constant > 0.0) begin
                 inp = source_p + (inp - source_p) * $exp(-SOURCE_STEP / source_time_constant);
                 inn = source_n + (inn - source_n) * $exp(-SOURCE_STEP / source_time_constant);
+                vpre = source_n + (vpre - source_n) * $exp(-SOURCE_STEP / source_time_constant);
             end else begin
                 inp = source_p;
                 inn = source_n;
+                vpre = source_n;
             end
         end
     end

@@ -56,6 +56,7 @@ module rodqcc_sequencer_tb;
         .vss       (0.0),
         .inp       (inp),
         .inn       (inn),
+        .vpre      (inn),
         .cs_reset  (cs_reset),
         .out_reset (out_reset),
         .transfer  (transfer),
