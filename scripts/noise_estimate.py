@@ -319,9 +319,15 @@ def find_input_devices(netlist_text):
     subcircuits = parse_subcircuits(netlist_text)
     if PREAMP not in subcircuits:
         raise NgspiceError(f"no subcircuit {PREAMP} in the netlist")
-    if len(subcircuits[PREAMP][0]) != len(PREAMP_PORTS):
-        raise NgspiceError(f"{PREAMP} has {len(subcircuits[PREAMP][0])} ports, not {len(PREAMP_PORTS)}")
-    ports = dict(zip(PREAMP_PORTS, subcircuits[PREAMP][0]))
+    found_ports = subcircuits[PREAMP][0]
+    if len(found_ports) != len(PREAMP_PORTS):
+        raise NgspiceError(f"{PREAMP} has {len(found_ports)} ports, not {len(PREAMP_PORTS)}")
+
+    # take the ports by name where the labels carry them, as an extraction may reorder them
+    if set(found_ports) == set(PREAMP_PORTS):
+        ports = {port: port for port in PREAMP_PORTS}
+    else:
+        ports = dict(zip(PREAMP_PORTS, found_ports))
     devices = flatten(subcircuits, PREAMP)
 
     groups = {}

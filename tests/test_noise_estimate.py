@@ -208,6 +208,14 @@ def test_min_found_in_extracted_netlist():
     assert estimate.total_width(halves["n"]) == pytest.approx(8)
 
 
+def test_reordered_ports_are_taken_by_name():
+    reordered = EXTRACTED.replace(" vout_p vout_n vpre\n", " vpre vout_n vout_p\n").replace(
+        ".subckt qcc_pair vdd vss inp inn ", ".subckt qcc_pair vss vdd inn inp ")
+    halves = estimate.find_input_devices(reordered)
+    assert halves["p"]["source"] == "cs_top_p"
+    assert halves["n"]["source"] == "cs_top_n"
+
+
 def test_halves_follow_the_inputs():
     exchanged = EXTRACTED.replace("X0 xhalf_n_gate sel_own inn", "X0 xhalf_n_gate sel_own inp")
     exchanged = exchanged.replace("X5 inp sel_own", "X5 inn sel_own")
