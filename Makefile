@@ -225,6 +225,23 @@ standby: build layout
 	signoff sim $(RECORDS)/standby.toml standby --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
 	  -j $(RECORD_CORES) --out $(RECORDS)/standby
 
+# first decisions after reset and after 20 us of standby, each against the settled trip point, outside CI
+# The script finds the settled trip point of each case with the offset bench, runs both exits
+# about it in both polarities, and prints the tables and the hold.
+FIRST_DECISIONS := $(RECORDS)/first_decisions
+FIRST_DECISIONS_CORES ?= 2
+
+.PHONY: first-decisions
+first-decisions: build layout
+	mkdir -p $(RECORDS)
+	rm -rf $(FIRST_DECISIONS)
+	cat signoff/rodqcc.toml records/first_decisions.toml > $(RECORDS)/first_decisions.toml
+	$(PYTHON) scripts/first_decisions.py run --config $(RECORDS)/first_decisions.toml \
+	  --records $(FIRST_DECISIONS) --jobs $(FIRST_DECISIONS_CORES)
+	$(PYTHON) scripts/first_decisions.py report --records $(FIRST_DECISIONS) > $(FIRST_DECISIONS).md \
+	  || { cat $(FIRST_DECISIONS).md; exit 1; }
+	cat $(FIRST_DECISIONS).md
+
 # trip shift with supply ripple by a slow input ramp at the worst point of the ripple row, outside CI
 .PHONY: ripple-ramp
 ripple-ramp: build layout
