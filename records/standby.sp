@@ -19,11 +19,11 @@ vdd_dig vdd_dig 0 {vdd}
 
 * phases
 * enable falls in the middle of tick 3 of the last decision before standby, and the
-* next reset tick is held. It rises half a tick before the edge that ends that reset
-* tick a whole number of decisions later, so the decisions after standby stay on the
-* same 50 ns grid as the inputs.
+* next reset tick is held. It rises in the middle of a held tick, standby after the
+* middle of the first, so the first soft reset after standby starts on the 50 ns grid
+* of the inputs as long as standby is a multiple of 50 ns.
 xsequencer vdd_dig 0 cs_reset out_reset transfer own_input latch sequencer_drive
-+ release_time={release} standby_from={standby_from} standby_until={standby_from + 4*tick + standby}
++ release_time={release} standby_from={standby_from} standby_until={standby_from + 5*tick + standby}
 
 * inputs
 * The difference starts at +vstep and flips 1 ns after each latch rises.
@@ -40,7 +40,7 @@ cload out 0 20f
 cload_b out_b 0 20f
 
 .options reltol=1e-4 method=gear
-.tran 20p {standby_from + 4*tick + standby + (after + 1)*50n} 0 200p
+.tran 20p {standby_from + 5*tick + standby + (after + 1)*50n} 0 200p
 
 .control
 save v(out) v(latch) v(vdd) v(out_reset) v(source_p) v(source_n) v(xdut.vr)
