@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module rodqcc_sequencer #(
-    parameter int SETTLING_DECISIONS = 7
+    parameter int SETTLING_DECISIONS = 3
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -18,11 +18,21 @@ module rodqcc_sequencer #(
 
     localparam logic [2:0] RESET_TICK = 3'd0;
     localparam logic [2:0] LAST_TICK  = 3'd7;
+    localparam int SETTLING_WIDTH = $clog2(SETTLING_DECISIONS + 1);
 
     logic [2:0] tick;
     logic [2:0] next_tick;
     logic       standby;
-    logic [2:0] settling;
+    logic [SETTLING_WIDTH-1:0] settling;
+
+    // Reject a hold below one decision
+    // The counter is sized from the parameter, so every larger hold fits. Icarus
+    // takes a single string in an elaboration task, so the message names no value.
+    generate
+        if (SETTLING_DECISIONS < 1) begin : settling_range
+            $error("SETTLING_DECISIONS must be at least 1");
+        end
+    endgenerate
 
     // Hold the reset tick in standby
     // enable is sampled only at the edge that ends the reset tick, so a
@@ -60,15 +70,17 @@ module rodqcc_sequencer #(
     end
 
     // Count the decisions still to discard
-    // vr and the Cs history settle over the first decisions after reset and
-    // after standby, so their strobes are held low.
+    // The first soft reset after reset or standby follows no reset tick in which
+    // Min's gate rode up with cs_top, so its kick on the inputs is not cancelled.
+    // With unequal source impedances that decision can be wrong, and through a slow
+    // source the next one too. The default holds one decision more as margin.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            settling <= 3'(SETTLING_DECISIONS);
+            settling <= SETTLING_WIDTH'(SETTLING_DECISIONS);
         else if (standby)
-            settling <= 3'(SETTLING_DECISIONS);
-        else if (latch && settling != 3'd0)
-            settling <= settling - 3'd1;
+            settling <= SETTLING_WIDTH'(SETTLING_DECISIONS);
+        else if (latch && settling != '0)
+            settling <= settling - 1'b1;
     end
 
     // Strobe the decision in the tick after the latch tick
@@ -78,7 +90,7 @@ module rodqcc_sequencer #(
         if (!rst_n)
             valid <= 1'b0;
         else
-            valid <= latch && (settling == 3'd0);
+            valid <= latch && (settling == '0);
     end
 
 endmodule

@@ -14,7 +14,6 @@ module rodqcc_sequencer_tb;
     localparam int PIXEL_CODE = 11;
     localparam int RAMP_DECISIONS = 16;
     localparam int REPORTED = 10;
-    localparam int SETTLING = 7;
 
     // Phases of each tick: cs_reset out_reset transfer own_input latch
     // A reset tick held in standby also selects the own input, so the gate is tied.
@@ -51,6 +50,16 @@ module rodqcc_sequencer_tb;
         .valid     (valid)
     );
 
+    // Override the hold for the range tests in tests/
+`ifdef SETTLING_DECISIONS
+    defparam sequencer.SETTLING_DECISIONS = `SETTLING_DECISIONS;
+`endif
+
+    // Read the hold that the sequencer was built with
+    int settling;
+
+    initial settling = sequencer.SETTLING_DECISIONS;
+
     rodqcc_model comparator (
         .vdd       (SUPPLY),
         .vss       (0.0),
@@ -76,11 +85,13 @@ module rodqcc_sequencer_tb;
 
     // Reference tick from the table's own rules
     // -1 stands for the state after reset, before the first tick 0.
-    // The strobe is held for the first SETTLING decisions after reset and standby.
+    // The strobe is held for the first settling decisions after reset and standby.
     int reference_tick = -1;
     logic reference_held = 1'b0;
     logic reference_valid = 1'b0;
-    int reference_settling = SETTLING;
+    int reference_settling;
+
+    initial reference_settling = sequencer.SETTLING_DECISIONS;
     int standby_ticks = 0;
     int discarded = 0;
 
@@ -89,12 +100,12 @@ module rodqcc_sequencer_tb;
             reference_tick <= -1;
             reference_held <= 1'b0;
             reference_valid <= 1'b0;
-            reference_settling <= SETTLING;
+            reference_settling <= settling;
         end else begin
             reference_valid <= (reference_tick == 7) && (reference_settling == 0);
             reference_held <= (reference_tick == 0) && !enable;
             if (reference_tick == 0 && !enable)
-                reference_settling <= SETTLING;
+                reference_settling <= settling;
             else if (reference_tick == 7 && reference_settling > 0) begin
                 reference_settling <= reference_settling - 1;
                 discarded++;
@@ -148,6 +159,7 @@ module rodqcc_sequencer_tb;
 
     // Check the strobe against the settled decision
     int strobes = 0;
+    int latches_at_first_strobe = -1;
     real valid_time;
 
     // Wait 1 ps so that a latch rise at the same edge is counted first
@@ -167,6 +179,8 @@ module rodqcc_sequencer_tb;
 
     always @(posedge clk) begin
         if (valid === 1'b1) begin
+            if (strobes == 0)
+                latches_at_first_strobe = latches;
             strobes++;
             if (!decided)
                 fail("valid without a decision");
@@ -216,13 +230,20 @@ module rodqcc_sequencer_tb;
         logic held;
         int latches_before;
         int strobes_before;
+        int first_run;
 
         // Release reset and run alternating decisions
-        $display("sequencer bench: reset and 12 alternating decisions of +-%0.1f mV", STEP * 1e3);
+        // The run outlasts the hold by five decisions, so that strobes follow it.
+        #0;
+        first_run = (settling + 5 > 12) ? settling + 5 : 12;
+        $display("sequencer bench: hold of %0d decisions after reset and standby", settling);
+        $display("sequencer bench: reset and %0d alternating decisions of +-%0.1f mV", first_run, STEP * 1e3);
         ticks(3);
         rst_n = 1'b1;
-        alternate(12);
+        alternate(first_run);
         ticks(2);
+        if (latches_at_first_strobe != settling + 1)
+            fail($sformatf("first strobe after reset with latch %0d, expected %0d", latches_at_first_strobe, settling + 1));
 
         // Enter standby in the amplify phase
         $display("sequencer bench: standby entered in the amplify phase");
@@ -254,12 +275,12 @@ module rodqcc_sequencer_tb;
             fail("no latch tick 7 ticks after leaving standby");
 
         // Check that the settling decisions after standby carry no strobe
-        $display("sequencer bench: %0d decisions after standby without a strobe", SETTLING);
+        $display("sequencer bench: %0d decisions after standby without a strobe", settling);
         strobes_before = strobes;
-        alternate(SETTLING - 1);
+        alternate(settling - 1);
         ticks(2);
         if (strobes != strobes_before)
-            fail($sformatf("%0d strobes in the %0d decisions after standby", strobes - strobes_before, SETTLING));
+            fail($sformatf("%0d strobes in the %0d decisions after standby", strobes - strobes_before, settling));
         alternate(2);
         ticks(2);
         if (strobes != strobes_before + 1)
@@ -274,7 +295,7 @@ module rodqcc_sequencer_tb;
         if (latches != latches_before)
             fail("a decision started in standby");
         enable = 1'b1;
-        alternate(SETTLING + 1);
+        alternate(settling + 1);
 
         // Pulse enable low outside the reset tick, which is not sampled
         $display("sequencer bench: enable pulsed low in the soft reset and latch ticks");
@@ -314,8 +335,8 @@ module rodqcc_sequencer_tb;
                  latches, discarded, strobes, standby_ticks, count);
         if (strobes != latches - discarded)
             fail($sformatf("%0d strobes for %0d decisions and %0d discarded", strobes, latches, discarded));
-        if (discarded != 3 * SETTLING)
-            fail($sformatf("%0d decisions discarded, expected %0d after reset and two standby periods", discarded, 3 * SETTLING));
+        if (discarded != 3 * settling)
+            fail($sformatf("%0d decisions discarded, expected %0d after reset and two standby periods", discarded, 3 * settling));
         $display("failures = %0d", failures);
         $finish;
     end
