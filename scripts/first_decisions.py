@@ -200,6 +200,23 @@ def exit_table(record, exit_name, shown=3):
     return "\n".join(lines)
 
 
+def summary_table(record, shown=3):
+    """Largest shift of each decision over the corners, window ends and both exits, a row per source."""
+    head = [f"Decision {k}" for k in range(shown)] + [f"From decision {shown}"]
+    lines = ["| inp, inn | Wrong | " + " | ".join(head) + " |", "|---" * (len(head) + 2) + "|"]
+    for source in [source for source in SOURCES if any(case == source for case, _, _ in record)]:
+        series = [merged[exit_name] for (case, _, _), merged in record.items() if case == source
+                  for exit_name in EXITS]
+        wrong = sorted({int(d["index"]) for decisions in series for d in decisions if not d["right"]})
+        cells = []
+        for k in range(shown + 1):
+            shifts = [d["shift"] for decisions in series for d in (decisions[k:k + 1] if k < shown else decisions[k:])]
+            cells.append(f"{max(shifts, key=abs):+.2f}")
+        wrong_text = ", ".join(str(k) for k in wrong) if wrong else "none"
+        lines.append(f"| {source_text(source)} | {wrong_text} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def cause_table(rows):
     """Rows of (label, decision) with the kick and what is left of it on each input."""
     lines = ["| Decision | Right | Shift | vr error | Kick on inp | Kick on inn | Left on inp | Left on inn |",
@@ -239,6 +256,8 @@ def report(records):
     for exit_name in EXITS:
         print(f"\nafter {exit_name}\n")
         print(exit_table(record, exit_name))
+    print("\n== largest shift (mV) over the corners, window ends and both exits\n")
+    print(summary_table(record))
     print(f"\n== kick and what is left of it at the end of the soft reset (mV), {corner}, vcm {vcm} V\n")
     print(cause_table(cause_rows(record, records)))
     confirmed = "yes" if shift_confirmed(records) else "no"

@@ -91,3 +91,13 @@ def test_missing_search_fails():
 
 def test_missing_record_fails():
     assert first_decisions.main(["report", "--records", os.path.join(CASES, "no_such_record")]) == 1
+
+
+def test_summary_keeps_the_largest_shift_in_size_and_sign():
+    merged = first_decisions.merge(first_decisions.read_point(point("first_decisions")))
+    negative = {exit_name: [dict(d, shift=-2*d["shift"]) for d in decisions] for exit_name, decisions in merged.items()}
+    record = {(SOURCE, "tt", "0.15"): merged, (SOURCE, "ff_hot", "0.15"): negative}
+    rows = first_decisions.summary_table(record).splitlines()[2:]
+    assert len(rows) == 1
+    cells = [cell.strip() for cell in rows[0].strip("|").split("|")]
+    assert cells[:3] == ["10 kOhm, 1 kOhm", "0, 2", "-11.80"]
