@@ -129,9 +129,11 @@ single-slope conversion run on it.
 rtl/rodqcc_sequencer.sv makes the five phases from the clock with a three-bit tick counter,
 and adds a standby enable and a registered valid strobe for the column counter. In standby it
 holds the reset tick with own_input high, so Min's gate sits on its own input and does not
-float. The strobe stays low for the first seven decisions after reset and after standby, while
-vr and the Cs history settle (`make standby` shows the first decision after either wrong with inp
-at 10 kOhm and inn at 1 kOhm, and vr within 1 mV of its loaded level from the eighth). Its testbench
+float. The strobe stays low for the first three decisions after reset and after standby. The
+first soft reset after either has no ride-up of Min's gate before it to cancel its kick, so with
+inp at 10 kOhm and inn at 1 kOhm the first decision is wrong, and with inp at 30 kOhm the second
+as well. vr, still 40 mV high at the second decision, does not move the trip point (`make
+first-decisions`, revision ea28b46, extracted core). The third decision is held as margin. Its testbench
 around the model (tests/sequencer/) checks the tick table cycle by cycle, standby entry and exit,
 the strobe against the model's decisions, the discarded decisions and a short conversion, and a
 reset test in Icarus counts the outputs that are unknown after reset. flow/run.sh takes it through the stock
@@ -197,7 +199,7 @@ supply. doc/sequencer.md gives its timing.
 | rst_n | input | asynchronous reset, active low |
 | enable | input | runs decisions while high, parks the phases in standby while low (sampled at the end of the reset tick) |
 | cs_reset, out_reset, transfer, own_input, latch | output | registered phases |
-| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision, low for the first seven decisions after reset and after standby |
+| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision, low for the first three decisions after reset and after standby |
 
 ## Files
 
@@ -209,9 +211,9 @@ supply. doc/sequencer.md gives its timing.
 | flow/ | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
 | layout/ | Magic scripts that draw the drawn blocks from the kit's device generators (`make layout`) |
 | benches/ | ngspice decks, one a figure of the specification, and the noise estimate's decks |
-| scripts/ | the noise estimate, the model fit, the conversion record, the trip-shift table of the source-impedance record, the datasheet's plots, the layout picture, the wiring capacitance of symmetric net pairs and the run-time table |
+| scripts/ | the noise estimate, the model fit, the conversion record, the trip-shift table of the source-impedance record, the first-decisions record, the datasheet's plots, the layout picture, the wiring capacitance of symmetric net pairs and the run-time table |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| records/ | the decks, extra corners and bench entries of the records that CI does not repeat: standby, the slow-ramp ripple check, the inputs and phase pins, the energy split, power-up, the SAR-mode study and the offset trace |
+| records/ | the decks, extra corners and bench entries of the records that CI does not repeat: standby, the first decisions after reset and standby, the slow-ramp ripple check, the inputs and phase pins, the energy split, power-up, the SAR-mode study and the offset trace |
 | tests/ | unit tests of the project's own measurement code, the sequencer's testbench and reset test, test cases, and the planted faults |
 | doc/ | datasheet, sequencer guide, design review, design notes, verification records, run times and the datasheet's pictures |
 
@@ -238,7 +240,7 @@ of the runs. On an idle machine of 8 cores it took 107 s in a fresh clone of rev
 
 The records in doc/verification.md that CI does not repeat have make targets of their own:
 `make vr-settling`, `make crossings`, `make unequal-sources`, `make ripple-mismatch`,
-`make ripple-sweep`, `make ripple-ramp`, `make standby`, `make tolerance`,
+`make ripple-sweep`, `make ripple-ramp`, `make standby`, `make first-decisions`, `make tolerance`,
 `make tolerance-decisions`, `make model-fault` and `make conversion`. The records behind the
 datasheet's section on driving the comparator come from `make pins-records` (or one at a time,
 `make source-impedance`, `make input-kick`, `make input-steps`, `make ramp-reset`,

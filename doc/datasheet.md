@@ -66,7 +66,7 @@ The sequencer, `rodqcc_sequencer`, has these ports:
 | rst_n | input | asynchronous reset, active low |
 | enable | input | runs decisions while high and parks the phases in standby while low, sampled at the end of the reset tick |
 | cs_reset, out_reset, transfer, own_input, latch | output | registered phases, one set for the column array |
-| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision, low for the first seven decisions after reset and after standby |
+| valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision, low for the first three decisions after reset and after standby |
 
 You drive inp from the pixel column and inn from the ramp buffer. Every testbench feeds each
 input through 10 kOhm with 0.5 pF of line capacitance, and the decisions stay correct with
@@ -86,11 +86,11 @@ tick are:
 
 out is valid from 3 ns after latch rises until the next latch rise. The sequencer's valid
 strobe is high for the tick after each latch tick, so you can sample out and valid together on
-the rising clock edge that ends the strobe, 12.5 ns after the latch rise. After the sequencer
-leaves reset, vr needs six decisions to come within 1 mV of its loaded level, and after standby
-it needs seven, so the sequencer holds valid low for the first seven decisions after either (verification records, sections "Settling of vr
-after the release of reset" and "Standby"). If you count decisions by latch rather than by
-valid, you must discard those six yourself.
+the rising clock edge that ends the strobe, 12.5 ns after the latch rise. The first decision
+after reset and after standby can be wrong when inp and inn have different source impedances,
+and through a slow source the second as well, so the sequencer holds valid low for the first
+three decisions after either (Standby below). If you count decisions by latch rather than by
+valid, you must discard those three yourself.
 
 ## Standby
 
@@ -100,28 +100,40 @@ so that Min's gate sits on its own input instead of floating. out keeps its last
 phase switches, so apart from leakage only the refgen divider draws current (0.22 to 0.33 uA
 over the corners in the energy split below). enable is sampled
 at no other edge, so a decision in progress always completes with its strobe. After the edge
-that samples enable high, the first latch rises 6 ticks (37.5 ns) later. vr rises to its
-unloaded level in standby, and the sequencer holds valid low for the first seven decisions after
-standby, as after reset.
+that samples enable high, the first latch rises 6 ticks (37.5 ns) later, and the sequencer holds
+valid low for the first three decisions after standby, as after reset.
 
-`make standby` runs the comparator with inp at 10 kOhm and inn at 1 kOhm (0.5 pF each) and
-alternating +1 mV and -1 mV inputs through twelve decisions after reset, 20 us of standby and
-twelve decisions after it, on the extracted core at every corner and both window ends
-(revision a009474).
+The first decision after reset or standby can be wrong because its soft reset has no rise
+before it to cancel. In every other decision Min's gate floats in the reset tick and rides up
+with cs_top, and at the start of the soft reset it hands that charge back to the other input
+just as the fall of cs_top draws it off again. Before the first decision after reset cs_top
+already sits near vr, and in standby the gate sits on its own input, so the first soft reset
+only draws charge off the inputs. A slow source is then left several millivolts low when the
+soft reset ends, and when inp and inn have different sources that decision's trip point moves.
+vr rises to its unloaded level in reset and in standby, up to 108 mV above its loaded level,
+but that does not move the trip point. The second decision, with vr still 40 mV high, is right
+through 10 kOhm.
 
-| Corner | vcm | vr in standby | Loaded vr | First decision after reset | First decision after standby | vr at the 7th and 8th decision after standby |
-|---|---|---|---|---|---|---|
-| tt | 0.15 V | 1.797 V | 1.703 V | wrong | wrong | +0.73, +0.33 mV |
-| tt | 0.45 V | 1.797 V | 1.733 V | wrong | wrong | +0.50, +0.23 mV |
-| ss_cold | 0.15 V | 1.617 V | 1.546 V | right | wrong | +1.15, +0.59 mV |
-| ss_cold | 0.45 V | 1.617 V | 1.581 V | right | right | +0.57, +0.29 mV |
-| ff_hot | 0.15 V | 1.977 V | 1.869 V | wrong | wrong | +0.35, +0.16 mV |
-| ff_hot | 0.45 V | 1.977 V | 1.894 V | wrong | wrong | +0.26, +0.12 mV |
+`make first-decisions` runs twelve decisions after reset and twelve after 20 us of standby, each
+0.25 mV either side of the settled trip point, at every corner and both window ends on the
+extracted core (revision ea28b46). The table gives, for each pair of sources with 0.5 pF on each
+line, the decisions that were wrong somewhere and the largest trip shift of each decision against
+the settled ones, in mV of inp - inn over the corners, the window ends and both exits.
 
-The first decision after reset or standby can be wrong, and every later one was right. vr is
-within 1 mV of its loaded level by the eighth decision, the first that valid marks, and sel_own
-stayed at vdd through standby at every point. If you
-count decisions by latch rather than by valid, you must discard the first seven yourself.
+| inp, inn | Wrong | Decision 0 | Decision 1 | Decision 2 | From decision 3 |
+|---|---|---|---|---|---|
+| 10 kOhm, 1 kOhm | 0 | +8.31 | -0.14 | +0.04 | +0.02 |
+| 30 kOhm, 1 kOhm | 0, 1 | +20.18 | +0.78 | +0.05 | +0.02 |
+| 10 kOhm, 10 kOhm | 0 | -2.87 | +0.12 | -0.01 | -0.00 |
+
+Two decisions can be wrong, the second only through a source slower than the 10 kOhm and 0.5 pF
+that the section on driving the comparator allows, and the sequencer discards one more as
+margin. With equal sources the first decision is wrong only after standby at vcm 0.45 V, at tt
+(-0.26 mV) and ss_cold (-2.87 mV), where a difference between the drawn halves turns the
+common change of that soft reset into a shift (verification records, section "First decisions
+after reset and standby"). If you count decisions by latch rather than by valid, you must
+discard the first three yourself. sel_own stayed at vdd through standby at every point of the
+earlier standby record (`make standby`, revision a009474).
 
 ## Input common-mode window
 

@@ -373,6 +373,36 @@ which vr settles. Six held decisions were enough after reset, but at revision a0
 divider tapped at 636/637 of vdd, vr after standby at ss_cold and vcm 0.15 V was still 1.15 mV
 off at the seventh decision, so the strobe is held for seven.
 
+**The hold was sized on the wrong cause.** The hold of seven was set from vr coming within 1 mV
+of its loaded level, but vr does not decide the first decisions. `make first-decisions`
+(revision ea28b46, extracted core) found vr 40 mV high at the second decision after reset at tt
+and vcm 0.15 V, which was right, and the first decision right with 10 kOhm on both inputs while
+vr was 92 mV high. The first decision fails because its soft reset has no ride-up of Min's gate
+before it to cancel: before the first reset tick after power-up cs_top already sits near vr,
+and in standby the gate sits on its own input, so the 10 kOhm line is left 4.6 mV low at the end
+of that soft reset where the 1 kOhm line is left 0.35 mV low. With 30 kOhm the second decision
+is wrong as well. The three-bit counter also wrapped silently, so a SETTLING_DECISIONS of 8 held
+no decision and one of 9 held one. The hold is now three, two from the record and one of margin,
+the counter is sized from the parameter, and a value below one stops elaboration.
+
+**The standby bench left standby one tick early.** enable rose in the middle of the latch tick's
+position, so the edge that ended the held reset tick came one tick before the inputs' grid, and
+each input changed 1 ns into the soft reset of every decision after standby. enable now rises
+in the middle of a held tick, and the first-decisions bench checks the grid after standby.
+
+**An input error read after standby was 1.8 mV off.** ngspice passes a value through `$&` with
+six digits, so at 21 us a time misses by up to 50 ps. A measure at such a time on the edge of
+out_reset read -3.0 mV on the 10 kOhm input where the waveform showed -1.2 mV. The
+first-decisions bench reads every fast waveform at its crossing (`find ... when`), and passes
+only times where the waveform is flat.
+
+**The first decision after standby moved with equal sources.** At ss_cold and vcm 0.45 V, with
+10 kOhm on both inputs, it moved by -2.9 mV after 20 us and -3.4 mV after 50 ns of standby on the
+extracted core, and by under 0.01 mV on the schematic. Its soft reset starts with the gates at
+their input level instead of ridden up, both cs_top end it 51 to 60 mV below their settled level
+where the headroom is smallest, and the drawn halves differ by 8.4 mV there. The cause inside the
+drawn pair is not traced further. The second decision is right, so the hold covers it.
+
 ## Datasheet records
 
 **The power-up record voided its own curve.** The vr_power_up deck printed vr every 20 ns from

@@ -12,7 +12,11 @@ sky130_fd_sc_hd. Every output comes straight from a flip-flop with an asynchrono
 | rst_n | input | asynchronous reset, active low |
 | enable | input | runs decisions while high and parks the phases in standby while low, synchronous to clk |
 | cs_reset, out_reset, transfer, own_input, latch | output | phases of the comparator, active high |
-| valid | output | one-tick strobe that marks a new decision on out, held low for the first seven decisions after reset and after standby |
+| valid | output | one-tick strobe that marks a new decision on out, held low for the first SETTLING_DECISIONS decisions after reset and after standby |
+
+| Parameter | Default | Function |
+|---|---|---|
+| SETTLING_DECISIONS | 3 | decisions after reset and after standby that carry no strobe, at least 1 |
 
 ## Decisions
 
@@ -34,11 +38,14 @@ latch output delayed by one register, so it is high for exactly the tick after e
 You should sample out and valid together on the rising edge that ends the strobe, 12.5 ns after
 the latch rise and 37.5 ns before the next one.
 
-The first seven decisions after reset and after standby carry no strobe. vr starts them from its
-unloaded level and settles over about seven decisions, and the first decision after either can
-be wrong when inp and inn have unequal source impedances. A three-bit counter, loaded with
-SETTLING_DECISIONS (7) by reset and by every held reset tick, counts the latch ticks down, and
-valid follows latch only once it reads zero.
+The first SETTLING_DECISIONS decisions after reset and after standby carry no strobe. The first
+soft reset after either has no ride-up of Min's gate before it to cancel its kick on the inputs,
+so with unequal source impedances on inp and inn that decision can be wrong, and through a slow
+source the next one too. The default of three holds one decision more as margin (datasheet,
+section "Standby"). A counter of $clog2(SETTLING_DECISIONS + 1) bits, two at the default, is
+loaded with SETTLING_DECISIONS by reset and by every held reset tick and counts the latch ticks
+down, and valid follows latch only once it reads zero. A value below one stops elaboration with
+an error in Icarus and in Yosys.
 
 ## Standby
 
@@ -60,16 +67,18 @@ stretched reset tick and starts the soft reset.
 | enable falls in ticks 1 to 7 | the decision completes, and the next tick 0 is held |
 | enable high at the end of a held tick 0 | E: soft reset (tick 1) starts |
 | first latch rise after standby | E + 6 ticks (37.5 ns) |
-| first latch rise after standby whose decision is strobed | E + 6 ticks + 7 decisions (387.5 ns) |
-| first valid strobe after standby | E + 7 ticks + 7 decisions (393.75 ns), for one tick |
+| first latch rise after standby whose decision is strobed | E + 6 ticks + 3 decisions (187.5 ns) |
+| first valid strobe after standby | E + 7 ticks + 3 decisions (193.75 ns), for one tick |
 
 enable must meet the clock edge like any synchronous input. The flow constrains it, and rst_n,
 with an input delay of 2.0 ns after the clock.
 
 Note that no Cs draws charge from vr in standby, so vr rises to its unloaded level, as it does
-during reset, and the strobe is held for the seven decisions in which it settles. `make standby`
-runs the transistor benches through 20 us of standby at every corner and both window ends (see
-the verification records). The transistor benches run the sequencer in d_cosim through
+during reset. That does not move the trip point of the decisions after standby, so the hold is
+sized from the decisions themselves. `make first-decisions` runs the transistor benches through
+reset and 20 us of standby at every corner and both window ends, and prints the hold (verification
+records, section "First decisions after reset and standby"). If the preamp's gate network
+changes, you must run it again and raise SETTLING_DECISIONS above the hold it prints. The transistor benches run the sequencer in d_cosim through
 rtl/rodqcc_sequencer_cosim.sv, whose input vector carries clk, rst_n and enable and whose
 output vector carries the phases and valid. benches/sequencer_drive.inc holds enable high
 unless a deck sets a standby window.
@@ -88,12 +97,16 @@ model of the comparator at its nominal parameters and counts failures of these c
 | tick table | the phases and valid against a reference tick in the middle of every tick |
 | standby | entry in the amplify phase and in the reset tick, 40 and 24 held ticks with own_input high, exit, and enable pulses outside the reset tick that must be ignored |
 | strobe | valid rises at least 3 ns after latch, out does not change while valid is high, out equals the sign of inp - inn at every strobe, one strobe per decision that is not discarded |
-| discarded decisions | no strobe for the seven decisions after reset and after each standby, and a strobe for the eighth, 21 discarded in all |
+| discarded decisions | the hold read from the sequencer's parameter, the first strobe after reset with latch SETTLING_DECISIONS + 1, no strobe for the SETTLING_DECISIONS decisions after each standby and a strobe for the next, three times the hold discarded in all |
 | conversion | a 4 mV-a-decision ramp on inn against a pixel level on inp, counted in the testbench until out falls, must give code 11 |
 
 The reset test (tests/sequencer/rodqcc_sequencer_reset_tb.sv) holds rst_n low from power-up with
 enable unknown, releases it into standby and into running decisions, and resets again in the
 amplify phase. It counts the outputs that are ever x or z after reset.
+
+tests/test_sequencer_hold.py, under pytest, runs the testbench with holds of 1, 8 and 9, past the
+three bits that the counter had before it was sized from the parameter, and checks that holds of
+0 and -1 stop elaboration with the range error in Icarus and in Yosys with read_slang.
 
 The planted fault tests/faults/valid_with_latch.patch makes valid rise with latch, one tick
 early. The sign-off fault check applies it to a copy and expects the sequencer_bench row to fail.
