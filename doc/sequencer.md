@@ -126,27 +126,33 @@ because it fails as installed.
 
 ## Results
 
-The figures below come from the sequencer and flow benches of the CI run of revision 310d7ac
-(`signoff run signoff/rodqcc.toml` in a whole `bash .ci/run`), and the fault's from the faults
-check of the same run, which applies tests/faults/valid_with_latch.patch to a copy.
+The first column of figures comes from the sequencer and flow benches of the CI run of revision
+310d7ac (`signoff run signoff/rodqcc.toml` in a whole `bash .ci/run`), with the hold of seven
+that the sequencer had then, and the fault's from the faults check of the same run, which
+applies tests/faults/valid_with_latch.patch to a copy. The second column comes from
+`bash tests/sequencer/run.sh` and `NUM_CORES=2 bash flow/run.sh` on revision 739c688, with the
+hold of three, and the fault's from the same patch applied to a copy by hand and the testbench
+run on it.
 
-| Figure | Limit | Value |
-|---|---|---|
-| testbench failures | 0 | 0 |
-| outputs unknown after reset | 0 | 0 |
-| testbench failures with valid_with_latch | more than 0 | 102 |
-| routing, antenna and DRC violations | 0 | 0 |
-| setup slack, slow corner | at least 0 | 1.949 ns |
-| hold slack, slow corner | at least 0 | 0.327 ns |
-| setup slack, fast corner | at least 0 | 3.388 ns |
-| hold slack, fast corner | at least 0 | 0.129 ns |
-| cells after synthesis | | 12 flip-flops, 490 um² |
-| wall time of flow/run.sh | | 113 s in the CI run |
+| Figure | Limit | Revision 310d7ac | Revision 739c688 |
+|---|---|---|---|
+| testbench failures | 0 | 0 | 0 |
+| outputs unknown after reset | 0 | 0 | 0 |
+| testbench failures with valid_with_latch | more than 0 | 102 | 118 |
+| routing, antenna and DRC violations | 0 | 0 | 0 |
+| setup slack, slow corner | at least 0 | 1.949 ns | 2.185 ns |
+| hold slack, slow corner | at least 0 | 0.327 ns | 0.355 ns |
+| setup slack, fast corner | at least 0 | 3.388 ns | 3.447 ns |
+| hold slack, fast corner | at least 0 | 0.129 ns | 0.142 ns |
+| cells after synthesis | | 12 flip-flops, 490 um² | 11 flip-flops, 469 um² |
+| wall time of flow/run.sh | | 113 s in the CI run | 59 s on two cores |
 
-The settling counter adds three flip-flops to the nine of the sequencer without it. The worst
-setup path at the slow corner ends at the latch output port, and the worst hold path at the fast
-corner runs from enable to the settling counter (build/flow/timing.log).
+The settling counter adds two flip-flops at the hold of three (three at the hold of seven) to the
+nine of the sequencer without it. The worst setup path at the slow corner ends at the latch
+output port, and the worst hold path at the fast corner runs from enable to the settling counter
+(build/flow/timing.log).
 
 The transistor benches run the sequencer in d_cosim with enable high, so the counter and the
-standby phases do not change their figures. `make standby` runs the sequencer through standby
-on transistors (verification records, section "Standby").
+standby phases do not change their figures. `make first-decisions` and `make standby` run the
+sequencer through standby on transistors (verification records, sections "First decisions after
+reset and standby" and "Standby").
