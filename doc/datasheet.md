@@ -362,7 +362,7 @@ With a 1 us ramp you must therefore allow 0.6 us after vdd reaches 90 % of its v
 use a decision. A slower ramp was not run.
 
 When the supply is already up and only the sequencer leaves reset, every decision that valid
-marks is right (Standby above), although vr needs six decisions (300 ns) to come within 1 mV of
+marked was right in the record of the Standby section, although vr needs six decisions (300 ns) to come within 1 mV of
 its loaded level (verification records, section "Settling of vr after the release of reset").
 
 ## Driving the comparator
