@@ -38,8 +38,13 @@ rsource_n source_n inn {rsource_n}
 cline_p inp 0 {cline_p}
 cline_n inn 0 {cline_n}
 
+* ramp copy
+* vpre follows inn's source through a line of its own, as a second ramp buffer drives it.
+rcopy source_n copy {rsource_n}
+ccopy copy 0 {cline_n}
+
 * comparator
-xdut vdd 0 inp inn cs_reset out_reset transfer own_input latch out out_b rodqcc
+xdut vdd 0 inp inn copy cs_reset out_reset transfer own_input latch out out_b rodqcc
 cload out 0 20f
 cload_b out_b 0 20f
 
