@@ -482,3 +482,12 @@ sar-offset-weights: build layout $(SAR)/shifted.toml $(TRACE)/circuits_after/qcc
 sar-swap-charge: build layout $(SAR)/study.toml
 	signoff sim $(SAR)/study.toml sar_swap_charge --corner tt --at vcm=0.15,0.45 -j $(SAR_CORES) \
 	  --out $(SAR)/swap_charge
+
+# charge into the ramp split by phase at every corner and both window ends, outside CI
+.PHONY: ramp-charge-split
+ramp-charge-split: build layout
+	mkdir -p $(RECORDS)
+	cat signoff/rodqcc.toml records/ramp_charge.toml > $(RECORDS)/ramp_charge.toml
+	signoff sim $(RECORDS)/ramp_charge.toml ramp_charge_split --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  -j $(RECORD_CORES) --out $(RECORDS)/ramp_charge_split
+	grep -h '^split' $(RECORDS)/ramp_charge_split/spec/ramp_charge_split/*/run.log
