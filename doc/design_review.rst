@@ -353,3 +353,94 @@ and these cases were worked by hand.
        corner and both temperature ends before the mode is designed.
      - ``make sar-study``, the SAR-mode study in the verification records and the design
        notes.
+
+Review of the comparator at its pins and the energy stretch
+-----------------------------------------------------------
+
+The landed design was built from a clean clone and its CI run passed. It was then read as a
+circuit designer of the changed blocks and as the architect of a sensor that places rodqcc in
+every column, with single decks run in a copy, and a third reading covered the plan for the
+SAR mode and the column cell. Every case below was run unless it says read or estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - Every column's inn is the same ramp line, and each decision moved 37 to 39 fC per volt
+       of inp - inn into it. A second rodqcc on the same ramp node, standing for half a row
+       0.3 V away, shifted the trip point by +0.113 mV and -0.148 mV at N*R_b = 2.1 kOhm and
+       by +0.677 mV at 10 kOhm (tt, extracted core), where a static error that shows per row
+       must stay under a tenth of the temporal noise, 23 uV.
+     - serious
+     - Min's gates are precharged to a new input, vpre, driven with a copy of the ramp, in the
+       break-before-make gaps of the selects, so that the charge a gate carries from the pixel
+       goes into vpre. The charge slope fell to 0.2 to 2.7 fC/V (three recorded attempts), and
+       the datasheet restates the ramp buffer's rule from it.
+     - Own row ``ramp_charge`` (open, with its best figure), the row bench and the charge
+       records in the verification records.
+   * - 39
+     - A precharge alone leaves the source term, the charge that the gate takes as cs_top
+       falls under it (estimate 11 to 16 fC/V), and a fixed precharge level kicks both inputs
+       at the start of the amplify window by Cgate times the distance of the input from that
+       level. A precharge in the reset tick would remove the ride-up that the release switch
+       returns.
+     - serious
+     - The precharge level follows the ramp, so the kick at the crossing stays as before, and
+       the precharge acts only in the two gaps, never in the reset tick, in standby or with
+       own_input held high. The gain, the decisions with unequal sources and the kick ran
+       again with each attempt.
+     - Rows ``gain``, ``unequal_sources`` and ``ramp_charge``. The kick record.
+   * - 40
+     - A chain of non-inverting repeaters cannot carry the phases across a wide array: each
+       buf_16 shortens the one-tick pulses by 0.55 to 0.72 ns at ss (read, from the kit's
+       Liberty tables), under 1 ns after about 600 columns.
+     - serious
+     - Only clk, rst_n and enable cross the array, each group of columns has its own
+       sequencer.
+     - The column cell, with timing analysis of the tree and a transistor run of a group's
+       first and last column (not built yet).
+   * - 41
+     - The first decision after reset or standby was put down to vr settling. With 10 kOhm
+       against 1 kOhm it is wrong because its soft-reset kick has no ride-up before it to
+       cancel; with 10 kOhm on both inputs it is right, and the second decision is right with
+       vr still 35 mV high. A hold of 8 or more wrapped the 3-bit counter.
+     - serious
+     - The cause is stated in the datasheet and the sequencer. The hold is sized from the
+       decisions after each exit with 10 kOhm and 30 kOhm against 1 kOhm at every corner,
+       and a hold out of range is an elaboration error.
+     - ``make first-decisions``, the sequencer testbench and its hold tests.
+   * - 42
+     - The energy stretch was called met on a 14 fJ margin, with the charge that the phase pins
+       draw from the sequencer's buffers and the true length of the runs between blocks left
+       out (read).
+     - serious
+     - The energy split meters the pins' charge, the datasheet gives the energy a column causes
+       beside the specification's figure, and every run between blocks carries 5 fF.
+     - ``make energy-split``. Row ``energy_stretch``, open with its figure.
+   * - 43
+     - refgen's bottom leg only set the unloaded level, 2.8 mV under vdd, yet its 6.5 MOhm of
+       res_high_po needed about 4500 um2, about 290 um of a 20 um column (read).
+     - serious
+     - The 159/160 divider of 1.6 MOhm, in five device lines, about 1270 um2.
+     - The energy record and the refgen drawing (not built yet).
+   * - 44
+     - A reset level for the SAR mode fed through a resistor from vdd carries a current that
+       changes tenfold over the corners and the SAR window, about 140 mV of vr, and the
+       replica only sinks the 1.6 uA of the Cs resets (read).
+     - serious
+     - A replica of Min biased from a current that does not depend on vdd - vr, the reset
+       charge from a separate source, a wider reset PMOS with its well on vr.
+     - The SAR-mode gain row at every corner and both window ends (not built yet).
+   * - 45
+     - A half-tick soft reset taken from the falling clock edge depends on the duty cycle and
+       misses the flow's constraints by about 1.2 ns (estimate).
+     - serious
+     - The path constrained at the falling edge with the duty cycle stated, or a clock of twice
+       the rate with a 16-tick table in the SAR mode.
+     - The flow's slack row and the SAR-mode gain row (not built yet).
