@@ -584,3 +584,51 @@ for two decisions and follows the second, and every sample reaches its trip poin
 `$&difference[k]`, which ngspice does not expand, and the errors voided both runs after they had
 printed a decay of 0.9758 (vcm 0.15 V) and 0.9754 (0.45 V) a decision. The deck now echoes a
 scalar copy.
+
+## Gate precharge
+
+**Fixed precharge level kicked the inputs.** A first trial on the schematic precharged both
+gates in the select gaps to a fixed 0.3 V. Each gate then joined its input at the start of the
+amplify window from that level, a kick of Cgate times the input's distance from 0.3 V that a
+slow source does not settle within the window. With inp at 10 kOhm and inn at 1 kOhm the trip
+point moved by -0.37 mV and +0.82 mV at tt at the two window ends, against +0.04 and -0.07 mV
+before. The precharge level is now vpre, a copy of the ramp, so that the kick at the crossing is
+what it was, and the charge that follows the pixel goes into vpre.
+
+**Precharge at the end of the window cut short.** With sel_other still driven in one stage from
+own_input, sel_other began to rise as soon as sel_own fell, and the precharge NOR's output peaked
+at 0.36 to 1.1 V for about 100 ps. The p half's gate kept part of its pixel charge, and the slope
+fell only to -6.9 fC/V (tt, schematic). sel_other now comes from a NOR of own_input and a late
+copy of it (own_c), so that both selects stay low for a designed gap.
+
+**Compensation overshot when drawn.** On the schematic, an NMOS whose overlap adds gate-to-vout
+coupling (1.6 um) held the slope between -1.00 and +1.46 fC/V. Drawn beyond the MIM array, it
+pulled the gate and vout tracks out to it, and the slope on the extracted core reached -3.45
+fC/V, with vout 5.7 fF heavier. It was removed, because the drawn coupling between the gate and
+vout now does part of its work.
+
+**Gate shorted to vss at the array's end.** The first precharge switches stood at 22.8 um from
+the axis, where their stubs met the met2 stubs at the ends of the MIM array, 21.4 um out, which
+tie the vss shields to the bottom plates over the channel's height. LVS showed both gates on vss.
+The devices moved clear of them, and the precharge row now stands above the tracks.
+
+**Long tracks for the precharge.** With the NOR in the switch row, the precharge and precharge_m
+tracks ran across the whole channel and carried 24.9 fF and 18.0 fF, pulsed twice a decision.
+The NOR and the gate switches now sit in a row of their own above the tracks, near the axis, with
+their vss and vdd on two tracks at the top of the channel. Their first stubs went to the lowest
+vss track through the quad and shorted vss to vout.
+
+**Weak precharge pulse at ss_cold.** A NOR with 0.42 um or 0.6 um PMOS, tried to save energy,
+left the gates short of vpre at ss_cold, and the slope went to -5.4 fC/V and beyond. The PMOS are
+0.84 um.
+
+**Energy of the gaps.** Long-channel devices in the gap delays and NOR-driven selects added
+0.13 to 0.17 pJ a decision with the precharge. Each delay now starves a minimum inverter's
+pull-down through a long NMOS held on by vdd, which loads no switching net, sel_own is an
+inverter of own_b again, and the phase tracks in qcc_pair keep an empty slot between each two,
+which cuts their coupling to each other.
+
+**Charge left on the inputs.** The precharge switches leave their channel charge on the gates at
+each gap, so each input gives about 1.2 fC a decision (tt, vcm 0.15 V, schematic) where it gave
+0.04 fC before. It is the same at every pixel level, so the charge slope does not see it, but on
+floating 1 pF plates it lowers the common mode by about 0.6 mV a decision.

@@ -1118,6 +1118,103 @@ the StrongARM has begun to regenerate at the sample. From about 2 ns on the gain
 therefore overstates the preamp's gain, and the sweep shows only that no edge up to 5 ns breaks
 the phases.
 
+## Charge into the ramp
+
+Every column's inn is the same ramp line, so the charge that a decision takes from inn's source
+and that follows the pixel shifts the ramp with the row's mean pixel level. The project's own row
+`ramp_charge` holds that charge to at most 1.9 fC per volt of the pixel's move, which keeps a
+row 0.3 V from the ramp under a tenth of the noise (23 uV) at N*R_b = 2 kOhm. The bench,
+benches/ramp_charge.sp, holds inn at one end of the window through 1 kOhm and 0.5 pF, starts
+inp (10 kOhm, 0.5 pF) on inn and moves it to the other end of the window, and
+scripts/ramp_charge.py integrates the current of inn's source over four whole decisions at each
+level, from latch rise to latch rise. The figure is the change of that charge a decision per
+volt of the move. vpre follows inn's source through a line of its own.
+
+### Today's charge by phase
+
+Run: `make ramp-charge-split` with records/ramp_charge_split.sp stripped of the ramp copy, on
+revision bf5a694 (before the precharge), extracted core. The deck splits one decision at each
+pixel level into the edge of tick 7 (1.5 ns from the latch rise), the rest of ticks 7 and 0,
+the soft reset, the edge of tick 3 (1.5 ns from the out_reset fall at the pin) and the rest of
+the amplify phase. Each cell is the change of that part's charge per volt of the move, in
+fC/V, and the last column is the whole decision.
+
+| Corner | inn | Tick 7 edge | Ticks 7 and 0 | Soft reset | Tick 3 edge | Amplify | Decision |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | -3.4 | -17.4 | +1.3 | -18.7 | -0.5 | -38.6 |
+| tt | 0.45 V | -2.6 | -19.0 | +0.9 | -17.4 | -1.7 | -39.8 |
+| ss_cold | 0.15 V | +0.0 | -20.2 | +0.7 | -18.3 | -4.0 | -41.8 |
+| ss_cold | 0.45 V | -0.0 | -22.9 | -1.2 | -16.1 | -3.0 | -43.2 |
+| ff_hot | 0.15 V | -13.2 | -7.7 | +1.6 | -18.6 | -1.0 | -38.9 |
+| ff_hot | 0.45 V | -13.2 | -8.5 | +0.9 | -17.7 | -1.1 | -39.6 |
+
+Two swaps carry nearly all of it. At tick 3 the n half's gate leaves the pixel and joins inn,
+and from tick 7 the p half's gate does the same, 17 to 23 fC/V each. The p half's swap lands in
+the tick 7 edge or in the rest of tick 7, as sel_other's slow rise places it at each corner. The
+source term, the gate's charge that follows cs_top as it falls under it, is small in the amplify
+phase (0.5 to 4 fC/V), because the gate's charge to Min's drain, which rises with vout, cancels
+most of it. The soft reset carries under 2 fC/V. A precharge of each gate to a level of its own
+in the two gaps therefore removes most of the charge, and leaves the source term and the
+nonlinear parts of the gate's capacitance.
+
+### Attempts
+
+Each attempt was committed and then simulated at the revision in its column. The precharge
+level in every attempt is vpre, fed in the benches from inn's source through a line of its own,
+because a fixed level in a trial on the schematic kicked the inputs at the start of the amplify
+window by the gate's capacitance times the input's distance from it, and moved the trip point
+with inp at 10 kOhm and inn at 1 kOhm by up to 0.82 mV at tt (design notes, "Gate precharge").
+The charge slope is `signoff sim signoff/rodqcc.toml ramp_charge --corner tt,ss_cold,ff_hot --at
+vcm=0.15,0.45`, the energy the power bench at tt against 1.619 pJ (vcm 0.15 V) and 1.378 pJ
+(0.45 V) on revision bf5a694, and the gain and decisions the gain bench at ss_cold and vcm 0.45 V
+and the decide bench at ff_hot with its own row, all on the extracted core.
+
+| | Attempt 1 | Attempt 2 | Attempt 3 (kept) |
+|---|---|---|---|
+| Revision | 2ebdeaa | fb064e9 | 97084c0 |
+| Precharge switch | 1 um on each gate | 0.42 um | 0.42 um |
+| Precharge NOR | in qcc_pair, PMOS 1 um | in qcc_pair, PMOS 0.84 um | as attempt 2 |
+| Gap delays | starved own_c and own_d, NOR selects | as attempt 1 | starved own_b and own_c, sel_own an inverter |
+| Gate-to-vout compensation | NMOS overlap, 1.6 um | none | none |
+| Phase tracks in qcc_pair | at 0.7 um pitch | as attempt 1 | an empty slot between each two |
+| Charge slope, tt, inn at 0.15 V and 0.45 V | +0.47, -2.10 fC/V | +2.53, -0.17 | +2.72, -0.18 |
+| Charge slope, ss_cold | -0.86, -3.45 | +0.10, -2.20 | +0.48, -2.46 |
+| Charge slope, ff_hot | -0.81, -2.38 | +1.25, -0.43 | +1.38, -0.30 |
+| Energy at tt, vcm 0.15 V and 0.45 V | 1.776, 1.530 pJ (+0.157, +0.152) | 1.754, 1.510 pJ (+0.134, +0.132) | 1.705, 1.461 pJ (+0.086, +0.083) |
+| Gain at ss_cold, vcm 0.45 V, 0.5 mV and 2 mV | @A1GAIN@ | @A2GAIN@ | @A3GAIN@ |
+| Decisions at ff_hot, both window ends, both source cases | @A1DEC@ | @A2DEC@ | @A3DEC@ |
+| Kick, offset sigma, noise | not run, rejected on energy | not run, rejected on energy | @A3REST@ |
+
+Attempt 1 was also run on the schematic before it was drawn (revision 4c383b6, `--schematic`),
+where the compensation device kept the charge slope between -1.00 and +1.46 fC/V at every corner.
+Drawn, the gate and vout tracks ran out to the compensation device beyond the MIM array, the
+gate's coupling to vout rose, and the slope overshot to -3.45 fC/V. It also added 0.157 pJ, over
+the 0.1 pJ that an attempt may add. Attempt 2 dropped the compensation device, whose work the
+drawn gate-to-vout coupling now does in part, and narrowed the switches, but still added
+0.134 pJ. Attempt 3 takes both gaps from starved delays that load no switching net, drives
+sel_own from own_b again, and spaces the phase tracks in qcc_pair, which cuts their coupling to
+each other by more than the precharge costs. It adds 0.086 pJ. In all three the slope stays
+above 1.9 fC/V at tt with inn at 0.15 V or at ss_cold with inn at 0.45 V, so the row stays open
+with 2.7 fC/V, against 38.6 to 43.2 fC/V before.
+
+### Kept design by phase
+
+Run: `make ramp-charge-split` at revision 97084c0, extracted core.
+
+| Corner | inn | Tick 7 edge | Ticks 7 and 0 | Soft reset | Tick 3 edge | Amplify | Decision |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | +0.0 | -1.3 | +1.7 | +0.5 | +1.9 | +2.7 |
+| tt | 0.45 V | +0.0 | -0.9 | +0.9 | -0.6 | +0.4 | -0.2 |
+| ss_cold | 0.15 V | +0.1 | -0.9 | +1.4 | +0.2 | -0.4 | +0.5 |
+| ss_cold | 0.45 V | +0.1 | -0.8 | -1.2 | -0.3 | -0.2 | -2.5 |
+| ff_hot | 0.15 V | -0.6 | -1.1 | +1.8 | +0.3 | +0.9 | +1.4 |
+| ff_hot | 0.45 V | -0.5 | -0.7 | +1.0 | -0.6 | +0.6 | -0.3 |
+
+The swaps are gone. What is left is the source term of each half, with the p half's
+part returned in the soft reset through the ride-up, and it does not cancel between the two
+directions because the gate's capacitance to cs_top depends on how far the gate sits from the
+level at which it was set.
+
 ## Energy per decision
 
 The stretch goal of the specification is 1.5 pJ a decision at 20 MS/s, at both window ends.
