@@ -8,7 +8,7 @@
 * High only while both selects are low, so it can never join vpre to an input. In standby
 * own_input holds sel_own high, and in the reset tick sel_other is high. The gate sits here
 * rather than with the drivers, so that the pulse, twice a decision, drives no run between
-* blocks. The series PMOS lift the two gate switches within about 100 ps at ss_cold.
+* blocks. Narrower PMOS left the gates short of vpre at ss_cold.
 XMpr_n1 precharge sel_own vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMpr_n2 precharge sel_other vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMpr_p1 precharge_m sel_own vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
