@@ -1181,8 +1181,8 @@ and the decide bench at ff_hot with its own row, all on the extracted core.
 | Charge slope, ss_cold | -0.86, -3.45 | +0.10, -2.20 | +0.48, -2.46 |
 | Charge slope, ff_hot | -0.81, -2.38 | +1.25, -0.43 | +1.38, -0.30 |
 | Energy at tt, vcm 0.15 V and 0.45 V | 1.776, 1.530 pJ (+0.157, +0.152) | 1.754, 1.510 pJ (+0.134, +0.132) | 1.705, 1.461 pJ (+0.086, +0.083) |
-| Gain at ss_cold, vcm 0.45 V, 0.5 mV and 2 mV | @A1GAIN@ | @A2GAIN@ | @A3GAIN@ |
-| Decisions at ff_hot, both window ends, both source cases | @A1DEC@ | @A2DEC@ | @A3DEC@ |
+| Gain at ss_cold, vcm 0.45 V, 0.5 mV and 2 mV | 3.61, 3.56 | 4.03, 3.97 | @A3GAIN@ |
+| Decisions at ff_hot, both window ends, both source cases | 100 of 100 in all four | 100 of 100 in all four | @A3DEC@ |
 | Kick, offset sigma, noise | not run, rejected on energy | not run, rejected on energy | @A3REST@ |
 
 Attempt 1 was also run on the schematic before it was drawn (revision 4c383b6, `--schematic`),
