@@ -5,7 +5,7 @@
 .param vdd=1.8 vcm=0.3
 .param window_low=0.15 window_high=0.45
 .param release=50n lead=8 tick=6.25n counted=4 settle=4
-.param rsource_p=10k rsource_n=1k
+.param rsource_p=10k rsource_n=1k rsource_copy=1k
 .param cline_p=0.5p cline_n=0.5p
 .param first_latch={release + 3.125n + 7*tick + lead*50n}
 .param move_time={first_latch + counted*50n + 1n}
@@ -36,7 +36,7 @@ cline_n inn 0 {cline_n}
 
 * ramp copy
 * vpre follows inn's source through a line of its own, as a second ramp buffer drives it.
-rcopy source_n copy {rsource_n}
+rcopy source_n copy {rsource_copy}
 ccopy copy 0 {cline_n}
 
 * comparator

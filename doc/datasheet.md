@@ -13,7 +13,8 @@ from a clock at eight times the decision rate.
 ```
  inp (pixel) ──┐        vout_p ┌──────────┐ set_b   ┌──────────┐
                ├ qcc_pair ─────┤ sa_latch ├─────────┤ sr_latch ├── out, out_b
- inn (ramp) ───┘        vout_n └──────────┘ reset_b └──────────┘
+ inn (ramp) ───┤        vout_n └──────────┘ reset_b └──────────┘
+ vpre ─────────┘
           ▲ vr                      ▲ latch_b
        refgen              phase_drivers ◄── cs_reset out_reset transfer own_input latch
                                                  ◄── rodqcc_sequencer ◄── clk (160 MHz), rst_n
@@ -21,10 +22,10 @@ from a clock at eight times the decision rate.
 
 | Block | Function |
 |---|---|
-| qcc_pair | two Q-ccAmp halves, each a PMOS input device Min that discharges its sampling capacitor Cs onto an output capacitor Cout |
+| qcc_pair | two Q-ccAmp halves, each a PMOS input device Min that discharges its sampling capacitor Cs onto an output capacitor Cout, and the precharge of Min's gates between the inputs |
 | sa_latch | StrongARM latch, loaded by the SR latch |
 | sr_latch | NAND set-reset latch with output drivers for out and out_b |
-| phase_drivers | buffers and non-overlapping select lines from the sequencer's phases |
+| phase_drivers | buffers, and select lines that leave a gap between the inputs, from the sequencer's phases |
 | refgen | reset level vr, a res_high_po divider at 0.998 vdd decoupled with cap_mim_m3_1 |
 | rodqcc_sequencer | phase sequencer, shared by the column array, on its own supply |
 
@@ -45,6 +46,13 @@ Cout 75 fF, r 1.54, eta 0.021) give the model a gain of 4.54 against 4.44 on the
 output common mode stays between 0.23 V and 0.30 V over the corners and the input common-mode
 window. The latch phase then fires the StrongARM latch, and the SR latch holds its decision.
 
+Between the two inputs each gate passes through a gap of 340 to 710 ps at the start of the
+amplify phase and 550 to 1720 ps at its end, in which both select switches are open and a third
+switch sets the gate to vpre. A gate that leaves the pixel therefore arrives at the ramp from
+vpre, a copy of the ramp, and not from the pixel, so that the charge it carried from the pixel
+goes into vpre and only a small remainder into the ramp (Ramp buffer below). The gaps open only
+while both selects are low, never in the reset tick or in standby.
+
 out is 1 when inp is above inn. The comparator draws no static current apart from that of the
 refgen divider (Electrical characteristics).
 
@@ -55,6 +63,7 @@ refgen divider (Electrical characteristics).
 | vdd, vss | supply | 1.8 V analog supply and ground |
 | inp | input | pixel column voltage, within the input common-mode window |
 | inn | input | ramp, within the input common-mode window |
+| vpre | input | precharge level of Min's gates, a copy of the ramp from a buffer of its own (Ramp buffer below) |
 | cs_reset, out_reset, transfer, own_input, latch | input | phases from the sequencer, active high at vdd levels |
 | out, out_b | output | decision and its complement, for 20 fF each |
 
@@ -68,8 +77,9 @@ The sequencer, `rodqcc_sequencer`, has these ports:
 | cs_reset, out_reset, transfer, own_input, latch | output | registered phases, one set for the column array |
 | valid | output | one-tick strobe in the tick after each latch tick, when out holds a new decision, low for the first three decisions after reset and after standby |
 
-You drive inp from the pixel column and inn from the ramp buffer. Every testbench feeds each
-input through 10 kOhm with 0.5 pF of line capacitance, and the decisions stay correct with
+You drive inp from the pixel column, inn from the ramp buffer, and vpre from a second buffer of
+the same ramp. Every testbench feeds each input, and vpre, through 10 kOhm with 0.5 pF of line
+capacitance, and the decisions stay correct with
 1 kOhm on inn and 10 kOhm on inp (Driving the comparator below).
 
 ## Phase timing
