@@ -10,7 +10,8 @@ eight times the decision rate.
 ```
  inp (pixel) ──┐        vout_p ┌──────────┐ set_b   ┌──────────┐
                ├ qcc_pair ─────┤ sa_latch ├─────────┤ sr_latch ├── out, out_b
- inn (ramp) ───┘        vout_n └──────────┘ reset_b └──────────┘
+ inn (ramp) ───┤        vout_n └──────────┘ reset_b └──────────┘
+ vpre ─────────┘
           ▲ vr                      ▲ latch_b
        refgen              phase_drivers ◄── cs_reset out_reset transfer own_input latch
                                                  ◄── rodqcc_sequencer ◄── clk (160 MHz), rst_n
@@ -106,6 +107,17 @@ kick at every phase edge, and the source must settle it within its sampling wind
 datasheet's section "Driving the comparator" gives the limits on the source impedance, the kick
 and the input steps.
 
+Every column's inn is the same ramp line, so any charge that a decision takes from inn and that
+follows the pixel moves the ramp with the row's mean pixel level, a streak beside every bright
+object. The selects therefore leave a gap between the inputs, 340 to 710 ps at the start of the
+amplify phase and 550 to 1720 ps at its end, in which a switch on each gate sets it to vpre, a copy
+of the ramp that the user drives from a buffer of its own. A gate that leaves the pixel reaches
+the ramp from vpre, so the charge that it carried from the pixel goes into vpre. The charge that
+inn gives a decision now changes by at most 2.7 fC per volt of the pixel's move, where it changed
+by 38.6 to 43.2 fC/V before (verification records, "Charge into the ramp"), at 0.086 pJ a
+decision. The project's own row ramp_charge asks for 1.9 fC/V and stays open with that figure
+after three recorded attempts.
+
 out is 1 when inp is above inn. With 1 mV between the inputs it is valid from 3 ns after latch
 rises until the next latch rise, and a smaller difference takes longer (2.17 ns at 0.1 mV at
 ss_cold, datasheet). The input common-mode window is 0.15 V to 0.45 V.
@@ -172,10 +184,9 @@ and inn have different sources. With the other input at 1 kOhm and 0.5 pF, the s
 the start of tick 1 until latch rises, so it must settle within 11.5 ns of a change made just
 after latch rises. A step of 30 mV through 10 kOhm and 0.5 pF does, and the decision after a
 step of 100 mV or more through that source is wrong, so you should discard it (`make
-input-steps` and `make ramp-reset`, revision 04bbf6f). The gate also carries charge between the
-inputs, about 38 fC per volt of inp - inn a decision (1.3 MOhm at 20 MS/s), which a ramp buffer
-shared by N columns turns into a row offset unless N times its output resistance stays under 2.1
-kOhm. The datasheet's section "Driving the comparator" gives these limits in full, with the
+input-steps` and `make ramp-reset`, revision 04bbf6f). The charge that follows the pixel goes into vpre, and
+at most 2.7 fC per volt of it reaches inn, which a ramp buffer shared by N columns turns into a
+row offset under a tenth of the noise while N times its output resistance stays under @NRB@. The datasheet's section "Driving the comparator" gives these limits in full, with the
 phase-pin loads and the buffering of the phase lines across an array. The project's own row
 unequal_sources holds the decide bench at 100 of 100 with inn at 1 kOhm and inp at 10 kOhm at
 ff_hot and both window ends, on the extracted core.
@@ -187,6 +198,7 @@ ff_hot and both window ends, on the extracted core.
 | vdd, vss | supply | 1.8 V analog supply and ground |
 | inp | input | pixel column voltage |
 | inn | input | ramp |
+| vpre | input | precharge level of Min's gates, a copy of the ramp from a buffer of its own |
 | cs_reset, out_reset, transfer, own_input, latch | input | phases from the sequencer, active high at vdd levels |
 | out, out_b | output | decision and its complement, for 20 fF each |
 
@@ -211,9 +223,9 @@ supply. doc/sequencer.md gives its timing.
 | flow/ | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
 | layout/ | Magic scripts that draw the drawn blocks from the kit's device generators (`make layout`) |
 | benches/ | ngspice decks, one a figure of the specification, and the noise estimate's decks |
-| scripts/ | the noise estimate, the model fit, the conversion record, the trip-shift table of the source-impedance record, the first-decisions record, the datasheet's plots, the layout picture, the wiring capacitance of symmetric net pairs and the run-time table |
+| scripts/ | the noise estimate, the model fit, the charge that the ramp gives a decision, the conversion record, the trip-shift table of the source-impedance record, the first-decisions record, the datasheet's plots, the layout picture, the wiring capacitance of symmetric net pairs and the run-time table |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| records/ | the decks, extra corners and bench entries of the records that CI does not repeat: standby, the first decisions after reset and standby, the slow-ramp ripple check, the inputs and phase pins, the energy split, power-up, the SAR-mode study and the offset trace |
+| records/ | the decks, extra corners and bench entries of the records that CI does not repeat: standby, the first decisions after reset and standby, the slow-ramp ripple check, the inputs and phase pins, the charge into the ramp by phase, the energy split, power-up, the SAR-mode study and the offset trace |
 | tests/ | unit tests of the project's own measurement code, the sequencer's testbench and reset test, test cases, and the planted faults |
 | doc/ | datasheet, sequencer guide, design review, design notes, verification records, run times and the datasheet's pictures |
 
@@ -245,7 +257,8 @@ The records in doc/verification.md that CI does not repeat have make targets of 
 datasheet's section on driving the comparator come from `make pins-records` (or one at a time,
 `make source-impedance`, `make input-kick`, `make input-steps`, `make ramp-reset`,
 `make phase-pins` and `make phase-edges`), the SAR-mode study from `make sar-study`, and the
-offset trace from `make offset-trace`. The datasheet's curves come from
+offset trace from `make offset-trace`, and the split of the charge into the ramp by phase from
+`make ramp-charge-split`. The datasheet's curves come from
 `make datasheet-records`, and `make plots` and `make plot-transfer` draw them. Each writes its
 runs under build/records/, build/tolerance/ or build/model_fault/. `make sequencer-bench` and
 `make sequencer-flow` run the sequencer's testbench and flow on their own.
