@@ -97,11 +97,11 @@ valid, you must discard those three yourself.
 While enable is low at the end of the reset tick, the sequencer holds tick 0: Cs stays at vr,
 Cout at ground, transfer and latch stay low, and own_input rises from the second held tick on,
 so that Min's gate sits on its own input instead of floating. out keeps its last decision. No
-phase switches, so apart from leakage only the refgen divider draws current (0.22 to 0.33 uA
-over the corners in the energy split below). enable is sampled
-at no other edge, so a decision in progress always completes with its strobe. After the edge
-that samples enable high, the first latch rises 6 ticks (37.5 ns) later, and the sequencer holds
-valid low for the first three decisions after standby, as after reset.
+phase switches, so apart from leakage only the refgen divider draws current (0.88 to 1.29 uA
+over the corners in the energy split below). enable is sampled at no other edge, so a decision
+in progress always completes with its strobe. After the edge that samples enable high, the first
+latch rises 6 ticks (37.5 ns) later, and the sequencer holds valid low for the first three
+decisions after standby, as after reset.
 
 The first decision after reset or standby can be wrong because its soft reset has no rise
 before it to cancel. In every other decision Min's gate floats in the reset tick and rides up
@@ -116,24 +116,24 @@ through 10 kOhm.
 
 `make first-decisions` runs twelve decisions after reset and twelve after 20 us of standby, each
 0.25 mV either side of the settled trip point, at every corner and both window ends on the
-extracted core (revision ea28b46). The table gives, for each pair of sources with 0.5 pF on each
-line, the decisions that were wrong somewhere and the largest trip shift of each decision against
-the settled ones, in mV of inp - inn over the corners, the window ends and both exits.
+extracted core (revision 5655bb9, with vpre fed like inn). The table gives, for each pair of
+sources with 0.5 pF on each line, the decisions that were wrong somewhere and the largest trip
+shift of each decision against the settled ones, in mV of inp - inn over the corners, the window
+ends and both exits.
 
 | inp, inn | Wrong | Decision 0 | Decision 1 | Decision 2 | From decision 3 |
 |---|---|---|---|---|---|
-| 10 kOhm, 1 kOhm | 0 | +8.31 | -0.14 | +0.04 | +0.02 |
-| 30 kOhm, 1 kOhm | 0, 1 | +20.18 | +0.78 | +0.05 | +0.02 |
-| 10 kOhm, 10 kOhm | 0 | -2.87 | +0.12 | -0.01 | -0.00 |
+| 10 kOhm, 1 kOhm | 0 | +8.26 | +0.07 | +0.04 | +0.02 |
+| 30 kOhm, 1 kOhm | 0, 1 | +20.05 | +0.77 | +0.05 | +0.02 |
+| 10 kOhm, 10 kOhm | 0 | -0.49 | -0.01 | -0.01 | -0.00 |
 
 Two decisions can be wrong, the second only through a source slower than the 10 kOhm and 0.5 pF
 that the section on driving the comparator allows, and the sequencer discards one more as
-margin. With equal sources the first decision is wrong only after standby at vcm 0.45 V, at tt
-(-0.26 mV) and ss_cold (-2.87 mV), where a difference between the drawn halves turns the
-common change of that soft reset into a shift (verification records, section "First decisions
-after reset and standby"). If you count decisions by latch rather than by valid, you must
-discard the first three yourself. sel_own stayed at vdd through standby at every point of the
-earlier standby record (`make standby`, revision a009474).
+margin. With equal sources the first decision is wrong only after standby at vcm 0.45 V, by
+-0.27 mV at tt and -0.49 mV at ss_cold (verification records, section "First decisions after
+reset and standby"). If you count decisions by latch rather than by valid, you must discard the
+first three yourself. sel_own stayed at vdd through standby at every point of the standby record
+(`make standby`, revision 5655bb9).
 
 ## Input common-mode window
 
@@ -379,9 +379,11 @@ corners within 1 mV.
 With a 1 us ramp you must therefore allow 0.6 us after vdd reaches 90 % of its value before you
 use a decision. A slower ramp was not run.
 
-When the supply is already up and only the sequencer leaves reset, every decision that valid
-marked was right in the record of the Standby section, although vr needs six decisions (300 ns) to come within 1 mV of
-its loaded level (verification records, section "Settling of vr after the release of reset").
+When the supply is already up and only the sequencer leaves reset, vr needs six decisions
+(300 ns) to come within 1 mV of its loaded level (verification records, section "Settling of vr
+after the release of reset"). That does not move the trip point: in the record of the Standby
+section every decision from the third after reset on was right at every point, so every
+decision that valid marks is right.
 
 ## Driving the comparator
 

@@ -129,45 +129,55 @@ there lies close to vr and the first resets draw little.
 
 ## Standby
 
-Run: `make standby` on revision a009474 (records/standby.sp through `signoff sim`, every corner
-and both window ends), extracted qcc_pair and sa_latch, the other blocks schematic, no mismatch.
-inp is fed through 10 kOhm and inn through 1 kOhm, 0.5 pF each, with alternating +1 mV and
--1 mV inputs. The sequencer leaves reset at 50 ns and runs twelve decisions, enable falls in the
-amplify phase of the twelfth, the next reset tick is held for 20 us, and twelve decisions follow.
-The deck reads each decision, its strobe, and vr at the end of its soft reset against vr at the
-last decision before standby.
+Run: `make standby RECORD_CORES=2` on revision 5655bb9 (records/standby.sp through `signoff sim`,
+every corner and both window ends), extracted qcc_pair and sa_latch, the other blocks schematic,
+no mismatch. inp is fed through 10 kOhm and inn through 1 kOhm, 0.5 pF each, with alternating
++1 mV and -1 mV inputs, and vpre follows inn's source through 1 kOhm and 0.5 pF of its own. The
+sequencer leaves reset at 50 ns and runs twelve decisions, enable falls in the amplify phase of
+the twelfth, the next reset tick is held for 20 us, and twelve decisions follow. The deck reads
+each decision, its strobe, and vr at the end of its soft reset against vr at the last decision
+before standby.
 
-| Corner | vcm | vr in standby | Loaded vr | First decision after reset | First decision after standby | vr at the 7th and 8th decision after standby |
-|---|---|---|---|---|---|---|
-| tt | 0.15 V | 1.797 V | 1.703 V | wrong | wrong | +0.73, +0.33 mV |
-| tt | 0.45 V | 1.797 V | 1.733 V | wrong | wrong | +0.50, +0.23 mV |
-| ss_cold | 0.15 V | 1.617 V | 1.546 V | right | wrong | +1.15, +0.59 mV |
-| ss_cold | 0.45 V | 1.617 V | 1.581 V | right | right | +0.57, +0.29 mV |
-| ff_hot | 0.15 V | 1.977 V | 1.869 V | wrong | wrong | +0.35, +0.16 mV |
-| ff_hot | 0.45 V | 1.977 V | 1.894 V | wrong | wrong | +0.26, +0.12 mV |
+| Corner | vcm | vr in standby | Loaded vr | Wrong of 12 after reset | Wrong of 12 after standby | Strobed after reset, after standby | vr at the first strobed decision after standby |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 1.789 V | 1.695 V | 5 | 5 | 9, 9 | +7.80 mV |
+| tt | 0.45 V | 1.789 V | 1.725 V | 7 | 7 | 9, 9 | +5.29 mV |
+| ss_cold | 0.15 V | 1.610 V | 1.540 V | 6 | 7 | 9, 9 | +8.51 mV |
+| ss_cold | 0.45 V | 1.610 V | 1.575 V | 6 | 6 | 9, 9 | +4.33 mV |
+| ff_hot | 0.15 V | 1.968 V | 1.860 V | 1 | 1 | 9, 9 | +5.08 mV |
+| ff_hot | 0.45 V | 1.968 V | 1.885 V | 7 | 7 | 9, 9 | +3.90 mV |
 
-Every decision after the first after reset and the first after standby was right, in all six
-runs. sel_own sat at vdd in the middle of standby at every point, so Min's gate was on its own
-input. At this revision the sequencer held the strobe for six decisions, and the hold was then
-raised to seven so that every strobed decision saw vr within 1 mV. That criterion was not the
-cause of the wrong decisions, and the hold is now sized from the decisions themselves (section
-"First decisions after reset and standby"). In this run the decisions after standby also started
-one tick early against the inputs, so each input changed 1 ns into the soft reset. The bench now
-ends the held reset tick on the inputs' grid.
+The sequencer strobed the last nine decisions of each run of twelve, so it held valid for three
+decisions after reset and after standby on the transistors too. sel_own sat at vdd in the middle
+of standby at every point, so Min's gate was on its own input.
+
+The wrong decisions are not those of standby. At every point but ff_hot and vcm 0.15 V, most
+decisions of -1 mV are wrong, after reset as after standby, and every one from the eighth
+decision of each run on. The first decision after reset is wrong at four of the six points, and
+the first after standby at five. With inp at 10 kOhm and inn
+at 1 kOhm the settled trip point now lies at -0.89 to -1.32 mV (the offset searches of section
+"First decisions after reset and standby"), so a decision of -1 mV falls on the wrong side of it
+except at ff_hot and vcm 0.15 V (-0.89 mV). At revision a009474, before the gate precharge, every
+decision after the first after reset and the first after standby was right at every point. With
+inputs of +-1 mV this bench therefore no longer shows what standby does to the decisions, and the
+hold is sized from the first-decisions record, which centres its inputs on the settled trip point
+of each case. The trip shift itself is recorded in section "Trip shift against the source
+impedance".
 
 ## First decisions after reset and standby
 
-Run: `make first-decisions` on revision ea28b46 (records/first_decisions.sp and
-scripts/first_decisions.py through `signoff sim`, every corner and both window ends), extracted
-qcc_pair and sa_latch, the other blocks schematic, no mismatch. The target writes the tables of
-this section to build/records/first_decisions.md, so a rerun replaces them whole. It runs 58
-simulations on two cores in about 15 minutes.
+Run: `make first-decisions` on revision 5655bb9, with the gate precharge to vpre
+(records/first_decisions.sp and scripts/first_decisions.py through `signoff sim`, every corner
+and both window ends), extracted qcc_pair and sa_latch, the other blocks schematic, no mismatch.
+The target writes the tables of this section to build/records/first_decisions.md, so a rerun
+replaces them whole. It ran 58 simulations on two cores in 12.5 minutes.
 
 The bench releases reset at 50 ns and runs twelve decisions, holds the next reset tick for 20 us
 of standby, and runs twelve more. inp sits at the pixel level through its source, and inn
 alternates by 0.5 mV about the settled trip point of the case, which the offset bench finds
 first (13 steps, the last of 0.035 mV). inn carries the whole alternation, so that a slow source
-on inp has no step of its own to settle. Each case runs twice, with the alternation starting on
+on inp has no step of its own to settle. vpre follows inn's source through a line of its own
+with the same resistance and capacitance. Each case runs twice, with the alternation starting on
 either sign, and a decision counts as right only when it is right in both runs, so a shift of
 more than 0.25 mV of either sign fails it. The sources are 10 kOhm and 30 kOhm on inp against 1 kOhm on
 inn, and 10 kOhm on both as the control, each with 0.5 pF of line capacitance.
@@ -176,7 +186,7 @@ Each decision also gives a trip shift. The bench reads vout_n - vout_p as latch 
 shift is the input difference at which that output would cross zero, less that of the last four
 decisions before standby, in mV of inp - inn, averaged over the two runs. A third pair of runs,
 centred on the shift of the first decision after reset at tt and vcm 0.15 V with 10 kOhm against
-1 kOhm (+5.88 mV), decides that decision right in both, so the estimate holds within 0.25 mV
+1 kOhm (+5.61 mV), decides that decision right in both, so the estimate holds within 0.25 mV
 there. The vr error is vr at the end of each soft reset against vr at the last decision before
 standby.
 
@@ -184,55 +194,61 @@ After reset:
 
 | Corner | vcm | inp, inn | Wrong | Shift 0 | Shift 1 | Shift 2 | Largest shift from 3 | vr error 0 | vr error 1 | vr error 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.15 V | 10 kOhm, 1 kOhm | 0 | +5.88 | +0.06 | +0.04 | +0.02 | +91.7 | +40.0 | +17.6 |
-| tt | 0.45 V | 10 kOhm, 1 kOhm | 0 | +3.70 | -0.01 | +0.01 | +0.00 | +61.8 | +26.9 | +11.9 |
-| ss_cold | 0.15 V | 10 kOhm, 1 kOhm | 0 | -0.58 | +0.01 | +0.00 | +0.00 | +22.9 | +11.5 | +5.8 |
-| ss_cold | 0.45 V | 10 kOhm, 1 kOhm | 0 | -1.39 | +0.02 | +0.00 | +0.00 | -10.2 | -5.0 | -2.4 |
-| ff_hot | 0.15 V | 10 kOhm, 1 kOhm | 0 | +8.31 | +0.06 | +0.03 | +0.01 | +107.6 | +39.2 | +14.4 |
-| ff_hot | 0.45 V | 10 kOhm, 1 kOhm | 0 | +6.33 | -0.02 | +0.00 | +0.00 | +82.9 | +30.2 | +11.1 |
-| tt | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +14.15 | +0.55 | +0.05 | +0.01 | +91.7 | +39.8 | +17.5 |
-| tt | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +8.96 | +0.31 | +0.01 | +0.00 | +61.8 | +26.8 | +11.8 |
-| ss_cold | 0.15 V | 30 kOhm, 1 kOhm | 0 | -1.52 | -0.05 | -0.00 | +0.00 | +22.9 | +11.5 | +5.8 |
-| ss_cold | 0.45 V | 30 kOhm, 1 kOhm | 0 | -3.39 | -0.09 | -0.00 | +0.00 | -10.2 | -4.9 | -2.4 |
-| ff_hot | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +20.18 | +0.78 | +0.05 | +0.01 | +107.5 | +38.9 | +14.3 |
-| ff_hot | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +15.18 | +0.54 | +0.02 | +0.00 | +82.9 | +29.9 | +11.0 |
-| tt | 0.15 V | 10 kOhm, 10 kOhm | none | -0.02 | +0.00 | -0.00 | -0.00 | +91.7 | +39.9 | +17.6 |
-| tt | 0.45 V | 10 kOhm, 10 kOhm | none | -0.17 | +0.01 | -0.00 | -0.00 | +61.8 | +26.8 | +11.8 |
-| ss_cold | 0.15 V | 10 kOhm, 10 kOhm | none | -0.12 | -0.01 | -0.00 | -0.00 | +22.9 | +11.5 | +5.8 |
-| ss_cold | 0.45 V | 10 kOhm, 10 kOhm | none | -0.24 | +0.00 | +0.00 | +0.00 | -10.2 | -4.9 | -2.4 |
-| ff_hot | 0.15 V | 10 kOhm, 10 kOhm | none | +0.05 | +0.01 | -0.00 | -0.00 | +107.6 | +39.0 | +14.4 |
-| ff_hot | 0.45 V | 10 kOhm, 10 kOhm | none | -0.06 | -0.00 | -0.00 | -0.00 | +82.9 | +30.0 | +11.1 |
+| tt | 0.15 V | 10 kOhm, 1 kOhm | 0 | +5.61 | +0.06 | +0.03 | +0.01 | +89.2 | +38.7 | +16.9 |
+| tt | 0.45 V | 10 kOhm, 1 kOhm | 0 | +3.42 | -0.01 | +0.01 | +0.00 | +59.2 | +25.6 | +11.2 |
+| ss_cold | 0.15 V | 10 kOhm, 1 kOhm | 0 | -0.58 | +0.01 | +0.00 | +0.00 | +22.2 | +11.0 | +5.4 |
+| ss_cold | 0.45 V | 10 kOhm, 1 kOhm | 0 | -1.40 | +0.02 | +0.00 | +0.00 | -10.8 | -5.3 | -2.6 |
+| ff_hot | 0.15 V | 10 kOhm, 1 kOhm | 0 | +8.26 | +0.06 | +0.03 | +0.01 | +107.3 | +38.7 | +14.0 |
+| ff_hot | 0.45 V | 10 kOhm, 1 kOhm | 0 | +6.24 | -0.02 | +0.01 | +0.00 | +82.5 | +29.7 | +10.8 |
+| tt | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +13.64 | +0.53 | +0.04 | +0.01 | +89.2 | +38.5 | +16.7 |
+| tt | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +8.55 | +0.30 | +0.01 | +0.00 | +59.1 | +25.5 | +11.1 |
+| ss_cold | 0.15 V | 30 kOhm, 1 kOhm | 0 | -1.42 | -0.04 | -0.00 | +0.00 | +22.1 | +11.0 | +5.4 |
+| ss_cold | 0.45 V | 30 kOhm, 1 kOhm | 0 | -3.21 | -0.09 | -0.00 | +0.00 | -10.9 | -5.3 | -2.6 |
+| ff_hot | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +20.05 | +0.77 | +0.05 | +0.01 | +107.3 | +38.4 | +13.9 |
+| ff_hot | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +15.13 | +0.55 | +0.02 | +0.00 | +82.4 | +29.5 | +10.7 |
+| tt | 0.15 V | 10 kOhm, 10 kOhm | none | -0.04 | -0.00 | -0.00 | -0.00 | +89.2 | +38.6 | +16.8 |
+| tt | 0.45 V | 10 kOhm, 10 kOhm | none | -0.18 | +0.01 | -0.00 | -0.00 | +59.2 | +25.6 | +11.1 |
+| ss_cold | 0.15 V | 10 kOhm, 10 kOhm | none | -0.12 | -0.01 | -0.00 | -0.00 | +22.2 | +11.0 | +5.4 |
+| ss_cold | 0.45 V | 10 kOhm, 10 kOhm | none | -0.24 | +0.00 | +0.00 | +0.00 | -10.8 | -5.3 | -2.6 |
+| ff_hot | 0.15 V | 10 kOhm, 10 kOhm | none | +0.02 | +0.01 | -0.00 | -0.00 | +107.3 | +38.6 | +14.0 |
+| ff_hot | 0.45 V | 10 kOhm, 10 kOhm | none | -0.09 | +0.00 | -0.00 | -0.00 | +82.5 | +29.6 | +10.7 |
 
 After 20 us of standby:
 
 | Corner | vcm | inp, inn | Wrong | Shift 0 | Shift 1 | Shift 2 | Largest shift from 3 | vr error 0 | vr error 1 | vr error 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.15 V | 10 kOhm, 1 kOhm | 0 | +5.94 | +0.07 | +0.04 | +0.02 | +94.8 | +41.4 | +18.2 |
-| tt | 0.45 V | 10 kOhm, 1 kOhm | 0 | +3.27 | -0.03 | +0.01 | +0.00 | +64.9 | +28.1 | +12.4 |
-| ss_cold | 0.15 V | 10 kOhm, 1 kOhm | 0 | +3.70 | -0.00 | +0.01 | +0.01 | +71.3 | +35.3 | +17.6 |
-| ss_cold | 0.45 V | 10 kOhm, 1 kOhm | 0 | -2.15 | -0.14 | -0.00 | -0.00 | +36.4 | +16.7 | +8.4 |
-| ff_hot | 0.15 V | 10 kOhm, 1 kOhm | 0 | +8.01 | +0.06 | +0.03 | +0.01 | +108.4 | +39.5 | +14.6 |
-| ff_hot | 0.45 V | 10 kOhm, 1 kOhm | 0 | +6.04 | -0.02 | +0.01 | +0.00 | +83.7 | +30.5 | +11.2 |
-| tt | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +13.98 | +0.55 | +0.05 | +0.02 | +94.8 | +41.2 | +18.1 |
-| tt | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +7.94 | +0.26 | +0.01 | +0.00 | +64.9 | +28.0 | +12.3 |
-| ss_cold | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +8.61 | +0.30 | +0.01 | +0.00 | +71.3 | +35.1 | +17.5 |
-| ss_cold | 0.45 V | 30 kOhm, 1 kOhm | 0 | -1.06 | -0.21 | -0.01 | -0.00 | +36.4 | +16.6 | +8.3 |
-| ff_hot | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +19.11 | +0.74 | +0.05 | +0.01 | +108.4 | +39.2 | +14.4 |
-| ff_hot | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +14.15 | +0.50 | +0.02 | +0.00 | +83.7 | +30.2 | +11.1 |
-| tt | 0.15 V | 10 kOhm, 10 kOhm | none | -0.01 | +0.00 | -0.00 | -0.00 | +94.8 | +41.3 | +18.2 |
-| tt | 0.45 V | 10 kOhm, 10 kOhm | 0 | -0.26 | +0.01 | -0.00 | -0.00 | +64.9 | +28.0 | +12.3 |
-| ss_cold | 0.15 V | 10 kOhm, 10 kOhm | none | -0.18 | -0.01 | -0.01 | -0.00 | +71.3 | +35.2 | +17.5 |
-| ss_cold | 0.45 V | 10 kOhm, 10 kOhm | 0 | -2.87 | +0.12 | -0.01 | -0.00 | +36.4 | +16.6 | +8.4 |
-| ff_hot | 0.15 V | 10 kOhm, 10 kOhm | none | +0.07 | +0.00 | -0.00 | +0.00 | +108.4 | +39.3 | +14.5 |
-| ff_hot | 0.45 V | 10 kOhm, 10 kOhm | none | -0.06 | -0.00 | -0.00 | -0.00 | +83.7 | +30.3 | +11.2 |
+| tt | 0.15 V | 10 kOhm, 1 kOhm | 0 | +4.48 | +0.07 | +0.04 | +0.02 | +94.3 | +41.0 | +17.8 |
+| tt | 0.45 V | 10 kOhm, 1 kOhm | 0 | +2.20 | -0.01 | +0.01 | +0.00 | +64.3 | +27.8 | +12.1 |
+| ss_cold | 0.15 V | 10 kOhm, 1 kOhm | 0 | +2.05 | +0.01 | +0.01 | +0.01 | +70.5 | +34.8 | +17.2 |
+| ss_cold | 0.45 V | 10 kOhm, 1 kOhm | 0 | +0.51 | -0.04 | -0.01 | -0.00 | +35.6 | +17.5 | +8.7 |
+| ff_hot | 0.15 V | 10 kOhm, 1 kOhm | 0 | +6.81 | +0.07 | +0.03 | +0.01 | +108.1 | +39.1 | +14.2 |
+| ff_hot | 0.45 V | 10 kOhm, 1 kOhm | 0 | +4.81 | -0.01 | +0.01 | +0.00 | +83.2 | +30.0 | +10.9 |
+| tt | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +10.78 | +0.43 | +0.04 | +0.02 | +94.2 | +40.8 | +17.7 |
+| tt | 0.45 V | 30 kOhm, 1 kOhm | 0 | +5.67 | +0.19 | +0.01 | +0.00 | +64.2 | +27.7 | +12.1 |
+| ss_cold | 0.15 V | 30 kOhm, 1 kOhm | 0 | +5.03 | +0.17 | +0.01 | +0.00 | +70.5 | +34.7 | +17.2 |
+| ss_cold | 0.45 V | 30 kOhm, 1 kOhm | 0 | +1.93 | +0.02 | -0.01 | -0.01 | +35.5 | +17.5 | +8.7 |
+| ff_hot | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +16.33 | +0.64 | +0.05 | +0.01 | +108.0 | +38.8 | +14.1 |
+| ff_hot | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +11.56 | +0.42 | +0.02 | +0.00 | +83.2 | +29.8 | +10.8 |
+| tt | 0.15 V | 10 kOhm, 10 kOhm | none | -0.04 | -0.00 | -0.00 | -0.00 | +94.3 | +40.9 | +17.8 |
+| tt | 0.45 V | 10 kOhm, 10 kOhm | 0 | -0.27 | +0.01 | -0.00 | +0.00 | +64.2 | +27.7 | +12.1 |
+| ss_cold | 0.15 V | 10 kOhm, 10 kOhm | none | -0.13 | -0.01 | -0.01 | -0.00 | +70.5 | +34.8 | +17.2 |
+| ss_cold | 0.45 V | 10 kOhm, 10 kOhm | 0 | -0.49 | +0.01 | -0.01 | -0.00 | +35.6 | +17.5 | +8.7 |
+| ff_hot | 0.15 V | 10 kOhm, 10 kOhm | none | +0.02 | +0.00 | -0.00 | -0.00 | +108.1 | +38.9 | +14.1 |
+| ff_hot | 0.45 V | 10 kOhm, 10 kOhm | none | -0.12 | -0.00 | -0.00 | -0.00 | +83.2 | +29.9 | +10.9 |
 
 The hold is the count of decisions after which every later one is right in every case. It is
-two after reset and two after standby (`hold = 2` in the report). Only the 30 kOhm source, three
-times the datasheet's limit at 0.5 pF, makes the second decision wrong, because its line is
-still settling from the first. From the third decision on, no shift exceeds 0.05 mV, a fifth of
-the 0.25 mV that the record resolves. SETTLING_DECISIONS is set to three, one decision more than
-the hold, as margin for the change of the preamp's gate network that is still to come. This
-record must be run again on that circuit, and the parameter raised if the hold grows.
+two after reset and two after standby (`hold = 2` in the report), as it was before the gate
+precharge (revision ea28b46). Only the 30 kOhm source, three times the datasheet's limit at
+0.5 pF, makes the second decision wrong, because its line is still settling from the first.
+From the third decision on, no shift exceeds 0.05 mV, a fifth of the 0.25 mV that the record
+resolves. SETTLING_DECISIONS therefore stays at three, one decision more than the hold.
+
+Against the run of revision ea28b46, the first decision after reset moves within 0.5 mV of its
+old shift, with the same sign at every point. With unequal sources the first decision after
+standby moves 1.1 to 3.6 mV less than before (+4.48 against +5.94 mV at tt and vcm 0.15 V with
+10 kOhm against 1 kOhm), except at ss_cold and vcm 0.45 V with 30 kOhm on inp, where it moves by
++1.93 against -1.06 mV. With 30 kOhm on inp the second decision after standby is no longer wrong
+at tt and vcm 0.45 V or at ss_cold and vcm 0.15 V.
 
 ### Cause
 
@@ -242,47 +258,49 @@ falls, against the source behind the line, at tt and vcm 0.15 V:
 
 | Decision | Right | Shift | vr error | Kick on inp | Kick on inn | Left on inp | Left on inn |
 |---|---|---|---|---|---|---|---|
-| 10 kOhm, 1 kOhm, 0 after reset | no | +5.88 | +91.7 | +2.56 | +2.72 | -4.55 | -0.35 |
-| 10 kOhm, 1 kOhm, 1 after reset | yes | +0.06 | +40.0 | +21.55 | +14.95 | -1.26 | -0.35 |
-| 10 kOhm, 1 kOhm, 0 after standby | no | +5.94 | +94.8 | +1.25 | +1.28 | -4.60 | -0.35 |
-| 10 kOhm, 1 kOhm, settled | yes | +0.00 | +0.0 | +19.92 | +13.93 | -1.19 | -0.35 |
-| 10 kOhm, 10 kOhm, 0 after reset | yes | -0.02 | +91.7 | +2.57 | +2.68 | -4.53 | -4.60 |
-| 10 kOhm, 10 kOhm, 1 after reset | yes | +0.00 | +39.9 | +21.62 | +21.70 | -1.26 | -1.29 |
-| 10 kOhm, 10 kOhm, 0 after standby | yes | -0.01 | +94.8 | +1.25 | +1.41 | -4.58 | -4.63 |
-| 10 kOhm, 10 kOhm, settled | yes | +0.00 | +0.0 | +19.97 | +20.00 | -1.20 | -1.23 |
-| 10 kOhm, 1 kOhm, 0 after 50ns of standby | no | +5.39 | +46.0 | +1.44 | +1.29 | -4.23 | -0.35 |
+| 10 kOhm, 1 kOhm, 0 after reset | no | +5.61 | +89.2 | +4.58 | +4.01 | -4.25 | -0.51 |
+| 10 kOhm, 1 kOhm, 1 after reset | yes | +0.06 | +38.7 | +23.70 | +16.05 | -1.07 | -0.51 |
+| 10 kOhm, 1 kOhm, 0 after standby | no | +4.48 | +94.3 | +1.22 | +1.23 | -3.59 | -0.51 |
+| 10 kOhm, 1 kOhm, settled | yes | -0.00 | +0.0 | +22.12 | +15.08 | -1.01 | -0.51 |
+| 10 kOhm, 10 kOhm, 0 after reset | yes | -0.04 | +89.2 | +4.59 | +4.70 | -4.23 | -4.30 |
+| 10 kOhm, 10 kOhm, 1 after reset | yes | -0.00 | +38.6 | +23.74 | +23.83 | -1.08 | -1.12 |
+| 10 kOhm, 10 kOhm, 0 after standby | yes | -0.04 | +94.3 | +1.22 | +1.38 | -3.60 | -3.66 |
+| 10 kOhm, 10 kOhm, settled | yes | +0.00 | +0.0 | +22.15 | +22.21 | -1.02 | -1.06 |
+| 10 kOhm, 1 kOhm, 0 after 50ns of standby | no | +3.92 | +46.1 | +1.41 | +1.25 | -3.20 | -0.51 |
 
 The runs confirm the cause that the first soft-reset kick has no rise before it to cancel. In a
 settled decision Min's gate floats in the reset tick and rides up with cs_top, and at the start of
 the soft reset the release switch hands that charge back to the other input (the peak of about
-+20 mV) just as the fall of cs_top draws it off again. The first decision after power-up and
-reset has almost nothing to hand back, because cs_top already sits near vr before the first reset
-tick. In standby the gate sits on its own input, and it leaves standby without floating. Either
-way the kick peaks at only 1.3 to 2.7 mV, and a 10 kOhm line is left 4.6 mV low when the soft
-reset ends, against 1.2 mV in a settled decision. The 1 kOhm line is left 0.35 mV low in both,
-so the first decision moves by +5.9 mV. With 10 kOhm on both inputs the same error is left on
-both, and the first decision moves by 0.02 mV.
++22 mV) just as the fall of cs_top draws it off again. The first decision after power-up and
+reset has little to hand back, because cs_top already sits near vr before the first reset tick.
+In standby the gate sits on its own input, and it leaves standby without floating. Either way
+the kick peaks at only 1.2 to 4.7 mV, and a 10 kOhm line is left 4.2 mV low when the first soft
+reset after reset ends and 3.6 mV low after standby, against 1.0 mV in a settled decision. The
+1 kOhm line is left 0.51 mV low in all of them, so the first decision moves by +5.6 mV after
+reset and +4.5 mV after standby. With 10 kOhm on both inputs the same error is left on both, and
+the first decision moves by 0.04 mV.
 
-vr is not the cause. It is 92 mV high at the first decision after reset and 40 mV high at the
-second, which is right, and with equal sources the first is right at 92 mV. After 50 ns of
-standby vr is 46 mV high at the first decision, and that decision still moves by +5.4 mV, as
-after 20 us.
+vr is not the main cause. It is 89 mV high at the first decision after reset and 39 mV high at
+the second, which is right, and with equal sources the first is right at 89 mV. After 50 ns of
+standby vr is 46 mV high at the first decision, and that decision still moves by +3.9 mV,
+against +4.5 mV after 20 us with vr 94 mV high.
 
-One study run saved Min's gates and cs_top as well, under their extracted names
-(xdut.xpreamp.xhalf_p_gate): the deck that the target wrote for tt, vcm 0.15 V, 10 kOhm against
-1 kOhm, run by hand in ngspice with those nodes added to its save line. It is not kept. In the
-reset tick of a settled decision cs_top rose by 0.78 V and the gate by 0.52 V. Before the first
-reset tick after power-up cs_top sat at 1.754 V, 43 mV under vr, so in that tick it rose by
-39 mV and the gate by 5 mV. At the end of the held reset tick of standby the gate sat at 0.149 V,
-on its input.
+One study run on revision ea28b46, before the gate precharge, saved Min's gates and cs_top as
+well, under their extracted names (xdut.xpreamp.xhalf_p_gate): the deck that the target wrote for
+tt, vcm 0.15 V, 10 kOhm against 1 kOhm, run by hand in ngspice with those nodes added to its
+save line. It is not kept. In the reset tick of a settled decision cs_top rose by 0.78 V and the
+gate by 0.52 V. Before the first reset tick after power-up cs_top sat at 1.754 V, 43 mV under
+vr, so in that tick it rose by 39 mV and the gate by 5 mV. At the end of the held reset tick of
+standby the gate sat at 0.149 V, on its input.
 
 The corners differ in size and sign. At ss_cold the first decision after reset moves the other
-way (-0.6 to -3.4 mV), and at ss_cold and vcm 0.45 V the first decision after standby moves by
--2.9 mV even with 10 kOhm on both inputs. That control case was run again at 50 ns and 2 us of
-standby (`signoff sim build/records/first_decisions.toml first_decisions --corner ss_cold
---at vcm=0.45 --at rsource_p=10k --at rsource_n=10k --at center=0.0022m --at polarity=1,-1
---at standby=50n,2u`) and on the schematic at 50 ns (the same with `--schematic`), revision
-ea28b46:
+way (-0.6 to -3.2 mV). At vcm 0.45 V the first decision after standby is wrong even with 10 kOhm
+on both inputs, at tt (-0.27 mV) and at ss_cold (-0.49 mV). Before the gate precharge that
+control case moved by -2.87 mV at ss_cold and vcm 0.45 V. It was then run again at 50 ns and
+2 us of standby (`signoff sim build/records/first_decisions.toml first_decisions --corner
+ss_cold --at vcm=0.45 --at rsource_p=10k --at rsource_n=10k --at center=0.0022m --at
+polarity=1,-1 --at standby=50n,2u`) and on the schematic at 50 ns (the same with
+`--schematic`), revision ea28b46:
 
 | Netlist | Standby | vr error | Shift 0 | Shift 1 |
 |---|---|---|---|---|
@@ -291,13 +309,14 @@ ea28b46:
 | extracted | 20 us | +36.4 | -2.87 | +0.12 |
 | schematic | 50 ns | +13.5 | +0.00 | +0.00 |
 
-The shift does not follow vr, and the schematic does not show it, so it comes from a difference
+The shift did not follow vr, and the schematic did not show it, so it came from a difference
 between the drawn halves. A study run of the extracted case with the internal nodes saved (as
 above, 20 us of standby, polarity 1) showed the gates starting that soft reset at their input
 level, 0.17 V below where a ridden-up gate starts, and both cs_top ending it 51 to 60 mV below
 their settled level, cs_top_p 8.4 mV below cs_top_n, where the halves agree within 0.3 mV in a
 settled decision. Both inputs were left 2.1 to 2.3 mV low, within 0.17 mV of each other, so the
-source plays no part. The second decision is right in every case, so the hold covers it.
+source played no part. On revision 5655bb9 the same case moves by -0.49 mV, and the remaining
+shift was not studied further. The second decision is right in every case, so the hold covers it.
 
 ## Supply ripple by a slow input ramp
 
