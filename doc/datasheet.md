@@ -182,9 +182,9 @@ maximum figures are taken over the corners and the input common-mode points that
 | Delay, latch to valid output, 10 mV input | ss_cold, both window ends, no mismatch | | | 1.17 | ns | extracted core | make delay-step |
 | Delay, latch to valid output, 0.1 mV input | ss_cold, both window ends, no mismatch | | | 2.17 | ns | extracted core | make delay-step |
 | Input-referred noise, estimate | tt, both window ends | | 228 | | uV rms | extracted core | make noise-terms |
-| Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 18.3 | 32.4 | 43.4 | uW | extracted core | make energy-split, power bench |
-| Energy per decision | as above | 0.91 | 1.62 | 2.17 | pJ | extracted core | make energy-split, power bench |
-| Energy a column causes, phase pins included | as above | 0.95 | 1.67 | 2.23 | pJ | extracted core | make energy-split |
+| Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 19.5 | 34.1 | 46.0 | uW | extracted core | make energy-split, power bench |
+| Energy per decision | as above | 0.98 | 1.70 | 2.30 | pJ | extracted core | make energy-split, power bench |
+| Energy a column causes, phase pins included | as above | 1.01 | 1.75 | 2.36 | pJ | extracted core | make energy-split |
 | refgen divider current | as above | 0.88 | 1.05 | 1.29 | uA | extracted core | make energy-split |
 | vr, loaded | every corner, vcm 0.15 V | 1.546 | 1.703 | 1.869 | V | extracted core | make vr-power-up |
 | vr within 1 mV of its level, after vdd reaches 90 % | 1 us vdd ramp, every corner, vcm 0.15 V | | 0.42 | 0.52 | us | extracted core | make vr-power-up |
@@ -205,16 +205,17 @@ section of the project overview. The record runs are the make targets named in t
 a `signoff sim` of the benches in signoff/rodqcc.toml or records/ on the drawn core, which write
 under build/records/.
 
-The phase drivers were last changed for energy in revision 4616266 (verification records,
-section "Energy per decision"). The rows of `make energy-split` were run on revision 6941e8e,
-after refgen's divider went back to 159/160 of vdd and each run between blocks took 5 fF in place
-of 2 or 3 fF. The rows of `make gain-vcm` and `make vr-power-up` were run on revision 4616266,
-and those of `make offset-spread`, `make offset-nominal`, `make delay-step` and `make
-noise-terms` on revision a009474, which has the circuits of 4616266. They have not been run on
-the new divider and wire loads yet. Single runs on revision 6941e8e give a gain of 4.11 V/V at
-0.5 mV and 4.06 V/V at 2 mV at ss_cold and vcm 0.45 V, a worst delay of 1.56 ns at 1 mV, and a
-loaded vr of 1.695 V at tt and vcm 0.15 V (verification records, section "Counted whole"). The
-conversion residual comes from the model fitted to the design before revision 4616266.
+The phase drivers were last changed in revision 97084c0, to time the precharge of Min's gates to
+vpre (verification records, section "Energy per decision"). The rows of `make energy-split` were
+run on revision 5655bb9, which has that precharge, refgen's divider at 159/160 of vdd and 5 fF
+on each run between blocks in place of 2 or 3 fF. The rows of `make gain-vcm` and `make
+vr-power-up` were run on revision 4616266, and those of `make offset-spread`, `make
+offset-nominal`, `make delay-step` and `make noise-terms` on revision a009474, which has the
+circuits of 4616266. They have not been run on the new divider, wire loads and gate precharge
+yet. Single runs on revision 6941e8e give a gain of 4.11 V/V at 0.5 mV and 4.06 V/V at 2 mV at
+ss_cold and vcm 0.45 V, a worst delay of 1.56 ns at 1 mV, and a loaded vr of 1.695 V at tt and
+vcm 0.15 V (verification records, section "Counted whole"). The conversion residual comes from
+the model fitted to the design before revision 4616266.
 
 ## Noise
 
@@ -297,13 +298,15 @@ than the nominal difference.
 ![Energy per decision by block](energy_split.png)
 
 `make energy-split` runs records/energy_split.sp and the power bench at the same points (every
-corner, both window ends, extracted core, revision 6941e8e). The split deck takes the top level
+corner, both window ends, extracted core, revision 5655bb9). The split deck takes the top level
 of circuits/rodqcc.spice with its own vdd source for each block. Each supply current is averaged
 over the same eight whole decisions after the lead-in as in the power bench. A 0 V meter between
 refgen and vr takes the charge that the Cs resets draw from vr. refgen passes that charge on
 from its own supply, so the figure counts it with the preamp, and refgen keeps only its divider.
 Each phase runs from the sequencer's buffer through a 0 V meter to its pin, and the charge that
 enters the five pins, times vdd, is the energy that the comparator draws from the sequencer.
+vpre is fed from a copy of inn's source through 10 kOhm and 0.5 pF, and the charge that it takes
+from that source is not metered, so no figure below includes it.
 
 The specification's figure is that of the power bench, which leaves out the sequencer shared by
 the columns. The energy a column causes adds its phase pins, because every column you add
@@ -313,29 +316,32 @@ energy of one 10-bit single-slope conversion, 1024 decisions at the energy of th
 | Block | tt, 0.15 V | tt, 0.45 V | ss_cold, 0.15 V | ss_cold, 0.45 V | ff_hot, 0.15 V | ff_hot, 0.45 V |
 |---|---|---|---|---|---|---|
 | refgen divider | 0.095 | 0.097 | 0.072 | 0.074 | 0.127 | 0.128 |
-| preamp, Cs resets through vr | 0.758 | 0.517 | 0.477 | 0.241 | 1.038 | 0.801 |
-| phase drivers | 0.441 | 0.439 | 0.354 | 0.352 | 0.551 | 0.549 |
+| preamp, Cs resets through vr and the precharge NOR | 0.819 | 0.575 | 0.522 | 0.284 | 1.130 | 0.889 |
+| phase drivers | 0.466 | 0.463 | 0.372 | 0.369 | 0.589 | 0.587 |
 | StrongARM latch | 0.227 | 0.227 | 0.169 | 0.170 | 0.314 | 0.314 |
 | SR latch | 0.098 | 0.098 | 0.079 | 0.079 | 0.141 | 0.141 |
-| sum | 1.619 | 1.378 | 1.150 | 0.915 | 2.171 | 1.932 |
-| power bench, one vdd (specification's figure) | 1.619 | 1.378 | 1.150 | 0.915 | 2.171 | 1.932 |
-| phase pins, from the sequencer's buffers | 0.050 | 0.050 | 0.040 | 0.040 | 0.061 | 0.061 |
-| energy a column causes | 1.669 | 1.428 | 1.190 | 0.955 | 2.232 | 1.993 |
-| 10-bit conversion, nJ | 1.66 | 1.41 | 1.18 | 0.94 | 2.22 | 1.98 |
+| sum | 1.705 | 1.460 | 1.213 | 0.975 | 2.302 | 2.059 |
+| power bench, one vdd (specification's figure) | 1.705 | 1.460 | 1.213 | 0.975 | 2.302 | 2.059 |
+| phase pins, from the sequencer's buffers | 0.045 | 0.045 | 0.036 | 0.036 | 0.055 | 0.055 |
+| energy a column causes | 1.750 | 1.505 | 1.249 | 1.012 | 2.357 | 2.114 |
+| 10-bit conversion, nJ | 1.75 | 1.50 | 1.24 | 1.00 | 2.36 | 2.11 |
 
-The sum matches the power bench to four digits at every point. The preamp's own vdd carries
-only leakage, because Min draws its charge from Cs. That charge, and so the energy of the
-preamp, is larger at the bottom of the window, where Vcap,DC is lower and each reset has more to
-restore. The Cs resets take 47 % of the energy at tt and vcm 0.15 V, and 27 % goes to the phase
-drivers, most of it into the wiring of the phase lines in qcc_pair and between the blocks. Each
-run between blocks carries 5 fF until the column cell is drawn, the kit's figure for 20 um of
-met2 beside its neighbours. The divider draws 0.9 to 1.3 uA, because its bottom leg must fit
-under refgen's decoupling capacitors (design notes, section "Reset level"). Together the five
-pins present about 15 fF to the sequencer's buffers (section "Phase pins").
+The sum matches the power bench within 0.0001 pJ at every point. The preamp's own vdd feeds the
+NOR that times the gate precharge, 0.042 to 0.083 pJ, and otherwise carries only leakage,
+because Min draws its charge from Cs. That charge, and so the energy of the preamp, is larger at
+the bottom of the window, where Vcap,DC is lower and each reset has more to restore. The Cs
+resets take 45 % of the energy at tt and vcm 0.15 V, and 27 % goes to the phase drivers, most of
+it into the wiring of the phase lines in qcc_pair and between the blocks. Each run between
+blocks carries 5 fF until the column cell is drawn, the kit's figure for 20 um of met2 beside
+its neighbours. The divider draws 0.9 to 1.3 uA, because its bottom leg must fit under refgen's
+decoupling capacitors (design notes, section "Reset level"). Together the five pins present
+about 14 fF to the sequencer's buffers (section "Phase pins").
 
 The stretch goal of 1.5 pJ a decision is missed at tt, where the specification's figure is
-1.619 pJ at vcm 0.15 V and 1.378 pJ at 0.45 V, and a column causes 1.669 pJ at vcm 0.15 V. It
-is met at ss_cold and missed at ff_hot.
+1.705 pJ at vcm 0.15 V, and met at 0.45 V with 1.460 pJ. A column causes 1.750 pJ at tt and
+vcm 0.15 V. The goal is met at ss_cold and missed at ff_hot. The gate precharge and the phase
+drivers that time it added 0.060 to 0.131 pJ to the power bench against the design before it
+(revision 6941e8e), 0.086 pJ at tt and vcm 0.15 V.
 
 ### Single-slope transfer
 

@@ -1362,6 +1362,66 @@ measures, within 0.60 mV of the loaded level everywhere (0.75 mV with the divide
 "Driving the comparator" were not run again on these circuits. Their figures are those of the
 revisions that they name.
 
+### With the gate precharge
+
+Revision 4c383b6 precharges Min's gates to vpre, a copy of the ramp, in the gaps between the
+selects. A NOR of sel_own and sel_other in qcc_pair, on the preamp's vdd, turns on a switch from
+vpre to the gate of each half while both selects are off. Revision 97084c0 then reworked the gap
+delays of phase_drivers and spaced the phase tracks of qcc_pair to cut the cost of the precharge.
+
+`make energy-split RECORD_CORES=2` ran the energy split deck and the power bench at every corner
+and both window ends on revision 5655bb9, with qcc_pair and sa_latch extracted and the other
+blocks schematic. vpre follows inn's source through 10 kOhm and 0.5 pF of its own, and the charge
+that it takes from that source is not metered. The blocks add up to the power bench within
+0.0001 pJ at every point. The datasheet's figure was redrawn from these runs with `python3
+scripts/datasheet_plots.py --records build/records --out doc energy`. Energies are in pJ a
+decision.
+
+| Corner | vcm | Power bench | Phase pins | A column with its pins | Pin charge over vdd | Power bench at 6941e8e |
+|---|---|---|---|---|---|---|
+| tt | 0.15 V | 1.705 | 0.045 | 1.750 | 13.8 fF | 1.619 |
+| tt | 0.45 V | 1.460 | 0.045 | 1.505 | 13.8 fF | 1.378 |
+| ss_cold | 0.15 V | 1.213 | 0.036 | 1.249 | 13.9 fF | 1.150 |
+| ss_cold | 0.45 V | 0.975 | 0.036 | 1.012 | 13.9 fF | 0.915 |
+| ff_hot | 0.15 V | 2.302 | 0.055 | 2.357 | 14.0 fF | 2.171 |
+| ff_hot | 0.45 V | 2.059 | 0.055 | 2.114 | 14.0 fF | 1.932 |
+
+Against revision 6941e8e the power bench rose by 0.060 to 0.131 pJ a decision, by 0.086 pJ at tt
+and vcm 0.15 V. The split at that point shows where:
+
+| Block | 6941e8e | 5655bb9 |
+|---|---|---|
+| refgen divider | 0.095 | 0.095 |
+| preamp, Cs resets through vr | 0.758 | 0.763 |
+| preamp, own vdd (the precharge NOR) | in the line above, leakage only | 0.056 |
+| phase drivers | 0.441 | 0.466 |
+| StrongARM latch | 0.227 | 0.227 |
+| SR latch | 0.098 | 0.098 |
+| phase pins | 0.050 | 0.045 |
+
+The NOR on the preamp's vdd takes 0.042 to 0.083 pJ over the corners, and the phase drivers
+0.017 to 0.038 pJ more than before. The pins draw less, because own_input now drives a narrower
+NOR in phase_drivers (3.7 fF against 5.2 fF in the phase-pin record of revision a009474). The
+specification's figure misses the stretch goal at tt and vcm 0.15 V by 0.205 pJ and meets it
+at 0.45 V with 1.460 pJ. It is missed at ff_hot at both window ends.
+
+The select timing of the same runs:
+
+| Corner | vcm | Gap at the start | Gap at the end | sel_own at 0.4 V after the Cout release | sel_own at 0.7 of the supply after it |
+|---|---|---|---|---|---|
+| tt | 0.15 V | 275 ps | 430 ps | 149 ps | 379 ps |
+| tt | 0.45 V | 276 ps | 431 ps | 149 ps | 377 ps |
+| ss_cold | 0.15 V | 475 ps | 872 ps | 256 ps | 551 ps |
+| ss_cold | 0.45 V | 476 ps | 873 ps | 256 ps | 549 ps |
+| ff_hot | 0.15 V | 188 ps | 231 ps | 100 ps | 298 ps |
+| ff_hot | 0.45 V | 189 ps | 232 ps | 100 ps | 297 ps |
+
+Both gaps stay positive at every point, so the selects are never both on. The gap at the start
+of the window grew from 39 to 130 ps to 188 to 476 ps, and sel_own now crosses 0.4 V 100 to 256
+ps after the Cout release, where it crossed up to 79 ps before it. Until then the gate sits at
+vpre, not at its own input, while Cout collects. sel_own reaches 0.7 of the supply up to 551 ps
+after the release (111 ps before), about 2 % of the 25 ns amplify window at ss_cold.
+
 ## SAR-mode study
 
 In SAR mode the preamp would front the comparator of a SAR ADC, whose inputs are the floating
