@@ -473,21 +473,22 @@ inn at 1 kOhm and inp at 10 kOhm, at ff_hot and both window ends (CI run).
 ### Kick on the inputs
 
 The kick is the comparator's own charge, so it hardly depends on the source. It peaks within
-about a nanosecond of the start of the soft reset, and a smaller dip of 2 to 6 mV follows the
+about a nanosecond of the start of the soft reset, and a smaller dip of 2 to 5 mV follows the
 start of the amplify phase, when the gates change over to their own inputs. The table gives
 its peak on the line, the error on the line when the out_reset pin falls, and the charge that
 leaves the pin in each decision and comes back within it, from `make input-kick` (revision
-a009474) with inp 2 mV above inn and 0.5 pF on each line. inp and inn agree within 0.4 mV of
-peak and 0.06 mV of error, and the table gives the larger.
+5655bb9) with inp 2 mV above inn and 0.5 pF on each line. inp and inn agree within 0.3 mV of
+peak and 0.07 mV of error, and the table gives the larger. vpre's line was fed like inn's and not
+metered, so its own kick is not given.
 
 | Corner | Source | Peak, vcm 0.15 V | Peak, vcm 0.45 V | Error when out_reset falls | Charge a decision |
 |---|---|---|---|---|---|
-| tt | 10 kOhm | +20.1 mV | +11.7 mV | -0.93 to -1.21 mV | 9.7 to 14.8 fC |
-| ss_cold | 10 kOhm | +11.9 mV | +5.4 mV | -1.01 to -1.45 mV | 6.0 to 9.8 fC |
-| ff_hot | 10 kOhm | +27.9 mV | +18.7 mV | -0.96 to -1.27 mV | 14.0 to 19.4 fC |
-| tt | 1 kOhm | +13.9 mV | +7.8 mV | -0.32 to -0.34 mV | 9.8 to 15.0 fC |
-| ss_cold | 1 kOhm | +7.9 mV | +2.8 mV | -0.70 to -0.82 mV | 6.1 to 10.0 fC |
-| ff_hot | 1 kOhm | +20.2 mV | +13.4 mV | -0.15 mV | 14.2 to 19.7 fC |
+| tt | 10 kOhm | +22.3 mV | +13.9 mV | -0.75 to -1.05 mV | 11.2 to 16.1 fC |
+| ss_cold | 10 kOhm | +13.9 mV | +7.3 mV | -0.69 to -1.20 mV | 7.2 to 10.9 fC |
+| ff_hot | 10 kOhm | +30.2 mV | +21.0 mV | -0.80 to -1.13 mV | 15.6 to 20.9 fC |
+| tt | 1 kOhm | +15.1 mV | +8.8 mV | -0.47 to -0.50 mV | 11.5 to 16.5 fC |
+| ss_cold | 1 kOhm | +8.9 mV | +3.6 mV | -0.72 to -0.86 mV | 7.5 to 11.3 fC |
+| ff_hot | 1 kOhm | +21.4 mV | +14.6 mV | -0.35 to -0.36 mV | 15.9 to 21.3 fC |
 
 When out_reset falls at the pin, sel_other is already falling, so the error there holds part of
 that edge's charge on its way out as well as what is left of the kick. The error on inp and inn
@@ -496,12 +497,14 @@ sources differ, which is what the trip shift above measures.
 
 ### Charge between the inputs
 
-Min's gate carries charge from one input to the other in every decision, as a switched
-capacitor does. A net charge of 37 to 39 fC a volt of inp - inn flows from the higher input to
-the lower one each decision, which at 20 MS/s is a conductance of 0.74 to 0.78 uA/V (about
-1.3 MOhm) between inp and inn at every corner (`make input-kick`, inp swept from 0.15 V to
-0.45 V with inn at 0.3 V). It vanishes at the trip point, so it does not move a column's own
-decision, but the pixel line must supply up to 0.23 uA when inp and inn are 0.3 V apart.
+Min's gate carries charge from each input to vpre in every decision, as a switched capacitor
+does. The net charge into inp follows inp - inn by 43 to 44 fC a volt a decision, which at
+20 MS/s is a conductance of about 0.87 uA/V (1.1 MOhm) between inp and vpre, while the charge
+into inn follows it by only 3.0 to 3.4 fC a volt (0.06 to 0.07 uA/V) at every corner (`make
+input-kick`, revision 5655bb9, inp swept from 0.15 V to 0.45 V with inn at 0.3 V). With equal
+inputs each input receives 1.9 to 2.8 fC a decision from vpre, 37 to 56 nA at 20 MS/s, so on
+average a line sits its resistance times that current above its source, 0.4 to 0.6 mV through
+10 kOhm. The pixel line must carry up to 0.2 uA when inp lies 0.15 V below inn.
 
 ### Ramp buffer
 

@@ -969,6 +969,32 @@ falling there, and through 1 kOhm the error of -0.15 to -0.82 mV is the charge o
 its way out, not charge left from the soft reset. The trip shifts of the section before were
 run again on the same revision.
 
+The same target was run again at revision 5655bb9, with Min's gates precharged to vpre in the
+select gaps. vpre follows inn's source through a line of its own with the same resistance and
+0.5 pF, and its current is not metered.
+
+| Corner | vcm | Source | Highest error | Lowest error | Error at the end of the soft reset | Error at the latch | Pushed charge |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 10 kOhm | +22.1, +22.3 | -3.7, -3.9 | -1.01, -1.05 | -0.047, -0.103 | 15.8, 16.1 |
+| tt | 0.45 V | 10 kOhm | +13.9, +13.6 | -3.1, -3.3 | -0.75, -0.78 | -0.042, -0.099 | 11.2, 11.2 |
+| ss_cold | 0.15 V | 10 kOhm | +13.9, +13.8 | -2.9, -3.1 | -1.14, -1.20 | -0.040, -0.090 | 10.8, 10.9 |
+| ss_cold | 0.45 V | 10 kOhm | +7.3, +7.0 | -2.4, -2.7 | -0.69, -0.76 | -0.035, -0.084 | 7.3, 7.2 |
+| ff_hot | 0.15 V | 10 kOhm | +30.1, +30.2 | -4.4, -4.6 | -1.10, -1.13 | -0.057, -0.119 | 20.7, 20.9 |
+| ff_hot | 0.45 V | 10 kOhm | +21.0, +20.7 | -3.7, -3.9 | -0.80, -0.83 | -0.052, -0.115 | 15.6, 15.6 |
+| tt | 0.15 V | 1 kOhm | +15.0, +15.1 | -3.1, -3.4 | -0.49, -0.50 | -0.003, -0.008 | 16.2, 16.5 |
+| tt | 0.45 V | 1 kOhm | +8.8, +8.6 | -2.5, -2.6 | -0.47, -0.48 | -0.003, -0.008 | 11.6, 11.5 |
+| ss_cold | 0.15 V | 1 kOhm | +8.9, +8.8 | -2.3, -2.5 | -0.84, -0.86 | -0.001, -0.005 | 11.2, 11.3 |
+| ss_cold | 0.45 V | 1 kOhm | +3.6, +3.4 | -2.0, -2.1 | -0.72, -0.75 | -0.001, -0.005 | 7.6, 7.5 |
+| ff_hot | 0.15 V | 1 kOhm | +21.4, +21.4 | -4.8, -5.0 | -0.36, -0.36 | -0.009, -0.014 | 21.1, 21.3 |
+| ff_hot | 0.45 V | 1 kOhm | +14.6, +14.3 | -3.0, -3.1 | -0.35, -0.36 | -0.009, -0.015 | 15.9, 15.9 |
+
+Against revision a009474 the peak grew by 0.6 to 2.3 mV and the pushed charge by 1.1 to 2.0 fC,
+to +30.2 mV and 21.3 fC at ff_hot and vcm 0.15 V. Through 10 kOhm the error at the end of the
+soft reset is -0.69 to -1.20 mV (-0.93 to -1.45 mV before), and through 1 kOhm -0.35 to
+-0.86 mV (-0.15 to -0.82 mV before). The error at the latch moved by at most 0.011 mV. The two
+inputs agree within 0.3 mV of peak and 0.07 mV of error at the end of the soft reset, so for
+equal sources the kick cancels as common mode.
+
 ### Charge between the inputs
 
 Run: the third command of `make input-kick`, at vcm 0.3 V with inn held there through 1 kOhm
@@ -1003,6 +1029,37 @@ to inp. The errors of inn through 1 kOhm move by under 0.011 mV over the sweep.
 At revision a009474 the same sweep gave 37.6 fC a volt at tt, 38.9 at ss_cold and 37.2 at
 ff_hot (0.74 to 0.78 uA/V), from net charges into inp of -5.95 to +5.33 fC at tt, -6.14 to
 +5.53 fC at ss_cold and -5.91 to +5.24 fC at ff_hot.
+
+At revision 5655bb9, with Min's gates precharged to vpre in the select gaps, the same command
+gave these figures. vpre follows inn's source through 1 kOhm and 0.5 pF of its own, and its
+current is not metered.
+
+| Corner | inp - inn | Net charge into inp | Net charge into inn | Amplify charge into inn | Pushed charge of inn | inn error at the end of the soft reset | inn error at the latch |
+|---|---|---|---|---|---|---|---|
+| tt | -150 mV | -9.34 | -2.37 | +0.33 | 13.8 | -0.493 | -0.0022 |
+| tt | -75 mV | -5.88 | -2.28 | +0.34 | 13.8 | -0.493 | -0.0045 |
+| tt | 0 | -2.63 | -2.04 | +0.46 | 13.6 | -0.493 | -0.0077 |
+| tt | +75 mV | +0.48 | -1.71 | +0.68 | 13.6 | -0.494 | -0.0100 |
+| tt | +150 mV | +3.55 | -1.37 | +0.98 | 13.5 | -0.494 | -0.0109 |
+| ss_cold | -150 mV | -9.10 | -2.16 | +0.06 | 9.3 | -0.817 | +0.0012 |
+| ss_cold | -75 mV | -5.68 | -2.12 | +0.07 | 9.3 | -0.818 | -0.0014 |
+| ss_cold | 0 | -2.40 | -1.86 | +0.18 | 9.3 | -0.819 | -0.0048 |
+| ss_cold | +75 mV | +0.80 | -1.52 | +0.40 | 9.2 | -0.820 | -0.0072 |
+| ss_cold | +150 mV | +4.02 | -1.25 | +0.62 | 9.2 | -0.822 | -0.0003 |
+| ff_hot | -150 mV | -9.90 | -2.45 | +0.50 | 18.6 | -0.361 | -0.0090 |
+| ff_hot | -75 mV | -6.16 | -2.37 | +0.52 | 18.6 | -0.362 | -0.0115 |
+| ff_hot | 0 | -2.82 | -2.16 | +0.62 | 18.6 | -0.362 | -0.0145 |
+| ff_hot | +75 mV | +0.31 | -1.87 | +0.82 | 18.6 | -0.362 | -0.0166 |
+| ff_hot | +150 mV | +3.36 | -1.56 | +1.09 | 18.6 | -0.362 | -0.0174 |
+
+The charge no longer flows between the inputs. Between -150 mV and +150 mV the net charge into
+inn moves by only 3.4 fC a volt a decision at tt, 3.1 at ss_cold and 3.0 at ff_hot (0.06 to
+0.07 uA/V at 20 MS/s, against 0.74 to 0.78 uA/V before), while that into inp moves by 43.0,
+43.7 and 44.2 fC a volt. The charge that follows the pixel now goes to vpre. With equal inputs
+each input now receives 1.9 to 2.8 fC a decision from the comparator (37 to 56 nA at 20 MS/s),
+where about 0.2 fC flowed from inn to inp before. The inputs reach nothing but Min's gates
+through switches, so that charge comes from vpre. inn's error
+through 1 kOhm still moves by under 0.011 mV over the sweep.
 
 ### Input steps
 
