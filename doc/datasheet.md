@@ -529,15 +529,14 @@ charge that the pin draws from its buffer in one decision over vdd, Miller charg
 
 | Pin | Capacitance | Edge from sky130_fd_sc_hd__buf_2 at ss_cold, rise and fall |
 |---|---|---|
-| cs_reset | 2.87 to 2.91 fF | 47 ps, 40 ps |
+| cs_reset | 2.81 to 2.84 fF | 47 ps, 40 ps |
 | out_reset | 1.78 to 1.81 fF | 39 ps, 37 ps |
 | transfer | 1.78 to 1.81 fF | 39 ps, 37 ps |
-| own_input | 5.07 to 5.30 fF | 66 ps, 46 ps |
-| latch | 3.76 to 3.80 fF | 59 ps, 42 ps |
+| own_input | 3.69 to 3.78 fF | 54 ps, 42 ps |
+| latch | 3.75 to 3.80 fF | 58 ps, 42 ps |
 
-These figures are from revision a009474. own_input now drives sel_other in one stage and the
-latch_b pull-up is narrower than in the drivers of the phase-edge runs below, which ran at
-revision 04bbf6f.
+These figures are from revision 5655bb9. Its phase drivers differ from those of the phase-edge
+runs below, which ran at revision 04bbf6f, in the select timing and a narrower latch_b pull-up.
 
 The phase drivers restore every edge, so the pins tolerate slow edges. With 100 fF on every pin
 and a series resistance that slows all five edges together (`make phase-edges`, ss_cold, revision 04bbf6f), the

@@ -1166,6 +1166,24 @@ latch_b pull-up is narrower.
 | ff_hot | 0.15 V | 2.91 | 1.81 | 1.81 | 5.30 | 3.80 | 42, 30 | 37, 27 |
 | ff_hot | 0.45 V | 2.91 | 1.81 | 1.81 | 5.30 | 3.80 | 42, 30 | 37, 27 |
 
+The same target was run again at revision 5655bb9, which adds the gate precharge and reworks
+the select timing in phase_drivers. own_input now drives only minimum-length gates there, where
+at revision a009474 it also drove a 0.5 um long PMOS and a 0.3 um long NMOS.
+
+| Corner | vcm | cs_reset (fF) | out_reset (fF) | transfer (fF) | own_input (fF) | latch (fF) | own_input edges | latch edges |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 2.81 | 1.78 | 1.78 | 3.72 | 3.76 | 38, 31 | 40, 31 |
+| tt | 0.45 V | 2.81 | 1.78 | 1.78 | 3.72 | 3.76 | 38, 31 | 40, 31 |
+| ss_cold | 0.15 V | 2.81 | 1.81 | 1.81 | 3.69 | 3.75 | 54, 42 | 58, 42 |
+| ss_cold | 0.45 V | 2.81 | 1.81 | 1.81 | 3.69 | 3.75 | 54, 42 | 58, 42 |
+| ff_hot | 0.15 V | 2.84 | 1.81 | 1.81 | 3.78 | 3.80 | 35, 27 | 37, 27 |
+| ff_hot | 0.45 V | 2.84 | 1.81 | 1.81 | 3.78 | 3.80 | 35, 27 | 37, 27 |
+
+own_input now presents 3.7 to 3.8 fF against 5.1 to 5.3 fF, and its edges are 12 ps faster at
+ss_cold. cs_reset lost 0.06 fF, and the other pins moved by at most 0.01 fF. The five pins
+together present 13.8 to 14.0 fF, against 15.3 to 15.6 fF at revision a009474. The edges of
+cs_reset, out_reset and transfer did not change (47 and 40 ps, 39 and 37 ps at ss_cold).
+
 The edge sweep below was not run again.
 
 Run: `make phase-edges` at revision 04bbf6f. It copies the gain and delay decks into
@@ -1457,8 +1475,8 @@ and vcm 0.15 V. The split at that point shows where:
 | phase pins | 0.050 | 0.045 |
 
 The NOR on the preamp's vdd takes 0.042 to 0.083 pJ over the corners, and the phase drivers
-0.017 to 0.038 pJ more than before. The pins draw less, because own_input now drives a narrower
-NOR in phase_drivers (3.7 fF against 5.2 fF in the phase-pin record of revision a009474). The
+0.017 to 0.038 pJ more than before. The pins draw less, because own_input now drives shorter gates
+in phase_drivers (3.7 fF against 5.2 fF in the phase-pin record of revision a009474). The
 specification's figure misses the stretch goal at tt and vcm 0.15 V by 0.205 pJ and meets it
 at 0.45 V with 1.460 pJ. It is missed at ff_hot at both window ends.
 
