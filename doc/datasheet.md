@@ -119,7 +119,8 @@ through 10 kOhm.
 extracted core (revision 5655bb9, with vpre fed like inn). The table gives, for each pair of
 sources with 0.5 pF on each line, the decisions that were wrong somewhere and the largest trip
 shift of each decision against the settled ones, in mV of inp - inn over the corners, the window
-ends and both exits.
+ends and both exits. With unequal sources the settled trip point itself lies away from that of
+equal sources (Source impedance below).
 
 | inp, inn | Wrong | Decision 0 | Decision 1 | Decision 2 | From decision 3 |
 |---|---|---|---|---|---|
@@ -127,13 +128,13 @@ ends and both exits.
 | 30 kOhm, 1 kOhm | 0, 1 | +20.05 | +0.77 | +0.05 | +0.02 |
 | 10 kOhm, 10 kOhm | 0 | -0.49 | -0.01 | -0.01 | -0.00 |
 
-Two decisions can be wrong, the second only through a source slower than the 10 kOhm and 0.5 pF
-that the section on driving the comparator allows, and the sequencer discards one more as
-margin. With equal sources the first decision is wrong only after standby at vcm 0.45 V, by
--0.27 mV at tt and -0.49 mV at ss_cold (verification records, section "First decisions after
-reset and standby"). If you count decisions by latch rather than by valid, you must discard the
-first three yourself. sel_own stayed at vdd through standby at every point of the standby record
-(`make standby`, revision 5655bb9).
+Two decisions can be wrong, the second only through 30 kOhm, three times the source of the
+testbenches, and the sequencer discards one more as margin. With equal sources the first
+decision is wrong only after standby at vcm 0.45 V, by -0.27 mV at tt and -0.49 mV at ss_cold
+(verification records, section "First decisions after reset and standby"). If you count
+decisions by latch rather than by valid, you must discard the first three yourself. sel_own
+stayed at vdd through standby at every point of the standby record (`make standby`, revision
+5655bb9).
 
 ## Input common-mode window
 
@@ -446,26 +447,30 @@ the ramp buffer below) you need not discard any decision at the start of a conve
 
 At the start of the soft reset the release switch hands Min's gate, which rode up with cs_top in
 the reset tick, back to the other input, while cs_top falls. Both inputs are kicked up, and the
-source must carry that charge away before the soft reset ends. What is
-left then becomes a trip shift when the two inputs' sources differ. The table gives the largest
-trip shift over the three corners at vcm 0.15 V, where the kick is largest, with the source
-named on one input and 1 kOhm and 0.5 pF on the other (`make source-impedance`, revision
-a009474). The shift is taken against both inputs at 1 kOhm and 0.5 pF, in mV of inp - inn.
+source must carry that charge away before the soft reset ends. In every decision the precharge
+to vpre also leaves a net charge on each input, which the source must carry away too (Charge
+between the inputs below). What is left becomes a trip shift when the two inputs' sources
+differ. The table gives the largest trip shift over the three corners at vcm 0.15 V, where the
+kick is largest, with the source named on one input and 1 kOhm and 0.5 pF on the other (`make
+source-impedance`, revision 5655bb9, with vpre fed through a line like inn's). The shift is
+taken against both inputs at 1 kOhm and 0.5 pF, in mV of inp - inn.
 
 | Source R | inp, 0.1 pF | inp, 0.5 pF | inp, 2 pF | inn, 0.1 pF | inn, 0.5 pF | inn, 2 pF |
 |---|---|---|---|---|---|---|
-| 1 kOhm | +0.04 | 0 | -0.23 | -0.08 | 0 | +0.22 |
-| 3 kOhm | +0.81 | +0.23 | -0.30 | -0.88 | -0.24 | +0.24 |
-| 10 kOhm | +1.90 | -0.31 | -0.50 | -2.00 | +0.26 | +0.39 |
-| 30 kOhm | +1.77 | -0.89 | -0.69 | -2.03 | +0.66 | +0.39 |
-| 100 kOhm | -3.19 | no trip point at tt | no trip point at tt and ff_hot | +2.28 | +0.71 | no trip point at ss_cold |
+| 1 kOhm | +0.08 | 0 | -0.22 | -0.09 | 0 | +0.23 |
+| 3 kOhm | +0.75 | -0.14 | -0.49 | -0.76 | +0.13 | +0.44 |
+| 10 kOhm | +1.28 | -1.01 | -1.10 | -1.45 | +0.89 | +0.98 |
+| 30 kOhm | -2.66 | -2.74 | -2.24 | +1.99 | +2.22 | no trip point at tt |
+| 100 kOhm | -9.52 | no trip point at tt | -5.91 | +6.28 | +4.53 | +3.73 |
 
-The shift stays under 0.5 mV at every corner when each input sees up to 10 kOhm with 0.5 pF of
-line capacitance, up to 3 kOhm with 2 pF, or up to 1 kOhm with 0.1 pF. At 10 kOhm with 2 pF it
-reaches 0.50 mV at ff_hot. A lightly loaded line is the harder case, because the same charge
-kicks it further. At 100 kOhm the line's time constant reaches a decision period or more, so the
-input cannot follow the signal from one decision to the next, and the trip search found no trip
-point at some corners. Only vcm 0.15 V was run.
+The shift stays under 0.5 mV at every corner when each input sees up to 3 kOhm with 0.5 pF or
+2 pF of line capacitance, or up to 1 kOhm with 0.1 pF. At 10 kOhm with 0.5 pF, the source of
+every testbench, it reaches 1.01 mV at ss_cold, so a column whose pixel line has 10 kOhm trips
+about 1 mV away from one whose line has 1 kOhm. From 0.5 pF up the shift grows nearly in
+proportion to the source resistance up to 30 kOhm, by 0.07 to 0.1 mV a kOhm. A lightly loaded line is the harder case at a few
+kOhm, because the same kick moves it further. At 100 kOhm the line's time constant reaches a
+decision period or more, so the input cannot follow the signal from one decision to the next,
+and the trip search found no trip point at some corners. Only vcm 0.15 V was run.
 
 The project's own row holds the decide testbench at 100 of 100 correct decisions of +-2 mV with
 inn at 1 kOhm and inp at 10 kOhm, at ff_hot and both window ends (CI run).

@@ -238,8 +238,8 @@ After 20 us of standby:
 
 The hold is the count of decisions after which every later one is right in every case. It is
 two after reset and two after standby (`hold = 2` in the report), as it was before the gate
-precharge (revision ea28b46). Only the 30 kOhm source, three times the datasheet's limit at
-0.5 pF, makes the second decision wrong, because its line is still settling from the first.
+precharge (revision ea28b46). Only the 30 kOhm source, three times the 10 kOhm of the
+testbenches, makes the second decision wrong, because its line is still settling from the first.
 From the third decision on, no shift exceeds 0.05 mV, a fifth of the 0.25 mV that the record
 resolves. SETTLING_DECISIONS therefore stays at three, one decision more than the hold.
 
@@ -909,6 +909,62 @@ The reference trip points are +0.117 mV at tt, +0.081 mV at ss_cold and +0.152 m
 The shift stays under 0.5 mV at every corner on either input with up to 1 kOhm at 0.1 pF, up to
 10 kOhm at 0.5 pF and up to 3 kOhm at 2 pF. At 10 kOhm and 2 pF on inp it reaches 0.50 mV at
 ff_hot, against 0.43 mV before, and at 10 kOhm and 0.1 pF the worst grew from 1.58 to 2.00 mV.
+
+The same target was run again at revision 5655bb9, with Min's gates precharged to vpre in the
+select gaps. vpre follows inn's source through a line of its own with inn's R and C, so in the
+sweep on inn its line is swept as well.
+
+Source on inp:
+
+| R | C | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|
+| 1 kOhm | 0.1 pF | +0.08 | +0.07 | +0.08 | +0.08 (tt) |
+| 3 kOhm | 0.1 pF | +0.48 | +0.09 | +0.75 | +0.75 (ff_hot) |
+| 10 kOhm | 0.1 pF | +0.57 | -0.30 | +1.28 | +1.28 (ff_hot) |
+| 30 kOhm | 0.1 pF | -1.62 | -2.66 | -0.72 | -2.66 (ss_cold) |
+| 100 kOhm | 0.1 pF | -9.23 | -9.52 | -9.03 | -9.52 (ss_cold) |
+| 1 kOhm | 0.5 pF | +0.00 | +0.00 | +0.00 | +0.00 (ff_hot) |
+| 3 kOhm | 0.5 pF | -0.04 | -0.14 | +0.08 | -0.14 (ss_cold) |
+| 10 kOhm | 0.5 pF | -0.88 | -1.01 | -0.74 | -1.01 (ss_cold) |
+| 30 kOhm | 0.5 pF | -2.72 | -2.64 | -2.74 | -2.74 (ff_hot) |
+| 100 kOhm | 0.5 pF | missed | -6.18 | -7.08 | missed (tt) |
+| 1 kOhm | 2 pF | -0.17 | -0.08 | -0.22 | -0.22 (ff_hot) |
+| 3 kOhm | 2 pF | -0.44 | -0.33 | -0.49 | -0.49 (ff_hot) |
+| 10 kOhm | 2 pF | -1.00 | -0.81 | -1.10 | -1.10 (ff_hot) |
+| 30 kOhm | 2 pF | -2.07 | -1.79 | -2.24 | -2.24 (ff_hot) |
+| 100 kOhm | 2 pF | -5.49 | -4.92 | -5.91 | -5.91 (ff_hot) |
+
+Source on inn:
+
+| R | C | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|
+| 1 kOhm | 0.1 pF | -0.09 | -0.04 | -0.05 | -0.09 (tt) |
+| 3 kOhm | 0.1 pF | -0.53 | -0.11 | -0.76 | -0.76 (ff_hot) |
+| 10 kOhm | 0.1 pF | -0.75 | +0.16 | -1.45 | -1.45 (ff_hot) |
+| 30 kOhm | 0.1 pF | +0.87 | +1.99 | -0.03 | +1.99 (ss_cold) |
+| 100 kOhm | 0.1 pF | +5.77 | +6.28 | +5.34 | +6.28 (ss_cold) |
+| 1 kOhm | 0.5 pF | +0.00 | +0.00 | +0.00 | +0.00 (ff_hot) |
+| 3 kOhm | 0.5 pF | +0.00 | +0.13 | -0.10 | +0.13 (ss_cold) |
+| 10 kOhm | 0.5 pF | +0.72 | +0.89 | +0.61 | +0.89 (ss_cold) |
+| 30 kOhm | 0.5 pF | +2.17 | +2.13 | +2.22 | +2.22 (ff_hot) |
+| 100 kOhm | 0.5 pF | +4.28 | +3.97 | +4.53 | +4.53 (ff_hot) |
+| 1 kOhm | 2 pF | +0.19 | +0.09 | +0.23 | +0.23 (ff_hot) |
+| 3 kOhm | 2 pF | +0.41 | +0.30 | +0.44 | +0.44 (ff_hot) |
+| 10 kOhm | 2 pF | +0.87 | +0.70 | +0.98 | +0.98 (ff_hot) |
+| 30 kOhm | 2 pF | missed | +1.36 | +1.80 | missed (tt) |
+| 100 kOhm | 2 pF | +3.43 | +2.97 | +3.73 | +3.73 (ff_hot) |
+
+The reference trip points are -0.117 mV at tt, -0.082 mV at ss_cold and -0.152 mV at ff_hot.
+The shift now stays under 0.5 mV at every corner on either input only up to 1 kOhm at 0.1 pF
+and up to 3 kOhm at 0.5 pF and at 2 pF. At 10 kOhm and 0.5 pF it reaches -1.01 mV on inp and
++0.89 mV on inn at ss_cold, against -0.31 and +0.26 mV at revision a009474, and at 30 kOhm and
+0.5 pF it reaches -2.74 and +2.22 mV. From 0.5 pF up the shift grows nearly in proportion to R
+and depends little on C, as a steady current from the comparator into the line would make it,
+the line then sitting above its source by that current times R. A shift of -0.88 mV at 10 kOhm
+against 1 kOhm at tt asks for about 0.1 uA. The charge that vpre delivers to each input in every
+decision (section "Charge between the inputs") is such a current, but at vcm 0.3 V it comes to
+only 37 to 56 nA, about half of that, so it does not explain the whole shift. Two searches
+missed the trip point, at 100 kOhm and 0.5 pF on inp and at 30 kOhm and 2 pF on inn, both at tt.
 
 ### Kick on the inputs
 
