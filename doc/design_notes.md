@@ -505,6 +505,17 @@ samples vout when latch crosses half of vdd, and latch_b's inverter switches bef
 gets there, so the StrongARM has begun to regenerate at the sample. The edge sweep is read only
 as a check that the phases still work, and the datasheet asks for edges of 2 ns or faster.
 
+**Trip shift of 1 mV with 10 kOhm against 1 kOhm after the gate precharge.** With Min's gates
+precharged to vpre in the select gaps (revision 5655bb9), the trip point with 10 kOhm and 0.5 pF
+on one input and 1 kOhm on the other moved by up to 1.01 mV at ss_cold and vcm 0.15 V, against
+0.31 mV before (`make source-impedance`), and the +-1 mV decisions of the standby record fell on
+the wrong side of it at five of the six points (`make standby`). From 0.5 pF up the shift grows
+with R and barely with C, as a steady current from the comparator into the line would make it.
+Each input now receives 1.9 to 2.8 fC a decision from vpre with equal inputs at vcm 0.3 V (`make
+input-kick`), about half of the current that the shift asks for. The rest of the cause is not
+found yet, and the circuit is unchanged. The datasheet now allows 3 kOhm at 0.5 pF and 2 pF for
+a shift under 0.5 mV, where it allowed 10 kOhm.
+
 ## SAR mode
 
 The preamp can front the comparator of a SAR ADC, whose inputs are the floating top plates of a
