@@ -388,7 +388,7 @@ use a decision. A slower ramp was not run.
 
 When the supply is already up and only the sequencer leaves reset, vr needs six decisions
 (300 ns) to come within 1 mV of its loaded level (verification records, section "Settling of vr
-after the release of reset"). That does not move the trip point: in the record of the Standby
+after the release of reset"). That does not move the trip point. In the record of the Standby
 section every decision from the third after reset on was right at every point, so every
 decision that valid marks is right.
 

@@ -154,15 +154,14 @@ of standby at every point, so Min's gate was on its own input.
 The wrong decisions are not those of standby. At every point but ff_hot and vcm 0.15 V, most
 decisions of -1 mV are wrong, after reset as after standby, and every one from the eighth
 decision of each run on. The first decision after reset is wrong at four of the six points, and
-the first after standby at five. With inp at 10 kOhm and inn
-at 1 kOhm the settled trip point now lies at -0.89 to -1.32 mV (the offset searches of section
-"First decisions after reset and standby"), so a decision of -1 mV falls on the wrong side of it
-except at ff_hot and vcm 0.15 V (-0.89 mV). At revision a009474, before the gate precharge, every
-decision after the first after reset and the first after standby was right at every point. With
-inputs of +-1 mV this bench therefore no longer shows what standby does to the decisions, and the
-hold is sized from the first-decisions record, which centres its inputs on the settled trip point
-of each case. The trip shift itself is recorded in section "Trip shift against the source
-impedance".
+the first after standby at five. With inp at 10 kOhm and inn at 1 kOhm the settled trip point
+now lies at -0.89 to -1.32 mV (the trip searches that `make first-decisions` runs first,
+revision 5655bb9), so a decision of -1 mV falls on the wrong side of it except at ff_hot and vcm
+0.15 V (-0.89 mV). At revision a009474, before the gate precharge, every decision after the
+first after reset and the first after standby was right at every point. With inputs of +-1 mV
+this bench therefore no longer shows what standby does to the decisions, and the hold is sized
+from the first-decisions record, which centres its inputs on the settled trip point of each
+case. The trip shift itself is recorded in section "Trip shift against the source impedance".
 
 ## First decisions after reset and standby
 
