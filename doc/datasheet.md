@@ -107,11 +107,11 @@ valid, you must discard those three yourself.
 While enable is low at the end of the reset tick, the sequencer holds tick 0: Cs stays at vr,
 Cout at ground, transfer and latch stay low, and own_input rises from the second held tick on,
 so that Min's gate sits on its own input instead of floating. out keeps its last decision. No
-phase switches, so apart from leakage only the refgen divider draws current (0.22 to 0.33 uA
-over the corners in the energy split below). enable is sampled
-at no other edge, so a decision in progress always completes with its strobe. After the edge
-that samples enable high, the first latch rises 6 ticks (37.5 ns) later, and the sequencer holds
-valid low for the first three decisions after standby, as after reset.
+phase switches, so apart from leakage only the refgen divider draws current (0.88 to 1.29 uA
+over the corners in the energy split below). enable is sampled at no other edge, so a decision
+in progress always completes with its strobe. After the edge that samples enable high, the first
+latch rises 6 ticks (37.5 ns) later, and the sequencer holds valid low for the first three
+decisions after standby, as after reset.
 
 The first decision after reset or standby can be wrong because its soft reset has no rise
 before it to cancel. In every other decision Min's gate floats in the reset tick and rides up
@@ -126,24 +126,25 @@ through 10 kOhm.
 
 `make first-decisions` runs twelve decisions after reset and twelve after 20 us of standby, each
 0.25 mV either side of the settled trip point, at every corner and both window ends on the
-extracted core (revision ea28b46). The table gives, for each pair of sources with 0.5 pF on each
-line, the decisions that were wrong somewhere and the largest trip shift of each decision against
-the settled ones, in mV of inp - inn over the corners, the window ends and both exits.
+extracted core (revision 5655bb9, with vpre fed like inn). The table gives, for each pair of
+sources with 0.5 pF on each line, the decisions that were wrong somewhere and the largest trip
+shift of each decision against the settled ones, in mV of inp - inn over the corners, the window
+ends and both exits. With unequal sources the settled trip point itself lies away from that of
+equal sources (Source impedance below).
 
 | inp, inn | Wrong | Decision 0 | Decision 1 | Decision 2 | From decision 3 |
 |---|---|---|---|---|---|
-| 10 kOhm, 1 kOhm | 0 | +8.31 | -0.14 | +0.04 | +0.02 |
-| 30 kOhm, 1 kOhm | 0, 1 | +20.18 | +0.78 | +0.05 | +0.02 |
-| 10 kOhm, 10 kOhm | 0 | -2.87 | +0.12 | -0.01 | -0.00 |
+| 10 kOhm, 1 kOhm | 0 | +8.26 | +0.07 | +0.04 | +0.02 |
+| 30 kOhm, 1 kOhm | 0, 1 | +20.05 | +0.77 | +0.05 | +0.02 |
+| 10 kOhm, 10 kOhm | 0 | -0.49 | -0.01 | -0.01 | -0.00 |
 
-Two decisions can be wrong, the second only through a source slower than the 10 kOhm and 0.5 pF
-that the section on driving the comparator allows, and the sequencer discards one more as
-margin. With equal sources the first decision is wrong only after standby at vcm 0.45 V, at tt
-(-0.26 mV) and ss_cold (-2.87 mV), where a difference between the drawn halves turns the
-common change of that soft reset into a shift (verification records, section "First decisions
-after reset and standby"). If you count decisions by latch rather than by valid, you must
-discard the first three yourself. sel_own stayed at vdd through standby at every point of the
-earlier standby record (`make standby`, revision a009474).
+Two decisions can be wrong, the second only through 30 kOhm, three times the source of the
+testbenches, and the sequencer discards one more as margin. With equal sources the first
+decision is wrong only after standby at vcm 0.45 V, by -0.27 mV at tt and -0.49 mV at ss_cold
+(verification records, section "First decisions after reset and standby"). If you count
+decisions by latch rather than by valid, you must discard the first three yourself. sel_own
+stayed at vdd through standby at every point of the standby record (`make standby`, revision
+5655bb9).
 
 ## Input common-mode window
 
@@ -192,9 +193,9 @@ maximum figures are taken over the corners and the input common-mode points that
 | Delay, latch to valid output, 10 mV input | ss_cold, both window ends, no mismatch | | | 1.17 | ns | extracted core | make delay-step |
 | Delay, latch to valid output, 0.1 mV input | ss_cold, both window ends, no mismatch | | | 2.17 | ns | extracted core | make delay-step |
 | Input-referred noise, estimate | tt, both window ends | | 228 | | uV rms | extracted core | make noise-terms |
-| Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 18.3 | 32.4 | 43.4 | uW | extracted core | make energy-split, power bench |
-| Energy per decision | as above | 0.91 | 1.62 | 2.17 | pJ | extracted core | make energy-split, power bench |
-| Energy a column causes, phase pins included | as above | 0.95 | 1.67 | 2.23 | pJ | extracted core | make energy-split |
+| Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 19.5 | 34.1 | 46.0 | uW | extracted core | make energy-split, power bench |
+| Energy per decision | as above | 0.98 | 1.70 | 2.30 | pJ | extracted core | make energy-split, power bench |
+| Energy a column causes, phase pins included | as above | 1.01 | 1.75 | 2.36 | pJ | extracted core | make energy-split |
 | refgen divider current | as above | 0.88 | 1.05 | 1.29 | uA | extracted core | make energy-split |
 | vr, loaded | every corner, vcm 0.15 V | 1.546 | 1.703 | 1.869 | V | extracted core | make vr-power-up |
 | vr within 1 mV of its level, after vdd reaches 90 % | 1 us vdd ramp, every corner, vcm 0.15 V | | 0.42 | 0.52 | us | extracted core | make vr-power-up |
@@ -215,16 +216,17 @@ section of the project overview. The record runs are the make targets named in t
 a `signoff sim` of the benches in signoff/rodqcc.toml or records/ on the drawn core, which write
 under build/records/.
 
-The phase drivers were last changed for energy in revision 4616266 (verification records,
-section "Energy per decision"). The rows of `make energy-split` were run on revision 6941e8e,
-after refgen's divider went back to 159/160 of vdd and each run between blocks took 5 fF in place
-of 2 or 3 fF. The rows of `make gain-vcm` and `make vr-power-up` were run on revision 4616266,
-and those of `make offset-spread`, `make offset-nominal`, `make delay-step` and `make
-noise-terms` on revision a009474, which has the circuits of 4616266. They have not been run on
-the new divider and wire loads yet. Single runs on revision 6941e8e give a gain of 4.11 V/V at
-0.5 mV and 4.06 V/V at 2 mV at ss_cold and vcm 0.45 V, a worst delay of 1.56 ns at 1 mV, and a
-loaded vr of 1.695 V at tt and vcm 0.15 V (verification records, section "Counted whole"). The
-conversion residual comes from the model fitted to the design before revision 4616266.
+The phase drivers were last changed in revision 97084c0, to time the precharge of Min's gates to
+vpre (verification records, section "Energy per decision"). The rows of `make energy-split` were
+run on revision 5655bb9, which has that precharge, refgen's divider at 159/160 of vdd and 5 fF
+on each run between blocks in place of 2 or 3 fF. The rows of `make gain-vcm` and `make
+vr-power-up` were run on revision 4616266, and those of `make offset-spread`, `make
+offset-nominal`, `make delay-step` and `make noise-terms` on revision a009474, which has the
+circuits of 4616266. They have not been run on the new divider, wire loads and gate precharge
+yet. Single runs on revision 6941e8e give a gain of 4.11 V/V at 0.5 mV and 4.06 V/V at 2 mV at
+ss_cold and vcm 0.45 V, a worst delay of 1.56 ns at 1 mV, and a loaded vr of 1.695 V at tt and
+vcm 0.15 V (verification records, section "Counted whole"). The conversion residual comes from
+the model fitted to the design before revision 4616266.
 
 ## Noise
 
@@ -307,13 +309,15 @@ than the nominal difference.
 ![Energy per decision by block](energy_split.png)
 
 `make energy-split` runs records/energy_split.sp and the power bench at the same points (every
-corner, both window ends, extracted core, revision 6941e8e). The split deck takes the top level
+corner, both window ends, extracted core, revision 5655bb9). The split deck takes the top level
 of circuits/rodqcc.spice with its own vdd source for each block. Each supply current is averaged
 over the same eight whole decisions after the lead-in as in the power bench. A 0 V meter between
 refgen and vr takes the charge that the Cs resets draw from vr. refgen passes that charge on
 from its own supply, so the figure counts it with the preamp, and refgen keeps only its divider.
 Each phase runs from the sequencer's buffer through a 0 V meter to its pin, and the charge that
 enters the five pins, times vdd, is the energy that the comparator draws from the sequencer.
+vpre is fed from a copy of inn's source through 10 kOhm and 0.5 pF, and the charge that it takes
+from that source is not metered, so no figure below includes it.
 
 The specification's figure is that of the power bench, which leaves out the sequencer shared by
 the columns. The energy a column causes adds its phase pins, because every column you add
@@ -323,29 +327,32 @@ energy of one 10-bit single-slope conversion, 1024 decisions at the energy of th
 | Block | tt, 0.15 V | tt, 0.45 V | ss_cold, 0.15 V | ss_cold, 0.45 V | ff_hot, 0.15 V | ff_hot, 0.45 V |
 |---|---|---|---|---|---|---|
 | refgen divider | 0.095 | 0.097 | 0.072 | 0.074 | 0.127 | 0.128 |
-| preamp, Cs resets through vr | 0.758 | 0.517 | 0.477 | 0.241 | 1.038 | 0.801 |
-| phase drivers | 0.441 | 0.439 | 0.354 | 0.352 | 0.551 | 0.549 |
+| preamp, Cs resets through vr and the precharge NOR | 0.819 | 0.575 | 0.522 | 0.284 | 1.130 | 0.889 |
+| phase drivers | 0.466 | 0.463 | 0.372 | 0.369 | 0.589 | 0.587 |
 | StrongARM latch | 0.227 | 0.227 | 0.169 | 0.170 | 0.314 | 0.314 |
 | SR latch | 0.098 | 0.098 | 0.079 | 0.079 | 0.141 | 0.141 |
-| sum | 1.619 | 1.378 | 1.150 | 0.915 | 2.171 | 1.932 |
-| power bench, one vdd (specification's figure) | 1.619 | 1.378 | 1.150 | 0.915 | 2.171 | 1.932 |
-| phase pins, from the sequencer's buffers | 0.050 | 0.050 | 0.040 | 0.040 | 0.061 | 0.061 |
-| energy a column causes | 1.669 | 1.428 | 1.190 | 0.955 | 2.232 | 1.993 |
-| 10-bit conversion, nJ | 1.66 | 1.41 | 1.18 | 0.94 | 2.22 | 1.98 |
+| sum | 1.705 | 1.460 | 1.213 | 0.975 | 2.302 | 2.059 |
+| power bench, one vdd (specification's figure) | 1.705 | 1.460 | 1.213 | 0.975 | 2.302 | 2.059 |
+| phase pins, from the sequencer's buffers | 0.045 | 0.045 | 0.036 | 0.036 | 0.055 | 0.055 |
+| energy a column causes | 1.750 | 1.505 | 1.249 | 1.012 | 2.357 | 2.114 |
+| 10-bit conversion, nJ | 1.75 | 1.50 | 1.24 | 1.00 | 2.36 | 2.11 |
 
-The sum matches the power bench to four digits at every point. The preamp's own vdd carries
-only leakage, because Min draws its charge from Cs. That charge, and so the energy of the
-preamp, is larger at the bottom of the window, where Vcap,DC is lower and each reset has more to
-restore. The Cs resets take 47 % of the energy at tt and vcm 0.15 V, and 27 % goes to the phase
-drivers, most of it into the wiring of the phase lines in qcc_pair and between the blocks. Each
-run between blocks carries 5 fF until the column cell is drawn, the kit's figure for 20 um of
-met2 beside its neighbours. The divider draws 0.9 to 1.3 uA, because its bottom leg must fit
-under refgen's decoupling capacitors (design notes, section "Reset level"). Together the five
-pins present about 15 fF to the sequencer's buffers (section "Phase pins").
+The sum matches the power bench within 0.0001 pJ at every point. The preamp's own vdd feeds the
+NOR that times the gate precharge, 0.042 to 0.083 pJ, and otherwise carries only leakage,
+because Min draws its charge from Cs. That charge, and so the energy of the preamp, is larger at
+the bottom of the window, where Vcap,DC is lower and each reset has more to restore. The Cs
+resets take 45 % of the energy at tt and vcm 0.15 V, and 27 % goes to the phase drivers, most of
+it into the wiring of the phase lines in qcc_pair and between the blocks. Each run between
+blocks carries 5 fF until the column cell is drawn, the kit's figure for 20 um of met2 beside
+its neighbours. The divider draws 0.9 to 1.3 uA, because its bottom leg must fit under refgen's
+decoupling capacitors (design notes, section "Reset level"). Together the five pins present
+about 14 fF to the sequencer's buffers (section "Phase pins").
 
 The stretch goal of 1.5 pJ a decision is missed at tt, where the specification's figure is
-1.619 pJ at vcm 0.15 V and 1.378 pJ at 0.45 V, and a column causes 1.669 pJ at vcm 0.15 V. It
-is met at ss_cold and missed at ff_hot.
+1.705 pJ at vcm 0.15 V, and met at 0.45 V with 1.460 pJ. A column causes 1.750 pJ at tt and
+vcm 0.15 V. The goal is met at ss_cold and missed at ff_hot. The gate precharge and the phase
+drivers that time it added 0.060 to 0.131 pJ to the power bench against the design before it
+(revision 6941e8e), 0.086 pJ at tt and vcm 0.15 V.
 
 ### Single-slope transfer
 
@@ -389,9 +396,11 @@ corners within 1 mV.
 With a 1 us ramp you must therefore allow 0.6 us after vdd reaches 90 % of its value before you
 use a decision. A slower ramp was not run.
 
-When the supply is already up and only the sequencer leaves reset, every decision that valid
-marked was right in the record of the Standby section, although vr needs six decisions (300 ns) to come within 1 mV of
-its loaded level (verification records, section "Settling of vr after the release of reset").
+When the supply is already up and only the sequencer leaves reset, vr needs six decisions
+(300 ns) to come within 1 mV of its loaded level (verification records, section "Settling of vr
+after the release of reset"). That does not move the trip point. In the record of the Standby
+section every decision from the third after reset on was right at every point, so every
+decision that valid marks is right.
 
 ## Driving the comparator
 
@@ -448,26 +457,30 @@ the ramp buffer below) you need not discard any decision at the start of a conve
 
 At the start of the soft reset the release switch hands Min's gate, which rode up with cs_top in
 the reset tick, back to the other input, while cs_top falls. Both inputs are kicked up, and the
-source must carry that charge away before the soft reset ends. What is
-left then becomes a trip shift when the two inputs' sources differ. The table gives the largest
-trip shift over the three corners at vcm 0.15 V, where the kick is largest, with the source
-named on one input and 1 kOhm and 0.5 pF on the other (`make source-impedance`, revision
-a009474). The shift is taken against both inputs at 1 kOhm and 0.5 pF, in mV of inp - inn.
+source must carry that charge away before the soft reset ends. In every decision the precharge
+to vpre also leaves a net charge on each input, which the source must carry away too (Charge
+between the inputs below). What is left becomes a trip shift when the two inputs' sources
+differ. The table gives the largest trip shift over the three corners at vcm 0.15 V, where the
+kick is largest, with the source named on one input and 1 kOhm and 0.5 pF on the other (`make
+source-impedance`, revision 5655bb9, with vpre fed through a line like inn's). The shift is
+taken against both inputs at 1 kOhm and 0.5 pF, in mV of inp - inn.
 
 | Source R | inp, 0.1 pF | inp, 0.5 pF | inp, 2 pF | inn, 0.1 pF | inn, 0.5 pF | inn, 2 pF |
 |---|---|---|---|---|---|---|
-| 1 kOhm | +0.04 | 0 | -0.23 | -0.08 | 0 | +0.22 |
-| 3 kOhm | +0.81 | +0.23 | -0.30 | -0.88 | -0.24 | +0.24 |
-| 10 kOhm | +1.90 | -0.31 | -0.50 | -2.00 | +0.26 | +0.39 |
-| 30 kOhm | +1.77 | -0.89 | -0.69 | -2.03 | +0.66 | +0.39 |
-| 100 kOhm | -3.19 | no trip point at tt | no trip point at tt and ff_hot | +2.28 | +0.71 | no trip point at ss_cold |
+| 1 kOhm | +0.08 | 0 | -0.22 | -0.09 | 0 | +0.23 |
+| 3 kOhm | +0.75 | -0.14 | -0.49 | -0.76 | +0.13 | +0.44 |
+| 10 kOhm | +1.28 | -1.01 | -1.10 | -1.45 | +0.89 | +0.98 |
+| 30 kOhm | -2.66 | -2.74 | -2.24 | +1.99 | +2.22 | no trip point at tt |
+| 100 kOhm | -9.52 | no trip point at tt | -5.91 | +6.28 | +4.53 | +3.73 |
 
-The shift stays under 0.5 mV at every corner when each input sees up to 10 kOhm with 0.5 pF of
-line capacitance, up to 3 kOhm with 2 pF, or up to 1 kOhm with 0.1 pF. At 10 kOhm with 2 pF it
-reaches 0.50 mV at ff_hot. A lightly loaded line is the harder case, because the same charge
-kicks it further. At 100 kOhm the line's time constant reaches a decision period or more, so the
-input cannot follow the signal from one decision to the next, and the trip search found no trip
-point at some corners. Only vcm 0.15 V was run.
+The shift stays under 0.5 mV at every corner when each input sees up to 3 kOhm with 0.5 pF or
+2 pF of line capacitance, or up to 1 kOhm with 0.1 pF. At 10 kOhm with 0.5 pF, the source of
+every testbench, it reaches 1.01 mV at ss_cold, so a column whose pixel line has 10 kOhm trips
+about 1 mV away from one whose line has 1 kOhm. From 0.5 pF up the shift grows nearly in
+proportion to the source resistance up to 30 kOhm, by 0.07 to 0.1 mV a kOhm. A lightly loaded line is the harder case at a few
+kOhm, because the same kick moves it further. At 100 kOhm the line's time constant reaches a
+decision period or more, so the input cannot follow the signal from one decision to the next,
+and the trip search found no trip point at some corners. Only vcm 0.15 V was run.
 
 The project's own row holds the decide testbench at 100 of 100 correct decisions of +-2 mV with
 inn at 1 kOhm and inp at 10 kOhm, at ff_hot and both window ends (CI run).
@@ -475,21 +488,22 @@ inn at 1 kOhm and inp at 10 kOhm, at ff_hot and both window ends (CI run).
 ### Kick on the inputs
 
 The kick is the comparator's own charge, so it hardly depends on the source. It peaks within
-about a nanosecond of the start of the soft reset, and a smaller dip of 2 to 6 mV follows the
+about a nanosecond of the start of the soft reset, and a smaller dip of 2 to 5 mV follows the
 start of the amplify phase, when the gates change over to their own inputs. The table gives
 its peak on the line, the error on the line when the out_reset pin falls, and the charge that
 leaves the pin in each decision and comes back within it, from `make input-kick` (revision
-a009474) with inp 2 mV above inn and 0.5 pF on each line. inp and inn agree within 0.4 mV of
-peak and 0.06 mV of error, and the table gives the larger.
+5655bb9) with inp 2 mV above inn and 0.5 pF on each line. inp and inn agree within 0.3 mV of
+peak and 0.07 mV of error, and the table gives the larger. vpre's line was fed like inn's and not
+metered, so its own kick is not given.
 
 | Corner | Source | Peak, vcm 0.15 V | Peak, vcm 0.45 V | Error when out_reset falls | Charge a decision |
 |---|---|---|---|---|---|
-| tt | 10 kOhm | +20.1 mV | +11.7 mV | -0.93 to -1.21 mV | 9.7 to 14.8 fC |
-| ss_cold | 10 kOhm | +11.9 mV | +5.4 mV | -1.01 to -1.45 mV | 6.0 to 9.8 fC |
-| ff_hot | 10 kOhm | +27.9 mV | +18.7 mV | -0.96 to -1.27 mV | 14.0 to 19.4 fC |
-| tt | 1 kOhm | +13.9 mV | +7.8 mV | -0.32 to -0.34 mV | 9.8 to 15.0 fC |
-| ss_cold | 1 kOhm | +7.9 mV | +2.8 mV | -0.70 to -0.82 mV | 6.1 to 10.0 fC |
-| ff_hot | 1 kOhm | +20.2 mV | +13.4 mV | -0.15 mV | 14.2 to 19.7 fC |
+| tt | 10 kOhm | +22.3 mV | +13.9 mV | -0.75 to -1.05 mV | 11.2 to 16.1 fC |
+| ss_cold | 10 kOhm | +13.9 mV | +7.3 mV | -0.69 to -1.20 mV | 7.2 to 10.9 fC |
+| ff_hot | 10 kOhm | +30.2 mV | +21.0 mV | -0.80 to -1.13 mV | 15.6 to 20.9 fC |
+| tt | 1 kOhm | +15.1 mV | +8.8 mV | -0.47 to -0.50 mV | 11.5 to 16.5 fC |
+| ss_cold | 1 kOhm | +8.9 mV | +3.6 mV | -0.72 to -0.86 mV | 7.5 to 11.3 fC |
+| ff_hot | 1 kOhm | +21.4 mV | +14.6 mV | -0.35 to -0.36 mV | 15.9 to 21.3 fC |
 
 When out_reset falls at the pin, sel_other is already falling, so the error there holds part of
 that edge's charge on its way out as well as what is left of the kick. The error on inp and inn
@@ -498,12 +512,14 @@ sources differ, which is what the trip shift above measures.
 
 ### Charge between the inputs
 
-Min's gate carries charge from one input to the other in every decision, as a switched
-capacitor does. A net charge of 37 to 39 fC a volt of inp - inn flows from the higher input to
-the lower one each decision, which at 20 MS/s is a conductance of 0.74 to 0.78 uA/V (about
-1.3 MOhm) between inp and inn at every corner (`make input-kick`, inp swept from 0.15 V to
-0.45 V with inn at 0.3 V). It vanishes at the trip point, so it does not move a column's own
-decision, but the pixel line must supply up to 0.23 uA when inp and inn are 0.3 V apart.
+Min's gate carries charge from each input to vpre in every decision, as a switched capacitor
+does. The net charge into inp follows inp - inn by 43 to 44 fC a volt a decision, which at
+20 MS/s is a conductance of about 0.87 uA/V (1.1 MOhm) between inp and vpre, while the charge
+into inn follows it by only 3.0 to 3.4 fC a volt (0.06 to 0.07 uA/V) at every corner (`make
+input-kick`, revision 5655bb9, inp swept from 0.15 V to 0.45 V with inn at 0.3 V). With equal
+inputs each input receives 1.9 to 2.8 fC a decision from vpre, 37 to 56 nA at 20 MS/s, so on
+average a line sits its resistance times that current above its source, 0.4 to 0.6 mV through
+10 kOhm. The pixel line must carry up to 0.2 uA when inp lies 0.15 V below inn.
 
 ### Ramp buffer
 
@@ -528,15 +544,14 @@ charge that the pin draws from its buffer in one decision over vdd, Miller charg
 
 | Pin | Capacitance | Edge from sky130_fd_sc_hd__buf_2 at ss_cold, rise and fall |
 |---|---|---|
-| cs_reset | 2.87 to 2.91 fF | 47 ps, 40 ps |
+| cs_reset | 2.81 to 2.84 fF | 47 ps, 40 ps |
 | out_reset | 1.78 to 1.81 fF | 39 ps, 37 ps |
 | transfer | 1.78 to 1.81 fF | 39 ps, 37 ps |
-| own_input | 5.07 to 5.30 fF | 66 ps, 46 ps |
-| latch | 3.76 to 3.80 fF | 59 ps, 42 ps |
+| own_input | 3.69 to 3.78 fF | 54 ps, 42 ps |
+| latch | 3.75 to 3.80 fF | 58 ps, 42 ps |
 
-These figures are from revision a009474. own_input now drives sel_other in one stage and the
-latch_b pull-up is narrower than in the drivers of the phase-edge runs below, which ran at
-revision 04bbf6f.
+These figures are from revision 5655bb9. Its phase drivers differ from those of the phase-edge
+runs below, which ran at revision 04bbf6f, in the select timing and a narrower latch_b pull-up.
 
 The phase drivers restore every edge, so the pins tolerate slow edges. With 100 fF on every pin
 and a series resistance that slows all five edges together (`make phase-edges`, ss_cold, revision 04bbf6f), the

@@ -129,45 +129,54 @@ there lies close to vr and the first resets draw little.
 
 ## Standby
 
-Run: `make standby` on revision a009474 (records/standby.sp through `signoff sim`, every corner
-and both window ends), extracted qcc_pair and sa_latch, the other blocks schematic, no mismatch.
-inp is fed through 10 kOhm and inn through 1 kOhm, 0.5 pF each, with alternating +1 mV and
--1 mV inputs. The sequencer leaves reset at 50 ns and runs twelve decisions, enable falls in the
-amplify phase of the twelfth, the next reset tick is held for 20 us, and twelve decisions follow.
-The deck reads each decision, its strobe, and vr at the end of its soft reset against vr at the
-last decision before standby.
+Run: `make standby RECORD_CORES=2` on revision 5655bb9 (records/standby.sp through `signoff sim`,
+every corner and both window ends), extracted qcc_pair and sa_latch, the other blocks schematic,
+no mismatch. inp is fed through 10 kOhm and inn through 1 kOhm, 0.5 pF each, with alternating
++1 mV and -1 mV inputs, and vpre follows inn's source through 1 kOhm and 0.5 pF of its own. The
+sequencer leaves reset at 50 ns and runs twelve decisions, enable falls in the amplify phase of
+the twelfth, the next reset tick is held for 20 us, and twelve decisions follow. The deck reads
+each decision, its strobe, and vr at the end of its soft reset against vr at the last decision
+before standby.
 
-| Corner | vcm | vr in standby | Loaded vr | First decision after reset | First decision after standby | vr at the 7th and 8th decision after standby |
-|---|---|---|---|---|---|---|
-| tt | 0.15 V | 1.797 V | 1.703 V | wrong | wrong | +0.73, +0.33 mV |
-| tt | 0.45 V | 1.797 V | 1.733 V | wrong | wrong | +0.50, +0.23 mV |
-| ss_cold | 0.15 V | 1.617 V | 1.546 V | right | wrong | +1.15, +0.59 mV |
-| ss_cold | 0.45 V | 1.617 V | 1.581 V | right | right | +0.57, +0.29 mV |
-| ff_hot | 0.15 V | 1.977 V | 1.869 V | wrong | wrong | +0.35, +0.16 mV |
-| ff_hot | 0.45 V | 1.977 V | 1.894 V | wrong | wrong | +0.26, +0.12 mV |
+| Corner | vcm | vr in standby | Loaded vr | Wrong of 12 after reset | Wrong of 12 after standby | Strobed after reset, after standby | vr at the first strobed decision after standby |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 1.789 V | 1.695 V | 5 | 5 | 9, 9 | +7.80 mV |
+| tt | 0.45 V | 1.789 V | 1.725 V | 7 | 7 | 9, 9 | +5.29 mV |
+| ss_cold | 0.15 V | 1.610 V | 1.540 V | 6 | 7 | 9, 9 | +8.51 mV |
+| ss_cold | 0.45 V | 1.610 V | 1.575 V | 6 | 6 | 9, 9 | +4.33 mV |
+| ff_hot | 0.15 V | 1.968 V | 1.860 V | 1 | 1 | 9, 9 | +5.08 mV |
+| ff_hot | 0.45 V | 1.968 V | 1.885 V | 7 | 7 | 9, 9 | +3.90 mV |
 
-Every decision after the first after reset and the first after standby was right, in all six
-runs. sel_own sat at vdd in the middle of standby at every point, so Min's gate was on its own
-input. At this revision the sequencer held the strobe for six decisions, and the hold was then
-raised to seven so that every strobed decision saw vr within 1 mV. That criterion was not the
-cause of the wrong decisions, and the hold is now sized from the decisions themselves (section
-"First decisions after reset and standby"). In this run the decisions after standby also started
-one tick early against the inputs, so each input changed 1 ns into the soft reset. The bench now
-ends the held reset tick on the inputs' grid.
+The sequencer strobed the last nine decisions of each run of twelve, so it held valid for three
+decisions after reset and after standby on the transistors too. sel_own sat at vdd in the middle
+of standby at every point, so Min's gate was on its own input.
+
+The wrong decisions are not those of standby. At every point but ff_hot and vcm 0.15 V, most
+decisions of -1 mV are wrong, after reset as after standby, and every one from the eighth
+decision of each run on. The first decision after reset is wrong at four of the six points, and
+the first after standby at five. With inp at 10 kOhm and inn at 1 kOhm the settled trip point
+now lies at -0.89 to -1.32 mV (the trip searches that `make first-decisions` runs first,
+revision 5655bb9), so a decision of -1 mV falls on the wrong side of it except at ff_hot and vcm
+0.15 V (-0.89 mV). At revision a009474, before the gate precharge, every decision after the
+first after reset and the first after standby was right at every point. With inputs of +-1 mV
+this bench therefore no longer shows what standby does to the decisions, and the hold is sized
+from the first-decisions record, which centres its inputs on the settled trip point of each
+case. The trip shift itself is recorded in section "Trip shift against the source impedance".
 
 ## First decisions after reset and standby
 
-Run: `make first-decisions` on revision ea28b46 (records/first_decisions.sp and
-scripts/first_decisions.py through `signoff sim`, every corner and both window ends), extracted
-qcc_pair and sa_latch, the other blocks schematic, no mismatch. The target writes the tables of
-this section to build/records/first_decisions.md, so a rerun replaces them whole. It runs 58
-simulations on two cores in about 15 minutes.
+Run: `make first-decisions` on revision 5655bb9, with the gate precharge to vpre
+(records/first_decisions.sp and scripts/first_decisions.py through `signoff sim`, every corner
+and both window ends), extracted qcc_pair and sa_latch, the other blocks schematic, no mismatch.
+The target writes the tables of this section to build/records/first_decisions.md, so a rerun
+replaces them whole. It ran 58 simulations on two cores in 12.5 minutes.
 
 The bench releases reset at 50 ns and runs twelve decisions, holds the next reset tick for 20 us
 of standby, and runs twelve more. inp sits at the pixel level through its source, and inn
 alternates by 0.5 mV about the settled trip point of the case, which the offset bench finds
 first (13 steps, the last of 0.035 mV). inn carries the whole alternation, so that a slow source
-on inp has no step of its own to settle. Each case runs twice, with the alternation starting on
+on inp has no step of its own to settle. vpre follows inn's source through a line of its own
+with the same resistance and capacitance. Each case runs twice, with the alternation starting on
 either sign, and a decision counts as right only when it is right in both runs, so a shift of
 more than 0.25 mV of either sign fails it. The sources are 10 kOhm and 30 kOhm on inp against 1 kOhm on
 inn, and 10 kOhm on both as the control, each with 0.5 pF of line capacitance.
@@ -176,7 +185,7 @@ Each decision also gives a trip shift. The bench reads vout_n - vout_p as latch 
 shift is the input difference at which that output would cross zero, less that of the last four
 decisions before standby, in mV of inp - inn, averaged over the two runs. A third pair of runs,
 centred on the shift of the first decision after reset at tt and vcm 0.15 V with 10 kOhm against
-1 kOhm (+5.88 mV), decides that decision right in both, so the estimate holds within 0.25 mV
+1 kOhm (+5.61 mV), decides that decision right in both, so the estimate holds within 0.25 mV
 there. The vr error is vr at the end of each soft reset against vr at the last decision before
 standby.
 
@@ -184,55 +193,61 @@ After reset:
 
 | Corner | vcm | inp, inn | Wrong | Shift 0 | Shift 1 | Shift 2 | Largest shift from 3 | vr error 0 | vr error 1 | vr error 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.15 V | 10 kOhm, 1 kOhm | 0 | +5.88 | +0.06 | +0.04 | +0.02 | +91.7 | +40.0 | +17.6 |
-| tt | 0.45 V | 10 kOhm, 1 kOhm | 0 | +3.70 | -0.01 | +0.01 | +0.00 | +61.8 | +26.9 | +11.9 |
-| ss_cold | 0.15 V | 10 kOhm, 1 kOhm | 0 | -0.58 | +0.01 | +0.00 | +0.00 | +22.9 | +11.5 | +5.8 |
-| ss_cold | 0.45 V | 10 kOhm, 1 kOhm | 0 | -1.39 | +0.02 | +0.00 | +0.00 | -10.2 | -5.0 | -2.4 |
-| ff_hot | 0.15 V | 10 kOhm, 1 kOhm | 0 | +8.31 | +0.06 | +0.03 | +0.01 | +107.6 | +39.2 | +14.4 |
-| ff_hot | 0.45 V | 10 kOhm, 1 kOhm | 0 | +6.33 | -0.02 | +0.00 | +0.00 | +82.9 | +30.2 | +11.1 |
-| tt | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +14.15 | +0.55 | +0.05 | +0.01 | +91.7 | +39.8 | +17.5 |
-| tt | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +8.96 | +0.31 | +0.01 | +0.00 | +61.8 | +26.8 | +11.8 |
-| ss_cold | 0.15 V | 30 kOhm, 1 kOhm | 0 | -1.52 | -0.05 | -0.00 | +0.00 | +22.9 | +11.5 | +5.8 |
-| ss_cold | 0.45 V | 30 kOhm, 1 kOhm | 0 | -3.39 | -0.09 | -0.00 | +0.00 | -10.2 | -4.9 | -2.4 |
-| ff_hot | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +20.18 | +0.78 | +0.05 | +0.01 | +107.5 | +38.9 | +14.3 |
-| ff_hot | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +15.18 | +0.54 | +0.02 | +0.00 | +82.9 | +29.9 | +11.0 |
-| tt | 0.15 V | 10 kOhm, 10 kOhm | none | -0.02 | +0.00 | -0.00 | -0.00 | +91.7 | +39.9 | +17.6 |
-| tt | 0.45 V | 10 kOhm, 10 kOhm | none | -0.17 | +0.01 | -0.00 | -0.00 | +61.8 | +26.8 | +11.8 |
-| ss_cold | 0.15 V | 10 kOhm, 10 kOhm | none | -0.12 | -0.01 | -0.00 | -0.00 | +22.9 | +11.5 | +5.8 |
-| ss_cold | 0.45 V | 10 kOhm, 10 kOhm | none | -0.24 | +0.00 | +0.00 | +0.00 | -10.2 | -4.9 | -2.4 |
-| ff_hot | 0.15 V | 10 kOhm, 10 kOhm | none | +0.05 | +0.01 | -0.00 | -0.00 | +107.6 | +39.0 | +14.4 |
-| ff_hot | 0.45 V | 10 kOhm, 10 kOhm | none | -0.06 | -0.00 | -0.00 | -0.00 | +82.9 | +30.0 | +11.1 |
+| tt | 0.15 V | 10 kOhm, 1 kOhm | 0 | +5.61 | +0.06 | +0.03 | +0.01 | +89.2 | +38.7 | +16.9 |
+| tt | 0.45 V | 10 kOhm, 1 kOhm | 0 | +3.42 | -0.01 | +0.01 | +0.00 | +59.2 | +25.6 | +11.2 |
+| ss_cold | 0.15 V | 10 kOhm, 1 kOhm | 0 | -0.58 | +0.01 | +0.00 | +0.00 | +22.2 | +11.0 | +5.4 |
+| ss_cold | 0.45 V | 10 kOhm, 1 kOhm | 0 | -1.40 | +0.02 | +0.00 | +0.00 | -10.8 | -5.3 | -2.6 |
+| ff_hot | 0.15 V | 10 kOhm, 1 kOhm | 0 | +8.26 | +0.06 | +0.03 | +0.01 | +107.3 | +38.7 | +14.0 |
+| ff_hot | 0.45 V | 10 kOhm, 1 kOhm | 0 | +6.24 | -0.02 | +0.01 | +0.00 | +82.5 | +29.7 | +10.8 |
+| tt | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +13.64 | +0.53 | +0.04 | +0.01 | +89.2 | +38.5 | +16.7 |
+| tt | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +8.55 | +0.30 | +0.01 | +0.00 | +59.1 | +25.5 | +11.1 |
+| ss_cold | 0.15 V | 30 kOhm, 1 kOhm | 0 | -1.42 | -0.04 | -0.00 | +0.00 | +22.1 | +11.0 | +5.4 |
+| ss_cold | 0.45 V | 30 kOhm, 1 kOhm | 0 | -3.21 | -0.09 | -0.00 | +0.00 | -10.9 | -5.3 | -2.6 |
+| ff_hot | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +20.05 | +0.77 | +0.05 | +0.01 | +107.3 | +38.4 | +13.9 |
+| ff_hot | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +15.13 | +0.55 | +0.02 | +0.00 | +82.4 | +29.5 | +10.7 |
+| tt | 0.15 V | 10 kOhm, 10 kOhm | none | -0.04 | -0.00 | -0.00 | -0.00 | +89.2 | +38.6 | +16.8 |
+| tt | 0.45 V | 10 kOhm, 10 kOhm | none | -0.18 | +0.01 | -0.00 | -0.00 | +59.2 | +25.6 | +11.1 |
+| ss_cold | 0.15 V | 10 kOhm, 10 kOhm | none | -0.12 | -0.01 | -0.00 | -0.00 | +22.2 | +11.0 | +5.4 |
+| ss_cold | 0.45 V | 10 kOhm, 10 kOhm | none | -0.24 | +0.00 | +0.00 | +0.00 | -10.8 | -5.3 | -2.6 |
+| ff_hot | 0.15 V | 10 kOhm, 10 kOhm | none | +0.02 | +0.01 | -0.00 | -0.00 | +107.3 | +38.6 | +14.0 |
+| ff_hot | 0.45 V | 10 kOhm, 10 kOhm | none | -0.09 | +0.00 | -0.00 | -0.00 | +82.5 | +29.6 | +10.7 |
 
 After 20 us of standby:
 
 | Corner | vcm | inp, inn | Wrong | Shift 0 | Shift 1 | Shift 2 | Largest shift from 3 | vr error 0 | vr error 1 | vr error 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.15 V | 10 kOhm, 1 kOhm | 0 | +5.94 | +0.07 | +0.04 | +0.02 | +94.8 | +41.4 | +18.2 |
-| tt | 0.45 V | 10 kOhm, 1 kOhm | 0 | +3.27 | -0.03 | +0.01 | +0.00 | +64.9 | +28.1 | +12.4 |
-| ss_cold | 0.15 V | 10 kOhm, 1 kOhm | 0 | +3.70 | -0.00 | +0.01 | +0.01 | +71.3 | +35.3 | +17.6 |
-| ss_cold | 0.45 V | 10 kOhm, 1 kOhm | 0 | -2.15 | -0.14 | -0.00 | -0.00 | +36.4 | +16.7 | +8.4 |
-| ff_hot | 0.15 V | 10 kOhm, 1 kOhm | 0 | +8.01 | +0.06 | +0.03 | +0.01 | +108.4 | +39.5 | +14.6 |
-| ff_hot | 0.45 V | 10 kOhm, 1 kOhm | 0 | +6.04 | -0.02 | +0.01 | +0.00 | +83.7 | +30.5 | +11.2 |
-| tt | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +13.98 | +0.55 | +0.05 | +0.02 | +94.8 | +41.2 | +18.1 |
-| tt | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +7.94 | +0.26 | +0.01 | +0.00 | +64.9 | +28.0 | +12.3 |
-| ss_cold | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +8.61 | +0.30 | +0.01 | +0.00 | +71.3 | +35.1 | +17.5 |
-| ss_cold | 0.45 V | 30 kOhm, 1 kOhm | 0 | -1.06 | -0.21 | -0.01 | -0.00 | +36.4 | +16.6 | +8.3 |
-| ff_hot | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +19.11 | +0.74 | +0.05 | +0.01 | +108.4 | +39.2 | +14.4 |
-| ff_hot | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +14.15 | +0.50 | +0.02 | +0.00 | +83.7 | +30.2 | +11.1 |
-| tt | 0.15 V | 10 kOhm, 10 kOhm | none | -0.01 | +0.00 | -0.00 | -0.00 | +94.8 | +41.3 | +18.2 |
-| tt | 0.45 V | 10 kOhm, 10 kOhm | 0 | -0.26 | +0.01 | -0.00 | -0.00 | +64.9 | +28.0 | +12.3 |
-| ss_cold | 0.15 V | 10 kOhm, 10 kOhm | none | -0.18 | -0.01 | -0.01 | -0.00 | +71.3 | +35.2 | +17.5 |
-| ss_cold | 0.45 V | 10 kOhm, 10 kOhm | 0 | -2.87 | +0.12 | -0.01 | -0.00 | +36.4 | +16.6 | +8.4 |
-| ff_hot | 0.15 V | 10 kOhm, 10 kOhm | none | +0.07 | +0.00 | -0.00 | +0.00 | +108.4 | +39.3 | +14.5 |
-| ff_hot | 0.45 V | 10 kOhm, 10 kOhm | none | -0.06 | -0.00 | -0.00 | -0.00 | +83.7 | +30.3 | +11.2 |
+| tt | 0.15 V | 10 kOhm, 1 kOhm | 0 | +4.48 | +0.07 | +0.04 | +0.02 | +94.3 | +41.0 | +17.8 |
+| tt | 0.45 V | 10 kOhm, 1 kOhm | 0 | +2.20 | -0.01 | +0.01 | +0.00 | +64.3 | +27.8 | +12.1 |
+| ss_cold | 0.15 V | 10 kOhm, 1 kOhm | 0 | +2.05 | +0.01 | +0.01 | +0.01 | +70.5 | +34.8 | +17.2 |
+| ss_cold | 0.45 V | 10 kOhm, 1 kOhm | 0 | +0.51 | -0.04 | -0.01 | -0.00 | +35.6 | +17.5 | +8.7 |
+| ff_hot | 0.15 V | 10 kOhm, 1 kOhm | 0 | +6.81 | +0.07 | +0.03 | +0.01 | +108.1 | +39.1 | +14.2 |
+| ff_hot | 0.45 V | 10 kOhm, 1 kOhm | 0 | +4.81 | -0.01 | +0.01 | +0.00 | +83.2 | +30.0 | +10.9 |
+| tt | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +10.78 | +0.43 | +0.04 | +0.02 | +94.2 | +40.8 | +17.7 |
+| tt | 0.45 V | 30 kOhm, 1 kOhm | 0 | +5.67 | +0.19 | +0.01 | +0.00 | +64.2 | +27.7 | +12.1 |
+| ss_cold | 0.15 V | 30 kOhm, 1 kOhm | 0 | +5.03 | +0.17 | +0.01 | +0.00 | +70.5 | +34.7 | +17.2 |
+| ss_cold | 0.45 V | 30 kOhm, 1 kOhm | 0 | +1.93 | +0.02 | -0.01 | -0.01 | +35.5 | +17.5 | +8.7 |
+| ff_hot | 0.15 V | 30 kOhm, 1 kOhm | 0, 1 | +16.33 | +0.64 | +0.05 | +0.01 | +108.0 | +38.8 | +14.1 |
+| ff_hot | 0.45 V | 30 kOhm, 1 kOhm | 0, 1 | +11.56 | +0.42 | +0.02 | +0.00 | +83.2 | +29.8 | +10.8 |
+| tt | 0.15 V | 10 kOhm, 10 kOhm | none | -0.04 | -0.00 | -0.00 | -0.00 | +94.3 | +40.9 | +17.8 |
+| tt | 0.45 V | 10 kOhm, 10 kOhm | 0 | -0.27 | +0.01 | -0.00 | +0.00 | +64.2 | +27.7 | +12.1 |
+| ss_cold | 0.15 V | 10 kOhm, 10 kOhm | none | -0.13 | -0.01 | -0.01 | -0.00 | +70.5 | +34.8 | +17.2 |
+| ss_cold | 0.45 V | 10 kOhm, 10 kOhm | 0 | -0.49 | +0.01 | -0.01 | -0.00 | +35.6 | +17.5 | +8.7 |
+| ff_hot | 0.15 V | 10 kOhm, 10 kOhm | none | +0.02 | +0.00 | -0.00 | -0.00 | +108.1 | +38.9 | +14.1 |
+| ff_hot | 0.45 V | 10 kOhm, 10 kOhm | none | -0.12 | -0.00 | -0.00 | -0.00 | +83.2 | +29.9 | +10.9 |
 
 The hold is the count of decisions after which every later one is right in every case. It is
-two after reset and two after standby (`hold = 2` in the report). Only the 30 kOhm source, three
-times the datasheet's limit at 0.5 pF, makes the second decision wrong, because its line is
-still settling from the first. From the third decision on, no shift exceeds 0.05 mV, a fifth of
-the 0.25 mV that the record resolves. SETTLING_DECISIONS is set to three, one decision more than
-the hold, as margin for the change of the preamp's gate network that is still to come. This
-record must be run again on that circuit, and the parameter raised if the hold grows.
+two after reset and two after standby (`hold = 2` in the report), as it was before the gate
+precharge (revision ea28b46). Only the 30 kOhm source, three times the 10 kOhm of the
+testbenches, makes the second decision wrong, because its line is still settling from the first.
+From the third decision on, no shift exceeds 0.05 mV, a fifth of the 0.25 mV that the record
+resolves. SETTLING_DECISIONS therefore stays at three, one decision more than the hold.
+
+Against the run of revision ea28b46, the first decision after reset moves within 0.5 mV of its
+old shift, with the same sign at every point. With unequal sources the first decision after
+standby moves 1.1 to 3.6 mV less than before (+4.48 against +5.94 mV at tt and vcm 0.15 V with
+10 kOhm against 1 kOhm), except at ss_cold and vcm 0.45 V with 30 kOhm on inp, where it moves by
++1.93 against -1.06 mV. With 30 kOhm on inp the second decision after standby is no longer wrong
+at tt and vcm 0.45 V or at ss_cold and vcm 0.15 V.
 
 ### Cause
 
@@ -242,47 +257,49 @@ falls, against the source behind the line, at tt and vcm 0.15 V:
 
 | Decision | Right | Shift | vr error | Kick on inp | Kick on inn | Left on inp | Left on inn |
 |---|---|---|---|---|---|---|---|
-| 10 kOhm, 1 kOhm, 0 after reset | no | +5.88 | +91.7 | +2.56 | +2.72 | -4.55 | -0.35 |
-| 10 kOhm, 1 kOhm, 1 after reset | yes | +0.06 | +40.0 | +21.55 | +14.95 | -1.26 | -0.35 |
-| 10 kOhm, 1 kOhm, 0 after standby | no | +5.94 | +94.8 | +1.25 | +1.28 | -4.60 | -0.35 |
-| 10 kOhm, 1 kOhm, settled | yes | +0.00 | +0.0 | +19.92 | +13.93 | -1.19 | -0.35 |
-| 10 kOhm, 10 kOhm, 0 after reset | yes | -0.02 | +91.7 | +2.57 | +2.68 | -4.53 | -4.60 |
-| 10 kOhm, 10 kOhm, 1 after reset | yes | +0.00 | +39.9 | +21.62 | +21.70 | -1.26 | -1.29 |
-| 10 kOhm, 10 kOhm, 0 after standby | yes | -0.01 | +94.8 | +1.25 | +1.41 | -4.58 | -4.63 |
-| 10 kOhm, 10 kOhm, settled | yes | +0.00 | +0.0 | +19.97 | +20.00 | -1.20 | -1.23 |
-| 10 kOhm, 1 kOhm, 0 after 50ns of standby | no | +5.39 | +46.0 | +1.44 | +1.29 | -4.23 | -0.35 |
+| 10 kOhm, 1 kOhm, 0 after reset | no | +5.61 | +89.2 | +4.58 | +4.01 | -4.25 | -0.51 |
+| 10 kOhm, 1 kOhm, 1 after reset | yes | +0.06 | +38.7 | +23.70 | +16.05 | -1.07 | -0.51 |
+| 10 kOhm, 1 kOhm, 0 after standby | no | +4.48 | +94.3 | +1.22 | +1.23 | -3.59 | -0.51 |
+| 10 kOhm, 1 kOhm, settled | yes | -0.00 | +0.0 | +22.12 | +15.08 | -1.01 | -0.51 |
+| 10 kOhm, 10 kOhm, 0 after reset | yes | -0.04 | +89.2 | +4.59 | +4.70 | -4.23 | -4.30 |
+| 10 kOhm, 10 kOhm, 1 after reset | yes | -0.00 | +38.6 | +23.74 | +23.83 | -1.08 | -1.12 |
+| 10 kOhm, 10 kOhm, 0 after standby | yes | -0.04 | +94.3 | +1.22 | +1.38 | -3.60 | -3.66 |
+| 10 kOhm, 10 kOhm, settled | yes | +0.00 | +0.0 | +22.15 | +22.21 | -1.02 | -1.06 |
+| 10 kOhm, 1 kOhm, 0 after 50ns of standby | no | +3.92 | +46.1 | +1.41 | +1.25 | -3.20 | -0.51 |
 
 The runs confirm the cause that the first soft-reset kick has no rise before it to cancel. In a
 settled decision Min's gate floats in the reset tick and rides up with cs_top, and at the start of
 the soft reset the release switch hands that charge back to the other input (the peak of about
-+20 mV) just as the fall of cs_top draws it off again. The first decision after power-up and
-reset has almost nothing to hand back, because cs_top already sits near vr before the first reset
-tick. In standby the gate sits on its own input, and it leaves standby without floating. Either
-way the kick peaks at only 1.3 to 2.7 mV, and a 10 kOhm line is left 4.6 mV low when the soft
-reset ends, against 1.2 mV in a settled decision. The 1 kOhm line is left 0.35 mV low in both,
-so the first decision moves by +5.9 mV. With 10 kOhm on both inputs the same error is left on
-both, and the first decision moves by 0.02 mV.
++22 mV) just as the fall of cs_top draws it off again. The first decision after power-up and
+reset has little to hand back, because cs_top already sits near vr before the first reset tick.
+In standby the gate sits on its own input, and it leaves standby without floating. Either way
+the kick peaks at only 1.2 to 4.7 mV, and a 10 kOhm line is left 4.2 mV low when the first soft
+reset after reset ends and 3.6 mV low after standby, against 1.0 mV in a settled decision. The
+1 kOhm line is left 0.51 mV low in all of them, so the first decision moves by +5.6 mV after
+reset and +4.5 mV after standby. With 10 kOhm on both inputs the same error is left on both, and
+the first decision moves by 0.04 mV.
 
-vr is not the cause. It is 92 mV high at the first decision after reset and 40 mV high at the
-second, which is right, and with equal sources the first is right at 92 mV. After 50 ns of
-standby vr is 46 mV high at the first decision, and that decision still moves by +5.4 mV, as
-after 20 us.
+vr is not the main cause. It is 89 mV high at the first decision after reset and 39 mV high at
+the second, which is right, and with equal sources the first is right at 89 mV. After 50 ns of
+standby vr is 46 mV high at the first decision, and that decision still moves by +3.9 mV,
+against +4.5 mV after 20 us with vr 94 mV high.
 
-One study run saved Min's gates and cs_top as well, under their extracted names
-(xdut.xpreamp.xhalf_p_gate): the deck that the target wrote for tt, vcm 0.15 V, 10 kOhm against
-1 kOhm, run by hand in ngspice with those nodes added to its save line. It is not kept. In the
-reset tick of a settled decision cs_top rose by 0.78 V and the gate by 0.52 V. Before the first
-reset tick after power-up cs_top sat at 1.754 V, 43 mV under vr, so in that tick it rose by
-39 mV and the gate by 5 mV. At the end of the held reset tick of standby the gate sat at 0.149 V,
-on its input.
+One study run on revision ea28b46, before the gate precharge, saved Min's gates and cs_top as
+well, under their extracted names (xdut.xpreamp.xhalf_p_gate): the deck that the target wrote for
+tt, vcm 0.15 V, 10 kOhm against 1 kOhm, run by hand in ngspice with those nodes added to its
+save line. It is not kept. In the reset tick of a settled decision cs_top rose by 0.78 V and the
+gate by 0.52 V. Before the first reset tick after power-up cs_top sat at 1.754 V, 43 mV under
+vr, so in that tick it rose by 39 mV and the gate by 5 mV. At the end of the held reset tick of
+standby the gate sat at 0.149 V, on its input.
 
 The corners differ in size and sign. At ss_cold the first decision after reset moves the other
-way (-0.6 to -3.4 mV), and at ss_cold and vcm 0.45 V the first decision after standby moves by
--2.9 mV even with 10 kOhm on both inputs. That control case was run again at 50 ns and 2 us of
-standby (`signoff sim build/records/first_decisions.toml first_decisions --corner ss_cold
---at vcm=0.45 --at rsource_p=10k --at rsource_n=10k --at center=0.0022m --at polarity=1,-1
---at standby=50n,2u`) and on the schematic at 50 ns (the same with `--schematic`), revision
-ea28b46:
+way (-0.6 to -3.2 mV). At vcm 0.45 V the first decision after standby is wrong even with 10 kOhm
+on both inputs, at tt (-0.27 mV) and at ss_cold (-0.49 mV). Before the gate precharge that
+control case moved by -2.87 mV at ss_cold and vcm 0.45 V. It was then run again at 50 ns and
+2 us of standby (`signoff sim build/records/first_decisions.toml first_decisions --corner
+ss_cold --at vcm=0.45 --at rsource_p=10k --at rsource_n=10k --at center=0.0022m --at
+polarity=1,-1 --at standby=50n,2u`) and on the schematic at 50 ns (the same with
+`--schematic`), revision ea28b46:
 
 | Netlist | Standby | vr error | Shift 0 | Shift 1 |
 |---|---|---|---|---|
@@ -291,13 +308,14 @@ ea28b46:
 | extracted | 20 us | +36.4 | -2.87 | +0.12 |
 | schematic | 50 ns | +13.5 | +0.00 | +0.00 |
 
-The shift does not follow vr, and the schematic does not show it, so it comes from a difference
+The shift did not follow vr, and the schematic did not show it, so it came from a difference
 between the drawn halves. A study run of the extracted case with the internal nodes saved (as
 above, 20 us of standby, polarity 1) showed the gates starting that soft reset at their input
 level, 0.17 V below where a ridden-up gate starts, and both cs_top ending it 51 to 60 mV below
 their settled level, cs_top_p 8.4 mV below cs_top_n, where the halves agree within 0.3 mV in a
 settled decision. Both inputs were left 2.1 to 2.3 mV low, within 0.17 mV of each other, so the
-source plays no part. The second decision is right in every case, so the hold covers it.
+source played no part. On revision 5655bb9 the same case moves by -0.49 mV, and the remaining
+shift was not studied further. The second decision is right in every case, so the hold covers it.
 
 ## Supply ripple by a slow input ramp
 
@@ -891,6 +909,62 @@ The shift stays under 0.5 mV at every corner on either input with up to 1 kOhm a
 10 kOhm at 0.5 pF and up to 3 kOhm at 2 pF. At 10 kOhm and 2 pF on inp it reaches 0.50 mV at
 ff_hot, against 0.43 mV before, and at 10 kOhm and 0.1 pF the worst grew from 1.58 to 2.00 mV.
 
+The same target was run again at revision 5655bb9, with Min's gates precharged to vpre in the
+select gaps. vpre follows inn's source through a line of its own with inn's R and C, so in the
+sweep on inn its line is swept as well.
+
+Source on inp:
+
+| R | C | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|
+| 1 kOhm | 0.1 pF | +0.08 | +0.07 | +0.08 | +0.08 (tt) |
+| 3 kOhm | 0.1 pF | +0.48 | +0.09 | +0.75 | +0.75 (ff_hot) |
+| 10 kOhm | 0.1 pF | +0.57 | -0.30 | +1.28 | +1.28 (ff_hot) |
+| 30 kOhm | 0.1 pF | -1.62 | -2.66 | -0.72 | -2.66 (ss_cold) |
+| 100 kOhm | 0.1 pF | -9.23 | -9.52 | -9.03 | -9.52 (ss_cold) |
+| 1 kOhm | 0.5 pF | +0.00 | +0.00 | +0.00 | +0.00 (ff_hot) |
+| 3 kOhm | 0.5 pF | -0.04 | -0.14 | +0.08 | -0.14 (ss_cold) |
+| 10 kOhm | 0.5 pF | -0.88 | -1.01 | -0.74 | -1.01 (ss_cold) |
+| 30 kOhm | 0.5 pF | -2.72 | -2.64 | -2.74 | -2.74 (ff_hot) |
+| 100 kOhm | 0.5 pF | missed | -6.18 | -7.08 | missed (tt) |
+| 1 kOhm | 2 pF | -0.17 | -0.08 | -0.22 | -0.22 (ff_hot) |
+| 3 kOhm | 2 pF | -0.44 | -0.33 | -0.49 | -0.49 (ff_hot) |
+| 10 kOhm | 2 pF | -1.00 | -0.81 | -1.10 | -1.10 (ff_hot) |
+| 30 kOhm | 2 pF | -2.07 | -1.79 | -2.24 | -2.24 (ff_hot) |
+| 100 kOhm | 2 pF | -5.49 | -4.92 | -5.91 | -5.91 (ff_hot) |
+
+Source on inn:
+
+| R | C | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|
+| 1 kOhm | 0.1 pF | -0.09 | -0.04 | -0.05 | -0.09 (tt) |
+| 3 kOhm | 0.1 pF | -0.53 | -0.11 | -0.76 | -0.76 (ff_hot) |
+| 10 kOhm | 0.1 pF | -0.75 | +0.16 | -1.45 | -1.45 (ff_hot) |
+| 30 kOhm | 0.1 pF | +0.87 | +1.99 | -0.03 | +1.99 (ss_cold) |
+| 100 kOhm | 0.1 pF | +5.77 | +6.28 | +5.34 | +6.28 (ss_cold) |
+| 1 kOhm | 0.5 pF | +0.00 | +0.00 | +0.00 | +0.00 (ff_hot) |
+| 3 kOhm | 0.5 pF | +0.00 | +0.13 | -0.10 | +0.13 (ss_cold) |
+| 10 kOhm | 0.5 pF | +0.72 | +0.89 | +0.61 | +0.89 (ss_cold) |
+| 30 kOhm | 0.5 pF | +2.17 | +2.13 | +2.22 | +2.22 (ff_hot) |
+| 100 kOhm | 0.5 pF | +4.28 | +3.97 | +4.53 | +4.53 (ff_hot) |
+| 1 kOhm | 2 pF | +0.19 | +0.09 | +0.23 | +0.23 (ff_hot) |
+| 3 kOhm | 2 pF | +0.41 | +0.30 | +0.44 | +0.44 (ff_hot) |
+| 10 kOhm | 2 pF | +0.87 | +0.70 | +0.98 | +0.98 (ff_hot) |
+| 30 kOhm | 2 pF | missed | +1.36 | +1.80 | missed (tt) |
+| 100 kOhm | 2 pF | +3.43 | +2.97 | +3.73 | +3.73 (ff_hot) |
+
+The reference trip points are -0.117 mV at tt, -0.082 mV at ss_cold and -0.152 mV at ff_hot.
+The shift now stays under 0.5 mV at every corner on either input only up to 1 kOhm at 0.1 pF
+and up to 3 kOhm at 0.5 pF and at 2 pF. At 10 kOhm and 0.5 pF it reaches -1.01 mV on inp and
++0.89 mV on inn at ss_cold, against -0.31 and +0.26 mV at revision a009474, and at 30 kOhm and
+0.5 pF it reaches -2.74 and +2.22 mV. From 0.5 pF up the shift grows nearly in proportion to R
+and depends little on C, as a steady current from the comparator into the line would make it,
+the line then sitting above its source by that current times R. A shift of -0.88 mV at 10 kOhm
+against 1 kOhm at tt asks for about 0.1 uA. The charge that vpre delivers to each input in every
+decision (section "Charge between the inputs") is such a current, but at vcm 0.3 V it comes to
+only 37 to 56 nA, about half of that, so it does not explain the whole shift. Two searches
+missed the trip point, at 100 kOhm and 0.5 pF on inp and at 30 kOhm and 2 pF on inn, both at tt.
+
 ### Kick on the inputs
 
 Run: `make input-kick` at revision 4b34492, records/input_kick.sp, every corner and both window
@@ -950,6 +1024,32 @@ falling there, and through 1 kOhm the error of -0.15 to -0.82 mV is the charge o
 its way out, not charge left from the soft reset. The trip shifts of the section before were
 run again on the same revision.
 
+The same target was run again at revision 5655bb9, with Min's gates precharged to vpre in the
+select gaps. vpre follows inn's source through a line of its own with the same resistance and
+0.5 pF, and its current is not metered.
+
+| Corner | vcm | Source | Highest error | Lowest error | Error at the end of the soft reset | Error at the latch | Pushed charge |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 10 kOhm | +22.1, +22.3 | -3.7, -3.9 | -1.01, -1.05 | -0.047, -0.103 | 15.8, 16.1 |
+| tt | 0.45 V | 10 kOhm | +13.9, +13.6 | -3.1, -3.3 | -0.75, -0.78 | -0.042, -0.099 | 11.2, 11.2 |
+| ss_cold | 0.15 V | 10 kOhm | +13.9, +13.8 | -2.9, -3.1 | -1.14, -1.20 | -0.040, -0.090 | 10.8, 10.9 |
+| ss_cold | 0.45 V | 10 kOhm | +7.3, +7.0 | -2.4, -2.7 | -0.69, -0.76 | -0.035, -0.084 | 7.3, 7.2 |
+| ff_hot | 0.15 V | 10 kOhm | +30.1, +30.2 | -4.4, -4.6 | -1.10, -1.13 | -0.057, -0.119 | 20.7, 20.9 |
+| ff_hot | 0.45 V | 10 kOhm | +21.0, +20.7 | -3.7, -3.9 | -0.80, -0.83 | -0.052, -0.115 | 15.6, 15.6 |
+| tt | 0.15 V | 1 kOhm | +15.0, +15.1 | -3.1, -3.4 | -0.49, -0.50 | -0.003, -0.008 | 16.2, 16.5 |
+| tt | 0.45 V | 1 kOhm | +8.8, +8.6 | -2.5, -2.6 | -0.47, -0.48 | -0.003, -0.008 | 11.6, 11.5 |
+| ss_cold | 0.15 V | 1 kOhm | +8.9, +8.8 | -2.3, -2.5 | -0.84, -0.86 | -0.001, -0.005 | 11.2, 11.3 |
+| ss_cold | 0.45 V | 1 kOhm | +3.6, +3.4 | -2.0, -2.1 | -0.72, -0.75 | -0.001, -0.005 | 7.6, 7.5 |
+| ff_hot | 0.15 V | 1 kOhm | +21.4, +21.4 | -4.8, -5.0 | -0.36, -0.36 | -0.009, -0.014 | 21.1, 21.3 |
+| ff_hot | 0.45 V | 1 kOhm | +14.6, +14.3 | -3.0, -3.1 | -0.35, -0.36 | -0.009, -0.015 | 15.9, 15.9 |
+
+Against revision a009474 the peak grew by 0.6 to 2.3 mV and the pushed charge by 1.1 to 2.0 fC,
+to +30.2 mV and 21.3 fC at ff_hot and vcm 0.15 V. Through 10 kOhm the error at the end of the
+soft reset is -0.69 to -1.20 mV (-0.93 to -1.45 mV before), and through 1 kOhm -0.35 to
+-0.86 mV (-0.15 to -0.82 mV before). The error at the latch moved by at most 0.011 mV. The two
+inputs agree within 0.3 mV of peak and 0.07 mV of error at the end of the soft reset, so for
+equal sources the kick cancels as common mode.
+
 ### Charge between the inputs
 
 Run: the third command of `make input-kick`, at vcm 0.3 V with inn held there through 1 kOhm
@@ -984,6 +1084,37 @@ to inp. The errors of inn through 1 kOhm move by under 0.011 mV over the sweep.
 At revision a009474 the same sweep gave 37.6 fC a volt at tt, 38.9 at ss_cold and 37.2 at
 ff_hot (0.74 to 0.78 uA/V), from net charges into inp of -5.95 to +5.33 fC at tt, -6.14 to
 +5.53 fC at ss_cold and -5.91 to +5.24 fC at ff_hot.
+
+At revision 5655bb9, with Min's gates precharged to vpre in the select gaps, the same command
+gave these figures. vpre follows inn's source through 1 kOhm and 0.5 pF of its own, and its
+current is not metered.
+
+| Corner | inp - inn | Net charge into inp | Net charge into inn | Amplify charge into inn | Pushed charge of inn | inn error at the end of the soft reset | inn error at the latch |
+|---|---|---|---|---|---|---|---|
+| tt | -150 mV | -9.34 | -2.37 | +0.33 | 13.8 | -0.493 | -0.0022 |
+| tt | -75 mV | -5.88 | -2.28 | +0.34 | 13.8 | -0.493 | -0.0045 |
+| tt | 0 | -2.63 | -2.04 | +0.46 | 13.6 | -0.493 | -0.0077 |
+| tt | +75 mV | +0.48 | -1.71 | +0.68 | 13.6 | -0.494 | -0.0100 |
+| tt | +150 mV | +3.55 | -1.37 | +0.98 | 13.5 | -0.494 | -0.0109 |
+| ss_cold | -150 mV | -9.10 | -2.16 | +0.06 | 9.3 | -0.817 | +0.0012 |
+| ss_cold | -75 mV | -5.68 | -2.12 | +0.07 | 9.3 | -0.818 | -0.0014 |
+| ss_cold | 0 | -2.40 | -1.86 | +0.18 | 9.3 | -0.819 | -0.0048 |
+| ss_cold | +75 mV | +0.80 | -1.52 | +0.40 | 9.2 | -0.820 | -0.0072 |
+| ss_cold | +150 mV | +4.02 | -1.25 | +0.62 | 9.2 | -0.822 | -0.0003 |
+| ff_hot | -150 mV | -9.90 | -2.45 | +0.50 | 18.6 | -0.361 | -0.0090 |
+| ff_hot | -75 mV | -6.16 | -2.37 | +0.52 | 18.6 | -0.362 | -0.0115 |
+| ff_hot | 0 | -2.82 | -2.16 | +0.62 | 18.6 | -0.362 | -0.0145 |
+| ff_hot | +75 mV | +0.31 | -1.87 | +0.82 | 18.6 | -0.362 | -0.0166 |
+| ff_hot | +150 mV | +3.36 | -1.56 | +1.09 | 18.6 | -0.362 | -0.0174 |
+
+The charge no longer flows between the inputs. Between -150 mV and +150 mV the net charge into
+inn moves by only 3.4 fC a volt a decision at tt, 3.1 at ss_cold and 3.0 at ff_hot (0.06 to
+0.07 uA/V at 20 MS/s, against 0.74 to 0.78 uA/V before), while that into inp moves by 43.0,
+43.7 and 44.2 fC a volt. The charge that follows the pixel now goes to vpre. With equal inputs
+each input now receives 1.9 to 2.8 fC a decision from the comparator (37 to 56 nA at 20 MS/s),
+where about 0.2 fC flowed from inn to inp before. The inputs reach nothing but Min's gates
+through switches, so that charge comes from vpre. inn's error
+through 1 kOhm still moves by under 0.011 mV over the sweep.
 
 ### Input steps
 
@@ -1089,6 +1220,24 @@ latch_b pull-up is narrower.
 | ss_cold | 0.45 V | 2.87 | 1.81 | 1.81 | 5.07 | 3.76 | 66, 46 | 59, 42 |
 | ff_hot | 0.15 V | 2.91 | 1.81 | 1.81 | 5.30 | 3.80 | 42, 30 | 37, 27 |
 | ff_hot | 0.45 V | 2.91 | 1.81 | 1.81 | 5.30 | 3.80 | 42, 30 | 37, 27 |
+
+The same target was run again at revision 5655bb9, which adds the gate precharge and reworks
+the select timing in phase_drivers. own_input now drives only minimum-length gates there, where
+at revision a009474 it also drove a 0.5 um long PMOS and a 0.3 um long NMOS.
+
+| Corner | vcm | cs_reset (fF) | out_reset (fF) | transfer (fF) | own_input (fF) | latch (fF) | own_input edges | latch edges |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | 2.81 | 1.78 | 1.78 | 3.72 | 3.76 | 38, 31 | 40, 31 |
+| tt | 0.45 V | 2.81 | 1.78 | 1.78 | 3.72 | 3.76 | 38, 31 | 40, 31 |
+| ss_cold | 0.15 V | 2.81 | 1.81 | 1.81 | 3.69 | 3.75 | 54, 42 | 58, 42 |
+| ss_cold | 0.45 V | 2.81 | 1.81 | 1.81 | 3.69 | 3.75 | 54, 42 | 58, 42 |
+| ff_hot | 0.15 V | 2.84 | 1.81 | 1.81 | 3.78 | 3.80 | 35, 27 | 37, 27 |
+| ff_hot | 0.45 V | 2.84 | 1.81 | 1.81 | 3.78 | 3.80 | 35, 27 | 37, 27 |
+
+own_input now presents 3.7 to 3.8 fF against 5.1 to 5.3 fF, and its edges are 12 ps faster at
+ss_cold. cs_reset lost 0.06 fF, and the other pins moved by at most 0.01 fF. The five pins
+together present 13.8 to 14.0 fF, against 15.3 to 15.6 fF at revision a009474. The edges of
+cs_reset, out_reset and transfer did not change (47 and 40 ps, 39 and 37 ps at ss_cold).
 
 The edge sweep below was not run again.
 
@@ -1439,6 +1588,66 @@ measures, within 0.60 mV of the loaded level everywhere (0.75 mV with the divide
 `make gain-vcm`, `make vr-power-up`, `make standby` and the records of the datasheet's section
 "Driving the comparator" were not run again on these circuits. Their figures are those of the
 revisions that they name.
+
+### With the gate precharge
+
+Revision 4c383b6 precharges Min's gates to vpre, a copy of the ramp, in the gaps between the
+selects. A NOR of sel_own and sel_other in qcc_pair, on the preamp's vdd, turns on a switch from
+vpre to the gate of each half while both selects are off. Revision 97084c0 then reworked the gap
+delays of phase_drivers and spaced the phase tracks of qcc_pair to cut the cost of the precharge.
+
+`make energy-split RECORD_CORES=2` ran the energy split deck and the power bench at every corner
+and both window ends on revision 5655bb9, with qcc_pair and sa_latch extracted and the other
+blocks schematic. vpre follows inn's source through 10 kOhm and 0.5 pF of its own, and the charge
+that it takes from that source is not metered. The blocks add up to the power bench within
+0.0001 pJ at every point. The datasheet's figure was redrawn from these runs with `python3
+scripts/datasheet_plots.py --records build/records --out doc energy`. Energies are in pJ a
+decision.
+
+| Corner | vcm | Power bench | Phase pins | A column with its pins | Pin charge over vdd | Power bench at 6941e8e |
+|---|---|---|---|---|---|---|
+| tt | 0.15 V | 1.705 | 0.045 | 1.750 | 13.8 fF | 1.619 |
+| tt | 0.45 V | 1.460 | 0.045 | 1.505 | 13.8 fF | 1.378 |
+| ss_cold | 0.15 V | 1.213 | 0.036 | 1.249 | 13.9 fF | 1.150 |
+| ss_cold | 0.45 V | 0.975 | 0.036 | 1.012 | 13.9 fF | 0.915 |
+| ff_hot | 0.15 V | 2.302 | 0.055 | 2.357 | 14.0 fF | 2.171 |
+| ff_hot | 0.45 V | 2.059 | 0.055 | 2.114 | 14.0 fF | 1.932 |
+
+Against revision 6941e8e the power bench rose by 0.060 to 0.131 pJ a decision, by 0.086 pJ at tt
+and vcm 0.15 V. The split at that point shows where:
+
+| Block | 6941e8e | 5655bb9 |
+|---|---|---|
+| refgen divider | 0.095 | 0.095 |
+| preamp, Cs resets through vr | 0.758 | 0.763 |
+| preamp, own vdd (the precharge NOR) | in the line above, leakage only | 0.056 |
+| phase drivers | 0.441 | 0.466 |
+| StrongARM latch | 0.227 | 0.227 |
+| SR latch | 0.098 | 0.098 |
+| phase pins | 0.050 | 0.045 |
+
+The NOR on the preamp's vdd takes 0.042 to 0.083 pJ over the corners, and the phase drivers
+0.017 to 0.038 pJ more than before. The pins draw less, because own_input now drives shorter gates
+in phase_drivers (3.7 fF against 5.2 fF in the phase-pin record of revision a009474). The
+specification's figure misses the stretch goal at tt and vcm 0.15 V by 0.205 pJ and meets it
+at 0.45 V with 1.460 pJ. It is missed at ff_hot at both window ends.
+
+The select timing of the same runs:
+
+| Corner | vcm | Gap at the start | Gap at the end | sel_own at 0.4 V after the Cout release | sel_own at 0.7 of the supply after it |
+|---|---|---|---|---|---|
+| tt | 0.15 V | 275 ps | 430 ps | 149 ps | 379 ps |
+| tt | 0.45 V | 276 ps | 431 ps | 149 ps | 377 ps |
+| ss_cold | 0.15 V | 475 ps | 872 ps | 256 ps | 551 ps |
+| ss_cold | 0.45 V | 476 ps | 873 ps | 256 ps | 549 ps |
+| ff_hot | 0.15 V | 188 ps | 231 ps | 100 ps | 298 ps |
+| ff_hot | 0.45 V | 189 ps | 232 ps | 100 ps | 297 ps |
+
+Both gaps stay positive at every point, so the selects are never both on. The gap at the start
+of the window grew from 39 to 130 ps to 188 to 476 ps, and sel_own now crosses 0.4 V 100 to 256
+ps after the Cout release, where it crossed up to 79 ps before it. Until then the gate sits at
+vpre, not at its own input, while Cout collects. sel_own reaches 0.7 of the supply up to 551 ps
+after the release (111 ps before), about 2 % of the 25 ns amplify window at ss_cold.
 
 ## SAR-mode study
 
