@@ -9,8 +9,8 @@ XMsel_other gate_other sel_other in_other vss sky130_fd_pr__nfet_01v8 w=0.42 l=0
 
 * gate precharge in the select gaps
 * Between the inputs the gate is set to vpre, a copy of the ramp, so that the gate's charge
-* from the pixel goes to vpre and not into the ramp. Minimum width settles the gate well within
-* the shortest gap, 340 ps at ff_hot, and keeps the pulse's load small. vpre lies with the
+* from the pixel goes to vpre and not into the ramp. Minimum width settles the gate within the
+* precharge pulse, 340 ps long at ff_hot, and keeps the pulse's load small. vpre lies with the
 * inputs, so Min runs on in the gap as it does in the window.
 XMprecharge gate precharge vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
