@@ -22,8 +22,8 @@ XMtr2p transfer_d transfer_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 
 * Invert own_input
 * A long NMOS held on by vdd starves the pull-down, so that own_b falls late and sel_own arrives
-* after the gap at the start of the amplify window, 340 to 710 ps over the corners. The delay
-* costs no gate load on a switching net.
+* after the precharge at the start of the amplify window, a pulse of 340 to 710 ps over the
+* corners. The delay costs no gate load on a switching net.
 XMoi1n own_b own_input own_b_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoi1r own_b_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoi1p own_b own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -34,7 +34,7 @@ XMsop sel_own own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 
 * Delay own_input for the gap at the end of the window
 * own_c follows own_input and falls late through a starved pull-down like own_b's, which makes
-* the gap at the end of the window 550 to 1720 ps.
+* the precharge at the end of the window 550 to 1720 ps long.
 XMoc_n own_c own_b own_c_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoc_r own_c_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoc_p own_c own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
