@@ -439,3 +439,43 @@ sar-offset-weights: build layout $(SAR)/shifted.toml $(TRACE)/circuits_after/qcc
 sar-swap-charge: build layout $(SAR)/study.toml
 	signoff sim $(SAR)/study.toml sar_swap_charge --corner tt --at vcm=0.15,0.45 -j $(SAR_CORES) \
 	  --out $(SAR)/swap_charge
+
+# trip shift that the rest of a row causes through the shared ramp, outside CI
+# One column converts a pixel at one end of the window while one other column,
+# standing for the rest of the row on a ramp of N*R_b, sits at the other end.
+# The tight runs check the bench's tolerances, and the load runs give inn's
+# capacitance in each phase. The script fails on a missing figure, a missed
+# search, or a change of 5 uV or more under the tight tolerances.
+ROW := $(RECORDS)/row_ramp
+ROW_CORES ?= 2
+ROW_TIGHT := --at reltol=1e-6 --at chgtol=1e-17 --at maxstep=10p
+
+.PHONY: row-records row-shift row-line row-tight ramp-load
+
+row-records: row-shift row-line row-tight ramp-load
+	$(PYTHON) scripts/row_ramp.py --records $(ROW) > $(ROW).md || { cat $(ROW).md; exit 1; }
+	cat $(ROW).md
+
+$(ROW)/row.toml: signoff/rodqcc.toml records/row_ramp.toml
+	mkdir -p $(ROW)
+	cat $^ > $@
+
+# row shift at every corner, both window ends and three ramp resistances
+row-shift: build layout $(ROW)/row.toml
+	signoff sim $(ROW)/row.toml row_ramp --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  --at rramp=2k,2.1k,10k --at cramp=0.5p -j $(ROW_CORES) --out $(ROW)/shift
+
+# row shift against the line capacitance a column
+row-line: build layout $(ROW)/row.toml
+	signoff sim $(ROW)/row.toml row_ramp --corner tt --at vcm=0.15,0.45 \
+	  --at rramp=2k --at cramp=0.04p,0.1p,2p -j $(ROW_CORES) --out $(ROW)/line
+
+# row shift at 2 kOhm with tenfold tighter reltol and chgtol and a fivefold shorter step limit
+row-tight: build layout $(ROW)/row.toml
+	signoff sim $(ROW)/row.toml row_ramp --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  --at rramp=2k --at cramp=0.5p $(ROW_TIGHT) -j $(ROW_CORES) --out $(ROW)/tight
+
+# charge that a 10 mV step of inn's source draws in the middle of each phase
+ramp-load: build layout $(ROW)/row.toml
+	signoff sim $(ROW)/row.toml ramp_load --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
+	  --at step_tick=0.5,1.5,4.5,7.5 -j $(ROW_CORES) --out $(ROW)/load
