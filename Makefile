@@ -448,7 +448,7 @@ sar-swap-charge: build layout $(SAR)/study.toml
 # search, or a change of 5 uV or more under the tight tolerances.
 ROW := $(RECORDS)/row_ramp
 ROW_CORES ?= 2
-ROW_TIGHT := --at reltol=1e-6 --at chgtol=1e-17 --at maxstep=10p
+ROW_TIGHT := --at reltol=1e-7 --at chgtol=1e-17 --at maxstep=10p
 
 .PHONY: row-records row-shift row-line row-tight ramp-load
 

@@ -3,7 +3,7 @@
 .include ../benches/sequencer_drive.inc
 
 .param vdd=1.8 vcm=0.3
-.param release=50n lead=12 tick=6.25n
+.param release=50n lead=20 tick=6.25n
 .param rsource_p=10k rsource_n=1k
 .param cline_p=0.5p cline_n=0.5p
 .param probe=10m step_tick=1.5 window=3n

@@ -10,7 +10,7 @@
 .param rramp=2k cramp=0.5p
 .param rsource_p=10k cline_p=0.5p
 .param searches=17 first_step=4m shift_searches=16 shift_step=2m dithers=4
-.param reltol=1e-5 chgtol=1e-16 maxstep=50p
+.param reltol=1e-6 chgtol=1e-16 maxstep=50p
 .param first_tick={release + 3.125n + lead*50n}
 .param uniform_decisions={searches + dithers + 1}
 .param bright_first={uniform_decisions + settle}
@@ -76,8 +76,10 @@ xcolumn vdd 0 pixel ramp_column cs_reset out_reset transfer own_input latch out 
 xrow vdd 0 row_pixel ramp_row cs_reset out_reset transfer own_input latch row_out row_column
 
 * simulation
-* minbreak and the 5 ps print step let maxstep go down to 10 ps. With ngspice's
-* defaults a 10 ps limit stopped at a clock edge with a timestep too small.
+* At reltol 1e-5 the row shift moved by 7.5 uV at ff_hot against tighter runs, and
+* at 1e-6 by under 0.1 uV. minbreak and the 5 ps print step let maxstep go down to
+* 10 ps. With ngspice's defaults a 10 ps limit stopped at a clock edge with a
+* timestep too small.
 .options reltol={reltol} chgtol={chgtol} method=gear minbreak=1e-15
 .tran 5p {last_latch + 8n} 0 {maxstep}
 
