@@ -7,7 +7,7 @@
 .param window_low=0.15 window_high=0.45
 .param row_level={window_low + window_high - vcm}
 .param release=50n lead=6 tick=6.25n settle=8
-.param rramp=2k cramp=0.5p
+.param rramp=2k cramp=0.5p rcopy=-1
 .param rsource_p=10k cline_p=0.5p
 .param searches=17 first_step=4m shift_searches=16 shift_step=2m dithers=4
 .param reltol=1e-6 chgtol=1e-16 maxstep=50p
@@ -65,8 +65,9 @@ vmeter ramp ramp_column 0
 vmeter_row ramp ramp_row 0
 
 * ramp copy
-* vpre's buffer drives its own line like the ramp's, N*R_b with C_L/N a column.
-rcopy ramp_source copy {rramp}
+* vpre's buffer drives its own line, N*R of its own (rcopy, the ramp's when not given) with the
+* ramp's C_L/N a column.
+rcopy ramp_source copy {rcopy > 0 ? rcopy : rramp}
 ccopy copy 0 {cramp}
 
 * columns
