@@ -186,7 +186,8 @@ after latch rises. A step of 30 mV through 10 kOhm and 0.5 pF does, and the deci
 step of 100 mV or more through that source is wrong, so you should discard it (`make
 input-steps` and `make ramp-reset`, revision 04bbf6f). The charge that follows the pixel goes into vpre, and
 at most 2.7 fC per volt of it reaches inn, which a ramp buffer shared by N columns turns into a
-row offset under a tenth of the noise while N times its output resistance stays under @NRB@. The datasheet's section "Driving the comparator" gives these limits in full, with the
+row offset under a tenth of the noise while N times its output resistance, and that of vpre's own
+buffer, stays under about 370 Ohm (datasheet, "Ramp buffer"). The datasheet's section "Driving the comparator" gives these limits in full, with the
 phase-pin loads and the buffering of the phase lines across an array. The project's own row
 unequal_sources holds the decide bench at 100 of 100 with inn at 1 kOhm and inp at 10 kOhm at
 ff_hot and both window ends, on the extracted core.

@@ -523,18 +523,81 @@ average a line sits its resistance times that current above its source, 0.4 to 0
 
 ### Ramp buffer
 
-The kicks of all columns reach the shared ramp line together. A buffer of output resistance
-R_b driving a ramp line of total capacitance C_L acts on each of N columns like a source of
-N*R_b with C_L/N of its own, so the tables above hold with those values. For 1000 columns,
-R_b = 1 Ohm with C_L = 500 pF matches 1 kOhm and 0.5 pF a column, and 10 Ohm matches 10 kOhm.
-In each decision the buffer takes back the kick charge of every column, up to N*19.7 fC (19.7 pC
-for 1000 columns at ff_hot), most of it at the start of the soft reset.
+A buffer of output resistance R_b driving a ramp line of total capacitance C_L acts on each of
+N columns like a source of N*R_b with C_L/N of its own, so the tables above hold with those
+values. For 1000 columns, R_b = 1 Ohm with C_L = 500 pF matches 1 kOhm and 0.5 pF a column.
+vpre needs a line and a buffer of its own, driven from the same ramp, because the charge that
+the gates carry from the pixels goes into it (Charge between the inputs above). If you tie vpre
+to inn, that charge flows through the ramp buffer again, as it did before the precharge (not
+run).
 
-The charge between the inputs also reaches the ramp. Column i drives a current of about
-0.78 uA/V times (inp_i - inn) into the ramp line, so the ramp moves by N*R_b*0.78 uA/V times the
-mean of inp - inn over the row. That shift is the same for every column of a row but follows
-the image, so it shows as a row offset that tracks the row's mean pixel level. To keep it under
-0.5 mV with a mean pixel 0.3 V from the ramp, N*R_b must stay under 2.1 kOhm.
+Two charges reach the ramp line from every column in each decision. The kick, up to 21.3 fC at
+ff_hot, leaves inn at the start of the soft reset and comes back within the decision, so the
+buffer gives and takes N times it. The net charge does not come back: inn receives 1.0 to
+2.3 fC a decision at the crossing, a sink current of 20 to 47 nA a column, and it changes by the
+charge slope q' times the pixel's distance from the ramp. q' is at most 2.7 fC/V at every corner
+(own row ramp_charge, open against 1.9 fC/V), against 38.6 to 43.2 fC/V before the precharge.
+Through R_eff, the effective N*R of a column (below), the row's mean pixel then lifts the ramp by
+
+    dV_ramp = R_eff * q' * f * mean(inp - inn)
+
+and the ramp moves with the image, so a dark pixel in a bright row converts as if it sat nearer
+the row's level, a streak beside every bright object. Digital CDS does not remove it, because
+the whole row sits at one level in the reset conversion. vpre's line moves in the same way by
+its own R_eff times 43 to 44 fC/V, and about a tenth of its move reaches the trip point
+(estimated from the runs below).
+
+The row testbench measures the trip shift directly. One column converts a pixel at one end of
+the window while one other column, standing for the rest of the row, sits 0.3 V away at the
+other end, with inn and vpre each on a line of N*R and 0.5 pF a column, against a uniform row
+(`make row-records`, extracted core). The precharge cut the shift two to four times, but it still
+exceeds a tenth of the noise, 23 uV, at 2 kOhm.
+
+| N*R of inn and vpre | Pixel, rest of the row | tt | ss_cold | ff_hot | Before the precharge, tt |
+|---|---|---|---|---|---|
+| 2 kOhm | 0.15 V, 0.45 V | -104 uV | -69 uV | -105 uV | +217 uV |
+| 2 kOhm | 0.45 V, 0.15 V | +51 uV | -4 uV | +55 uV | -238 uV |
+| 10 kOhm | 0.15 V, 0.45 V | -286 uV | -110 uV | -241 uV | +1.39 mV |
+| 10 kOhm | 0.45 V, 0.15 V | +53 uV | -230 uV | +70 uV | -1.52 mV |
+
+A lighter line makes it worse: at 2 kOhm and tt the shift was -123 uV and +74 uV with 0.04 pF a
+column, -122 uV and +76 uV with 0.1 pF, and -89 uV and +34 uV with 2 pF. Taking the worst shift
+at 2 kOhm, 123 uV, as proportional to N*R, a row 0.3 V from the ramp stays under 23 uV while the
+R_eff of both inn and vpre stays under 370 Ohm, an estimate, since the runs at 10 kOhm lie below
+that proportion. With vpre on its own line for each column the shift at 2 kOhm and tt fell from
+-104 uV to -49 uV, and with vpre at 200 Ohm and the ramp at 2 kOhm it was -71 uV and +24 uV, so a
+stiff vpre buys part of the rule back.
+
+R_eff also counts the ramp line's own metal. For a line of resistance R_seg a column, driven by
+one buffer, the worst column sees
+
+| Drive of the line | R_eff of the worst column | Worst column |
+|---|---|---|
+| from one end | N*R_b + R_seg*N*(N + 1)/2 | the far end |
+| from both ends, tied to one buffer | N*R_b + R_seg*N^2/8 | the middle |
+| at taps every M columns, from a bus of negligible resistance | N*R_b + R_seg*M^2/8 | midway between taps |
+
+For a 20 um column pitch, a line of met4 2 um wide with a vss rail 1 um from each side has, from
+the kit's nominal extraction coefficients (47 mOhm a square, 8.42 aF/um2 of area, 36.68 aF/um of
+fringe, and 94 aF/um over the spacing plus 0.57 um of sidewall),
+
+    R_seg = 47 mOhm * 20 um / 2 um = 0.47 Ohm      (0.56 Ohm at the kit's high-resistance corner)
+    C_seg = 20 um * (2 um * 8.42 aF/um2 + 2 * 36.68 aF/um + 2 * 94 aF/um / 1.57 um) = 4.2 fF
+
+Over 1000 columns (20 mm) the line alone adds 235 kOhm driven from one end and 59 kOhm driven
+from both ends, so both lines must be fed at taps: every 25 columns keeps the metal's part of
+R_eff under 37 Ohm, a tenth of the bound. These metal figures are estimates, because the column
+cell is not drawn yet.
+
+Each column also hangs its inn on the line. Its capacitance, the charge that a 10 mV step of the
+ramp draws into the pin in the middle of each phase over the step (`make ramp-load`, extracted
+core, every corner and both window ends), is 12.4 to 12.8 fF in the reset tick, 30.4 to 32.4 fF
+in the soft reset, 32.6 to 34.0 fF in the amplify phase and 34.4 to 35.7 fF in the latch tick.
+With C_seg a bare line carries about 40 fF a column. At the start of each soft reset the kick
+lifts a line of C_L by up to N*q_k/C_L (43 mV for 21.3 fC at 0.5 pF a column). With N*R_b = 2 kOhm
+and 0.5 pF a column the line's time constant is 1 ns, so the kick has decayed over ten time
+constants before the soft reset ends, 11.5 ns later. The part of the kick that follows the row
+is in the row testbench's shift above, which was run from 0.04 pF to 2 pF a column at 2 kOhm.
 
 ### Phase pins
 
