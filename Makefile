@@ -500,7 +500,7 @@ ramp-charge-split: build layout
 # search, or a change of 5 uV or more under the tight tolerances.
 ROW := $(RECORDS)/row_ramp
 ROW_CORES ?= 2
-ROW_TIGHT := --at reltol=1e-7 --at chgtol=1e-17 --at maxstep=10p
+ROW_TIGHT := --at reltol=2e-7 --at chgtol=1e-17 --at maxstep=10p
 
 .PHONY: row-records row-shift row-line row-tight ramp-load
 
@@ -522,7 +522,8 @@ row-line: build layout $(ROW)/row.toml
 	signoff sim $(ROW)/row.toml row_ramp --corner tt --at vcm=0.15,0.45 \
 	  --at rramp=2k --at cramp=0.04p,0.1p,2p -j $(ROW_CORES) --out $(ROW)/line
 
-# row shift at 2 kOhm with tenfold tighter reltol and chgtol and a fivefold shorter step limit
+# row shift at 2 kOhm with fivefold tighter reltol, tenfold tighter chgtol and a fivefold shorter
+# step limit (at reltol 1e-7 ff_hot at vcm 0.45 V stops on a time step too small)
 row-tight: build layout $(ROW)/row.toml
 	signoff sim $(ROW)/row.toml row_ramp --corner tt,ss_cold,ff_hot --at vcm=0.15,0.45 \
 	  --at rramp=2k --at cramp=0.5p $(ROW_TIGHT) -j $(ROW_CORES) --out $(ROW)/tight
