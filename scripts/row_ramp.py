@@ -175,7 +175,8 @@ def format_tolerances(changes, limit):
     for corner, point, tolerances, bench, tight in sorted(changes, key=lambda item: (item[1], CORNERS.index(item[0]))):
         change = tight - bench
         held = held and abs(change) < limit
-        words = ", ".join(f"{name} {value:g}" for name, value in tolerances.items())
+        words = ", ".join(f"{name} {value*1e12:g} ps" if name == "maxstep" else f"{name} {value:g}"
+                          for name, value in tolerances.items())
         lines.append(f"| {corner} | {point_text(point)} | {words} | {microvolts(bench)} | {microvolts(tight)} "
                      f"| {microvolts(change)} |")
     return "\n".join(lines), held

@@ -91,7 +91,7 @@ def test_tolerance_change_against_the_bench_run():
     assert tight - bench == pytest.approx(0.003)
     text, held = row_ramp.format_tolerances(changes, 0.005)
     assert held
-    assert "| +3.0 |" in text
+    assert "reltol 1e-06, chgtol 1e-17, maxstep 10 ps | +200.0 | +203.0 | +3.0 |" in text
     assert not row_ramp.format_tolerances(changes, 0.002)[1]
 
 
