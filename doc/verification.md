@@ -972,6 +972,163 @@ the StrongARM has begun to regenerate at the sample. From about 2 ns on the gain
 therefore overstates the preamp's gain, and the sweep shows only that no edge up to 5 ns breaks
 the phases.
 
+## Row shift through the shared ramp
+
+Every column's inn hangs on the one ramp line, and each decision moves charge between a
+column's inputs (section "Charge between the inputs"), so the rest of a row moves the ramp
+that each column converts against. These records measure that shift and the load that inn puts
+on the line. `make row-records` runs them all on the extracted core (qcc_pair and sa_latch from
+their layouts, the other blocks from their schematics), without mismatch, and `python3
+scripts/row_ramp.py` reads the runs and writes the tables to build/records/row_ramp.md. It
+fails on a missing or unreadable figure, a missed trip search, or a row shift that moves by
+5 uV or more under the tight tolerances.
+
+### Row testbench
+
+Run: `make row-records` at revision e11eb58, records/row_ramp.sp. One other column stands for
+the rest of the row, as in the datasheet's section "Ramp buffer". The inn pins of both
+comparators sit on one ramp node, fed from the ramp source through rramp = N*R_b, with cramp =
+C_L/N to ground, so that the other column carries the whole row's charge into the node with the
+row's own time constant R_b*C_L. The records take N = 1000 columns, R_b = 2 Ohm, 2.1 Ohm and
+10 Ohm, and C_L = 500 pF, which is 0.5 pF a column and a time constant of 1 to 5 ns. The node
+also carries the two comparators' own inn, 15 to 36 fF each (section "Load of inn on the
+ramp" below). Each pixel line has 10 kOhm and 0.5 pF. The node takes the kick of both
+comparators on the capacitance of one column, twice the kick of a real uniform row. The trip
+point of the uniform row includes it, and the row shift, the difference of two trip points on
+the same node, takes it out to first order.
+
+The ramp source holds one end of the window (vcm, 0.15 V or 0.45 V), and the trip search moves
+the pixel of the column under test. The ramp is held rather than searched, so that the ramp
+node carries nothing but the two columns' charge, and the other column stays exactly 0.3 V
+from the ramp, as a bright row is when a dark pixel converts. A 10-bit ramp over the window
+moves 293 uV a decision, slowly enough for a held ramp to stand for it. Each run holds two
+searches. In the first, the other column's pixel sits at vcm with the pixel under test, a
+uniform row. The search starts at 4 mV steps and ends after 17 steps at 1.1 uV. The other
+column's pixel then steps to the other end of the window, and after 8 decisions a second
+search of 16 steps, from 2 mV down to 0.56 uV, adds to the first. The row shift is the second
+trip point less the first, in uV of inp - inn at the sources. Each search averages four
+decisions at its last step and voids the run unless they straddle the trip point. With a first
+step of 10 uV, which cannot reach the trip point (`signoff sim build/records/row_ramp/row.toml
+row_ramp --corner tt --at vcm=0.15 --at rramp=2k --at cramp=0.5p --at first_step=10u`), the run
+printed "search 0 did not converge" and `signoff sim` exited 1. The run also prints the ramp node's mean level over the four
+decisions of each search and the charge that the other column gives the node each decision.
+
+| N*R_b | Pixel under test | Other column | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|---|
+| 2 kOhm | 0.15 V | 0.45 V | +216.9 | +261.1 | +216.5 | +261.1 (ss_cold) |
+| 2 kOhm | 0.45 V | 0.15 V | -238.1 | -307.0 | -225.4 | -307.0 (ss_cold) |
+| 2.1 kOhm | 0.15 V | 0.45 V | +231.5 | +273.2 | +225.4 | +273.2 (ss_cold) |
+| 2.1 kOhm | 0.45 V | 0.15 V | -248.1 | -323.2 | -242.0 | -323.2 (ss_cold) |
+| 10 kOhm | 0.15 V | 0.45 V | +1388.2 | +1704.0 | +1334.6 | +1704.0 (ss_cold) |
+| 10 kOhm | 0.45 V | 0.15 V | -1520.7 | -2021.9 | -1448.5 | -2021.9 (ss_cold) |
+
+At 2 kOhm the row shift is 217 to 307 uV, 9 to 13 times the 23 uV that a static row error may
+reach, so the target is not met on this design. The shift has the sign of the row, so a dark
+pixel in a bright row converts as if it sat nearer the row's level, and it grows nearly in
+proportion to N*R_b (1.33 to 2.02 mV at 10 kOhm).
+
+| N*R_b | Pixel under test | Corner | Trip point, uniform row (uV) | Ramp shift (uV) | Row shift over ramp shift | Other column's charge (fC) | Its charge over 0.3 V (fC/V) |
+|---|---|---|---|---|---|---|---|
+| 2 kOhm | 0.15 V | tt | -456.7 | +467.1 | 0.46 | +11.46 | 38.9 |
+| 2 kOhm | 0.15 V | ss_cold | -338.8 | +504.5 | 0.52 | +12.41 | 42.0 |
+| 2 kOhm | 0.15 V | ff_hot | -462.9 | +470.1 | 0.46 | +11.51 | 39.1 |
+| 2 kOhm | 0.45 V | tt | -295.9 | -481.5 | 0.49 | -12.24 | 40.1 |
+| 2 kOhm | 0.45 V | ss_cold | -264.2 | -522.1 | 0.59 | -13.21 | 43.5 |
+| 2 kOhm | 0.45 V | ff_hot | -311.7 | -479.1 | 0.47 | -12.19 | 39.9 |
+| 10 kOhm | 0.15 V | tt | -109.5 | +2345.2 | 0.59 | +11.50 | 38.9 |
+| 10 kOhm | 0.15 V | ss_cold | +201.1 | +2533.5 | 0.67 | +12.44 | 42.0 |
+| 10 kOhm | 0.15 V | ff_hot | -311.7 | +2358.8 | 0.57 | +11.56 | 39.1 |
+| 10 kOhm | 0.45 V | tt | +271.6 | -2418.1 | 0.63 | -12.21 | 40.1 |
+| 10 kOhm | 0.45 V | ss_cold | +361.4 | -2623.2 | 0.77 | -13.19 | 43.5 |
+| 10 kOhm | 0.45 V | ff_hot | +158.4 | -2404.6 | 0.60 | -12.16 | 39.9 |
+
+The ramp shift is the change of the ramp node's mean level. It equals N*R_b times the change of
+the other column's charge at 20 MS/s (2 kOhm times 11.67 fC at 20 MS/s is 467 uV at tt and
+0.15 V), so the other column carries the charge of a whole bright row. Its charge slope over
+the whole window, 38.9 to 43.5 fC a volt, is a little larger than the 37 to 39 fC of the section
+"Charge between the inputs", which swept only 0.15 V either side of 0.3 V. The trip point
+follows 0.46 to 0.59 of the ramp shift at 2 kOhm, because the charge flows in parts of the
+decision in which the column under test is less sensitive to inn, and the fraction grows with
+the time constant, to 0.77 at 10 kOhm (5 ns) at ss_cold. The trip point of the uniform row is
+the offset that the common kick causes when the ramp and the pixel have different sources,
+alike in every column of a uniform row.
+
+Run: the target row-line of the same command, at tt and 2 kOhm with the line capacitance a
+column swept. The lightest point, 0.04 pF with up to 70 fF of the two comparators' inn beside
+it, comes nearest a bare line, which carries about 40 fF a column of metal and inn (datasheet,
+section "Ramp buffer").
+
+| Line C a column | Row shift, pixel 0.15 V (uV) | Row shift, pixel 0.45 V (uV) | Ramp shift (uV) | Trip point, uniform row, 0.15 V and 0.45 V (uV) |
+|---|---|---|---|---|
+| 0.04 pF | +196.9 | -240.1 | +467.1, -481.3 | -983.0, -546.0 |
+| 0.1 pF | +207.3 | -245.4 | +467.2, -481.5 | -940.3, -494.8 |
+| 0.5 pF | +216.9 | -238.1 | +467.1, -481.5 | -456.7, -295.9 |
+| 2 pF | +239.1 | -261.1 | +467.3, -481.7 | +91.3, -99.1 |
+
+The line capacitance moves the row shift by at most 42 uV over a fiftyfold range, while the
+ramp shift stays the same, so the charge between the inputs sets the row shift and the common
+kick only adds to it. The kick does set the trip point of a uniform row, which moves by about
+1 mV over the sweep.
+
+### Tolerances of the row testbench
+
+The testbench first ran at reltol 1e-5, chgtol 1e-16 and a 50 ps step limit. At revision
+982f67e, `make row-records` compared it at 2 kOhm with runs at reltol 1e-6, chgtol 1e-17 and a
+10 ps step limit. The row shift moved by +0.0, +1.2 and -7.5 uV at tt, ss_cold and ff_hot with
+the pixel at 0.15 V, and by -0.0, +0.4 and -0.2 uV at 0.45 V. The point at ff_hot and 0.15 V
+was then run with one tolerance tightened at a time (`signoff sim
+build/records/row_ramp/row.toml row_ramp --corner ff_hot --at vcm=0.15 --at rramp=2k --at
+cramp=0.5p` with `--at reltol=1e-6`, or with `--at chgtol=1e-17 --at maxstep=10p`, and with all
+three at reltol 1e-7, chgtol 1e-17 and 10 ps, on the deck of that revision). All three gave
++216.52 uV against +224.0 uV at the testbench's tolerances.
+
+The testbench now runs at reltol 1e-6, chgtol 1e-16 and a 50 ps step limit, with minbreak 1e-15
+and a 5 ps print step (revision e11eb58). The target row-tight of `make row-records` runs it at
+2 kOhm with reltol 1e-7, chgtol 1e-17 and a 10 ps step limit at every corner and both window
+ends, and the script compares each run with the run of the target row-shift at the same point.
+
+| Corner | Pixel under test | Row shift, testbench (uV) | Row shift, tight (uV) | Change (uV) |
+|---|---|---|---|---|
+| tt | 0.15 V | +216.9 | +216.9 | +0.0 |
+| ss_cold | 0.15 V | +261.1 | +258.3 | -2.7 |
+| ff_hot | 0.15 V | +216.5 | +216.5 | +0.0 |
+| tt | 0.45 V | -238.1 | -235.5 | +2.6 |
+| ss_cold | 0.45 V | -307.0 | -306.3 | +0.7 |
+| ff_hot | 0.45 V | -225.4 | -226.7 | -1.4 |
+
+The row shift moves by at most 2.7 uV, under the 5 uV that the script allows, so the
+testbench's tolerances are fit for the 23 uV target. The tight runs took 12 to 14 minutes each,
+against 3.4 to 5.6 minutes for the testbench's runs, two at a time. The whole of `make
+row-records` took 1 hour and 40 minutes.
+
+### Load of inn on the ramp
+
+Run: the target ramp-load of `make row-records` at revision e11eb58, records/ramp_load.sp. inp
+and inn sit at vcm, through 10 kOhm and 1 kOhm with 0.5 pF each. In the second decision after
+a lead-in of twenty, inn's source steps by 10 mV in the middle of one tick, and the charge that
+enters the inn pin in the next 3 ns, less the charge in the same 3 ns of the decision before,
+over 10 mV, is the capacitance of inn in that phase. The script rejects a run whose line has
+not settled to within 2 % of the step in that window, or whose two decisions before the step
+differ by more than 0.1 fF in the same window. With a lead-in of twelve (revision 982f67e), vr
+was still settling at ss_cold and 0.15 V, and those two decisions differed by 0.12 fF in the
+reset tick, so the lead-in was lengthened.
+
+| Tick of the step | Phase | vcm | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.5 | reset | 0.15 V | 15.23 fF | 15.36 fF | 15.09 fF |
+| 0.5 | reset | 0.45 V | 15.07 fF | 15.18 fF | 14.94 fF |
+| 1.5 | soft reset | 0.15 V | 31.10 fF | 31.80 fF | 30.56 fF |
+| 1.5 | soft reset | 0.45 V | 31.26 fF | 32.63 fF | 30.72 fF |
+| 4.5 | amplify | 0.15 V | 33.60 fF | 34.09 fF | 33.19 fF |
+| 4.5 | amplify | 0.45 V | 33.26 fF | 33.67 fF | 32.87 fF |
+| 7.5 | latch | 0.15 V | 35.37 fF | 35.85 fF | 34.95 fF |
+| 7.5 | latch | 0.45 V | 35.00 fF | 35.09 fF | 34.63 fF |
+
+In the reset tick the gate is released, and inn carries its own wiring in qcc_pair (12.4 fF in
+the extraction, 3.2 fF of it to inp) and the select switches. In the other ticks one Min gate
+hangs on inn as well, in the p half during the soft reset and the latch tick and in the n half
+during the amplify phase.
+
 ## Energy per decision
 
 The stretch goal of the specification is 1.5 pJ a decision at 20 MS/s, at both window ends.
