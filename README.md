@@ -171,9 +171,12 @@ the start of tick 1 until latch rises, so it must settle within 11.5 ns of a cha
 after latch rises. A step of 30 mV through 10 kOhm and 0.5 pF does, and the decision after a
 step of 100 mV or more through that source is wrong, so you should discard it (`make
 input-steps` and `make ramp-reset`, revision 04bbf6f). The gate also carries charge between the
-inputs, about 38 fC per volt of inp - inn a decision (1.3 MOhm at 20 MS/s), which a ramp buffer
-shared by N columns turns into a row offset unless N times its output resistance stays under 2.1
-kOhm. The datasheet's section "Driving the comparator" gives these limits in full, with the
+inputs, about 38 fC per volt of inp - inn a decision (1.3 MOhm at 20 MS/s). Through a ramp
+buffer shared by N columns it becomes a row offset that follows the row's mean pixel: 0.22 to
+0.31 mV for a row 0.3 V from the ramp at N*R_b = 2 kOhm (`make row-records`, revision e11eb58),
+where a static row error may reach 23 uV, so the buffer and the ramp line together must stay
+under about 150 Ohm of effective N*R. The datasheet's section "Driving the comparator" gives
+these limits in full, with the
 phase-pin loads and the buffering of the phase lines across an array. The project's own row
 unequal_sources holds the decide bench at 100 of 100 with inn at 1 kOhm and inp at 10 kOhm at
 ff_hot and both window ends, on the extracted core.
@@ -209,9 +212,9 @@ supply. doc/sequencer.md gives its timing.
 | flow/ | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
 | layout/ | Magic scripts that draw the drawn blocks from the kit's device generators (`make layout`) |
 | benches/ | ngspice decks, one a figure of the specification, and the noise estimate's decks |
-| scripts/ | the noise estimate, the model fit, the conversion record, the trip-shift table of the source-impedance record, the datasheet's plots, the layout picture, the wiring capacitance of symmetric net pairs and the run-time table |
+| scripts/ | the noise estimate, the model fit, the conversion record, the trip-shift table of the source-impedance record, the tables of the row record, the datasheet's plots, the layout picture, the wiring capacitance of symmetric net pairs and the run-time table |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| records/ | the decks, extra corners and bench entries of the records that CI does not repeat: standby, the slow-ramp ripple check, the inputs and phase pins, the energy split, power-up, the SAR-mode study and the offset trace |
+| records/ | the decks, extra corners and bench entries of the records that CI does not repeat: standby, the slow-ramp ripple check, the inputs and phase pins, the row shift through the ramp and the load of inn, the energy split, power-up, the SAR-mode study and the offset trace |
 | tests/ | unit tests of the project's own measurement code, the sequencer's testbench and reset test, test cases, and the planted faults |
 | doc/ | datasheet, sequencer guide, design review, design notes, verification records, run times and the datasheet's pictures |
 
@@ -242,7 +245,8 @@ The records in doc/verification.md that CI does not repeat have make targets of 
 `make tolerance-decisions`, `make model-fault` and `make conversion`. The records behind the
 datasheet's section on driving the comparator come from `make pins-records` (or one at a time,
 `make source-impedance`, `make input-kick`, `make input-steps`, `make ramp-reset`,
-`make phase-pins` and `make phase-edges`), the SAR-mode study from `make sar-study`, and the
+`make phase-pins` and `make phase-edges`), the row shift through the shared ramp and the load
+of inn from `make row-records`, the SAR-mode study from `make sar-study`, and the
 offset trace from `make offset-trace`. The datasheet's curves come from
 `make datasheet-records`, and `make plots` and `make plot-transfer` draw them. Each writes its
 runs under build/records/, build/tolerance/ or build/model_fault/. `make sequencer-bench` and

@@ -466,18 +466,109 @@ decision, but the pixel line must supply up to 0.23 uA when inp and inn are 0.3 
 
 ### Ramp buffer
 
-The kicks of all columns reach the shared ramp line together. A buffer of output resistance
-R_b driving a ramp line of total capacitance C_L acts on each of N columns like a source of
-N*R_b with C_L/N of its own, so the tables above hold with those values. For 1000 columns,
-R_b = 1 Ohm with C_L = 500 pF matches 1 kOhm and 0.5 pF a column, and 10 Ohm matches 10 kOhm.
-In each decision the buffer takes back the kick charge of every column, up to N*19.7 fC (19.7 pC
-for 1000 columns at ff_hot), most of it at the start of the soft reset.
+A buffer of output resistance R_b driving a ramp line of total capacitance C_L acts on each of
+N columns like a source of N*R_b with C_L/N of its own, so the tables above hold with those
+values. For 1000 columns, R_b = 1 Ohm with C_L = 500 pF matches 1 kOhm and 0.5 pF a column,
+and 10 Ohm matches 10 kOhm.
 
-The charge between the inputs also reaches the ramp. Column i drives a current of about
-0.78 uA/V times (inp_i - inn) into the ramp line, so the ramp moves by N*R_b*0.78 uA/V times the
-mean of inp - inn over the row. That shift is the same for every column of a row but follows
-the image, so it shows as a row offset that tracks the row's mean pixel level. To keep it under
-0.5 mV with a mean pixel 0.3 V from the ramp, N*R_b must stay under 2.1 kOhm.
+Two charges reach the line from every column in each decision. The kick, up to 19.7 fC at
+ff_hot, leaves inn at the start of the soft reset and comes back within the decision, so the
+buffer gives and takes N times it (19.7 pC for 1000 columns). The charge between the inputs
+does not come back. Column i gives the line q'*(inp_i - inn) each decision, where the charge
+slope q' is 37 to 44 fC a volt in this design (Charge between the inputs above, and the row
+testbench below). At the decision rate f of 20 MS/s this is a DC current of
+
+    I_pixel = q' * f * (inp_i - inn)            in the pixel line of column i
+    I_ramp  = N * q' * f * mean(inp - inn)       in the ramp buffer
+
+that is 6 nA per fC/V for a pixel 0.3 V from the ramp, and 6 uA per fC/V for 1000 such
+columns (0.26 uA and 0.26 mA at 44 fC/V). The pixel line's current vanishes at its own trip
+point, apart from about 0.2 fC a decision (4 nA) that every column draws alike, so it does not
+move the column's own decision. The ramp buffer's current flows through the buffer and the line
+and lifts the ramp at each column by
+
+    dV_ramp = R_eff * q' * f * mean(inp - inn)
+
+where R_eff is the effective N*R of that column (below). Neighbouring columns see the same
+shift, and it follows the row's mean pixel, so a dark pixel in a bright row converts as if it
+sat nearer the row's level, a streak beside every bright object. Digital CDS does not remove
+it, because the whole row sits at one level in the reset conversion. The trip point follows a
+fraction k of dV_ramp, 0.46 to 0.59 with N*R_b = 2 kOhm and 0.5 pF a column and up to 0.77
+with 10 kOhm, so take k = 1 for a slow or heavily loaded line. A static error that shows per
+row must stay under a tenth of the temporal noise, 23 uV. With the row's mean 0.3 V from the
+ramp this asks
+
+    R_eff <= 23 uV / (k * q' * f * 0.3 V) = 3.83 kOhm / (k * q')      with q' in fC/V
+
+which is 150 Ohm for this design (q' = 43.5 fC/V, k = 0.59), and 2.0 kOhm for a charge slope of
+1.9 fC/V with k = 1. The row testbench measures the shift directly. One other column, standing
+for the rest of the row, sits 0.3 V from the ramp at the other end of the window, and the
+column under test converts a pixel at the ramp's end against a uniform row (`make
+row-records`, revision e11eb58, extracted core, 0.5 pF a column).
+
+| N*R_b | Pixel, rest of the row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 2 kOhm | 0.15 V, 0.45 V | +217 uV | +261 uV | +217 uV |
+| 2 kOhm | 0.45 V, 0.15 V | -238 uV | -307 uV | -225 uV |
+| 10 kOhm | 0.15 V, 0.45 V | +1.39 mV | +1.70 mV | +1.33 mV |
+| 10 kOhm | 0.45 V, 0.15 V | -1.52 mV | -2.02 mV | -1.45 mV |
+
+This design does not meet 23 uV at 2 kOhm. Scaled from these runs, a row 0.3 V away stays
+under 23 uV only with R_eff under 150 Ohm, and the rule of 2.1 kOhm that this section used to
+give, set against 0.5 mV, leaves a row offset of up to 0.32 mV (0.8 to 1.1 codes of 293 uV).
+
+R_eff also counts the ramp line's own metal. For a line of resistance R_seg a column, driven by
+one buffer, the worst column sees
+
+| Drive of the line | R_eff of the worst column | Worst column |
+|---|---|---|
+| from one end | N*R_b + R_seg*N*(N + 1)/2 | the far end |
+| from both ends, tied to one buffer | N*R_b + R_seg*N^2/8 | the middle |
+| at taps every M columns, from a bus of negligible resistance | N*R_b + R_seg*M^2/8 | midway between taps |
+
+For a 20 um column pitch, a ramp line of met4 2 um wide with a vss rail 1 um from each side
+has, from the kit's nominal extraction coefficients (47 mOhm a square, 8.42 aF/um2 of area,
+36.68 aF/um of fringe, and 94 aF/um over the spacing plus 0.57 um of sidewall),
+
+    R_seg = 47 mOhm * 20 um / 2 um = 0.47 Ohm      (0.56 Ohm at the kit's high-resistance corner)
+    C_seg = 20 um * (2 um * 8.42 aF/um2 + 2 * 36.68 aF/um + 2 * 94 aF/um / 1.57 um) = 4.2 fF
+
+Over 1000 columns (20 mm) the line alone adds 235 kOhm driven from one end and 59 kOhm driven
+from both ends, so the line must be fed at taps. Taps every M columns keep the line's part
+under R_line when M <= sqrt(8*R_line/R_seg), which is every 35 columns for 75 Ohm, half of the
+bound of this design, and every 130 columns for 1 kOhm, half of the bound at 1.9 fC/V. These metal
+figures are estimates, because the column cell is not drawn yet. The line must not run over
+the MIM plates of qcc_pair, where it would couple into cs_top.
+
+Each column also hangs its inn on the line. The capacitance of inn is the charge that a 10 mV
+step of the ramp draws into the pin in the middle of each phase (`make row-records`, revision
+e11eb58, extracted core, every corner and both window ends).
+
+| Phase | Tick of the step | inn capacitance, every corner and both window ends |
+|---|---|---|
+| reset | 0.5 | 14.9 to 15.4 fF |
+| soft reset | 1.5 | 30.6 to 32.6 fF |
+| amplify | 4.5 | 32.9 to 34.1 fF |
+| latch | 7.5 | 34.6 to 35.9 fF |
+
+In the reset tick inn carries its own wiring in qcc_pair and the select switches, and in the
+other ticks one Min gate as well.
+
+With C_seg, a bare line carries about 40 fF a column (40 pF for 1000 columns). At the start of
+each soft reset the kick lifts a line of C_L by up to N*q_k/C_L (39 mV for 19.7 fC at 0.5 pF a
+column), and by less where R_b*C_L is shorter than the kick's own nanosecond, and it must decay
+before the soft reset ends. The part that follows the row, dq_k, up to 7.5 fC a column for a
+row 0.3 V from the ramp (the pushed charge of inn across the sweep of the verification records,
+section "Charge between the inputs"), must then stay under 23 uV. With the kick at the start of the soft reset and t_s = 11.5 ns to its
+end, a single pole gives
+
+    (dq_k / c) * exp(-t_s / (N*R_b*c)) <= 23 uV,      c = C_L/N
+
+so the line may carry at most 2.3 pF a column at N*R_b = 1 kOhm, 1.0 pF at 2 kOhm and 0.15 pF
+at 10 kOhm. A heavier line lets the kick linger into the amplify phase. The estimate is
+pessimistic, because the comparator integrates inn over both phases. At 2 kOhm and tt the row
+testbench found the row shift 22 to 23 uV larger with 2 pF a column than with 0.5 pF, where the
+estimate gives 211 uV, and within 20 uV of it from 0.04 pF to 0.5 pF.
 
 ### Phase pins
 
@@ -556,4 +647,6 @@ These parts of the IP have no run behind them yet, so this datasheet gives no fi
 - input steps, the ramp reset and slow phase edges on the slimmed phase drivers, which were run
   on the drivers before them (revision 04bbf6f);
 - phase lines and repeaters across an array, which are estimated from the kit's wire
-  coefficients and not simulated.
+  coefficients and not simulated;
+- the ramp line's own metal and its taps, estimated from the same coefficients, and the row
+  shift on a distributed line, which the row testbench lumps into N*R_b and C_L/N.

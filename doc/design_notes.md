@@ -456,6 +456,22 @@ samples vout when latch crosses half of vdd, and latch_b's inverter switches bef
 gets there, so the StrongARM has begun to regenerate at the sample. The edge sweep is read only
 as a check that the phases still work, and the datasheet asks for edges of 2 ns or faster.
 
+**A bright row moved a dark pixel by 0.3 mV through the ramp.** With one other column standing
+for the rest of the row on a ramp of N*R_b = 2 kOhm and 0.5 pF a column, moving that column's
+pixel from the level of the pixel under test to the other end of the window shifted the trip
+point of the column under test by +217 to +261 uV and -225 to -307 uV over the corners (`make row-records`, revision
+e11eb58, extracted core), where a static row error may reach 23 uV. Each decision moves 39 to
+44 fC a volt of inp - inn from the pixel line into the ramp, through the gate swap and the fall
+of cs_top under the gate that sits on inn. The circuit is unchanged so far. The datasheet gives
+the rule that this charge sets for the ramp buffer and the line, about 150 Ohm of effective
+N*R.
+
+**The tight row runs stopped at a clock edge.** With a 10 ps step limit and a 20 ps print step,
+the row testbench stopped at the first clock fall after 481 ns with a timestep too small, at
+every reltol tried, so the cause lies in how ngspice places its steps around the breakpoints of
+the clock edges at that step limit. With minbreak set to 1e-15, as in the tight copy of the gain
+bench, and a 5 ps print step, the same runs went through, and the testbench keeps both.
+
 ## SAR mode
 
 The preamp can front the comparator of a SAR ADC, whose inputs are the floating top plates of a
