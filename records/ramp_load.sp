@@ -1,6 +1,7 @@
 * rodqcc load on the ramp
 .include ../circuits/rodqcc.spice
 .include ../benches/sequencer_drive.inc
+.include row_column.inc
 
 .param vdd=1.8 vcm=0.3
 .param release=50n lead=20 tick=6.25n
@@ -33,9 +34,7 @@ cline_n inn 0 {cline_n}
 vpin_n inn pin_n 0
 
 * comparator
-xdut vdd 0 inp pin_n cs_reset out_reset transfer own_input latch out out_b rodqcc
-cload out 0 20f
-cload_b out_b 0 20f
+xcolumn vdd 0 inp pin_n cs_reset out_reset transfer own_input latch out row_column
 
 .options reltol=1e-5 chgtol=1e-17 method=gear
 .tran 20p {step_time + window + 1n} 0 20p

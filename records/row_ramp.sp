@@ -2,6 +2,7 @@
 .include ../circuits/rodqcc.spice
 .include ../benches/sequencer_drive.inc
 .include ../benches/trip_tracker.inc
+.include row_column.inc
 
 .param vdd=1.8 vcm=0.3
 .param window_low=0.15 window_high=0.45
@@ -65,13 +66,6 @@ vmeter ramp ramp_column 0
 vmeter_row ramp ramp_row 0
 
 * columns
-* Both columns are one subcircuit, so that a port added to rodqcc is one edit here.
-.subckt row_column vdd vss pixel ramp cs_reset out_reset transfer own_input latch out
-xcomparator vdd vss pixel ramp cs_reset out_reset transfer own_input latch out out_b rodqcc
-cload out vss 20f
-cload_b out_b vss 20f
-.ends row_column
-
 xcolumn vdd 0 pixel ramp_column cs_reset out_reset transfer own_input latch out row_column
 xrow vdd 0 row_pixel ramp_row cs_reset out_reset transfer own_input latch row_out row_column
 
