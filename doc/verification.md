@@ -1129,6 +1129,11 @@ the extraction, 3.2 fF of it to inp) and the select switches. In the other ticks
 hangs on inn as well, in the p half during the soft reset and the latch tick and in the n half
 during the amplify phase.
 
+Revision c098370 places the comparator of both decks through one subcircuit in
+records/row_column.inc. `make ramp-load` and the row testbench at tt, 0.15 V and 2 kOhm
+(`signoff sim build/records/row_ramp/row.toml row_ramp --corner tt --at vcm=0.15 --at rramp=2k
+--at cramp=0.5p`) ran again at that revision and printed the same figures to the last digit.
+
 ## Energy per decision
 
 The stretch goal of the specification is 1.5 pJ a decision at 20 MS/s, at both window ends.
