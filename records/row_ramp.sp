@@ -71,8 +71,8 @@ xrow vdd 0 row_pixel ramp_row cs_reset out_reset transfer own_input latch row_ou
 
 * simulation
 * At reltol 1e-5 the row shift moved by 7.5 uV at ff_hot against tighter runs, and
-* at 1e-6 by under 0.1 uV. minbreak and the 5 ps print step let maxstep go down to
-* 10 ps. With ngspice's defaults a 10 ps limit stopped at a clock edge with a
+* at 1e-6 by at most 2.7 uV against reltol 1e-7 and a 10 ps step limit. minbreak
+* and the 5 ps print step let maxstep go down to 10 ps. With ngspice's defaults a 10 ps limit stopped at a clock edge with a
 * timestep too small.
 .options reltol={reltol} chgtol={chgtol} method=gear minbreak=1e-15
 .tran 5p {last_latch + 8n} 0 {maxstep}
