@@ -2,6 +2,7 @@
 .include ../circuits/rodqcc.spice
 .include ../benches/sequencer_drive.inc
 .include ../benches/trip_tracker.inc
+.include row_column.inc
 
 .param vdd=1.8 vcm=0.3
 .param window_low=0.15 window_high=0.45
@@ -71,20 +72,13 @@ rcopy ramp_source copy {rcopy > 0 ? rcopy : rramp}
 ccopy copy 0 {cramp}
 
 * columns
-* Both columns are one subcircuit, so that a port added to rodqcc is one edit here.
-.subckt row_column vdd vss pixel ramp copy cs_reset out_reset transfer own_input latch out
-xcomparator vdd vss pixel ramp copy cs_reset out_reset transfer own_input latch out out_b rodqcc
-cload out vss 20f
-cload_b out_b vss 20f
-.ends row_column
-
 xcolumn vdd 0 pixel ramp_column copy cs_reset out_reset transfer own_input latch out row_column
 xrow vdd 0 row_pixel ramp_row copy cs_reset out_reset transfer own_input latch row_out row_column
 
 * simulation
 * At reltol 1e-5 the row shift moved by 7.5 uV at ff_hot against tighter runs, and
-* at 1e-6 by under 0.1 uV. minbreak and the 5 ps print step let maxstep go down to
-* 10 ps. With ngspice's defaults a 10 ps limit stopped at a clock edge with a
+* at 1e-6 by at most 2.7 uV against reltol 1e-7 and a 10 ps step limit. minbreak
+* and the 5 ps print step let maxstep go down to 10 ps. With ngspice's defaults a 10 ps limit stopped at a clock edge with a
 * timestep too small.
 .options reltol={reltol} chgtol={chgtol} method=gear minbreak=1e-15
 .tran 5p {last_latch + 8n} 0 {maxstep}

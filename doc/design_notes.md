@@ -516,6 +516,26 @@ input-kick`), about half of the current that the shift asks for. The rest of the
 found yet, and the circuit is unchanged. The datasheet now allows 3 kOhm at 0.5 pF and 2 pF for
 a shift under 0.5 mV, where it allowed 10 kOhm.
 
+**A bright row moved a dark pixel by 0.3 mV through the ramp.** With one other column standing
+for the rest of the row on a ramp of N*R_b = 2 kOhm and 0.5 pF a column, moving that column's
+pixel from the level of the pixel under test to the other end of the window shifted the trip
+point of the column under test by +217 to +261 uV and -225 to -307 uV over the corners (`make row-records`, revision
+e11eb58, extracted core), where a static row error may reach 23 uV. Each decision moves 39 to
+44 fC a volt of inp - inn from the pixel line into the ramp, through the gate swap and the fall
+of cs_top under the gate that sits on inn. The gate precharge (section "Gate precharge") sends
+that charge into vpre, and the same record gave -69 to -105 uV and -4 to +55 uV at 2 kOhm
+(revision 74f18f7). That is still over 23 uV, and the datasheet's section "Ramp buffer" gives
+the rule that holds it under: an effective N*R under about 370 Ohm on inn and on vpre.
+
+**The tight row runs stopped at a clock edge.** With a 10 ps step limit and a 20 ps print step,
+the row testbench stopped at the first clock fall after 481 ns with a timestep too small, at
+every reltol tried, so the cause lies in how ngspice places its steps around the breakpoints of
+the clock edges at that step limit. With minbreak set to 1e-15, as in the tight copy of the gain
+bench, and a 5 ps print step, the same runs went through, and the testbench keeps both. On the
+precharged comparator (revision 0f94081) the run at reltol 1e-7 stopped again with a timestep
+too small at ff_hot and vcm 0.45 V, while reltol 2e-7, 3e-7 and 5e-7 went through, so the tight
+runs now take reltol 2e-7.
+
 ## SAR mode
 
 The preamp can front the comparator of a SAR ADC, whose inputs are the floating top plates of a
