@@ -240,6 +240,22 @@ foreach half {p n} {
     }
 }
 
+# place one switch of the rows beside the quad
+# The generator centres the device with its gate contact, so the diffusion sits low. Returns the
+# y of the source and drain strip, of the gate contact and of the guard ring's bottom, from y.
+proc place_switch {type name x y w} {
+    if {$type eq "nfet"} {
+        place sky130_fd_pr__nfet_01v8 $name $x $y 0 w $w l $::switch_l nf 1 guard 1 topc 1 botc 0
+        set strip_y -0.155
+        set gate_y [expr {$strip_y + $w / 2.0 + 0.32}]
+    } else {
+        place sky130_fd_pr__pfet_01v8 $name $x $y 0 w $w l $::reset_l nf 1 guard 1 topc 1 botc 0
+        set strip_y -0.18
+        set gate_y [expr {$strip_y + $w / 2.0 + 0.365}]
+    }
+    return [list $strip_y $gate_y [expr {$strip_y - $w / 2.0 - 0.475}]]
+}
+
 # place and wire the switches
 # Each half has a row of switches beside the quad; terminals leave on met1 and rise on met2
 # stubs to the tracks. The columns list the outer terminal, inner terminal, gate and body, and
@@ -259,20 +275,7 @@ foreach half {p n} {
         set x [expr {$side * $offset}]
         set y $device_y
         set w [set $width_name]
-        # The generator centres the device with its gate contact, so the diffusion sits low.
-        if {$type eq "nfet"} {
-            place sky130_fd_pr__nfet_01v8 x${name}_$half $x $y 0 w $w l $switch_l nf 1 \
-                guard 1 topc 1 botc 0
-            set strip_y -0.155
-            set gate_y [expr {$strip_y + $w / 2.0 + 0.32}]
-            set ring_y [expr {$strip_y - $w / 2.0 - 0.475}]
-        } else {
-            place sky130_fd_pr__pfet_01v8 x${name}_$half $x $y 0 w $w l $reset_l nf 1 \
-                guard 1 topc 1 botc 0
-            set strip_y -0.18
-            set gate_y [expr {$strip_y + $w / 2.0 + 0.365}]
-            set ring_y [expr {$strip_y - $w / 2.0 - 0.475}]
-        }
+        lassign [place_switch $type x${name}_$half $x $y $w] strip_y gate_y ring_y
         set resolved {}
         foreach net $nets {
             switch $net {
@@ -351,43 +354,28 @@ set upper {
 }
 foreach {name half type offset width_name terminals ring_offset} $upper {
     set side [expr {$half eq "p" ? -1 : 1}]
-    if 1 {
-        set x [expr {$side * $offset}]
-        set y $upper_y
-        set w [set $width_name]
-        if {$type eq "nfet"} {
-            place sky130_fd_pr__nfet_01v8 x${name}_$half $x $y 0 w $w l $switch_l nf 1 \
-                guard 1 topc 1 botc 0
-            set strip_y -0.155
-            set gate_y [expr {$strip_y + $w / 2.0 + 0.32}]
-            set ring_y [expr {$strip_y - $w / 2.0 - 0.475}]
-            set body vss_top
-        } else {
-            place sky130_fd_pr__pfet_01v8 x${name}_$half $x $y 0 w $w l $reset_l nf 1 \
-                guard 1 topc 1 botc 0
-            set strip_y -0.18
-            set gate_y [expr {$strip_y + $w / 2.0 + 0.365}]
-            set ring_y [expr {$strip_y - $w / 2.0 - 0.475}]
-            set body vdd_top
-        }
-        lassign $terminals inner_net inner_x outer_net outer_x gate_net
+    set x [expr {$side * $offset}]
+    set y $upper_y
+    set w [set $width_name]
+    lassign [place_switch $type x${name}_$half $x $y $w] strip_y gate_y ring_y
+    set body [expr {$type eq "nfet" ? "vss_top" : "vdd_top"}]
+    lassign $terminals inner_net inner_x outer_net outer_x gate_net
 
-        # source and drain leave sideways on met1 to their stubs
-        set exit_y [expr {$y + $strip_y}]
-        set inner_x [expr {$side * $inner_x}]
-        set outer_x [expr {$side * $outer_x}]
-        hwire metal1 $exit_y [expr {$x - $side * 0.22}] $inner_x 0.3
-        hwire metal1 $exit_y [expr {$x + $side * 0.22}] $outer_x 0.3
-        upper_terminal $inner_net $inner_x $exit_y
-        upper_terminal $outer_net $outer_x $exit_y
+    # source and drain leave sideways on met1 to their stubs
+    set exit_y [expr {$y + $strip_y}]
+    set inner_x [expr {$side * $inner_x}]
+    set outer_x [expr {$side * $outer_x}]
+    hwire metal1 $exit_y [expr {$x - $side * 0.22}] $inner_x 0.3
+    hwire metal1 $exit_y [expr {$x + $side * 0.22}] $outer_x 0.3
+    upper_terminal $inner_net $inner_x $exit_y
+    upper_terminal $outer_net $outer_x $exit_y
 
-        # gate from its top contact, body from the guard ring
-        upper_terminal $gate_net $x [expr {$y + $gate_y}]
-        set ring_x [expr {$x - $side * $ring_offset}]
-        ring_tap $ring_x [expr {$y + $ring_y}]
-        stub $ring_x [expr {$y + $ring_y}] $body
-        lappend taps([expr {$body eq "vss_top" ? "vss" : $body}]) $ring_x
-    }
+    # gate from its top contact, body from the guard ring
+    upper_terminal $gate_net $x [expr {$y + $gate_y}]
+    set ring_x [expr {$x - $side * $ring_offset}]
+    ring_tap $ring_x [expr {$y + $ring_y}]
+    stub $ring_x [expr {$y + $ring_y}] $body
+    lappend taps([expr {$body eq "vss_top" ? "vss" : $body}]) $ring_x
 }
 
 # draw the precharge buses

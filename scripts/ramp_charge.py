@@ -6,6 +6,10 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from model_fit import MeasureError, integral  # noqa: E402
+
 COUNTED = 4
 LEAD = 8
 SETTLE = 4
@@ -56,31 +60,6 @@ def rising_crossings(times, values, level):
     return crossings
 
 
-def value_at(times, values, moment):
-    if not times[0] <= moment <= times[-1]:
-        raise ChargeError(f"{moment:g} s is outside the run")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= moment:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    fraction = (moment - times[low]) / span if span else 0.0
-    return values[low] + fraction * (values[high] - values[low])
-
-
-def integral(times, values, start, end):
-    """Trapezoid integral of values from start to end."""
-    if not start < end:
-        raise ChargeError(f"empty window {start:g} to {end:g} s")
-    points = [(start, value_at(times, values, start))]
-    points += [(time, value) for time, value in zip(times, values) if start < time < end]
-    points.append((end, value_at(times, values, end)))
-    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-
-
 def decision_charges(times, current, rises):
     """Charge in fC that the source gives in each decision between successive latch rises."""
     return [integral(times, current, start, end) * 1e15 for start, end in zip(rises, rises[1:])]
@@ -123,7 +102,7 @@ def main(arguments=None):
     try:
         times, latch, pixel, current = read_waves(path)
         near, far, slope, move = charge_slope(times, latch, pixel, current)
-    except ChargeError as error:
+    except (ChargeError, MeasureError) as error:
         print(f"ramp_charge: {error}", file=sys.stderr)
         return 1
     print(f"ramp_charge: pixel moved by {move * 1e3:+.1f} mV, {COUNTED} decisions counted at each level")
