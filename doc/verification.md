@@ -1521,7 +1521,12 @@ Load of inn (target ramp-load), in fF:
 inn's wiring in the redrawn qcc_pair is about 2.5 fF lighter in the reset tick, and the other
 ticks move by under 0.4 fF.
 
-@MERGE_RERUN@
+Revision 928cefc places both columns of the decks through records/row_column.inc, with vpre's
+copy line on a port of its own. The row testbench at tt, 0.15 V and 2 kOhm (`signoff sim
+build/records/row_ramp/row.toml row_ramp --corner tt --at vcm=0.15 --at rramp=2k --at
+cramp=0.5p`) and ramp-load at tt, 0.15 V and tick 0.5 (`signoff sim
+build/records/row_ramp/row.toml ramp_load --corner tt --at vcm=0.15 --at step_tick=0.5`) ran
+again at that revision and printed the same figures to the last digit.
 
 ## Charge into the ramp
 
