@@ -22,9 +22,9 @@ characteristics over the corners and the input common-mode window, and the main 
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of revision 310d7ac,
+Every figure below comes from one whole `bash .ci/run` on a clean clone of revision 162c3ce,
 which ran `signoff run` on signoff/qcc_pair.toml, signoff/rodqcc.toml and signoff/sa_latch.toml
-(reports in build/signoff/NAME/report.json) in 12.0 minutes on 8 cores. qcc_pair and sa_latch
+(reports in build/signoff/NAME/report.json) in 3.3 minutes on 8 cores. qcc_pair and sa_latch
 are simulated from their extracted layouts, and the other blocks (sr_latch, phase_drivers,
 refgen) from their schematics with an estimated load on every internal net and on the runs
 between blocks. The table that signoff writes for the rodqcc configuration words these rows "met
@@ -37,44 +37,53 @@ the row runs at.
 | Correct decisions, +-2 mV alternating, typical corner | 100 of 100 | 100 | tt | met, extracted core |
 | Correct decisions, +-2 mV alternating, every corner | 100 of 100 | 100 | tt, ss_cold, ff_hot | met, extracted core |
 | Correct decisions with inn at 1 kOhm and inp at 10 kOhm (own row) | 100 of 100 | 100 | ff_hot | met, extracted core |
-| Trip-point shift with 30 mV ripple on vdd | at most 1 mV | 0.036 mV | ff_hot, vcm 0.15 V | met, extracted core, no mismatch |
-| Preamp gain | at least 3 V/V | 4.19 V/V | ss_cold, vcm 0.45 V | met, extracted core |
-| Preamp gain, qcc_pair configuration | at least 3 V/V | 4.42 V/V | ss_cold, vcm 0.45 V | met, extracted qcc_pair |
-| Delay, latch to valid output at 1 mV | at most 3 ns | 1.52 ns | ss_cold, vcm 0.45 V | met, extracted core |
-| Delay, sa_latch configuration | at most 3 ns | 1.54 ns | ss_cold, vcm 0.45 V | met, extracted sa_latch |
-| Offset sigma, untrimmed, 30 samples | at most 6 mV | 1.70 mV | tt, vcm 0.15 V | met, extracted core |
-| Input-referred noise, estimate | at most 400 uV | 228 uV | tt, vcm 0.15 V | met, extracted core |
-| Noise, stretch goal | at most 300 uV | 228 uV | tt, vcm 0.15 V | met, extracted core |
-| Power at 20 MS/s with the divider | at most 100 uW | 29.7 uW | tt, vcm 0.15 V | met, extracted core |
-| Energy per decision, stretch goal | at most 1.5 pJ | 1.486 pJ | tt, vcm 0.15 V | met, extracted core |
-| Model against transistors on gain | within 10 % | 0.69 % | tt, vcm 0.15 V | met, model against the extracted core |
+| Trip-point shift with 30 mV ripple on vdd | at most 1 mV | 0.025 mV | ff_hot, vcm 0.15 V | met, extracted core, no mismatch |
+| Preamp gain | at least 3 V/V | 4.02 V/V | ss_cold, vcm 0.45 V | met, extracted core |
+| Preamp gain, qcc_pair configuration | at least 3 V/V | 4.23 V/V | ss_cold, vcm 0.45 V | met, extracted qcc_pair |
+| Delay, latch to valid output at 1 mV | at most 3 ns | 1.65 ns | ss_cold, vcm 0.45 V | met, extracted core |
+| Delay, sa_latch configuration | at most 3 ns | 1.58 ns | ss_cold, vcm 0.45 V | met, extracted sa_latch |
+| Offset sigma, untrimmed, 30 samples | at most 6 mV | 1.81 mV | tt, vcm 0.15 V | met, extracted core |
+| Input-referred noise, estimate | at most 400 uV | 230 uV | tt, vcm 0.15 V | met, extracted core |
+| Noise, stretch goal | at most 300 uV | 230 uV | tt, vcm 0.15 V | met, extracted core |
+| Power at 20 MS/s with the divider | at most 100 uW | 34.1 uW | tt, vcm 0.15 V | met, extracted core |
+| Energy per decision, stretch goal | at most 1.5 pJ | 1.705 pJ | tt, vcm 0.15 V | missed, extracted core; pending, gates nothing |
+| Charge into the ramp per volt of the pixel's move (own row) | at most 1.9 fC/V | 2.72 fC/V | tt, vcm 0.15 V | not met after three recorded attempts, extracted core; pending |
+| Model against transistors on gain | within 10 % | 1.04 % | tt, vcm 0.15 V | met, model against the extracted core |
 | Sequencer testbench around the model, failures | none | 0 | | met, RTL and model |
 | Sequencer outputs unknown after reset in Icarus | none | 0 | | met, RTL |
 | Sequencer through the OpenROAD flow, routing, antenna and DRC violations | none | 0 | | met, routed sky130hd |
-| Sequencer, worst setup and hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.129 ns | fast corner, hold | met, routed sky130hd |
+| Sequencer, worst setup and hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.142 ns | fast corner, hold | met, routed sky130hd |
+
+The energy row and the charge row stand in signoff/pending with their best figures, so the rodqcc
+configuration ends `SIGNOFF OPEN`. The energy rose from 1.486 pJ (revision 310d7ac) with the
+gate precharge, which costs 0.086 pJ a decision, and with the estimated 5 fF on each run between
+blocks and the refgen leg of 159/160. The charge row is the project's own: it holds the charge
+that a decision takes from the ramp and that follows the pixel, which the gate precharge cut
+from 38.6 to 43.2 fC/V to at most 2.72 fC/V (verification records, "Charge into the ramp").
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the
 kT/C of the soft reset on Cs and of the Cout reset, Min's channel noise from .noise
 integrated over the amplify window, and the latch's .noise divided by the preamp gain. The
-model's gain error is the larger of its errors at 0.5 mV and 2 mV, and lies between 0.24 % and
-0.69 % over the six points. The ripple row's bench finds the trip point by a tracking search in
+model's gain error is the larger of its errors at 0.5 mV and 2 mV, and lies between 0.29 % and
+1.04 % over the six points. The ripple row's bench finds the trip point by a tracking search in
 each ripple state rather than by a slow input ramp. `make ripple-ramp` runs the slow-ramp
 method once at ff_hot and vcm 0.15 V and finds a shift of 0.010 mV, its ramp step (verification
 records, section "Supply ripple by a slow input ramp"). Every planted fault was caught:
 
 | Fault | What it changes | Caught by |
 |---|---|---|
-| cout_side_doubled | Cout drawn with twice its side, in the layout script and the schematic | gain row of qcc_pair (1.64 V/V) |
+| cout_side_doubled | Cout drawn with twice its side, in the layout script and the schematic | gain row of qcc_pair (1.61 V/V) |
 | cs_unit_other_half | a Cs unit of the array wired to the other half | LVS of qcc_pair |
-| output_latch_inverted | the SR latch's inputs exchanged | delay row of rodqcc (51.5 ns) |
-| valid_with_latch | the valid strobe rising with latch, one tick early | sequencer_bench row (102 failures) |
+| output_latch_inverted | the SR latch's inputs exchanged | delay row of rodqcc (51.7 ns) |
+| valid_with_latch | the valid strobe rising with latch, one tick early | sequencer_bench row (118 failures) |
 
 The model follows the Cout fault: with it applied, the model's gain fell to 1.71 against the
 transistors' 1.72 at tt (`make model-fault`, run on the design before the phase drivers were
-slimmed, doc/verification.md). All three configurations end `SIGNOFF PASS`. signoff/pending
-lists the blocks still to be drawn (sr_latch, phase_drivers and refgen, each locked with a row
-of its own), the column cell, and the SAR mode with its start-up calibration, of which only a
-transistor study of the preamp exists. None of them is part of a configuration yet.
+slimmed, doc/verification.md). qcc_pair and sa_latch end `SIGNOFF PASS`, and rodqcc ends
+`SIGNOFF OPEN` on the two rows above. signoff/pending also lists the blocks still to be drawn
+(sr_latch, phase_drivers and refgen, each locked with a row of its own), the column cell, and
+the SAR mode with its start-up calibration, of which only a transistor study of the preamp
+exists. None of them is part of a configuration yet.
 
 ## How it works
 

@@ -188,7 +188,7 @@ maximum figures are taken over the corners and the input common-mode points that
 | Offset, mean of the samples | tt, 30 samples, vcm 0.15 V and 0.45 V | | -0.10, -0.09 | | mV | extracted core | make offset-spread |
 | Offset without mismatch | tt, vcm 0.15 V and 0.45 V | | 0.004, 0.039 | | mV | extracted core | make offset-nominal |
 | Offset, largest sample | tt, 30 samples, both window ends | | | 3.94 | mV | extracted core | make offset-spread |
-| Trip-point shift with ripple on vdd | 30 mV peak-to-peak, 1 ns edges, 5 MHz, every corner, both window ends, no mismatch | | | 0.036 | mV | extracted core | CI run |
+| Trip-point shift with ripple on vdd | 30 mV peak-to-peak, 1 ns edges, 5 MHz, every corner, both window ends, no mismatch | | | 0.025 | mV | extracted core | CI run |
 | Delay, latch to valid output, 1 mV input | ss_cold, both window ends, no mismatch | | | 1.52 | ns | extracted core | make delay-step |
 | Delay, latch to valid output, 10 mV input | ss_cold, both window ends, no mismatch | | | 1.17 | ns | extracted core | make delay-step |
 | Delay, latch to valid output, 0.1 mV input | ss_cold, both window ends, no mismatch | | | 2.17 | ns | extracted core | make delay-step |
@@ -199,7 +199,7 @@ maximum figures are taken over the corners and the input common-mode points that
 | refgen divider current | as above | 0.88 | 1.05 | 1.29 | uA | extracted core | make energy-split |
 | vr, loaded | every corner, vcm 0.15 V | 1.546 | 1.703 | 1.869 | V | extracted core | make vr-power-up |
 | vr within 1 mV of its level, after vdd reaches 90 % | 1 us vdd ramp, every corner, vcm 0.15 V | | 0.42 | 0.52 | us | extracted core | make vr-power-up |
-| Model gain against the transistors | every corner, both window ends, larger of the errors at 0.5 mV and 2 mV | 0.24 | 0.69 | 0.69 | % | model against extracted core | CI run |
+| Model gain against the transistors | every corner, both window ends, larger of the errors at 0.5 mV and 2 mV | 0.29 | 1.04 | 1.04 | % | model against extracted core | CI run |
 | Conversion residual, rms about each comparator's mean | 10-bit ramp over 0.15 to 0.45 V, 8 comparators, 33 pixel levels | | 0.72 | | codes | model | make conversion |
 
 Typical figures are at tt and vcm 0.15 V unless the conditions name another point. The divider
@@ -211,7 +211,7 @@ estimated wire loads between blocks. The last two rows come from the real-number
 to block runs of the extracted core at each point.
 
 The runs are of two kinds. The CI run is one whole `bash .ci/run` on a clean clone of revision
-310d7ac (`signoff run` on each configuration), whose worst figures are listed in the Results
+162c3ce (`signoff run` on each configuration), whose worst figures are listed in the Results
 section of the project overview. The record runs are the make targets named in the table, each
 a `signoff sim` of the benches in signoff/rodqcc.toml or records/ on the drawn core, which write
 under build/records/.
@@ -225,8 +225,11 @@ offset-nominal`, `make delay-step` and `make noise-terms` on revision a009474, w
 circuits of 4616266. They have not been run on the new divider, wire loads and gate precharge
 yet. Single runs on revision 6941e8e give a gain of 4.11 V/V at 0.5 mV and 4.06 V/V at 2 mV at
 ss_cold and vcm 0.45 V, a worst delay of 1.56 ns at 1 mV, and a loaded vr of 1.695 V at tt and
-vcm 0.15 V (verification records, section "Counted whole"). The conversion residual comes from
-the model fitted to the design before revision 4616266.
+vcm 0.15 V (verification records, section "Counted whole"). The CI run of revision 162c3ce,
+which has all three, gives a gain of 4.08 V/V at 0.5 mV and 4.02 V/V at 2 mV at ss_cold and vcm
+0.45 V, a worst delay of 1.65 ns at 1 mV, an offset sigma of 1.81 mV and 1.76 mV (tt, 30
+samples, vcm 0.15 V and 0.45 V) and a noise estimate of 230 uV at both window ends. The
+conversion residual comes from the model fitted to the design before revision 4616266.
 
 ## Noise
 

@@ -1591,9 +1591,19 @@ and the decide bench at ff_hot with its own row, all on the extracted core.
 | Charge slope, ss_cold | -0.86, -3.45 | +0.10, -2.20 | +0.48, -2.46 |
 | Charge slope, ff_hot | -0.81, -2.38 | +1.25, -0.43 | +1.38, -0.30 |
 | Energy at tt, vcm 0.15 V and 0.45 V | 1.776, 1.530 pJ (+0.157, +0.152) | 1.754, 1.510 pJ (+0.134, +0.132) | 1.705, 1.461 pJ (+0.086, +0.083) |
-| Gain at ss_cold, vcm 0.45 V, 0.5 mV and 2 mV | 3.61, 3.56 | 4.03, 3.97 | @A3GAIN@ |
-| Decisions at ff_hot, both window ends, both source cases | 100 of 100 in all four | 100 of 100 in all four | @A3DEC@ |
-| Kick, offset sigma, noise | not run, rejected on energy | not run, rejected on energy | @A3REST@ |
+| Gain at ss_cold, vcm 0.45 V, 0.5 mV and 2 mV | 3.61, 3.56 | 4.03, 3.97 | 4.08, 4.02 |
+| Decisions at ff_hot, both window ends, both source cases | 100 of 100 in all four | 100 of 100 in all four | 100 of 100 in all four |
+| Kick, offset sigma, noise | not run, rejected on energy | not run, rejected on energy | kick up to +30.2 mV, 21.3 fC a decision; offset sigma 1.81 mV; noise 230.3 uV |
+
+Attempt 3's gain, decisions, offset sigma (30 samples, tt, vcm 0.15 V) and noise estimate come
+from the whole `bash .ci/run` on a clean clone of revision 162c3ce, whose circuits differ from
+97084c0 only in comments and whose qcc_pair layout writes the same GDS, and its kick from `make
+input-kick` at revision 5655bb9 (section "Kick on the inputs"; ff_hot, vcm 0.15 V, 10 kOhm). The
+design before the precharge gave an offset sigma of 1.70 mV and a noise estimate of 228 uV (the
+whole CI run of revision 310d7ac), and a kick of up to +27.9 mV and 19.4 fC a decision (`make
+input-kick`, revision a009474). Attempt 1's gain
+at ss_cold lay 0.4 V/V under the other two's, with the compensation device and its tracks on
+vout.
 
 Attempt 1 was also run on the schematic before it was drawn (revision 4c383b6, `--schematic`),
 where the compensation device kept the charge slope between -1.00 and +1.46 fC/V at every corner.
