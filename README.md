@@ -236,7 +236,7 @@ supply. doc/sequencer.md gives its timing.
 | benches/ | ngspice decks, one a figure of the specification, and the noise estimate's decks |
 | scripts/ | the noise estimate, the model fit, the charge that the ramp gives a decision, the conversion record, the trip-shift table of the source-impedance record, the first-decisions record, the datasheet's plots, the layout picture, the wiring capacitance of symmetric net pairs and the run-time table |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| records/ | the decks, extra corners and bench entries of the records that CI does not repeat: standby, the first decisions after reset and standby, the slow-ramp ripple check, the inputs and phase pins, the charge into the ramp by phase, the energy split, power-up, the SAR-mode study and the offset trace |
+| records/ | the decks, extra corners and bench entries of the records that CI does not repeat: standby, the first decisions after reset and standby, the slow-ramp ripple check, the inputs and phase pins, the charge into the ramp by phase, the row shift through the shared ramp, the energy split, power-up, the SAR-mode study and the offset trace |
 | tests/ | unit tests of the project's own measurement code, the sequencer's testbench and reset test, test cases, and the planted faults |
 | doc/ | datasheet, sequencer guide, design review, design notes, verification records, run times and the datasheet's pictures |
 
@@ -268,8 +268,10 @@ The records in doc/verification.md that CI does not repeat have make targets of 
 datasheet's section on driving the comparator come from `make pins-records` (or one at a time,
 `make source-impedance`, `make input-kick`, `make input-steps`, `make ramp-reset`,
 `make phase-pins` and `make phase-edges`), the SAR-mode study from `make sar-study`, and the
-offset trace from `make offset-trace`, and the split of the charge into the ramp by phase from
-`make ramp-charge-split`. The datasheet's curves come from
+offset trace from `make offset-trace`, the split of the charge into the ramp by phase from
+`make ramp-charge-split`, and the row shift through the shared ramp and the load of inn from
+`make row-records` (or `make row-shift`, `make row-line`, `make row-tight` and `make
+ramp-load`). The datasheet's curves come from
 `make datasheet-records`, and `make plots` and `make plot-transfer` draw them. Each writes its
 runs under build/records/, build/tolerance/ or build/model_fault/. `make sequencer-bench` and
 `make sequencer-flow` run the sequencer's testbench and flow on their own.
