@@ -29,19 +29,24 @@ XMoi1r own_b_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.121
 XMoi1p own_b own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * Drive sel_own
+* 0.84 both ways turns the two select gates, the precharge NOR's inputs in qcc_pair and the run
+* fast on both edges, so that the gap ends sharply.
 XMson sel_own own_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XMsop sel_own own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * Delay own_input for the gap at the end of the window
 * own_c follows own_input and falls late through a starved pull-down like own_b's, which makes
-* the precharge at the end of the window 550 to 1720 ps long.
+* the precharge at the end of the window 550 to 1720 ps long. Minimum widths, because own_c
+* drives only the two gates of the NOR below.
 XMoc_n own_c own_b own_c_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoc_r own_c_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMoc_p own_c own_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * Drive sel_other
 * A NOR of own_input and own_c leaves at once at the start of the window and arrives only
-* after own_c at its end.
+* after own_c at its end. The 0.84 NMOS on own_input pulls sel_other down before own_b falls;
+* own_c's NMOS only holds it there. The series PMOS stay minimum: their slow rise only lengthens
+* the gap at the end of the window, and they keep the load on own_input small.
 XMst_n1 sel_other own_input vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XMst_n2 sel_other own_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMst_p1 sel_other_m own_input vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

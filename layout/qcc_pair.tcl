@@ -358,7 +358,6 @@ foreach {name half type offset width_name terminals ring_offset} $upper {
     set y $upper_y
     set w [set $width_name]
     lassign [place_switch $type x${name}_$half $x $y $w] strip_y gate_y ring_y
-    set body [expr {$type eq "nfet" ? "vss_top" : "vdd_top"}]
     lassign $terminals inner_net inner_x outer_net outer_x gate_net
 
     # source and drain leave sideways on met1 to their stubs
@@ -374,8 +373,7 @@ foreach {name half type offset width_name terminals ring_offset} $upper {
     upper_terminal $gate_net $x [expr {$y + $gate_y}]
     set ring_x [expr {$x - $side * $ring_offset}]
     ring_tap $ring_x [expr {$y + $ring_y}]
-    stub $ring_x [expr {$y + $ring_y}] $body
-    lappend taps([expr {$body eq "vss_top" ? "vss" : $body}]) $ring_x
+    upper_terminal [expr {$type eq "nfet" ? "vss" : "vdd_top"}] $ring_x [expr {$y + $ring_y}]
 }
 
 # draw the precharge buses

@@ -222,16 +222,10 @@ def write_spice_settings(folder):
 
 def held_top_level():
     """rodqcc with the preamp outputs and out_reset_d brought out as ports."""
-    lines = estimate.top_level_subcircuit().split("\n")
+    lines = estimate.netlist_lines(estimate.top_level_subcircuit())
     if not lines[0].lower().startswith(".subckt rodqcc "):
         raise NgspiceError("unexpected rodqcc header line")
-    lines[0] = lines[0].replace(".subckt rodqcc ", ".subckt rodqcc_held ", 1)
-
-    # append the ports to the header's last line
-    last = 0
-    while last + 1 < len(lines) and lines[last + 1].startswith("+"):
-        last += 1
-    lines[last] += " vout_p vout_n out_reset_d"
+    lines[0] = lines[0].replace(".subckt rodqcc ", ".subckt rodqcc_held ", 1) + " vout_p vout_n out_reset_d"
     text = "\n".join(lines)
     return re.sub(r"^\.ends rodqcc\b", ".ends rodqcc_held", text, flags=re.M | re.I)
 

@@ -3,14 +3,10 @@
 
 import argparse
 import os
-import re
 import sys
 
-from datasheet_plots import CORNERS, NUMBER, RecordError, netlist_kind, printed_value, si_value
+from datasheet_plots import CORNERS, RecordError, netlist_kind, parse_point, printed_value, si_value
 
-NAMES = r"chgtol|cramp|maxstep|reltol|rramp|step_tick|vcm"
-POINT = re.compile(rf"(?P<corner>[a-z]+(?:_[a-z]+)*?)_(?P<parameters>(?:{NAMES})_.+)")
-PARAMETER = re.compile(rf"({NAMES})_({NUMBER}[a-z]*)")
 TOLERANCES = ("reltol", "chgtol", "maxstep")
 SHIFT_FIGURES = ("trip_uniform", "row_shift", "ramp_shift", "row_charge_bright", "charge_slope")
 LOAD_FIGURES = ("inn_capacitance", "drift", "settled_fraction")
@@ -23,16 +19,12 @@ PHASES = {0.5: "reset", 1.5: "soft reset", 4.5: "amplify", 7.5: "latch"}
 
 def run_point(name):
     """Corner and parameters (as numbers) of a run folder such as tt_cramp_0.5p_rramp_2k_vcm_0.15."""
-    match = POINT.fullmatch(name)
-    if not match:
-        raise RecordError(f"{name}: not a run folder name")
-    pieces = PARAMETER.findall(match.group("parameters"))
-    if "_".join(f"{key}_{value}" for key, value in pieces) != match.group("parameters"):
-        raise RecordError(f"{name}: unknown parameters")
-    corner = match.group("corner")
+    corner, parameters, sample = parse_point(name)
+    if sample is not None:
+        raise RecordError(f"{name}: a row run has no mismatch sample")
     if corner not in CORNERS:
         raise RecordError(f"{name}: corner {corner} is not one of {', '.join(CORNERS)}")
-    return corner, {key: si_value(value) for key, value in pieces}
+    return corner, {key: si_value(value) for key, value in parameters.items()}
 
 
 def read_runs(folder, figures):

@@ -43,7 +43,7 @@ def test_tight_run_folder_name():
 
 def test_garbled_folder_name_fails():
     with pytest.raises(RecordError):
-        row_ramp.run_point("tt_rsource_p_10k_vcm_0.15")
+        row_ramp.run_point("tt_rsource_q_10k_vcm_0.15")
     with pytest.raises(RecordError):
         row_ramp.run_point("slow_vcm_0.15")
 
