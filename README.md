@@ -82,7 +82,8 @@ records, section "Supply ripple by a slow input ramp"). Every planted fault was 
 The model follows the Cout fault: with it applied, the model's gain fell to 1.71 against the
 transistors' 1.72 at tt (`make model-fault`, run on the design before the phase drivers were
 slimmed, doc/verification.md). qcc_pair and sa_latch end `SIGNOFF PASS`, and rodqcc ends
-`SIGNOFF OPEN` on the two rows above. signoff/pending also lists the blocks still to be drawn
+`SIGNOFF OPEN` on the two rows above. signoff/pending also lists the row shift through the
+shared ramp, -105.5 uV against a target of 23 uV in a record outside CI, the blocks still to be drawn
 (sr_latch, phase_drivers and refgen, each locked with a row of its own), the column cell, and
 the SAR mode with its start-up calibration, of which only a transistor study of the preamp
 exists. None of them is part of a configuration yet.
