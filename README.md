@@ -24,9 +24,10 @@ characteristics over the corners and the input common-mode window, and the main 
 
 Every figure below comes from one whole `bash .ci/run` on a clean clone of revision 162c3ce,
 which ran `signoff run` on signoff/qcc_pair.toml, signoff/rodqcc.toml and signoff/sa_latch.toml
-(reports in build/signoff/NAME/report.json) in 3.3 minutes on 8 cores. A second whole run on a
-clean clone of revision f4cb9ca, after changes to comments, scripts and the layout script that
-writes the same GDS, took 3.6 minutes and printed the same figures. qcc_pair and sa_latch
+(reports in build/signoff/NAME/report.json) in 3.3 minutes on 8 cores. Whole runs on clean
+clones of revisions f4cb9ca and 6488c1d, after changes to comments, scripts, the open items and
+the layout script that writes the same GDS, took 3.6 and 3.9 minutes and printed the same
+figures. qcc_pair and sa_latch
 are simulated from their extracted layouts, and the other blocks (sr_latch, phase_drivers,
 refgen) from their schematics with an estimated load on every internal net and on the runs
 between blocks. The table that signoff writes for the rodqcc configuration words these rows "met
