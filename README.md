@@ -189,10 +189,11 @@ against the schematic.
 ## Driving the comparator
 
 Min's gate charge moves to the inputs at every phase edge. At the start of the soft reset each
-input jumps by up to 30 mV through 10 kOhm and 0.5 pF (ff_hot, vcm 0.15 V), and the source must
-carry that charge away before the soft reset ends. What is left becomes a trip shift when inp
-and inn have different sources. With the other input at 1 kOhm and 0.5 pF, the shift stays under
-0.5 mV at every corner for sources up to 3 kOhm with 0.5 pF or 2 pF, or 1 kOhm with 0.1 pF; at
+input jumps by up to 30 mV through 10 kOhm and 0.5 pF (ff_hot, vcm 0.15 V, each phase pin from
+sky130_fd_sc_hd__buf_2 alone), and the source must carry that charge away before the soft reset
+ends. What is left becomes a trip shift when inp and inn have different sources. With the other
+input at 1 kOhm and 0.5 pF, the shift stays under 0.5 mV at every corner for sources up to 3 kOhm
+with 0.5 pF or 2 pF, or 1 kOhm with 0.1 pF; at
 10 kOhm and 0.5 pF it reaches 1.01 mV (`make source-impedance`, revision 5655bb9, extracted
 core). Each input is sampled from the start of tick 1 until latch rises, so it must settle
 within 11.5 ns of a change made just after latch rises. A step of 30 mV through 10 kOhm and

@@ -80,7 +80,10 @@ The sequencer, `rodqcc_sequencer`, has these ports:
 You drive inp from the pixel column, inn from the ramp buffer, and vpre from a second buffer of
 the same ramp. Every testbench feeds each input, and vpre, through 10 kOhm with 0.5 pF of line
 capacitance, and the decisions stay correct with
-1 kOhm on inn and 10 kOhm on inp (Driving the comparator below).
+1 kOhm on inn and 10 kOhm on inp (Driving the comparator below). The testbenches drive each
+phase pin from sky130_fd_sc_hd__buf_2 with no line between buffer and pin, which gives edges of
+37 to 58 ps at ss_cold (Phase pins below). Slower phase edges lengthen the delay and raise the
+kick on the inputs; the kick table below was not run with slower edges.
 
 ## Phase timing
 
@@ -189,9 +192,9 @@ maximum figures are taken over the corners and the input common-mode points that
 | Offset without mismatch | tt, vcm 0.15 V and 0.45 V | | 0.004, 0.039 | | mV | extracted core | make offset-nominal |
 | Offset, largest sample | tt, 30 samples, both window ends | | | 3.94 | mV | extracted core | make offset-spread |
 | Trip-point shift with ripple on vdd | 30 mV peak-to-peak, 1 ns edges, 5 MHz, every corner, both window ends, no mismatch | | | 0.025 | mV | extracted core | CI run |
-| Delay, latch to valid output, 1 mV input | ss_cold, both window ends, no mismatch | | | 1.52 | ns | extracted core | make delay-step |
-| Delay, latch to valid output, 10 mV input | ss_cold, both window ends, no mismatch | | | 1.17 | ns | extracted core | make delay-step |
-| Delay, latch to valid output, 0.1 mV input | ss_cold, both window ends, no mismatch | | | 2.17 | ns | extracted core | make delay-step |
+| Delay, latch to valid output, 1 mV input | ss_cold, both window ends, no mismatch, phase pins from buf_2 alone | | | 1.52 | ns | extracted core | make delay-step |
+| Delay, latch to valid output, 10 mV input | ss_cold, both window ends, no mismatch, phase pins from buf_2 alone | | | 1.17 | ns | extracted core | make delay-step |
+| Delay, latch to valid output, 0.1 mV input | ss_cold, both window ends, no mismatch, phase pins from buf_2 alone | | | 2.17 | ns | extracted core | make delay-step |
 | Input-referred noise, estimate | tt, both window ends | | 228 | | uV rms | extracted core | make noise-terms |
 | Power at 20 MS/s, refgen included, sequencer excluded | every corner, vcm 0.15 V and 0.45 V | 19.5 | 34.1 | 46.0 | uW | extracted core | make energy-split, power bench |
 | Energy per decision | as above | 0.98 | 1.70 | 2.30 | pJ | extracted core | make energy-split, power bench |
@@ -204,6 +207,8 @@ maximum figures are taken over the corners and the input common-mode points that
 
 Typical figures are at tt and vcm 0.15 V unless the conditions name another point. The divider
 current is the refgen divider's energy per decision over vdd and the 50 ns decision period.
+With 100 fF on every phase pin, which gives a 1.3 ns rise at ss_cold, the delay at 1 mV was
+1.79 ns (section "Phase pins", revision 04bbf6f).
 
 The netlist column says what was simulated. In "extracted core", qcc_pair and sa_latch come from
 their extracted layouts, and sr_latch, phase_drivers and refgen from their schematics with the
@@ -495,7 +500,8 @@ about a nanosecond of the start of the soft reset, and a smaller dip of 2 to 5 m
 start of the amplify phase, when the gates change over to their own inputs. The table gives
 its peak on the line, the error on the line when the out_reset pin falls, and the charge that
 leaves the pin in each decision and comes back within it, from `make input-kick` (revision
-5655bb9) with inp 2 mV above inn and 0.5 pF on each line. inp and inn agree within 0.3 mV of
+5655bb9) with inp 2 mV above inn, 0.5 pF on each line and each phase pin driven from buf_2
+alone. inp and inn agree within 0.3 mV of
 peak and 0.07 mV of error, and the table gives the larger. vpre's line was fed like inn's and not
 metered, so its own kick is not given.
 
@@ -642,8 +648,8 @@ because the column cell is not drawn yet.
 | latch | 8.8 fF | 0.56 pF |
 
 A segment of M columns adds about 0.9*M^2*8.3 Ohm*10.3 fF to the slowest line's edge, 0.32 ns
-for 64 columns and 1.26 ns for 128. The buf_2 of the testbenches gives a 1.3 ns rise into 100 fF at
-ss_cold, about ten columns' worth. A repeater every 64 columns with eight times that drive
+for 64 columns and 1.26 ns for 128. A buf_2 gives a 1.3 ns rise into 100 fF at ss_cold, about ten
+columns' worth. A repeater every 64 columns with eight times that drive
 (sky130_fd_sc_hd__buf_16) should keep each edge near 1.4 ns, 1.1 ns from the repeater and
 0.3 ns from the wire. That figure is scaled from the buf_2 run and was not simulated. Repeat all five lines at the same columns with repeaters sized to each
 line's load. The five lines then keep their timing relative to each other, which phase_drivers
