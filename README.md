@@ -193,19 +193,18 @@ input jumps by up to 30 mV through 10 kOhm and 0.5 pF (ff_hot, vcm 0.15 V, each 
 sky130_fd_sc_hd__buf_2 alone), and the source must carry that charge away before the soft reset
 ends. What is left becomes a trip shift when inp and inn have different sources. With the other
 input at 1 kOhm and 0.5 pF, the shift stays under 0.5 mV at every corner for sources up to 3 kOhm
-with 0.5 pF or 2 pF, or 1 kOhm with 0.1 pF; at
-10 kOhm and 0.5 pF it reaches 1.01 mV (`make source-impedance`, revision 5655bb9, extracted
-core). Each input is sampled from the start of tick 1 until latch rises, so it must settle
-within 11.5 ns of a change made just after latch rises. A step of 30 mV through 10 kOhm and
-0.5 pF does, and the decision after a step of 100 mV or more through that source is wrong, so
-you should discard it (`make input-steps` and `make ramp-reset`, revision 04bbf6f). The charge
-that follows the pixel goes into vpre, and at most 2.7 fC per volt of it reaches inn, which a
-ramp buffer shared by N columns turns into a row offset under a tenth of the noise while N
-times its output resistance, and that of vpre's own buffer, stays under about 370 Ohm
-(datasheet, "Ramp buffer"). The datasheet's section "Driving the comparator" gives these limits
+with 0.5 pF or 2 pF, or 1 kOhm with 0.1 pF; at 10 kOhm and 0.5 pF it reaches 1.01 mV (`make
+source-impedance`, revision 5655bb9, extracted core). Each input is sampled from the start of tick
+1 until latch rises, so it must settle within 11.5 ns of a change made just after latch rises. A
+step of 30 mV through 10 kOhm and 0.5 pF does, and the decision after a step of 100 mV or more
+through that source is wrong, so you should discard it (`make input-steps` and `make ramp-reset`,
+revision 04bbf6f). The charge that follows the pixel goes into vpre, and at most 2.7 fC per volt of
+it reaches inn, which a ramp buffer shared by N columns turns into a row offset under a tenth of
+the noise while N times its output resistance, and that of vpre's own buffer, stays under about
+370 Ohm (datasheet, "Ramp buffer"). The datasheet's section "Driving the comparator" gives these limits
 in full, with the phase-pin loads and the buffering of the phase lines across an array. The
-project's own row unequal_sources holds the decide bench at 100 of 100 with inn at 1 kOhm and
-inp at 10 kOhm at ff_hot and both window ends, on the extracted core.
+project's own row unequal_sources holds the decide bench at 100 of 100 with inn at 1 kOhm and inp
+at 10 kOhm at ff_hot and both window ends, on the extracted core.
 
 ## Ports
 

@@ -83,7 +83,7 @@ capacitance, and the decisions stay correct with
 1 kOhm on inn and 10 kOhm on inp (Driving the comparator below). The testbenches drive each
 phase pin from sky130_fd_sc_hd__buf_2 with no line between buffer and pin, which gives edges of
 37 to 58 ps at ss_cold (Phase pins below). Slower phase edges lengthen the delay and raise the
-kick on the inputs; the kick table below was not run with slower edges.
+kick on the inputs.
 
 ## Phase timing
 
@@ -208,7 +208,7 @@ maximum figures are taken over the corners and the input common-mode points that
 Typical figures are at tt and vcm 0.15 V unless the conditions name another point. The divider
 current is the refgen divider's energy per decision over vdd and the 50 ns decision period.
 With 100 fF on every phase pin, which gives a 1.3 ns rise at ss_cold, the delay at 1 mV was
-1.79 ns (section "Phase pins", revision 04bbf6f).
+1.79 ns (section "Phase pins", extracted core, revision 04bbf6f).
 
 The netlist column says what was simulated. In "extracted core", qcc_pair and sa_latch come from
 their extracted layouts, and sr_latch, phase_drivers and refgen from their schematics with the
@@ -501,9 +501,8 @@ start of the amplify phase, when the gates change over to their own inputs. The 
 its peak on the line, the error on the line when the out_reset pin falls, and the charge that
 leaves the pin in each decision and comes back within it, from `make input-kick` (revision
 5655bb9) with inp 2 mV above inn, 0.5 pF on each line and each phase pin driven from buf_2
-alone. inp and inn agree within 0.3 mV of
-peak and 0.07 mV of error, and the table gives the larger. vpre's line was fed like inn's and not
-metered, so its own kick is not given.
+alone. inp and inn agree within 0.3 mV of peak and 0.07 mV of error, and the table gives the
+larger. vpre's line was fed like inn's and not metered, so its own kick is not given.
 
 | Corner | Source | Peak, vcm 0.15 V | Peak, vcm 0.45 V | Error when out_reset falls | Charge a decision |
 |---|---|---|---|---|---|
@@ -647,13 +646,14 @@ because the column cell is not drawn yet.
 | own_input | 10.3 fF | 0.66 pF |
 | latch | 8.8 fF | 0.56 pF |
 
-A segment of M columns adds about 0.9*M^2*8.3 Ohm*10.3 fF to the slowest line's edge, 0.32 ns
-for 64 columns and 1.26 ns for 128. A buf_2 gives a 1.3 ns rise into 100 fF at ss_cold, about ten
-columns' worth. A repeater every 64 columns with eight times that drive
-(sky130_fd_sc_hd__buf_16) should keep each edge near 1.4 ns, 1.1 ns from the repeater and
-0.3 ns from the wire. That figure is scaled from the buf_2 run and was not simulated. Repeat all five lines at the same columns with repeaters sized to each
-line's load. The five lines then keep their timing relative to each other, which phase_drivers
-relies on, because transfer falls and latch rises on the same clock edge.
+A segment of M columns adds about 0.9*M^2*8.3 Ohm*10.3 fF to the slowest line's edge, 0.32 ns for
+64 columns and 1.26 ns for 128. A buf_2 gives a 1.3 ns rise into 100 fF at ss_cold (`make
+phase-edges`, revision 04bbf6f), about ten columns' worth. A repeater every 64 columns with eight
+times that drive (sky130_fd_sc_hd__buf_16) should keep each edge near 1.4 ns, 1.1 ns from the
+repeater and 0.3 ns from the wire. That figure is scaled from the buf_2 run and was not simulated.
+Repeat all five lines at the same columns with repeaters sized to each line's load. The five lines
+then keep their timing relative to each other, which phase_drivers relies on, because transfer
+falls and latch rises on the same clock edge.
 
 ## Layout
 
@@ -683,5 +683,6 @@ These parts of the IP have no run behind them yet, so this datasheet gives no fi
 - the trip shift against the source impedance at vcm 0.45 V, which was run at 0.15 V only;
 - input steps, the ramp reset and slow phase edges on the slimmed phase drivers, which were run
   on the drivers before them (revision 04bbf6f);
+- the kick on the inputs with phase edges slower than those of buf_2 alone on each pin;
 - phase lines and repeaters across an array, which are estimated from the kit's wire
   coefficients and not simulated.
