@@ -175,7 +175,7 @@ estimated loads in rodqcc.spice.
 
 | Block | Size | Content |
 |---|---|---|
-| qcc_pair | 1283.3 um² | Cs and Cout of both halves in one common-centroid array of twelve MIM units, Min's four parts in a common-centroid quad with a well each, switches mirrored about the centre |
+| qcc_pair | 1589.9 um² | Cs and Cout of both halves in one common-centroid array of twelve MIM units, Min's four parts in a common-centroid quad with a well each, switches mirrored about the centre |
 | sa_latch | 348.9 um² (18.15 by 19.23 um) | input pair in four fingers a side, ABBA BAAB between dummies, cross pairs, resets and output inverters mirrored about one axis |
 
 ![qcc_pair](doc/qcc_pair_layout.png)

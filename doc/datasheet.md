@@ -663,15 +663,16 @@ other blocks are schematics so far, and the wires between the blocks carry estim
 
 | Block | Size | Arrangement |
 |---|---|---|
-| qcc_pair | 1283.3 um² | Cs and Cout of both halves in one common-centroid array of twelve MIM units, Min of each half in four parts of a common-centroid quad, each in its own n-well |
+| qcc_pair | 1589.9 um² | Cs and Cout of both halves in one common-centroid array of twelve MIM units, Min of each half in four parts of a common-centroid quad, each in its own n-well |
 | sa_latch | 348.9 um² (18.15 by 19.23 um) | input pair ABBA BAAB between dummies, cross-coupled pairs, resets and output inverters mirrored about one axis |
 
 ![qcc_pair layout](qcc_pair_layout.png)
 
 ![sa_latch layout](sa_latch_layout.png)
 
-The pictures are drawn from the built GDS by `$PYTHON_EXE scripts/layout_picture.py
-build/layout/CELL.gds doc/CELL_layout.png`.
+The sizes are the area figures that signoff printed in the CI run of revision 01164c3. The
+pictures are drawn from the built GDS by `$PYTHON_EXE scripts/layout_picture.py
+build/layout/CELL.gds doc/CELL_layout.png`, qcc_pair's from the same revision.
 
 ## Not yet characterized
 

@@ -471,6 +471,8 @@ Magic's, and the extracted layout matches the schematic with its 28 devices and 
 block measures 1283.3 um² (qcc_pair.area_um2), and its wiring holds 188.0 fF
 (qcc_pair.wiring_fF). The layout is pictured in doc/qcc_pair_layout.png, which
 `$PYTHON_EXE scripts/layout_picture.py build/layout/qcc_pair.gds doc/qcc_pair_layout.png` writes.
+With the precharge row drawn, the CI run of revision 01164c3 gives 1589.9 um² and 222.0 fF, and
+the picture is redrawn from that revision's GDS.
 
 The eight Cs units and the four Cout units lie in two rows of six MIM units, p n p n p n below
 and n p n p n p above, so every 2 by 2 group and the whole array share one centroid. Each half
