@@ -22,18 +22,19 @@ characteristics over the corners and the input common-mode window, and the main 
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of revision 162c3ce,
-which ran `signoff run` on signoff/qcc_pair.toml, signoff/rodqcc.toml and signoff/sa_latch.toml
-(reports in build/signoff/NAME/report.json) in 3.3 minutes on 8 cores. Whole runs on clean
-clones of revisions f4cb9ca and 6488c1d, after changes to comments, scripts, the open items and
-the layout script that writes the same GDS, took 3.6 and 3.9 minutes and printed the same
-figures. qcc_pair and sa_latch
-are simulated from their extracted layouts, and the other blocks (sr_latch, phase_drivers,
-refgen) from their schematics with an estimated load on every internal net and on the runs
-between blocks. The table that signoff writes for the rodqcc configuration words these rows "met
-on the schematic", because three blocks of the comparator are still schematics. Each row gives
-the worst value over the corners and the input common-mode window ends (0.15 V and 0.45 V) that
-the row runs at.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of revision 162c3ce, which
+ran `signoff run` on signoff/qcc_pair.toml, signoff/rodqcc.toml and signoff/sa_latch.toml (reports
+in build/signoff/NAME/report.json) in 3.3 minutes on 8 cores. Whole runs on clean clones of
+revisions f4cb9ca and 6488c1d, after changes to comments, scripts, the open items and the layout
+script that writes the same GDS, took 3.6 and 3.9 minutes and printed the same figures. Whole runs
+on clean clones of revisions 01164c3 and e899bc2, after changes to the documents only, printed the
+same figures and took 21.1 and 18.8 minutes on 8 cores, of which the rodqcc configuration's spec
+check took 19.7 and 17.6. qcc_pair and sa_latch are simulated from their extracted layouts, and the
+other blocks (sr_latch, phase_drivers, refgen) from their schematics with an estimated load on
+every internal net and on the runs between blocks. The table that signoff writes for the rodqcc
+configuration words these rows "met on the schematic", because three blocks of the comparator are
+still schematics. Each row gives the worst value over the corners and the input common-mode window
+ends (0.15 V and 0.45 V) that the row runs at.
 
 | Row | Specification | Worst | Where | Status |
 |---|---|---|---|---|
